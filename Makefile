@@ -1,0 +1,60 @@
+# yuccabuck: build, unit decks and sign-off.
+# Everything generated lands in build/ (never committed).
+
+PDK_ROOT ?= /opt/pdk
+PDK      := ihp-sg13g2
+export PDK_ROOT PDK
+KIT      := $(PDK_ROOT)/$(PDK)
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+SPICEINIT:= $(KIT)/libs.tech/ngspice/.spiceinit
+PYTHON   ?= python3
+
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlist ctrl test signoff unit-% clean
+all: netlist ctrl
+
+# ---- controller: SystemVerilog -> sg13g2 cells (Yosys) -> SPICE of those cells ----
+STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell
+ctrl: build/ctrl/yuccabuck_ctrl.spice
+
+build/ctrl/yuccabuck_ctrl.v: rtl/yuccabuck_ctrl.sv flow/synth_ctrl.ys
+	@mkdir -p build/ctrl
+	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/ctrl/typ.lib
+	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log flow/synth_ctrl.ys
+
+build/ctrl/yuccabuck_ctrl.spice: build/ctrl/yuccabuck_ctrl.v flow/v2spice.py
+	$(PYTHON) flow/v2spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# ---- the tests: build everything, then the project's own tests ----
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# ---- the main job: build, then sign-off of every configuration ----
+signoff: all
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+# ---- xschem cells -> SPICE subcircuits (top level written as .subckt) ----
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd build/xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o . ../../xschem/$*.sch >/dev/null
+	@test -s $@ || { echo "xschem wrote no netlist for $*" >&2; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line" >&2; exit 1; }
+
+# ---- a cell's own deck at tt: benches/cells/CELL_tb.sp, run in build/unit/CELL ----
+unit-%:
+	@$(MAKE) --no-print-directory $$(sed -n 's|^\.include \.\./\.\./xschem/\(.*\)\.spice.*|build/xschem/\1.spice|p' benches/cells/$*_tb.sp)
+	rm -rf build/unit/$* && mkdir -p build/unit/$*
+	cp $(SPICEINIT) build/unit/$*/.spiceinit
+	cd build/unit/$* && ngspice -b ../../../benches/cells/$*_tb.sp > run.log 2>&1; \
+	  rc=$$?; grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' run.log | grep -v '^\.' ; \
+	  if [ $$rc -ne 0 ] || grep -qiE 'error|aborted|singular|timestep too small' run.log; then \
+	    echo "unit deck $* failed, see build/unit/$*/run.log" >&2; exit 1; fi
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -10 100 -10 {}
+L 4 -100 50 100 50 {}
+L 4 -100 -10 -100 50 {}
+L 4 100 -10 100 50 {}
+T {@symname} -40 55 0 0 0.3 0.3 {}
+T {@name} -40 -30 0 0 0.2 0.2 {}
+L 7 -120 10 -100 10 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=VIN dir=inout}
+T {VIN} -95 4 0 0 0.2 0.2 {}
+L 7 -120 30 -100 30 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=VSS dir=inout}
+T {VSS} -95 24 0 0 0.2 0.2 {}

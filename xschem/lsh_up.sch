@@ -1,0 +1,626 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=IN}
+C {devices/opin.sym} -400 40 0 0 {name=p2 lab=OUTP}
+C {devices/opin.sym} -400 80 0 0 {name=p3 lab=OUTN}
+C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VH}
+C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VL}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VCTL}
+C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
+T {lsh_up: pulsed hv level shifter into a VL..VH latch (no static current). Set and reset pulses from IN edges; latch A/B; outputs OUTP = IN, OUTN = NOT IN. F6: with VCTL at 0 the detector node N sits at VH and MNF holds B at VL (off state, resets the nol).} -420 320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -20 0 -60 0 {lab=IN}
+C {devices/lab_pin.sym} -60 0 0 0 {name=l_MNI1_-20_0 lab=IN}
+N 20 -30 20 -60 {lab=INB}
+C {devices/lab_pin.sym} 20 -60 2 0 {name=l_MNI1_20_-30 lab=INB}
+N 20 30 20 60 {lab=VSS}
+C {devices/lab_pin.sym} 20 60 2 0 {name=l_MNI1_20_30 lab=VSS}
+N 20 0 60 0 {lab=VSS}
+C {devices/lab_pin.sym} 60 0 2 0 {name=l_MNI1_20_0 lab=VSS}
+T {input inverter, about 3 fF on IN} -60 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=MPI1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 340 0 300 0 {lab=IN}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l_MPI1_340_0 lab=IN}
+N 380 30 380 60 {lab=INB}
+C {devices/lab_pin.sym} 380 60 2 0 {name=l_MPI1_380_30 lab=INB}
+N 380 -30 380 -60 {lab=VCTL}
+C {devices/lab_pin.sym} 380 -60 2 0 {name=l_MPI1_380_-30 lab=VCTL}
+N 380 0 420 0 {lab=VCTL}
+C {devices/lab_pin.sym} 420 0 2 0 {name=l_MPI1_380_0 lab=VCTL}
+T {} 300 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNTG
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 700 0 660 0 {lab=VCTL}
+C {devices/lab_pin.sym} 660 0 0 0 {name=l_MNTG_700_0 lab=VCTL}
+N 740 -30 740 -60 {lab=INT}
+C {devices/lab_pin.sym} 740 -60 2 0 {name=l_MNTG_740_-30 lab=INT}
+N 740 30 740 60 {lab=IN}
+C {devices/lab_pin.sym} 740 60 2 0 {name=l_MNTG_740_30 lab=IN}
+N 740 0 780 0 {lab=VSS}
+C {devices/lab_pin.sym} 780 0 2 0 {name=l_MNTG_740_0 lab=VSS}
+T {always-on TG: IN delayed by one inverter, matches INB} 660 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MPTG
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1060 0 1020 0 {lab=VSS}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l_MPTG_1060_0 lab=VSS}
+N 1100 30 1100 60 {lab=INT}
+C {devices/lab_pin.sym} 1100 60 2 0 {name=l_MPTG_1100_30 lab=INT}
+N 1100 -30 1100 -60 {lab=IN}
+C {devices/lab_pin.sym} 1100 -60 2 0 {name=l_MPTG_1100_-30 lab=IN}
+N 1100 0 1140 0 {lab=VCTL}
+C {devices/lab_pin.sym} 1140 0 2 0 {name=l_MPTG_1100_0 lab=VCTL}
+T {} 1020 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MND1
+l=0.8u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1420 0 1380 0 {lab=INB}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l_MND1_1420_0 lab=INB}
+N 1460 -30 1460 -60 {lab=g1}
+C {devices/lab_pin.sym} 1460 -60 2 0 {name=l_MND1_1460_-30 lab=g1}
+N 1460 30 1460 60 {lab=VSS}
+C {devices/lab_pin.sym} 1460 60 2 0 {name=l_MND1_1460_30 lab=VSS}
+N 1460 0 1500 0 {lab=VSS}
+C {devices/lab_pin.sym} 1500 0 2 0 {name=l_MND1_1460_0 lab=VSS}
+T {pulse-width chain, L=0.8u} 1380 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPD1
+l=0.8u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1780 0 1740 0 {lab=INB}
+C {devices/lab_pin.sym} 1740 0 0 0 {name=l_MPD1_1780_0 lab=INB}
+N 1820 30 1820 60 {lab=g1}
+C {devices/lab_pin.sym} 1820 60 2 0 {name=l_MPD1_1820_30 lab=g1}
+N 1820 -30 1820 -60 {lab=VCTL}
+C {devices/lab_pin.sym} 1820 -60 2 0 {name=l_MPD1_1820_-30 lab=VCTL}
+N 1820 0 1860 0 {lab=VCTL}
+C {devices/lab_pin.sym} 1860 0 2 0 {name=l_MPD1_1820_0 lab=VCTL}
+T {} 1740 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MND2
+l=0.8u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -20 260 -60 260 {lab=g1}
+C {devices/lab_pin.sym} -60 260 0 0 {name=l_MND2_-20_260 lab=g1}
+N 20 230 20 200 {lab=g2}
+C {devices/lab_pin.sym} 20 200 2 0 {name=l_MND2_20_230 lab=g2}
+N 20 290 20 320 {lab=VSS}
+C {devices/lab_pin.sym} 20 320 2 0 {name=l_MND2_20_290 lab=VSS}
+N 20 260 60 260 {lab=VSS}
+C {devices/lab_pin.sym} 60 260 2 0 {name=l_MND2_20_260 lab=VSS}
+T {} -60 335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 260 0 0 {name=MPD2
+l=0.8u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 340 260 300 260 {lab=g1}
+C {devices/lab_pin.sym} 300 260 0 0 {name=l_MPD2_340_260 lab=g1}
+N 380 290 380 320 {lab=g2}
+C {devices/lab_pin.sym} 380 320 2 0 {name=l_MPD2_380_290 lab=g2}
+N 380 230 380 200 {lab=VCTL}
+C {devices/lab_pin.sym} 380 200 2 0 {name=l_MPD2_380_230 lab=VCTL}
+N 380 260 420 260 {lab=VCTL}
+C {devices/lab_pin.sym} 420 260 2 0 {name=l_MPD2_380_260 lab=VCTL}
+T {} 300 335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=MND3
+l=0.8u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 700 260 660 260 {lab=g2}
+C {devices/lab_pin.sym} 660 260 0 0 {name=l_MND3_700_260 lab=g2}
+N 740 230 740 200 {lab=g3}
+C {devices/lab_pin.sym} 740 200 2 0 {name=l_MND3_740_230 lab=g3}
+N 740 290 740 320 {lab=VSS}
+C {devices/lab_pin.sym} 740 320 2 0 {name=l_MND3_740_290 lab=VSS}
+N 740 260 780 260 {lab=VSS}
+C {devices/lab_pin.sym} 780 260 2 0 {name=l_MND3_740_260 lab=VSS}
+T {g3 = IN delayed} 660 335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 260 0 0 {name=MPD3
+l=0.8u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1060 260 1020 260 {lab=g2}
+C {devices/lab_pin.sym} 1020 260 0 0 {name=l_MPD3_1060_260 lab=g2}
+N 1100 290 1100 320 {lab=g3}
+C {devices/lab_pin.sym} 1100 320 2 0 {name=l_MPD3_1100_290 lab=g3}
+N 1100 230 1100 200 {lab=VCTL}
+C {devices/lab_pin.sym} 1100 200 2 0 {name=l_MPD3_1100_230 lab=VCTL}
+N 1100 260 1140 260 {lab=VCTL}
+C {devices/lab_pin.sym} 1140 260 2 0 {name=l_MPD3_1100_260 lab=VCTL}
+T {} 1020 335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 260 0 0 {name=MND4
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1420 260 1380 260 {lab=g3}
+C {devices/lab_pin.sym} 1380 260 0 0 {name=l_MND4_1420_260 lab=g3}
+N 1460 230 1460 200 {lab=g4}
+C {devices/lab_pin.sym} 1460 200 2 0 {name=l_MND4_1460_230 lab=g4}
+N 1460 290 1460 320 {lab=VSS}
+C {devices/lab_pin.sym} 1460 320 2 0 {name=l_MND4_1460_290 lab=VSS}
+N 1460 260 1500 260 {lab=VSS}
+C {devices/lab_pin.sym} 1500 260 2 0 {name=l_MND4_1460_260 lab=VSS}
+T {g4 = NOT IN delayed} 1380 335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=MPD4
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1780 260 1740 260 {lab=g3}
+C {devices/lab_pin.sym} 1740 260 0 0 {name=l_MPD4_1780_260 lab=g3}
+N 1820 290 1820 320 {lab=g4}
+C {devices/lab_pin.sym} 1820 320 2 0 {name=l_MPD4_1820_290 lab=g4}
+N 1820 230 1820 200 {lab=VCTL}
+C {devices/lab_pin.sym} 1820 200 2 0 {name=l_MPD4_1820_230 lab=VCTL}
+N 1820 260 1860 260 {lab=VCTL}
+C {devices/lab_pin.sym} 1860 260 2 0 {name=l_MPD4_1820_260 lab=VCTL}
+T {} 1740 335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPS0
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -20 520 -60 520 {lab=INB}
+C {devices/lab_pin.sym} -60 520 0 0 {name=l_MPS0_-20_520 lab=INB}
+N 20 550 20 580 {lab=s_s0}
+C {devices/lab_pin.sym} 20 580 2 0 {name=l_MPS0_20_550 lab=s_s0}
+N 20 490 20 460 {lab=VCTL}
+C {devices/lab_pin.sym} 20 460 2 0 {name=l_MPS0_20_490 lab=VCTL}
+N 20 520 60 520 {lab=VCTL}
+C {devices/lab_pin.sym} 60 520 2 0 {name=l_MPS0_20_520 lab=VCTL}
+T {set pulse = IN AND NOT IN delayed} -60 595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 520 0 0 {name=MNS0
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 340 520 300 520 {lab=INB}
+C {devices/lab_pin.sym} 300 520 0 0 {name=l_MNS0_340_520 lab=INB}
+N 380 490 380 460 {lab=SETP}
+C {devices/lab_pin.sym} 380 460 2 0 {name=l_MNS0_380_490 lab=SETP}
+N 380 550 380 580 {lab=VSS}
+C {devices/lab_pin.sym} 380 580 2 0 {name=l_MNS0_380_550 lab=VSS}
+N 380 520 420 520 {lab=VSS}
+C {devices/lab_pin.sym} 420 520 2 0 {name=l_MNS0_380_520 lab=VSS}
+T {} 300 595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 520 0 0 {name=MPS1
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 700 520 660 520 {lab=g3}
+C {devices/lab_pin.sym} 660 520 0 0 {name=l_MPS1_700_520 lab=g3}
+N 740 550 740 580 {lab=SETP}
+C {devices/lab_pin.sym} 740 580 2 0 {name=l_MPS1_740_550 lab=SETP}
+N 740 490 740 460 {lab=s_s0}
+C {devices/lab_pin.sym} 740 460 2 0 {name=l_MPS1_740_490 lab=s_s0}
+N 740 520 780 520 {lab=VCTL}
+C {devices/lab_pin.sym} 780 520 2 0 {name=l_MPS1_740_520 lab=VCTL}
+T {} 660 595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 520 0 0 {name=MNS1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1060 520 1020 520 {lab=g3}
+C {devices/lab_pin.sym} 1020 520 0 0 {name=l_MNS1_1060_520 lab=g3}
+N 1100 490 1100 460 {lab=SETP}
+C {devices/lab_pin.sym} 1100 460 2 0 {name=l_MNS1_1100_490 lab=SETP}
+N 1100 550 1100 580 {lab=VSS}
+C {devices/lab_pin.sym} 1100 580 2 0 {name=l_MNS1_1100_550 lab=VSS}
+N 1100 520 1140 520 {lab=VSS}
+C {devices/lab_pin.sym} 1140 520 2 0 {name=l_MNS1_1100_520 lab=VSS}
+T {} 1020 595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 520 0 0 {name=MPR0
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1420 520 1380 520 {lab=INT}
+C {devices/lab_pin.sym} 1380 520 0 0 {name=l_MPR0_1420_520 lab=INT}
+N 1460 550 1460 580 {lab=r_s0}
+C {devices/lab_pin.sym} 1460 580 2 0 {name=l_MPR0_1460_550 lab=r_s0}
+N 1460 490 1460 460 {lab=VCTL}
+C {devices/lab_pin.sym} 1460 460 2 0 {name=l_MPR0_1460_490 lab=VCTL}
+N 1460 520 1500 520 {lab=VCTL}
+C {devices/lab_pin.sym} 1500 520 2 0 {name=l_MPR0_1460_520 lab=VCTL}
+T {reset pulse = NOT IN AND IN delayed} 1380 595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 520 0 0 {name=MNR0
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1780 520 1740 520 {lab=INT}
+C {devices/lab_pin.sym} 1740 520 0 0 {name=l_MNR0_1780_520 lab=INT}
+N 1820 490 1820 460 {lab=RSTP}
+C {devices/lab_pin.sym} 1820 460 2 0 {name=l_MNR0_1820_490 lab=RSTP}
+N 1820 550 1820 580 {lab=VSS}
+C {devices/lab_pin.sym} 1820 580 2 0 {name=l_MNR0_1820_550 lab=VSS}
+N 1820 520 1860 520 {lab=VSS}
+C {devices/lab_pin.sym} 1860 520 2 0 {name=l_MNR0_1820_520 lab=VSS}
+T {} 1740 595 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MPR1
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -20 780 -60 780 {lab=g4}
+C {devices/lab_pin.sym} -60 780 0 0 {name=l_MPR1_-20_780 lab=g4}
+N 20 810 20 840 {lab=RSTP}
+C {devices/lab_pin.sym} 20 840 2 0 {name=l_MPR1_20_810 lab=RSTP}
+N 20 750 20 720 {lab=r_s0}
+C {devices/lab_pin.sym} 20 720 2 0 {name=l_MPR1_20_750 lab=r_s0}
+N 20 780 60 780 {lab=VCTL}
+C {devices/lab_pin.sym} 60 780 2 0 {name=l_MPR1_20_780 lab=VCTL}
+T {} -60 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 780 0 0 {name=MNR1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 340 780 300 780 {lab=g4}
+C {devices/lab_pin.sym} 300 780 0 0 {name=l_MNR1_340_780 lab=g4}
+N 380 750 380 720 {lab=RSTP}
+C {devices/lab_pin.sym} 380 720 2 0 {name=l_MNR1_380_750 lab=RSTP}
+N 380 810 380 840 {lab=VSS}
+C {devices/lab_pin.sym} 380 840 2 0 {name=l_MNR1_380_810 lab=VSS}
+N 380 780 420 780 {lab=VSS}
+C {devices/lab_pin.sym} 420 780 2 0 {name=l_MNR1_380_780 lab=VSS}
+T {} 300 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 780 0 0 {name=MHS
+l=0.45u
+w=6u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 700 780 660 780 {lab=SETP}
+C {devices/lab_pin.sym} 660 780 0 0 {name=l_MHS_700_780 lab=SETP}
+N 740 750 740 720 {lab=A}
+C {devices/lab_pin.sym} 740 720 2 0 {name=l_MHS_740_750 lab=A}
+N 740 810 740 840 {lab=VSS}
+C {devices/lab_pin.sym} 740 840 2 0 {name=l_MHS_740_810 lab=VSS}
+N 740 780 780 780 {lab=VSS}
+C {devices/lab_pin.sym} 780 780 2 0 {name=l_MHS_740_780 lab=VSS}
+T {hv 6u: pulls A through VL against the weak latch PMOS; VDS up to VIN} 660 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 780 0 0 {name=MHR
+l=0.45u
+w=6u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1060 780 1020 780 {lab=RSTP}
+C {devices/lab_pin.sym} 1020 780 0 0 {name=l_MHR_1060_780 lab=RSTP}
+N 1100 750 1100 720 {lab=B}
+C {devices/lab_pin.sym} 1100 720 2 0 {name=l_MHR_1100_750 lab=B}
+N 1100 810 1100 840 {lab=VSS}
+C {devices/lab_pin.sym} 1100 840 2 0 {name=l_MHR_1100_810 lab=VSS}
+N 1100 780 1140 780 {lab=VSS}
+C {devices/lab_pin.sym} 1140 780 2 0 {name=l_MHR_1100_780 lab=VSS}
+T {hv 6u: same for B} 1020 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 780 0 0 {name=MPA
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1420 780 1380 780 {lab=B}
+C {devices/lab_pin.sym} 1380 780 0 0 {name=l_MPA_1420_780 lab=B}
+N 1460 810 1460 840 {lab=A}
+C {devices/lab_pin.sym} 1460 840 2 0 {name=l_MPA_1460_810 lab=A}
+N 1460 750 1460 720 {lab=VH}
+C {devices/lab_pin.sym} 1460 720 2 0 {name=l_MPA_1460_750 lab=VH}
+N 1460 780 1500 780 {lab=VH}
+C {devices/lab_pin.sym} 1500 780 2 0 {name=l_MPA_1460_780 lab=VH}
+T {latch PMOS 0.6u: the hv pulse wins 4:1; sets the latch completion (turn-on) time} 1380 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 780 0 0 {name=MNA
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1780 780 1740 780 {lab=B}
+C {devices/lab_pin.sym} 1740 780 0 0 {name=l_MNA_1780_780 lab=B}
+N 1820 750 1820 720 {lab=A}
+C {devices/lab_pin.sym} 1820 720 2 0 {name=l_MNA_1820_750 lab=A}
+N 1820 810 1820 840 {lab=VL}
+C {devices/lab_pin.sym} 1820 840 2 0 {name=l_MNA_1820_810 lab=VL}
+N 1820 780 1860 780 {lab=VL}
+C {devices/lab_pin.sym} 1860 780 2 0 {name=l_MNA_1820_780 lab=VL}
+T {latch NMOS 1u: clamps A at VL after the flip} 1740 855 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MPB
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -20 1040 -60 1040 {lab=A}
+C {devices/lab_pin.sym} -60 1040 0 0 {name=l_MPB_-20_1040 lab=A}
+N 20 1070 20 1100 {lab=B}
+C {devices/lab_pin.sym} 20 1100 2 0 {name=l_MPB_20_1070 lab=B}
+N 20 1010 20 980 {lab=VH}
+C {devices/lab_pin.sym} 20 980 2 0 {name=l_MPB_20_1010 lab=VH}
+N 20 1040 60 1040 {lab=VH}
+C {devices/lab_pin.sym} 60 1040 2 0 {name=l_MPB_20_1040 lab=VH}
+T {} -60 1115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1040 0 0 {name=MNB
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 340 1040 300 1040 {lab=A}
+C {devices/lab_pin.sym} 300 1040 0 0 {name=l_MNB_340_1040 lab=A}
+N 380 1010 380 980 {lab=B}
+C {devices/lab_pin.sym} 380 980 2 0 {name=l_MNB_380_1010 lab=B}
+N 380 1070 380 1100 {lab=VL}
+C {devices/lab_pin.sym} 380 1100 2 0 {name=l_MNB_380_1070 lab=VL}
+N 380 1040 420 1040 {lab=VL}
+C {devices/lab_pin.sym} 420 1040 2 0 {name=l_MNB_380_1040 lab=VL}
+T {} 300 1115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1040 0 0 {name=MCA
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 700 1040 660 1040 {lab=VL}
+C {devices/lab_pin.sym} 660 1040 0 0 {name=l_MCA_700_1040 lab=VL}
+N 740 1010 740 980 {lab=VL}
+C {devices/lab_pin.sym} 740 980 2 0 {name=l_MCA_740_1010 lab=VL}
+N 740 1070 740 1100 {lab=A}
+C {devices/lab_pin.sym} 740 1100 2 0 {name=l_MCA_740_1070 lab=A}
+N 740 1040 780 1040 {lab=VL}
+C {devices/lab_pin.sym} 780 1040 2 0 {name=l_MCA_740_1040 lab=VL}
+T {clamp 2u: holds A near VL - 0.3 V in the set pulse (stress of MPA)} 660 1115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1040 0 0 {name=MCB
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1060 1040 1020 1040 {lab=VL}
+C {devices/lab_pin.sym} 1020 1040 0 0 {name=l_MCB_1060_1040 lab=VL}
+N 1100 1010 1100 980 {lab=VL}
+C {devices/lab_pin.sym} 1100 980 2 0 {name=l_MCB_1100_1010 lab=VL}
+N 1100 1070 1100 1100 {lab=B}
+C {devices/lab_pin.sym} 1100 1100 2 0 {name=l_MCB_1100_1070 lab=B}
+N 1100 1040 1140 1040 {lab=VL}
+C {devices/lab_pin.sym} 1140 1040 2 0 {name=l_MCB_1100_1040 lab=VL}
+T {} 1020 1115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1040 0 0 {name=MPU
+l=20u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1420 1040 1380 1040 {lab=VL}
+C {devices/lab_pin.sym} 1380 1040 0 0 {name=l_MPU_1420_1040 lab=VL}
+N 1460 1070 1460 1100 {lab=N}
+C {devices/lab_pin.sym} 1460 1100 2 0 {name=l_MPU_1460_1070 lab=N}
+N 1460 1010 1460 980 {lab=VH}
+C {devices/lab_pin.sym} 1460 980 2 0 {name=l_MPU_1460_1010 lab=VH}
+N 1460 1040 1500 1040 {lab=VH}
+C {devices/lab_pin.sym} 1500 1040 2 0 {name=l_MPU_1460_1040 lab=VH}
+T {F6 detector pull-up, 0.15u/20u: about 0.1 uA} 1380 1115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1040 0 0 {name=MPC
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 1780 1040 1740 1040 {lab=VL}
+C {devices/lab_pin.sym} 1740 1040 0 0 {name=l_MPC_1780_1040 lab=VL}
+N 1820 1070 1820 1100 {lab=P}
+C {devices/lab_pin.sym} 1820 1100 2 0 {name=l_MPC_1820_1070 lab=P}
+N 1820 1010 1820 980 {lab=N}
+C {devices/lab_pin.sym} 1820 980 2 0 {name=l_MPC_1820_1010 lab=N}
+N 1820 1040 1860 1040 {lab=N}
+C {devices/lab_pin.sym} 1860 1040 2 0 {name=l_MPC_1820_1040 lab=N}
+T {hv cascode, gate VL: N never below VL} 1740 1115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MND
+l=1u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -20 1300 -60 1300 {lab=VCTL}
+C {devices/lab_pin.sym} -60 1300 0 0 {name=l_MND_-20_1300 lab=VCTL}
+N 20 1270 20 1240 {lab=P}
+C {devices/lab_pin.sym} 20 1240 2 0 {name=l_MND_20_1270 lab=P}
+N 20 1330 20 1360 {lab=VSS}
+C {devices/lab_pin.sym} 20 1360 2 0 {name=l_MND_20_1330 lab=VSS}
+N 20 1300 60 1300 {lab=VSS}
+C {devices/lab_pin.sym} 60 1300 2 0 {name=l_MND_20_1300 lab=VSS}
+T {hv: VCTL present pulls N to VL + about 0.4 V} -60 1375 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1300 0 0 {name=MNF
+l=0.45u
+w=6u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 340 1300 300 1300 {lab=N}
+C {devices/lab_pin.sym} 300 1300 0 0 {name=l_MNF_340_1300 lab=N}
+N 380 1270 380 1240 {lab=B}
+C {devices/lab_pin.sym} 380 1240 2 0 {name=l_MNF_380_1270 lab=B}
+N 380 1330 380 1360 {lab=VL}
+C {devices/lab_pin.sym} 380 1360 2 0 {name=l_MNF_380_1330 lab=VL}
+N 380 1300 420 1300 {lab=VL}
+C {devices/lab_pin.sym} 420 1300 2 0 {name=l_MNF_380_1300 lab=VL}
+T {F6 force, 6u (wins over MPB 0.6u): VCTL absent, N = VH, B to VL: OUTP=VL, OUTN=VH} 300 1375 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=MNOP
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 700 1300 660 1300 {lab=A}
+C {devices/lab_pin.sym} 660 1300 0 0 {name=l_MNOP_700_1300 lab=A}
+N 740 1270 740 1240 {lab=OUTP}
+C {devices/lab_pin.sym} 740 1240 2 0 {name=l_MNOP_740_1270 lab=OUTP}
+N 740 1330 740 1360 {lab=VL}
+C {devices/lab_pin.sym} 740 1360 2 0 {name=l_MNOP_740_1330 lab=VL}
+N 740 1300 780 1300 {lab=VL}
+C {devices/lab_pin.sym} 780 1300 2 0 {name=l_MNOP_740_1300 lab=VL}
+T {OUTP = NOT A = IN} 660 1375 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1300 0 0 {name=MPOP
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1060 1300 1020 1300 {lab=A}
+C {devices/lab_pin.sym} 1020 1300 0 0 {name=l_MPOP_1060_1300 lab=A}
+N 1100 1330 1100 1360 {lab=OUTP}
+C {devices/lab_pin.sym} 1100 1360 2 0 {name=l_MPOP_1100_1330 lab=OUTP}
+N 1100 1270 1100 1240 {lab=VH}
+C {devices/lab_pin.sym} 1100 1240 2 0 {name=l_MPOP_1100_1270 lab=VH}
+N 1100 1300 1140 1300 {lab=VH}
+C {devices/lab_pin.sym} 1140 1300 2 0 {name=l_MPOP_1100_1300 lab=VH}
+T {} 1020 1375 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1300 0 0 {name=MNON
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1420 1300 1380 1300 {lab=B}
+C {devices/lab_pin.sym} 1380 1300 0 0 {name=l_MNON_1420_1300 lab=B}
+N 1460 1270 1460 1240 {lab=OUTN}
+C {devices/lab_pin.sym} 1460 1240 2 0 {name=l_MNON_1460_1270 lab=OUTN}
+N 1460 1330 1460 1360 {lab=VL}
+C {devices/lab_pin.sym} 1460 1360 2 0 {name=l_MNON_1460_1330 lab=VL}
+N 1460 1300 1500 1300 {lab=VL}
+C {devices/lab_pin.sym} 1500 1300 2 0 {name=l_MNON_1460_1300 lab=VL}
+T {OUTN = NOT B = NOT IN} 1380 1375 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1300 0 0 {name=MPON
+l=0.13u
+w=1.2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1780 1300 1740 1300 {lab=B}
+C {devices/lab_pin.sym} 1740 1300 0 0 {name=l_MPON_1780_1300 lab=B}
+N 1820 1330 1820 1360 {lab=OUTN}
+C {devices/lab_pin.sym} 1820 1360 2 0 {name=l_MPON_1820_1330 lab=OUTN}
+N 1820 1270 1820 1240 {lab=VH}
+C {devices/lab_pin.sym} 1820 1240 2 0 {name=l_MPON_1820_1270 lab=VH}
+N 1820 1300 1860 1300 {lab=VH}
+C {devices/lab_pin.sym} 1860 1300 2 0 {name=l_MPON_1820_1300 lab=VH}
+T {} 1740 1375 0 0 0.2 0.2 {}

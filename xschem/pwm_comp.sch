@@ -1,0 +1,217 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=INN}
+C {devices/opin.sym} -400 80 0 0 {name=p3 lab=OUT}
+C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=IB}
+C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VCTL}
+C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
+T {pwm_comp: NMOS-input two-stage comparator, OUT high when INP > INN. Bias 5 uA in at IB, about 65 uA static.} -420 280 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -20 0 -60 0 {lab=IB}
+C {devices/lab_pin.sym} -60 0 0 0 {name=l_MPB_-20_0 lab=IB}
+N 20 30 20 60 {lab=IB}
+C {devices/lab_pin.sym} 20 60 2 0 {name=l_MPB_20_30 lab=IB}
+N 20 -30 20 -60 {lab=VCTL}
+C {devices/lab_pin.sym} 20 -60 2 0 {name=l_MPB_20_-30 lab=VCTL}
+N 20 0 60 0 {lab=VCTL}
+C {devices/lab_pin.sym} 60 0 2 0 {name=l_MPB_20_0 lab=VCTL}
+T {diode for the 5 uA sunk at IB} -60 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=MPB2
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 340 0 300 0 {lab=IB}
+C {devices/lab_pin.sym} 300 0 0 0 {name=l_MPB2_340_0 lab=IB}
+N 380 30 380 60 {lab=NB}
+C {devices/lab_pin.sym} 380 60 2 0 {name=l_MPB2_380_30 lab=NB}
+N 380 -30 380 -60 {lab=VCTL}
+C {devices/lab_pin.sym} 380 -60 2 0 {name=l_MPB2_380_-30 lab=VCTL}
+N 380 0 420 0 {lab=VCTL}
+C {devices/lab_pin.sym} 420 0 2 0 {name=l_MPB2_380_0 lab=VCTL}
+T {x2: 10 uA into the NMOS bias diode} 300 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNB
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 700 0 660 0 {lab=NB}
+C {devices/lab_pin.sym} 660 0 0 0 {name=l_MNB_700_0 lab=NB}
+N 740 -30 740 -60 {lab=NB}
+C {devices/lab_pin.sym} 740 -60 2 0 {name=l_MNB_740_-30 lab=NB}
+N 740 30 740 60 {lab=VSS}
+C {devices/lab_pin.sym} 740 60 2 0 {name=l_MNB_740_30 lab=VSS}
+N 740 0 780 0 {lab=VSS}
+C {devices/lab_pin.sym} 780 0 2 0 {name=l_MNB_740_0 lab=VSS}
+T {NMOS bias diode 10 uA} 660 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MNT
+l=1u
+w=6u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1060 0 1020 0 {lab=NB}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l_MNT_1060_0 lab=NB}
+N 1100 -30 1100 -60 {lab=T}
+C {devices/lab_pin.sym} 1100 -60 2 0 {name=l_MNT_1100_-30 lab=T}
+N 1100 30 1100 60 {lab=VSS}
+C {devices/lab_pin.sym} 1100 60 2 0 {name=l_MNT_1100_30 lab=VSS}
+N 1100 0 1140 0 {lab=VSS}
+C {devices/lab_pin.sym} 1140 0 2 0 {name=l_MNT_1100_0 lab=VSS}
+T {tail 30 uA: gm for 3 ns at 10 mV} 1020 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M1
+l=0.5u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1420 0 1380 0 {lab=INP}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l_M1_1420_0 lab=INP}
+N 1460 -30 1460 -60 {lab=X1}
+C {devices/lab_pin.sym} 1460 -60 2 0 {name=l_M1_1460_-30 lab=X1}
+N 1460 30 1460 60 {lab=T}
+C {devices/lab_pin.sym} 1460 60 2 0 {name=l_M1_1460_30 lab=T}
+N 1460 0 1500 0 {lab=VSS}
+C {devices/lab_pin.sym} 1500 0 2 0 {name=l_M1_1460_0 lab=VSS}
+T {NMOS pair L=0.5u, low Vth: works down to 0.45 V common mode} 1380 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M2
+l=0.5u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1780 0 1740 0 {lab=INN}
+C {devices/lab_pin.sym} 1740 0 0 0 {name=l_M2_1780_0 lab=INN}
+N 1820 -30 1820 -60 {lab=X2}
+C {devices/lab_pin.sym} 1820 -60 2 0 {name=l_M2_1820_-30 lab=X2}
+N 1820 30 1820 60 {lab=T}
+C {devices/lab_pin.sym} 1820 60 2 0 {name=l_M2_1820_30 lab=T}
+N 1820 0 1860 0 {lab=VSS}
+C {devices/lab_pin.sym} 1860 0 2 0 {name=l_M2_1820_0 lab=VSS}
+T {} 1740 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M3
+l=0.5u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -20 260 -60 260 {lab=X1}
+C {devices/lab_pin.sym} -60 260 0 0 {name=l_M3_-20_260 lab=X1}
+N 20 290 20 320 {lab=X1}
+C {devices/lab_pin.sym} 20 320 2 0 {name=l_M3_20_290 lab=X1}
+N 20 230 20 200 {lab=VCTL}
+C {devices/lab_pin.sym} 20 200 2 0 {name=l_M3_20_230 lab=VCTL}
+N 20 260 60 260 {lab=VCTL}
+C {devices/lab_pin.sym} 60 260 2 0 {name=l_M3_20_260 lab=VCTL}
+T {mirror load} -60 335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 260 0 0 {name=M4
+l=0.5u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 340 260 300 260 {lab=X1}
+C {devices/lab_pin.sym} 300 260 0 0 {name=l_M4_340_260 lab=X1}
+N 380 290 380 320 {lab=X2}
+C {devices/lab_pin.sym} 380 320 2 0 {name=l_M4_380_290 lab=X2}
+N 380 230 380 200 {lab=VCTL}
+C {devices/lab_pin.sym} 380 200 2 0 {name=l_M4_380_230 lab=VCTL}
+N 380 260 420 260 {lab=VCTL}
+C {devices/lab_pin.sym} 420 260 2 0 {name=l_M4_380_260 lab=VCTL}
+T {} 300 335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 260 0 0 {name=M5
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 700 260 660 260 {lab=X2}
+C {devices/lab_pin.sym} 660 260 0 0 {name=l_M5_700_260 lab=X2}
+N 740 290 740 320 {lab=Y}
+C {devices/lab_pin.sym} 740 320 2 0 {name=l_M5_740_290 lab=Y}
+N 740 230 740 200 {lab=VCTL}
+C {devices/lab_pin.sym} 740 200 2 0 {name=l_M5_740_230 lab=VCTL}
+N 740 260 780 260 {lab=VCTL}
+C {devices/lab_pin.sym} 780 260 2 0 {name=l_M5_740_260 lab=VCTL}
+T {second stage 20 uA: W/L 4/3 of M3 (20 vs 15 uA) for zero systematic offset} 660 335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 260 0 0 {name=M6
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1060 260 1020 260 {lab=NB}
+C {devices/lab_pin.sym} 1020 260 0 0 {name=l_M6_1060_260 lab=NB}
+N 1100 230 1100 200 {lab=Y}
+C {devices/lab_pin.sym} 1100 200 2 0 {name=l_M6_1100_230 lab=Y}
+N 1100 290 1100 320 {lab=VSS}
+C {devices/lab_pin.sym} 1100 320 2 0 {name=l_M6_1100_290 lab=VSS}
+N 1100 260 1140 260 {lab=VSS}
+C {devices/lab_pin.sym} 1140 260 2 0 {name=l_M6_1100_260 lab=VSS}
+T {sink 20 uA} 1020 335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 260 0 0 {name=MNO
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1420 260 1380 260 {lab=Y}
+C {devices/lab_pin.sym} 1380 260 0 0 {name=l_MNO_1420_260 lab=Y}
+N 1460 230 1460 200 {lab=OUT}
+C {devices/lab_pin.sym} 1460 200 2 0 {name=l_MNO_1460_230 lab=OUT}
+N 1460 290 1460 320 {lab=VSS}
+C {devices/lab_pin.sym} 1460 320 2 0 {name=l_MNO_1460_290 lab=VSS}
+N 1460 260 1500 260 {lab=VSS}
+C {devices/lab_pin.sym} 1500 260 2 0 {name=l_MNO_1460_260 lab=VSS}
+T {logic output, drives about 10 fF} 1380 335 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=MPO
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1780 260 1740 260 {lab=Y}
+C {devices/lab_pin.sym} 1740 260 0 0 {name=l_MPO_1780_260 lab=Y}
+N 1820 290 1820 320 {lab=OUT}
+C {devices/lab_pin.sym} 1820 320 2 0 {name=l_MPO_1820_290 lab=OUT}
+N 1820 230 1820 200 {lab=VCTL}
+C {devices/lab_pin.sym} 1820 200 2 0 {name=l_MPO_1820_230 lab=VCTL}
+N 1820 260 1860 260 {lab=VCTL}
+C {devices/lab_pin.sym} 1860 260 2 0 {name=l_MPO_1820_260 lab=VCTL}
+T {} 1740 335 0 0 0.2 0.2 {}
