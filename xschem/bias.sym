@@ -1,0 +1,33 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -80 -10 80 -10 80 140 -80 140 -80 -10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=EN dir=in}
+L 4 -100 10 -80 10 {}
+T {EN} -75 3 0 0 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=IB1 dir=inout}
+L 4 100 10 80 10 {}
+T {IB1} 75 3 0 1 0.2 0.2 {}
+B 5 97.5 27.5 102.5 32.5 {name=IB2 dir=inout}
+L 4 100 30 80 30 {}
+T {IB2} 75 23 0 1 0.2 0.2 {}
+B 5 97.5 47.5 102.5 52.5 {name=IB3 dir=inout}
+L 4 100 50 80 50 {}
+T {IB3} 75 43 0 1 0.2 0.2 {}
+B 5 97.5 67.5 102.5 72.5 {name=BOK dir=out}
+L 4 100 70 80 70 {}
+T {BOK} 75 63 0 1 0.2 0.2 {}
+B 5 97.5 87.5 102.5 92.5 {name=VCTL dir=inout}
+L 4 100 90 80 90 {}
+T {VCTL} 75 83 0 1 0.2 0.2 {}
+B 5 97.5 107.5 102.5 112.5 {name=VSS dir=inout}
+L 4 100 110 80 110 {}
+T {VSS} 75 103 0 1 0.2 0.2 {}
+T {@symname} -40 145 0 0 0.25 0.25 {}
+T {@name} -40 -30 0 0 0.2 0.2 {}
