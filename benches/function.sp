@@ -33,7 +33,7 @@ resr   outc 0 10m
 rload  out 0 33.3
 
 .ic v(out)=1.0 v(outc)=1.0
-.tran 0.1n 5u
+.tran 0.1n 5u 0 1n
 .control
 set num_threads=1
 save v(out) v(lx) v(xdut.pwm) v(xdut.vmid) v(xdut.run) i(vvin) i(vvctl)
@@ -43,7 +43,6 @@ meas tran vmid_mean_v avg v(xdut.vmid) from=4u to=5u
 meas tran vmid_max pp v(xdut.vmid) from=4u to=5u
 let vmid_ripple_mv = vmid_max*1000
 echo "vmid_ripple_mv = $&vmid_ripple_mv"
-let pwm_th = vdd_c/2
-meas tran pwm_pulses when v(xdut.pwm)=$&pwm_th rise=last from=4u to=5u
+write function.raw v(xdut.pwm) v(out) v(xdut.vmid)
 .endc
 .end

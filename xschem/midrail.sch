@@ -1,0 +1,234 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+
+C {devices/iopin.sym} -200 100 0 0 {name=p0 lab=VIN}
+C {devices/opin.sym} -200 140 0 0 {name=p1 lab=VMID}
+C {devices/opin.sym} -200 180 0 0 {name=p2 lab=VINOK}
+C {devices/iopin.sym} -200 220 0 0 {name=p3 lab=VCTL}
+C {devices/iopin.sym} -200 260 0 0 {name=p4 lab=VSS}
+T {midrail: VMID = VIN/2 from a push-pull sg13_hv source follower on an rhigh divider; the PMOS drain feeds RX and the shunt M2 (a flipped follower) so net sink current barely moves VMID. About 15 uA from VIN at tt. Decoupling 2 x 274 pF split to VIN and VSS (F5, F6).} -200 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 200 200 0 0 {name=RT
+w=0.5u
+l=101.5u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 200 170 2 0 {name=l2 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 200 230 2 0 {name=l3 sig_type=std_logic lab=NGN}
+T {top of divider, 300k: about 1.5 uA (VIN - VGSn - VSGp)/600k} 245 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 530 200 0 0 {name=MND
+l=1u
+w=10u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 550 170 2 0 {name=l6 sig_type=std_logic lab=NGN}
+C {devices/lab_pin.sym} 510 200 0 0 {name=l7 sig_type=std_logic lab=NGN}
+C {devices/lab_pin.sym} 550 230 2 0 {name=l8 sig_type=std_logic lab=NREF}
+C {devices/lab_pin.sym} 550 200 2 0 {name=l9 sig_type=std_logic lab=NREF}
+T {level-shift diode, isolated p-well at source (no body effect); 1/10 of MNO} 575 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 200 0 0 {name=MPD
+l=1u
+w=24u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 880 230 2 0 {name=l12 sig_type=std_logic lab=NGP}
+C {devices/lab_pin.sym} 840 200 0 0 {name=l13 sig_type=std_logic lab=NGP}
+C {devices/lab_pin.sym} 880 170 2 0 {name=l14 sig_type=std_logic lab=NREF}
+C {devices/lab_pin.sym} 880 200 2 0 {name=l15 sig_type=std_logic lab=NREF}
+T {level-shift diode, 1/10 of MPO; W 2.4x NMOS so VSG about VGS} 905 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1190 200 0 0 {name=RB
+w=0.5u
+l=101.5u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1190 170 2 0 {name=l18 sig_type=std_logic lab=NGP}
+C {devices/lab_pin.sym} 1190 230 2 0 {name=l19 sig_type=std_logic lab=VSS}
+T {bottom of divider, 300k = RT: NREF at VIN/2} 1235 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 200 0 0 {name=MNO
+l=1u
+w=100u
+ng=10
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1540 170 2 0 {name=l22 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1500 200 0 0 {name=l23 sig_type=std_logic lab=NGN}
+C {devices/lab_pin.sym} 1540 230 2 0 {name=l24 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 1540 200 2 0 {name=l25 sig_type=std_logic lab=VMID}
+T {source side, W=100u ng=10: 10x MND, about 15 uA quiescent, weak inversion} 1565 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 460 0 0 {name=MPO
+l=1u
+w=240u
+ng=24
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 490 2 0 {name=l28 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 180 460 0 0 {name=l29 sig_type=std_logic lab=NGP}
+C {devices/lab_pin.sym} 220 430 2 0 {name=l30 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 220 460 2 0 {name=l31 sig_type=std_logic lab=VMID}
+T {sink side, W=240u ng=24: 10x MPD; drain into RX} 245 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 530 460 0 0 {name=RX
+w=0.5u
+l=16.9u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 530 430 2 0 {name=l34 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 530 490 2 0 {name=l35 sig_type=std_logic lab=VSS}
+T {50k: X about 0.4 V at quiescent, M2 off; M2 turns on when MPO carries about 1.5x quiescent} 575 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 460 0 0 {name=M2
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 880 430 2 0 {name=l38 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 840 460 0 0 {name=l39 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 880 490 2 0 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 460 2 0 {name=l41 sig_type=std_logic lab=VSS}
+T {shunt sink, W=20u: carries the bridge net sink (up to about 80 uA) with a few tens of mV on VMID} 905 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1190 460 0 0 {name=CT
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=200
+spiceprefix=X}
+C {devices/lab_pin.sym} 1190 430 2 0 {name=l44 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1190 490 2 0 {name=l45 sig_type=std_logic lab=VMID}
+T {MIM 200 x 30u x 30u = 274 pF VMID-VIN (F5, F6)} 1235 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1520 460 0 0 {name=CB
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=200
+spiceprefix=X}
+C {devices/lab_pin.sym} 1520 430 2 0 {name=l48 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 1520 490 2 0 {name=l49 sig_type=std_logic lab=VSS}
+T {MIM 200 x 30u x 30u = 274 pF VMID-VSS: a VIN edge moves VMID by half} 1565 420 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 720 0 0 {name=Cw_VMID
+value=300f
+m=1}
+C {devices/lab_pin.sym} 200 690 2 0 {name=l52 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 200 750 2 0 {name=l53 sig_type=std_logic lab=VSS}
+T {estimated wire load} 245 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 530 720 0 0 {name=MNS
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 550 690 2 0 {name=l56 sig_type=std_logic lab=NS}
+C {devices/lab_pin.sym} 510 720 0 0 {name=l57 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 550 750 2 0 {name=l58 sig_type=std_logic lab=NSS}
+C {devices/lab_pin.sym} 550 720 2 0 {name=l59 sig_type=std_logic lab=VSS}
+T {VMID sense: conducts when VMID > VGS + I RS, about 0.9 V} 575 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 860 720 0 0 {name=RS
+w=0.5u
+l=101.5u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 860 690 2 0 {name=l62 sig_type=std_logic lab=NSS}
+C {devices/lab_pin.sym} 860 750 2 0 {name=l63 sig_type=std_logic lab=VSS}
+T {source degeneration 300k: sets the threshold with the pull-up current} 905 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1190 720 0 0 {name=MPU
+l=8u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1210 750 2 0 {name=l66 sig_type=std_logic lab=NS}
+C {devices/lab_pin.sym} 1170 720 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1210 690 2 0 {name=l68 sig_type=std_logic lab=VCTL}
+C {devices/lab_pin.sym} 1210 720 2 0 {name=l69 sig_type=std_logic lab=VCTL}
+T {weak pull-up, L=8u: about 1 uA from VCTL; holds NS high while VIN is absent} 1235 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1520 720 0 0 {name=MNI1
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1540 690 2 0 {name=l72 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 1500 720 0 0 {name=l73 sig_type=std_logic lab=NS}
+C {devices/lab_pin.sym} 1540 750 2 0 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1540 720 2 0 {name=l75 sig_type=std_logic lab=VSS}
+T {first inverter, L=1u: small crowbar current on the slow NS} 1565 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 980 0 0 {name=MPI1
+l=1u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 1010 2 0 {name=l78 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 180 980 0 0 {name=l79 sig_type=std_logic lab=NS}
+C {devices/lab_pin.sym} 220 950 2 0 {name=l80 sig_type=std_logic lab=VCTL}
+C {devices/lab_pin.sym} 220 980 2 0 {name=l81 sig_type=std_logic lab=VCTL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 530 980 0 0 {name=MNI2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 550 950 2 0 {name=l83 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 510 980 0 0 {name=l84 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 550 1010 2 0 {name=l85 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 550 980 2 0 {name=l86 sig_type=std_logic lab=VSS}
+T {buffer} 575 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 860 980 0 0 {name=MPI2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 880 1010 2 0 {name=l89 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 840 980 0 0 {name=l90 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 880 950 2 0 {name=l91 sig_type=std_logic lab=VCTL}
+C {devices/lab_pin.sym} 880 980 2 0 {name=l92 sig_type=std_logic lab=VCTL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1190 980 0 0 {name=MNI3
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1210 950 2 0 {name=l94 sig_type=std_logic lab=VINOK}
+C {devices/lab_pin.sym} 1170 980 0 0 {name=l95 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 1210 1010 2 0 {name=l96 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1210 980 2 0 {name=l97 sig_type=std_logic lab=VSS}
+T {output: VINOK = NOT NS} 1235 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 980 0 0 {name=MPI3
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1540 1010 2 0 {name=l100 sig_type=std_logic lab=VINOK}
+C {devices/lab_pin.sym} 1500 980 0 0 {name=l101 sig_type=std_logic lab=N2}
+C {devices/lab_pin.sym} 1540 950 2 0 {name=l102 sig_type=std_logic lab=VCTL}
+C {devices/lab_pin.sym} 1540 980 2 0 {name=l103 sig_type=std_logic lab=VCTL}
