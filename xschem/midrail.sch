@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 200 750 2 0 {name=l53 sig_type=std_logic lab=VSS}
 T {estimated wire load} 245 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 530 720 0 0 {name=MNS
 l=1u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 550 690 2 0 {name=l56 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 510 720 0 0 {name=l57 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 550 750 2 0 {name=l58 sig_type=std_logic lab=NSS}
 C {devices/lab_pin.sym} 550 720 2 0 {name=l59 sig_type=std_logic lab=VSS}
-T {VMID sense: conducts when VMID > VGS + I RS, about 0.9 V} 575 680 0 0 0.2 0.2 {}
+T {VMID sense, W=4u: conducts when VMID > VGS + I RS, 0.9 V at tt (0.75-1.0 V over corners)} 575 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 860 720 0 0 {name=RS
 w=0.5u
 l=101.5u
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 860 690 2 0 {name=l62 sig_type=std_logic lab=NSS}
 C {devices/lab_pin.sym} 860 750 2 0 {name=l63 sig_type=std_logic lab=VSS}
 T {source degeneration 300k: sets the threshold with the pull-up current} 905 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1190 720 0 0 {name=MPU
-l=8u
+l=16u
 w=0.3u
 ng=1
 m=1
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1210 750 2 0 {name=l66 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 1170 720 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1210 690 2 0 {name=l68 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 1210 720 2 0 {name=l69 sig_type=std_logic lab=VCTL}
-T {weak pull-up, L=8u: about 1 uA from VCTL; holds NS high while VIN is absent} 1235 680 0 0 0.2 0.2 {}
+T {weak pull-up, L=16u: about 0.6 uA from VCTL; holds NS high while VIN is absent} 1235 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 720 0 0 {name=MNI1
 l=1u
 w=0.3u
