@@ -56,5 +56,10 @@ unit-%:
 	  if [ $$rc -ne 0 ] || grep -qiE 'error|aborted|singular|timestep too small' run.log; then \
 	    echo "unit deck $* failed, see build/unit/$*/run.log" >&2; exit 1; fi
 
+# ---- bridge widths: P and N stacks swept apart at 30 mA, VIN 2.2 V, tt (review L5) ----
+.PHONY: sweep-bridge
+sweep-bridge: build/xschem/drv.spice build/xschem/decap.spice
+	$(PYTHON) flow/sweep_bridge.py --spiceinit $(SPICEINIT) --out build/sweep_bridge -j 3
+
 clean:
 	rm -rf build

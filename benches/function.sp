@@ -1,7 +1,14 @@
-* function: the whole converter on transistors at 30 mA, from an .ic near its
-* operating point; prints the mean output over the last microsecond and the
-* unlocked figures of the design review (PWM pulses per us, VMID mean and
-* ripple).
+* function: the whole converter on transistors at 30 mA, VREF 0.5 V.
+* Every slow state starts at its operating point (design review L2): OUT on
+* the capacitor (ESR node at 0 V), VC at the HOLD level where the start
+* sequence holds it, the Type-III capacitors at their DC voltages, VMID at
+* VIN/2. No latch or logic node is set: EN rises at 5 ns, the controller is
+* reset by BOK and runs its start proof (about 0.6 us), so OUT starts 35 mV
+* above 1.0 V to land near 1.0 V when RUN rises (30 mA from 470 nF for 0.55 us).
+* Figures: mean output over the last 0.5 us (function.vout_v); the post script
+* adds PWM pulses per us and ripple; the deck prints the design review's
+* unlocked figures: both dead times at the bridge gates (F3), VMID mean and
+* ripple (F5), each lv bridge device's largest terminal-pair voltage (F4).
 .include $ROOT/spice/yuccabuck.spice
 .include $ROOT/build/ctrl/yuccabuck_ctrl.spice
 .param vin=2.2
@@ -25,24 +32,54 @@ rvref  vref_src vref 1k
 xdut   vin 0 vctl lx out vref clk en yuccabuck
 
 * ---- off-die coil and capacitor, load 30 mA -----------------------------------
-lcoil  lx lxr 1u ic=30m
+lcoil  lx lxr 1u
 rdcr   lxr out 0.3
 rq     lx lxr 2.5k
 cout   out outc 470n
 resr   outc 0 10m
 rload  out 0 33.3
 
-.ic v(out)=1.0 v(outc)=1.0
-.tran 0.1n 5u 0 1n
+* slow states only (no latch or logic node)
+.ic v(out)=1.035 v(outc)=0 v(xdut.vc)={7*vdd/12} v(xdut.fbn)=0.5
++ v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.vmid)={vin/2}
+.tran 0.1n 3u 0 1n
 .control
 set num_threads=1
-save v(out) v(lx) v(xdut.pwm) v(xdut.vmid) v(xdut.run) i(vvin) i(vvctl)
+save v(out) v(clk) v(xdut.pwm) v(xdut.vmid) v(xdut.run) v(xdut.vc) v(lx)
++ v(xdut.gp) v(xdut.gn) v(xdut.gpi) v(xdut.gni) v(vin) v(xdut.xbridge.pi) v(xdut.xbridge.ni)
++ i(vvin) i(vvctl) i(lcoil) v(vin_src) v(vctl_src)
 run
-meas tran vout_v avg v(out) from=4u to=5u
-meas tran vmid_mean_v avg v(xdut.vmid) from=4u to=5u
-meas tran vmid_max pp v(xdut.vmid) from=4u to=5u
-let vmid_ripple_mv = vmid_max*1000
+meas tran vout_v avg v(out) from=2.5u to=3u
+meas tran vmid_mean_v avg v(xdut.vmid) from=2.5u to=3u
+meas tran vmid_pp pp v(xdut.vmid) from=2.5u to=3u
+let vmid_ripple_mv = vmid_pp*1000
 echo "vmid_ripple_mv = $&vmid_ripple_mv"
-write function.raw v(xdut.pwm) v(out) v(xdut.vmid)
+meas tran t_run_us when v(xdut.run)={vdd/2} rise=1
+* dead times at the bridge gates, last cycle before 3 us (gate thresholds:
+* GP at VIN - 0.5 V is P off/on, GN at 0.5 V is N on/off)
+meas tran t_gn_off when v(xdut.gn)=0.5 fall=last
+meas tran t_gp_on when v(xdut.gp)={vin-0.5} fall=last
+meas tran t_gp_off when v(xdut.gp)={vin-0.5} rise=last
+meas tran t_gn_on when v(xdut.gn)=0.5 rise=last
+let dt_ls_hs_ns = (t_gp_on - t_gn_off)*1e9
+let dt_hs_ls_ns = (t_gn_on - t_gp_off)*1e9
+echo "dt_ls_hs_ns = $&dt_ls_hs_ns"
+echo "dt_hs_ls_ns = $&dt_hs_ls_ns"
+* largest terminal-pair voltages of the lv bridge devices (F4), last 1 us
+let vmp1 = v(vin) - v(xdut.xbridge.pi)
+let vmp2 = v(xdut.xbridge.pi) - v(lx)
+let vmn2 = v(lx) - v(xdut.xbridge.ni)
+let vmn1 = v(xdut.xbridge.ni)
+let vgmp2 = v(xdut.xbridge.pi) - v(xdut.vmid)
+let vgdmp2 = v(xdut.vmid) - v(lx)
+let vgdmn2 = v(lx) - v(xdut.vmid)
+meas tran mp1_vds_max max vmp1 from=2u to=3u
+meas tran mp2_vds_max max vmp2 from=2u to=3u
+meas tran mn2_vds_max max vmn2 from=2u to=3u
+meas tran mn1_vds_max max vmn1 from=2u to=3u
+meas tran mp2_vdg_max max vgdmp2 from=2u to=3u
+meas tran mn2_vdg_max max vgdmn2 from=2u to=3u
+meas tran icoil_ma avg i(lcoil) from=2.5u to=3u
+write function.raw v(xdut.pwm) v(out) v(clk) v(vin_src) i(vvin) v(vctl_src) i(vvctl)
 .endc
 .end

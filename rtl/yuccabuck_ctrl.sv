@@ -14,6 +14,11 @@
 // PWM (design-review F1): cleared when RST rises (each CLK edge); set when RST
 //   falls if TRIP is low and RUN is high; cleared when TRIP rises. Duty spans
 //   0 to 90 % with no minimum on-time beyond the comparator's.
+// Clock gating: the start sequence's registers (synchroniser, proof, window,
+//   RUN's set) need CLK and RST only until the start is granted or refused.
+//   Two kit clock-gate cells (sg13g2_lgcp_1) stop both clocks from then until
+//   EN falls, so that while switching only the PWM flop toggles with RST: less
+//   VCTL current, and fewer logic edges for the converter's transient decks.
 module yuccabuck_ctrl #(
     parameter int PROOF_CYCLES = 8,
     parameter int START_WINDOW = 32
@@ -39,7 +44,16 @@ module yuccabuck_ctrl #(
   logic en_clr_n;
   assign en_clr_n = EN & BOK;
   logic en_s1, en_s2;
-  always_ff @(posedge CLK or negedge en_clr_n)
+
+  // ---- gated clocks of the start sequence ----------------------------------
+  // seq_on: the start is neither granted nor refused yet. The gate cells latch
+  // it while their clock is low, so the gated clocks never glitch.
+  logic started, expired, seq_on, gclk, grst;
+  assign seq_on = ~(started | expired);
+  sg13g2_lgcp_1 u_cg_clk (.GCLK(gclk), .CLK(CLK), .GATE(seq_on));
+  sg13g2_lgcp_1 u_cg_rst (.GCLK(grst), .CLK(RST), .GATE(seq_on));
+
+  always_ff @(posedge gclk or negedge en_clr_n)
     if (!en_clr_n) begin
       en_s1 <= 1'b0;
       en_s2 <= 1'b0;
@@ -54,11 +68,11 @@ module yuccabuck_ctrl #(
   // the cycle before; sampled low one RST later shows that TRIP fell.
   logic trip_q;          // TRIP at this CLK edge
   logic trip_low_seen;   // TRIP seen low during RST of this cycle
-  always_ff @(posedge CLK or negedge en_clr_n)
+  always_ff @(posedge gclk or negedge en_clr_n)
     if (!en_clr_n) trip_q <= 1'b0;
     else           trip_q <= TRIP;
 
-  always_ff @(negedge RST or negedge en_clr_n)
+  always_ff @(negedge grst or negedge en_clr_n)
     if (!en_clr_n) trip_low_seen <= 1'b0;
     else           trip_low_seen <= ~TRIP;
 
@@ -69,8 +83,6 @@ module yuccabuck_ctrl #(
   // within START_WINDOW cycles of the synchronised EN is refused the same way.
   logic [3:0] proof;
   logic [5:0] window;
-  logic       started;
-  logic       expired;
   logic       run_q;
   logic       good_cycle;
   logic       grant;
@@ -78,7 +90,7 @@ module yuccabuck_ctrl #(
   assign expired    = (window == 6'(START_WINDOW));
   assign grant      = en_s2 & ~started & ~expired & (proof == 4'(PROOF_CYCLES));
 
-  always_ff @(posedge CLK or negedge en_clr_n)
+  always_ff @(posedge gclk or negedge en_clr_n)
     if (!en_clr_n) begin
       proof   <= '0;
       window  <= '0;
@@ -95,7 +107,9 @@ module yuccabuck_ctrl #(
   // or BOK falls.
   logic run_clr_n;
   assign run_clr_n = ~ok_n;
-  always_ff @(posedge CLK or negedge run_clr_n)
+  // RUN is set at the same gclk edge as `started`, the last edge the gate
+  // passes, so it may share the gated clock.
+  always_ff @(posedge gclk or negedge run_clr_n)
     if (!run_clr_n)  run_q <= 1'b0;
     else if (grant)  run_q <= 1'b1;
 

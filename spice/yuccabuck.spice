@@ -10,7 +10,8 @@
 .subckt yuccabuck VIN VSS VCTL LX FB VREF CLK EN
 
 * ---- supplies: die decoupling and the mid rail -------------------------------
-xdecap   VIN VSS decap
+* die decoupling: VIN-VSS beside the bridge, VCTL-VSS for the control blocks
+xdecap   VIN VSS VCTL decap
 xmid     VIN VMID VINOK VCTL VSS midrail
 
 * ---- bias, ramp, error amplifier, network, comparator (VCTL domain) ---------

@@ -1,7 +1,9 @@
 """Tests of the project's measurement code (yuccameas)."""
+import os
 import shutil
 import struct
 import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -10,6 +12,7 @@ from yuccameas import raw, wave, post
 
 import pathlib
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parent.parent
 
 
 def write_raw(path, names, data, npoints=None):
@@ -17,7 +20,8 @@ def write_raw(path, names, data, npoints=None):
     n = data.shape[0] if npoints is None else npoints
     head = ["Title: test", "Date: -", "Plotname: Transient Analysis", "Flags: real",
             f"No. Variables: {len(names)}", f"No. Points: {n}", "Variables:"]
-    head += [f"\t{k}\t{nm}\t{'time' if k == 0 else 'voltage'}" for k, nm in enumerate(names)]
+    kinds = ["time"] + ["current" if nm.startswith("i(") else "voltage" for nm in names[1:]]
+    head += [f"\t{k}\t{nm}\t{kd}" for k, (nm, kd) in enumerate(zip(names, kinds))]
     head += ["Binary:"]
     with open(path, "wb") as f:
         f.write(("\n".join(head) + "\n").encode())
@@ -82,6 +86,48 @@ def test_settle_overshoot_counts():
     assert wave.settle_time(t, y, 1.0, 0.02, 0.0) == pytest.approx(3.5e-6, abs=2e-9)
 
 
+def test_settle_interpolates_uneven_steps():
+    # coarse, uneven steps: the last exit (0.98 V) lies between 2 us and 6 us,
+    # at 5.2 us on the straight line between them, not at the next sample
+    t = np.array([0, 1e-6, 2e-6, 6e-6, 10e-6])
+    y = np.array([0.0, 0.5, 0.9, 1.0, 1.0])
+    assert wave.settle_time(t, y, 1.0, 0.02, 0.0) == pytest.approx(5.2e-6, abs=1e-15)
+
+
+def test_settle_exit_from_above_uses_upper_edge():
+    t = np.array([0, 1e-6, 3e-6, 5e-6])
+    y = np.array([1.0, 1.1, 1.0, 1.0])     # passes 1.02 at 2.6 us on the way down
+    assert wave.settle_time(t, y, 1.0, 0.02, 0.0) == pytest.approx(2.6e-6, abs=1e-15)
+
+
+def test_settle_start_between_samples():
+    # t_start at 3 us inside a 2..6 us step: the value there is interpolated (0.925 V)
+    t = np.array([0, 2e-6, 6e-6, 10e-6])
+    y = np.array([0.9, 0.9, 1.0, 1.0])
+    assert wave.settle_time(t, y, 1.0, 0.02, 3e-6) == pytest.approx(2.2e-6, abs=1e-15)
+
+
+def test_settle_last_of_two_excursions_both_orders():
+    # the later excursion sets the time, whether it is the larger or not
+    t = np.linspace(0, 10e-6, 10001)
+    early = (t > 2e-6) & (t < 2.5e-6)
+    late = (t > 5e-6) & (t < 5.2e-6)
+    for a, b in ((1.06, 0.97), (0.97, 1.06)):
+        y = np.ones_like(t)
+        y[early], y[late] = a, b
+        assert wave.settle_time(t, y, 1.0, 0.02, 0.0) == pytest.approx(5.2e-6, abs=2e-9)
+
+
+def test_peak_to_peak_both_orders_and_window():
+    t = np.linspace(0, 4e-6, 4001)
+    for up, down in ((1.5e-6, 2.5e-6), (2.5e-6, 1.5e-6)):
+        y = np.ones_like(t)
+        y[np.abs(t - up) < 1e-8] = 1.012
+        y[np.abs(t - down) < 1e-8] = 0.995
+        y[t < 0.5e-6] = 0.0                # outside the window: not counted
+        assert wave.peak_to_peak(t, y, 1e-6, 3e-6) == pytest.approx(0.017, abs=1e-12)
+
+
 def test_settle_not_settled_fails():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(wave.MeasureError):
@@ -119,6 +165,29 @@ def test_worst_max_both_orders():
     assert wave.worst(b, "max") == ("ss_cold", 25.0)
 
 
+def test_worst_negative_values_both_orders():
+    a = {"tt": -2.0, "ss_cold": 5.0}
+    b = dict(reversed(list(a.items())))
+    assert wave.worst(a, "max") == ("ss_cold", 5.0)
+    assert wave.worst(b, "max") == ("ss_cold", 5.0)
+    assert wave.worst(a, "min") == ("tt", -2.0)
+    assert wave.worst(b, "min") == ("tt", -2.0)
+
+
+def test_worst_refuses_nan_both_orders():
+    # max() with a NaN key answers by order; a missing figure must fail instead
+    a = {"tt": float("nan"), "ss_cold": 25.0}
+    b = dict(reversed(list(a.items())))
+    for d in (a, b):
+        with pytest.raises(wave.MeasureError, match="tt"):
+            wave.worst(d, "max")
+
+
+def test_worst_refuses_empty():
+    with pytest.raises(wave.MeasureError):
+        wave.worst({}, "min")
+
+
 def test_worst_refuses_bad_sense():
     with pytest.raises(wave.MeasureError):
         wave.worst({"tt": 1.0}, "typ")
@@ -152,11 +221,18 @@ def test_raw_missing_fails(tmp_path):
         raw.read(tmp_path / "none.raw")
 
 
+def test_raw_count_not_a_number_fails(tmp_path):
+    p = tmp_path / "n.raw"
+    p.write_bytes(b"Title: x\nNo. Variables: two\nNo. Points: 3\nVariables:\n")
+    with pytest.raises(raw.RawError, match="not a number"):
+        raw.read(p)
+
+
 def test_post_exits_nonzero_on_truncated(tmp_path, monkeypatch, capsys):
     p = tmp_path / "function.raw"
     write_raw(p, ["time", "v(xdut.pwm)"], np.zeros((3, 2)), npoints=9)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["post", "function"]) == 1
+    assert post.main(["post", "function", "--t0", "0", "--t1", "1e-9"]) == 1
     assert "truncated" in capsys.readouterr().err
 
 
@@ -168,3 +244,311 @@ def test_raw_reads_real_ngspice_file(tmp_path):
     t, out = v["time"], v["v(out)"]
     # RC step: 63.2 % at one time constant (1 us)
     assert np.interp(1e-6, t, out) == pytest.approx(1 - np.exp(-1), abs=0.01)
+
+
+# ---- post benches, run as the sign-off tool runs them ---------------------------
+def run_post(folder, *args, vdd=None):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    env.pop("SIGNOFF_VDD", None)
+    if vdd is not None:
+        env["SIGNOFF_VDD"] = vdd
+    return subprocess.run([sys.executable, "-m", "yuccameas.post", *args],
+                          cwd=ROOT, env=env, capture_output=True, text=True)
+
+
+def figures(r):
+    """The 'name = number' lines of a post run that passed."""
+    assert r.returncode == 0, r.stderr
+    out = {}
+    for line in r.stdout.splitlines():
+        name, eq, value = line.partition(" = ")
+        assert eq, line
+        out[name] = float(value)
+    return out
+
+
+def failed(r, *words):
+    assert r.returncode != 0
+    assert " = " not in r.stdout           # no figure from a run that failed
+    assert r.stderr.strip()
+    for w in words:
+        assert w in r.stderr, r.stderr
+
+
+def put(folder, bench, vectors):
+    names = list(vectors)
+    write_raw(folder / f"{bench}.raw", names, np.column_stack([vectors[n] for n in names]))
+
+
+# -- function
+def function_vectors():
+    n = np.arange(25001)                   # 0.1 ns steps, 500 to a 50 ns cycle
+    t = n * 1e-10
+    pwm = 1.2 * (n % 500 < 200)            # 20 MHz, 40 % duty, 0..1.2 V
+    out = 1.0 + 0.005 * np.sin(2 * np.pi * 20e6 * t)
+    out[t < 0.5e-6] = 0.8                  # before the window: not counted
+    return {"time": t, "v(xdut.pwm)": pwm, "v(out)": out}
+
+
+def test_function_known_answer(tmp_path):
+    put(tmp_path, "function", function_vectors())
+    f = figures(run_post(tmp_path, "function", "--t0", "1.01e-6", "--t1", "2.01e-6"))
+    assert f["pwm_per_us"] == 20           # rising edges only: not 40
+    assert f["vout_ripple_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_function_threshold_is_half_vctl(tmp_path):
+    put(tmp_path, "function", function_vectors())
+    window = ("--t0", "1.01e-6", "--t1", "2.01e-6")
+    assert figures(run_post(tmp_path, "function", *window, vdd="2.0"))["pwm_per_us"] == 20
+    # a 1.2 V PWM never reaches 1.5 V
+    assert figures(run_post(tmp_path, "function", *window, vdd="3.0"))["pwm_per_us"] == 0
+
+
+def test_function_needs_its_window(tmp_path):
+    put(tmp_path, "function", function_vectors())
+    failed(run_post(tmp_path, "function"), "--t0")
+    failed(run_post(tmp_path, "function", "--t0", "1e-6", "--t1", "9e-6"), "outside data")
+    failed(run_post(tmp_path, "function", "--t0", "1e-6", "--t1", "2e-6", vdd="x"), "SIGNOFF_VDD")
+
+
+def test_function_missing_vector(tmp_path):
+    v = function_vectors()
+    del v["v(xdut.pwm)"]
+    put(tmp_path, "function", v)
+    failed(run_post(tmp_path, "function", "--t0", "1e-6", "--t1", "2e-6"), "v(xdut.pwm)")
+
+
+# -- efficiency
+def efficiency_vectors(vctl_sign=1.0, load=False):
+    # VIN draws 90 mA for the first 20 ns of each 50 ns cycle (36 mW mean at
+    # 2.2 V), VCTL 1 mA (1.2 mW), 1.0 V on 33.33 ohm (30 mW): 80.645 %
+    n = np.arange(20001)                   # 0.1 ns steps, 500 to a 50 ns cycle
+    t = n * 1e-10
+    clk = 1.2 * (n % 500 < 250)
+    on = n % 500 < 200
+    v = {"time": t, "v(out)": np.ones_like(t), "v(clk)": clk,
+         "v(vin_src)": np.full_like(t, 2.2), "i(vvin)": np.where(on, -0.036 / 2.2 / 0.4, 0.0),
+         "v(vctl_src)": np.full_like(t, 1.2), "i(vvctl)": np.full_like(t, -1e-3 * vctl_sign)}
+    if load:
+        v["i(vload)"] = np.full_like(t, 0.03)
+    return v
+
+
+EFF = 100 * 30 / 37.2
+
+
+def test_efficiency_known_answer_counts_vctl(tmp_path):
+    put(tmp_path, "efficiency", efficiency_vectors())
+    # a window that is not whole cycles: the figures come from the whole cycles in it
+    f = figures(run_post(tmp_path, "efficiency", "--t0", "0.51e-6", "--t1", "1.53e-6",
+                         "--rload", "33.333333333"))
+    assert f["eff_pct"] == pytest.approx(EFF, rel=1e-4)
+    assert f["pout_mw"] == pytest.approx(30.0, rel=1e-4)
+    assert f["pin_vin_mw"] == pytest.approx(36.0, rel=1e-4)
+    assert f["pin_vctl_mw"] == pytest.approx(1.2, rel=1e-4)
+    assert f["eff_cycles"] == 19         # edges at 0.55 .. 1.50 us
+
+
+def test_efficiency_load_current_vector(tmp_path):
+    put(tmp_path, "efficiency", efficiency_vectors(load=True))
+    f = figures(run_post(tmp_path, "efficiency", "--t0", "0.51e-6", "--t1", "1.53e-6"))
+    assert f["eff_pct"] == pytest.approx(EFF, rel=1e-4)
+    assert f["pout_mw"] == pytest.approx(30.0, rel=1e-4)
+
+
+def test_efficiency_load_once(tmp_path):
+    put(tmp_path, "efficiency", efficiency_vectors(load=True))
+    failed(run_post(tmp_path, "efficiency", "--t0", "0.5e-6", "--t1", "1.5e-6",
+                    "--rload", "33.3"), "twice")
+    put(tmp_path, "efficiency", efficiency_vectors())
+    failed(run_post(tmp_path, "efficiency", "--t0", "0.5e-6", "--t1", "1.5e-6"), "no load")
+    failed(run_post(tmp_path, "efficiency", "--t0", "0.5e-6", "--t1", "1.5e-6",
+                    "--rload", "0"), "not positive")
+
+
+def test_efficiency_refuses_vctl_taking_power_back(tmp_path):
+    # a VCTL current of the wrong sign would lift the figure above 80.645 %
+    put(tmp_path, "efficiency", efficiency_vectors(vctl_sign=-1.0))
+    failed(run_post(tmp_path, "efficiency", "--t0", "0.5e-6", "--t1", "1.5e-6",
+                    "--rload", "33.3"), "takes power back")
+
+
+def test_efficiency_needs_two_clock_edges(tmp_path):
+    put(tmp_path, "efficiency", efficiency_vectors())
+    failed(run_post(tmp_path, "efficiency", "--t0", "0.51e-6", "--t1", "0.55e-6",
+                    "--rload", "33.3"), "clock edges")
+
+
+def test_efficiency_on_real_ngspice_file(tmp_path):
+    shutil.copy(CASES / "efficiency_rc.sp", tmp_path)
+    r = subprocess.run(["ngspice", "-b", "efficiency_rc.sp"], cwd=tmp_path,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    window = ("--t0", "0.1e-6", "--t1", "1.1e-6")
+    f = figures(run_post(tmp_path, "efficiency", *window))        # i(vload) saved
+    assert f["eff_pct"] == pytest.approx(100 * 20 / 46.4, abs=0.01)
+    assert f["pin_vctl_mw"] == pytest.approx(2.4, abs=0.001)
+    (tmp_path / "efficiency_r.raw").replace(tmp_path / "efficiency.raw")
+    f = figures(run_post(tmp_path, "efficiency", *window, "--rload", "50"))
+    assert f["eff_pct"] == pytest.approx(100 * 20 / 46.4, abs=0.01)
+
+
+# -- load step
+TS = 2e-6
+
+
+def bump(t, at, depth, width=0.1e-6):
+    return depth * np.exp(-((t - at) / width) ** 2 / 2)
+
+
+def exit_after(at, depth, band=0.02, width=0.1e-6):
+    """Where a Gaussian bump of the given depth re-enters the band."""
+    return at + width * np.sqrt(2 * np.log(depth / band))
+
+
+def test_loadstep_known_dip(tmp_path):
+    t = np.linspace(0, 10e-6, 10001)
+    x = np.clip(t - TS, 0, None) / 0.3e-6
+    out = 1.0 - 0.025 * x * np.exp(1 - x)   # 25 mV dip at 0.3 us after the step
+    put(tmp_path, "loadstep", {"time": t, "v(out)": out})
+    f = figures(run_post(tmp_path, "loadstep", "--t-step", str(TS)))
+    assert f["undershoot_mv"] == pytest.approx(25.0, abs=0.1)
+    assert f["vbefore_v"] == pytest.approx(1.0, abs=1e-9)
+    assert f["vfinal_v"] == pytest.approx(1.0, abs=1e-9)
+    # back within 20 mV where x exp(1 - x) = 0.8 with x > 1
+    lo, hi = 1.0, 5.0
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if mid * np.exp(1 - mid) > 0.8 else (lo, mid)
+    assert f["recovery_us"] == pytest.approx(0.3 * lo, abs=2e-3)
+
+
+def test_loadstep_two_dips_both_orders(tmp_path):
+    t = np.linspace(0, 10e-6, 20001)
+    for d1, d2 in ((0.025, 0.030), (0.030, 0.025)):
+        out = 1.0 - bump(t, 3e-6, d1) - bump(t, 5e-6, d2)
+        put(tmp_path, "loadstep", {"time": t, "v(out)": out})
+        f = figures(run_post(tmp_path, "loadstep", "--t-step", str(TS)))
+        assert f["undershoot_mv"] == pytest.approx(30.0, abs=0.1)
+        assert f["recovery_us"] == pytest.approx(1e6 * (exit_after(5e-6, d2) - TS), abs=2e-3)
+
+
+def test_loadstep_no_dip_reads_zero_or_negative(tmp_path):
+    t = np.linspace(0, 10e-6, 10001)
+    flat = np.ones_like(t)
+    put(tmp_path, "loadstep", {"time": t, "v(out)": flat})
+    f = figures(run_post(tmp_path, "loadstep", "--t-step", str(TS)))
+    assert f["undershoot_mv"] == 0 and f["recovery_us"] == 0
+    # 0.98 -> 1.0 V ramp before the step (mean 0.99 V), a rise after it
+    rise = np.where(t < TS, 1.0 - 0.02 * (TS - t) / 0.5e-6,
+                    1.0 + 0.01 * (1 - np.exp(-(t - TS) / 0.5e-6)))
+    put(tmp_path, "loadstep", {"time": t, "v(out)": rise})
+    f = figures(run_post(tmp_path, "loadstep", "--t-step", str(TS)))
+    assert f["undershoot_mv"] == pytest.approx(-10.0, abs=0.1)
+    assert f["vbefore_v"] == pytest.approx(0.99, abs=1e-4)
+
+
+def test_loadstep_fails_outside_band_at_end(tmp_path):
+    t = np.linspace(0, 10e-6, 10001)
+    out = np.where(t < 9e-6, 1.0, 1.0 - 0.1 * (t - 9e-6) / 1e-6)   # falls off at the end
+    put(tmp_path, "loadstep", {"time": t, "v(out)": out})
+    failed(run_post(tmp_path, "loadstep", "--t-step", str(TS)), "outside")
+
+
+def test_loadstep_windows_must_fit(tmp_path):
+    t = np.linspace(0, 10e-6, 10001)
+    put(tmp_path, "loadstep", {"time": t, "v(out)": np.ones_like(t)})
+    failed(run_post(tmp_path, "loadstep", "--t-step", "0.3e-6"), "outside data")
+    failed(run_post(tmp_path, "loadstep", "--t-step", str(TS), "--t-final-window", "9e-6"),
+           "final window")
+
+
+# -- start-up
+TEN = 1e-6
+
+
+def test_startup_known_answer(tmp_path):
+    # y = 1 - (1 - x/2) exp(-x), x = (t - TEN)/0.5 us: peak 1 + exp(-3)/2 at x = 3,
+    # leaves 1.02 for the last time where (x/2 - 1) exp(-x) = 0.02
+    t = np.linspace(0, 20e-6, 40001)
+    x = np.clip(t - TEN, 0, None) / 0.5e-6
+    out = 1 - (1 - x / 2) * np.exp(-x)
+    put(tmp_path, "startup", {"time": t, "v(out)": out})
+    f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN)))
+    assert f["peak_v"] == pytest.approx(1 + np.exp(-3) / 2, abs=1e-5)
+    lo, hi = 3.0, 10.0
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if (mid / 2 - 1) * np.exp(-mid) > 0.02 else (lo, mid)
+    assert f["settle_us"] == pytest.approx(0.5 * lo, abs=1e-3)
+    assert f["vfinal_v"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_startup_from_below(tmp_path):
+    t = np.linspace(0, 10e-6, 100001)
+    out = np.where(t < TEN, 0.0, 1 - np.exp(-(t - TEN) / 1e-6))
+    put(tmp_path, "startup", {"time": t, "v(out)": out})
+    f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN), "--t-final-window", "0.1e-6"))
+    # the mean of the last 0.1 us is 1 - 0.13 mV: the band edge moves with it
+    final = 1 - np.exp(-9) * (np.exp(0.1) - 1) / 0.1
+    assert f["settle_us"] == pytest.approx(-np.log(1 - (final - 0.02)), abs=1e-4)
+
+
+def test_startup_two_overshoots_both_orders(tmp_path):
+    t = np.linspace(0, 10e-6, 20001)
+    rise = np.clip((t - TEN) / 0.5e-6, 0, 1)   # and a glitch before enable, not counted
+    for h1, h2 in ((0.045, 0.03), (0.03, 0.045)):
+        out = rise + bump(t, 3e-6, h1) + bump(t, 5e-6, h2) + bump(t, 0.5e-6, 1.2)
+        put(tmp_path, "startup", {"time": t, "v(out)": out})
+        f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN)))
+        assert f["peak_v"] == pytest.approx(1.045, abs=1e-4)
+        assert f["settle_us"] == pytest.approx(1e6 * (exit_after(5e-6, h2) - TEN), abs=2e-3)
+
+
+def test_startup_refuses_no_start(tmp_path):
+    t = np.linspace(0, 10e-6, 1001)
+    put(tmp_path, "startup", {"time": t, "v(out)": np.zeros_like(t)})
+    failed(run_post(tmp_path, "startup", "--t-en", str(TEN)), "no start-up")
+
+
+# -- every bench refuses a missing, truncated or garbled raw file
+BENCHES = {
+    "function": (["v(xdut.pwm)", "v(out)"], ["--t0", "1e-6", "--t1", "2e-6"]),
+    "efficiency": (["v(out)", "v(clk)", "v(vin_src)", "i(vvin)", "v(vctl_src)", "i(vvctl)"],
+                   ["--t0", "1e-6", "--t1", "2e-6", "--rload", "33.3"]),
+    "loadstep": (["v(out)"], ["--t-step", "1e-6"]),
+    "startup": (["v(out)"], ["--t-en", "1e-6"]),
+}
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_post_missing_raw(tmp_path, bench):
+    failed(run_post(tmp_path, bench, *BENCHES[bench][1]), f"{bench}.raw", "No such file")
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_post_truncated_raw(tmp_path, bench):
+    names = ["time"] + BENCHES[bench][0]
+    data = np.column_stack([np.linspace(0, 3e-6, 301)] + [np.ones(301)] * (len(names) - 1))
+    write_raw(tmp_path / f"{bench}.raw", names, data, npoints=3001)
+    failed(run_post(tmp_path, bench, *BENCHES[bench][1]), "truncated")
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_post_garbled_header(tmp_path, bench):
+    names = ["time"] + BENCHES[bench][0]
+    p = tmp_path / f"{bench}.raw"
+    write_raw(p, names, np.zeros((301, len(names))))
+    p.write_bytes(p.read_bytes().replace(b"No. Points: 301", b"No. Points: 3O1"))
+    failed(run_post(tmp_path, bench, *BENCHES[bench][1]), "not a number")
+
+
+@pytest.mark.parametrize("bench", BENCHES)
+def test_post_garbled_data(tmp_path, bench):
+    # bytes of the data replaced: time runs backwards
+    names = ["time"] + BENCHES[bench][0]
+    data = np.column_stack([np.linspace(0, 3e-6, 301)] + [np.ones(301)] * (len(names) - 1))
+    data[150, 0] = -1.0
+    write_raw(tmp_path / f"{bench}.raw", names, data)
+    failed(run_post(tmp_path, bench, *BENCHES[bench][1]), "garbled")

@@ -37,3 +37,14 @@ def test_garbled_netlist_fails(tmp_path):
     bad.write_text("module x(A); input A; this is not verilog; endmodule\n")
     r = run(bad, CASES / "kit_cells.spice", tmp_path / "o.spice")
     assert r.returncode != 0
+
+
+def test_every_net_gets_a_wire_load_by_fanout(tmp_path):
+    out = tmp_path / "small.spice"
+    r = run(CASES / "ctrl_small.v", CASES / "kit_cells.spice", out)
+    assert r.returncode == 0, r.stderr
+    caps = {l.split()[1]: l.split()[3] for l in out.read_text().splitlines()
+            if l.startswith("Cw_")}
+    # Z (the nand output, aliased from n1) has two pins: 1 fF + 2 x 0.5 fF;
+    # A, B and Y one pin each; no load on the rails
+    assert caps == {"A": "1.50f", "B": "1.50f", "Y": "1.50f", "Z": "2.00f"}

@@ -15,11 +15,11 @@ C {devices/opin.sym} -200 340 0 0 {name=p6 lab=GP}
 C {devices/opin.sym} -200 380 0 0 {name=p7 lab=GN}
 C {devices/ipin.sym} -200 420 0 0 {name=p8 lab=HSK}
 T {Cascode bridge: P stack MP1+MP2, N stack MN2+MN1, inner gates on VMID = VIN/2.} 150 0 0 0 0.25 0.25 {}
-T {Widths at the minimum of conduction plus gating loss at 30 mA, VIN 2.2 V (sweep deck).} 150 30 0 0 0.25 0.25 {}
+T {Widths at the minimum of the bridge's whole loss (conduction, gating, LX and inner-node charge) at 30 mA, VIN 2.2 V, tt: make sweep-bridge, least at 3529u with both stacks equal, rounded up to 3600u toward ss 85 C.} 150 30 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MP1
 l=0.13u
-w=6000u
-ng=600
+w=3600u
+ng=360
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -27,11 +27,11 @@ C {devices/lab_pin.sym} 220 230 2 0 {name=l3 sig_type=std_logic lab=PI}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l4 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 220 170 2 0 {name=l5 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 220 200 2 0 {name=l6 sig_type=std_logic lab=VIN}
-T {W=6000u ng=600: with MP2 0.78 ohm at VGS 1.1 V} 245 160 0 0 0.2 0.2 {}
+T {W=3600u ng=360: with MP2 1.29 ohm at VGS 1.1 V (budget 1.5)} 245 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 530 200 0 0 {name=MP2
 l=0.13u
-w=6000u
-ng=600
+w=3600u
+ng=360
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -39,11 +39,11 @@ C {devices/lab_pin.sym} 550 230 2 0 {name=l9 sig_type=std_logic lab=LX}
 C {devices/lab_pin.sym} 510 200 0 0 {name=l10 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 550 170 2 0 {name=l11 sig_type=std_logic lab=PI}
 C {devices/lab_pin.sym} 550 200 2 0 {name=l12 sig_type=std_logic lab=PI}
-T {cascode, W=6000u; own n-well at PI: |VDB| <= VIN/2} 575 160 0 0 0.2 0.2 {}
+T {cascode, W=3600u; own n-well at PI: |VDB| <= VIN/2} 575 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 200 0 0 {name=MN2
 l=0.13u
-w=6000u
-ng=600
+w=3600u
+ng=360
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -51,11 +51,11 @@ C {devices/lab_pin.sym} 880 170 2 0 {name=l15 sig_type=std_logic lab=LX}
 C {devices/lab_pin.sym} 840 200 0 0 {name=l16 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 880 230 2 0 {name=l17 sig_type=std_logic lab=NI}
 C {devices/lab_pin.sym} 880 200 2 0 {name=l18 sig_type=std_logic lab=NI}
-T {cascode, W=6000u; isolated p-well at NI} 905 160 0 0 0.2 0.2 {}
+T {cascode, W=3600u; isolated p-well at NI} 905 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1190 200 0 0 {name=MN1
 l=0.13u
-w=6000u
-ng=600
+w=3600u
+ng=360
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -63,11 +63,11 @@ C {devices/lab_pin.sym} 1210 170 2 0 {name=l21 sig_type=std_logic lab=NI}
 C {devices/lab_pin.sym} 1170 200 0 0 {name=l22 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 1210 230 2 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1210 200 2 0 {name=l24 sig_type=std_logic lab=VSS}
-T {W=6000u = MP1: GN charge equals GP charge (F5); stack 0.25 ohm} 1235 160 0 0 0.2 0.2 {}
+T {W=3600u = MP1: GN charge 6.6 pC against GP 6.1 pC, VMID net 10 uA (F5); stack 0.38 ohm} 1235 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 200 0 0 {name=MPDH
 l=0.13u
-w=240u
-ng=24
+w=140u
+ng=14
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -75,11 +75,11 @@ C {devices/lab_pin.sym} 1540 230 2 0 {name=l27 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 1500 200 0 0 {name=l28 sig_type=std_logic lab=GPI}
 C {devices/lab_pin.sym} 1540 170 2 0 {name=l29 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1540 200 2 0 {name=l30 sig_type=std_logic lab=VIN}
-T {last HS stage: W=240u pulls GP to VIN (P off) in < 0.4 ns} 1565 160 0 0 0.2 0.2 {}
+T {last HS stage: W=140u, scaled with the stack, pulls GP to VIN (P off) in < 0.4 ns} 1565 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 460 0 0 {name=MNDH
 l=0.13u
-w=120u
-ng=12
+w=70u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -87,11 +87,11 @@ C {devices/lab_pin.sym} 220 430 2 0 {name=l33 sig_type=std_logic lab=GP}
 C {devices/lab_pin.sym} 180 460 0 0 {name=l34 sig_type=std_logic lab=GPI}
 C {devices/lab_pin.sym} 220 490 2 0 {name=l35 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 220 460 2 0 {name=l36 sig_type=std_logic lab=VMID}
-T {isolated NMOS, bulk VMID: W=120u pulls GP to VMID (P on)} 245 420 0 0 0.2 0.2 {}
+T {isolated NMOS, bulk VMID: W=70u pulls GP to VMID (P on)} 245 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 530 460 0 0 {name=MPDL
 l=0.13u
-w=240u
-ng=24
+w=140u
+ng=14
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -99,11 +99,11 @@ C {devices/lab_pin.sym} 550 490 2 0 {name=l39 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 510 460 0 0 {name=l40 sig_type=std_logic lab=GNI}
 C {devices/lab_pin.sym} 550 430 2 0 {name=l41 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 550 460 2 0 {name=l42 sig_type=std_logic lab=VMID}
-T {last LS stage: W=240u pulls GN to VMID (N on)} 575 420 0 0 0.2 0.2 {}
+T {last LS stage: W=140u pulls GN to VMID (N on)} 575 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 460 0 0 {name=MNDL
 l=0.13u
-w=120u
-ng=12
+w=70u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 880 430 2 0 {name=l45 sig_type=std_logic lab=GN}
 C {devices/lab_pin.sym} 840 460 0 0 {name=l46 sig_type=std_logic lab=GNI}
 C {devices/lab_pin.sym} 880 490 2 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 460 2 0 {name=l48 sig_type=std_logic lab=VSS}
-T {W=120u pulls GN to VSS (N off)} 905 420 0 0 0.2 0.2 {}
+T {W=70u pulls GN to VSS (N off)} 905 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1190 460 0 0 {name=MKP
 l=0.13u
 w=10u

@@ -11,7 +11,7 @@ C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VH}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VL}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VCTL}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
-T {lsh_up: pulsed hv level shifter into a VL..VH latch (no static current). Set and reset pulses from IN edges; latch A/B; outputs OUTP = IN, OUTN = NOT IN. F6: with VCTL at 0 the detector node N sits at VH and MNF holds B at VL (off state, resets the nol).} -420 320 0 0 0.3 0.3 {}
+T {lsh_up: pulsed hv level shifter into a VL..VH latch. Set and reset pulses from IN edges flip latch A/B fast; outputs OUTP = IN, OUTN = NOT IN. Off state by level (L1, F6): while IN is low (also with VCTL absent) MND is off, MPU raises N to VH and MNF holds B at VL (off, resets the nol) from either latch state, edges or none; while IN is high MND holds N at VSS, drawing MPU's few uA.} -420 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI1
 l=0.13u
 w=0.5u
@@ -488,12 +488,12 @@ C {devices/lab_pin.sym} 1100 1100 2 0 {name=l_MCB_1100_1070 lab=B}
 N 1100 1040 1140 1040 {lab=VL}
 C {devices/lab_pin.sym} 1140 1040 2 0 {name=l_MCB_1100_1040 lab=VL}
 T {} 1020 1115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1040 0 0 {name=MPU
-l=20u
-w=0.15u
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 1040 0 0 {name=MPU
+l=0.5u
+w=0.6u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
 N 1420 1040 1380 1040 {lab=VL}
@@ -504,41 +504,24 @@ N 1460 1010 1460 980 {lab=VH}
 C {devices/lab_pin.sym} 1460 980 2 0 {name=l_MPU_1460_1010 lab=VH}
 N 1460 1040 1500 1040 {lab=VH}
 C {devices/lab_pin.sym} 1500 1040 2 0 {name=l_MPU_1460_1040 lab=VH}
-T {F6 detector pull-up, 0.15u/20u: about 0.1 uA} 1380 1115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1040 0 0 {name=MPC
-l=0.45u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-N 1780 1040 1740 1040 {lab=VL}
-C {devices/lab_pin.sym} 1740 1040 0 0 {name=l_MPC_1780_1040 lab=VL}
-N 1820 1070 1820 1100 {lab=P}
-C {devices/lab_pin.sym} 1820 1100 2 0 {name=l_MPC_1820_1070 lab=P}
-N 1820 1010 1820 980 {lab=N}
-C {devices/lab_pin.sym} 1820 980 2 0 {name=l_MPC_1820_1010 lab=N}
-N 1820 1040 1860 1040 {lab=N}
-C {devices/lab_pin.sym} 1860 1040 2 0 {name=l_MPC_1820_1040 lab=N}
-T {hv cascode, gate VL: N never below VL} 1740 1115 0 0 0.2 0.2 {}
+T {off-level pull-up, hv 0.6u/0.5u, gate VL: 5 uA tt (2 ss_cold, 10 ff_hot); raises N in about 20 ns once IN is low (L1), flows only while IN is high} 1380 1115 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MND
-l=1u
-w=0.5u
+l=0.45u
+w=1u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-N -20 1300 -60 1300 {lab=VCTL}
-C {devices/lab_pin.sym} -60 1300 0 0 {name=l_MND_-20_1300 lab=VCTL}
-N 20 1270 20 1240 {lab=P}
-C {devices/lab_pin.sym} 20 1240 2 0 {name=l_MND_20_1270 lab=P}
+N -20 1300 -60 1300 {lab=IN}
+C {devices/lab_pin.sym} -60 1300 0 0 {name=l_MND_-20_1300 lab=IN}
+N 20 1270 20 1240 {lab=N}
+C {devices/lab_pin.sym} 20 1240 2 0 {name=l_MND_20_1270 lab=N}
 N 20 1330 20 1360 {lab=VSS}
 C {devices/lab_pin.sym} 20 1360 2 0 {name=l_MND_20_1330 lab=VSS}
 N 20 1300 60 1300 {lab=VSS}
 C {devices/lab_pin.sym} 60 1300 2 0 {name=l_MND_20_1300 lab=VSS}
-T {hv: VCTL present pulls N to VL + about 0.4 V} -60 1375 0 0 0.2 0.2 {}
+T {off level (L1, F6): hv 1u/0.45u, gate IN: IN high pulls N to VSS in about 0.3 ns (MNF off); IN low or VCTL absent lets MPU raise N} -60 1375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 1300 0 0 {name=MNF
 l=0.45u
 w=6u
@@ -555,7 +538,7 @@ N 380 1330 380 1360 {lab=VL}
 C {devices/lab_pin.sym} 380 1360 2 0 {name=l_MNF_380_1330 lab=VL}
 N 380 1300 420 1300 {lab=VL}
 C {devices/lab_pin.sym} 420 1300 2 0 {name=l_MNF_380_1300 lab=VL}
-T {F6 force, 6u (wins over MPB 0.6u): VCTL absent, N = VH, B to VL: OUTP=VL, OUTN=VH} 300 1375 0 0 0.2 0.2 {}
+T {off force, 6u (wins over MPB 0.6u): while IN is low or VCTL absent, N = VH, B to VL: OUTP=VL, OUTN=VH} 300 1375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=MNOP
 l=0.13u
 w=0.6u

@@ -15,7 +15,7 @@ C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
 T {ota: two-stage Miller OTA, PMOS input pair with an hv PMOS tail from VIN (about 1 V of headroom at VIN 2.0 V, VREF 0.5 V), NMOS mirror load, NMOS common-source second stage.} -420 360 0 0 0.3 0.3 {}
 T {Currents from the 5 uA sunk at IB: IB diode 5 (VCTL), turnaround 5 (VCTL), hv leg 5 (VIN), tail 40 (VIN), second stage 90 (VCTL), divider 1 (VCTL): about 146 uA.} -420 390 0 0 0.3 0.3 {}
 T {Polarity: INP on the output side of the mirror (non-inverting), INN on the diode side. OUT rises with INP.} -420 420 0 0 0.3 0.3 {}
-T {HOLD high: switches reconfigure the amplifier as a follower of REFH = VCTL/2 (rhigh divider, tracks the ramp valley VCTL*5/12 + 0.1 V): GP <- REFH, GN <- OUT. HOLD low: GP <- INP, GN <- INN.} -420 450 0 0 0.3 0.3 {}
+T {HOLD high: switches reconfigure the amplifier as a follower of REFH = 7/12 VCTL (rhigh divider, tracks the ramp: valley 5/12 VCTL, mid-ramp): GP <- REFH, GN <- OUT. HOLD low: GP <- INP, GN <- INN.} -420 450 0 0 0.3 0.3 {}
 T {The follower keeps the second stage and Miller cap biased during HOLD, so the release is a smooth handover with no slewing.} -420 480 0 0 0.3 0.3 {}
 T {Offset (1 sigma): pair W*L = 15 um2 -> 0.57 mV; mirror W*L = 24 um2 -> 0.8 mV x gm_n/gm_p (about 0.5) -> 0.4 mV; total about 0.7 mV.} -420 510 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB0
@@ -437,7 +437,7 @@ C {devices/lab_pin.sym} 60 1200 2 0 {name=l_MNI_20_1200 lab=VSS}
 T {HOLD inverter} -60 1295 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=RDT
 w=0.5e-6
-l=203e-6
+l=169e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -451,7 +451,7 @@ C {devices/lab_pin.sym} 400 1260 2 0 {name=l_RDT_400_1230 lab=REFH}
 T {600 kohm rhigh, equal to RDB: REFH = VCTL/2, 1 uA} 340 1295 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 1200 0 0 {name=RDB
 w=0.5e-6
-l=203e-6
+l=237e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -462,4 +462,4 @@ N 800 1170 800 1140 {lab=REFH}
 C {devices/lab_pin.sym} 800 1140 2 0 {name=l_RDB_800_1170 lab=REFH}
 N 800 1230 800 1260 {lab=VSS}
 C {devices/lab_pin.sym} 800 1260 2 0 {name=l_RDB_800_1230 lab=VSS}
-T {600 kohm rhigh, matched to RDT} 740 1295 0 0 0.2 0.2 {}
+T {rhigh 237u, same width as RDT: the ratio tracks} 740 1295 0 0 0.2 0.2 {}

@@ -1,16 +1,24 @@
-"""Post scripts of the converter benches: read the raw file a deck wrote in
-$SIGNOFF_DIR and print figures as 'name = number'. Exit non-zero when the raw
-file is missing or garbled, or a measurement cannot be made.
+"""Post scripts of the converter benches: read BENCH.raw, which the deck wrote
+in $SIGNOFF_DIR, and print figures as 'name = number'. Exit non-zero when the
+raw file is missing, truncated or garbled, or a figure cannot be made. Times
+are in seconds; VCTL is $SIGNOFF_VDD (1.2 V if unset).
 
-usage: python3 -m yuccameas.post BENCH   (BENCH: function, efficiency)
+  python3 -m yuccameas.post function   --t0 T0 --t1 T1
+  python3 -m yuccameas.post efficiency --t0 T0 --t1 T1 [--rload R]
+  python3 -m yuccameas.post loadstep   --t-step TS [--band 0.02] [--t-final-window 0.5e-6]
+  python3 -m yuccameas.post startup    --t-en TEN [--band 0.02] [--t-final-window 0.5e-6]
 """
+import argparse
+import math
 import os
 import sys
 
+import numpy as np
+
 from . import raw, wave
 
-# Window of the figures: the last microsecond of a 5 us deck.
-T0, T1 = 4e-6, 5e-6
+# mean output before a load step is taken over this span
+T_BEFORE = 0.5e-6
 
 
 def _vec(v, name):
@@ -19,38 +27,140 @@ def _vec(v, name):
     return v[name]
 
 
-def function(v, vdd):
+def _time(v):
     t = _vec(v, "time")
+    if len(t) < 2 or np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise wave.MeasureError("the time vector does not increase: garbled data")
+    return t
+
+
+def _vdd():
+    text = os.environ.get("SIGNOFF_VDD", "1.2")
+    try:
+        vdd = float(text)
+    except ValueError:
+        vdd = math.nan
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise wave.MeasureError(f"SIGNOFF_VDD={text!r} is not a positive voltage")
+    return vdd
+
+
+def _final(t, y, width, t_event):
+    """Mean of y over the last `width` seconds, which must lie after t_event."""
+    if t[-1] - width <= t_event:
+        raise wave.MeasureError(
+            f"the final window ({width} s before {t[-1]} s) reaches back to {t_event} s")
+    return wave.average(t, y, t[-1] - width, t[-1])
+
+
+def function(v, a):
+    t = _time(v)
     return {
-        "pwm_per_us": wave.pulses_per_us(t, _vec(v, "v(xdut.pwm)"), vdd / 2, T0, T1),
+        "pwm_per_us": wave.pulses_per_us(t, _vec(v, "v(xdut.pwm)"), _vdd() / 2, a.t0, a.t1),
+        "vout_ripple_mv": 1e3 * wave.peak_to_peak(t, _vec(v, "v(out)"), a.t0, a.t1),
     }
 
 
-def efficiency(v, vdd):
-    t = _vec(v, "time")
-    a, b, n = wave.whole_cycles(t, _vec(v, "v(clk)"), vdd / 2, T0 - 1e-6, T1)
+def efficiency(v, a):
+    t = _time(v)
+    t0, t1, n = wave.whole_cycles(t, _vec(v, "v(clk)"), _vdd() / 2, a.t0, a.t1)
     out = _vec(v, "v(out)")
-    eff = wave.efficiency_pct(
-        t, out, out / 33.3,
-        [(_vec(v, "v(vin_src)"), -_vec(v, "i(vvin)")),
-         (_vec(v, "v(vctl_src)"), -_vec(v, "i(vvctl)"))], a, b)
-    return {"eff_pct": eff, "eff_cycles": n}
+    if a.rload is None and "i(vload)" not in v:
+        raise wave.MeasureError("no load: give --rload or save i(vload)")
+    if a.rload is not None and "i(vload)" in v:
+        raise wave.MeasureError("the load is given twice: --rload and the vector i(vload)")
+    i_out = out / a.rload if a.rload is not None else v["i(vload)"]
+    # ngspice: a source's current is negative when it delivers power
+    p_out = wave.average(t, out * i_out, t0, t1)
+    p_vin = wave.average(t, _vec(v, "v(vin_src)") * -_vec(v, "i(vvin)"), t0, t1)
+    p_vctl = wave.average(t, _vec(v, "v(vctl_src)") * -_vec(v, "i(vvctl)"), t0, t1)
+    return {
+        "eff_pct": wave.efficiency_from_powers(p_out, [p_vin, p_vctl]),
+        "pout_mw": 1e3 * p_out,
+        "pin_vin_mw": 1e3 * p_vin,
+        "pin_vctl_mw": 1e3 * p_vctl,
+        "eff_cycles": n,
+    }
 
 
-BENCHES = {"function": function, "efficiency": efficiency}
+def loadstep(v, a):
+    t = _time(v)
+    out = _vec(v, "v(out)")
+    before = wave.average(t, out, a.t_step - T_BEFORE, a.t_step)
+    final = _final(t, out, a.t_final_window, a.t_step)
+    _, after = wave.clip(t, out, a.t_step, t[-1])
+    return {
+        "undershoot_mv": 1e3 * (before - after.min()),
+        "recovery_us": 1e6 * wave.settle_time(t, out, final, a.band, a.t_step),
+        "vfinal_v": final,
+        "vbefore_v": before,
+    }
+
+
+def startup(v, a):
+    t = _time(v)
+    out = _vec(v, "v(out)")
+    _, after = wave.clip(t, out, a.t_en, t[-1])
+    final = _final(t, out, a.t_final_window, a.t_en)
+    # a converter that never starts would otherwise settle in no time
+    if abs(after[0] - final) <= a.band:
+        raise wave.MeasureError(
+            f"no start-up seen: v(out) is {after[0]:.6g} V at enable and {final:.6g} V at the end")
+    return {
+        "settle_us": 1e6 * wave.settle_time(t, out, final, a.band, a.t_en),
+        "peak_v": float(after.max()),
+        "vfinal_v": final,
+    }
+
+
+def _number(text):
+    x = float(text)
+    if not math.isfinite(x):
+        raise argparse.ArgumentTypeError(f"{text} is not a finite number")
+    return x
+
+
+def _positive(text):
+    x = _number(text)
+    if x <= 0:
+        raise argparse.ArgumentTypeError(f"{text} is not positive")
+    return x
+
+
+def _parser():
+    p = argparse.ArgumentParser(prog="python3 -m yuccameas.post", description=__doc__,
+                                formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub = p.add_subparsers(dest="bench", required=True, metavar="BENCH")
+    b = sub.add_parser("function", help="PWM pulses per us and output ripple in [T0, T1]")
+    b.add_argument("--t0", type=_number, required=True, help="window start, s")
+    b.add_argument("--t1", type=_number, required=True, help="window end, s")
+    b = sub.add_parser("efficiency", help="efficiency over the whole clock cycles in [T0, T1]")
+    b.add_argument("--t0", type=_number, required=True, help="window start, s")
+    b.add_argument("--t1", type=_number, required=True, help="window end, s")
+    b.add_argument("--rload", type=_positive,
+                   help="load resistance, ohm (else the raw file holds i(vload))")
+    for name, event, what in (("loadstep", "--t-step", "the load step"),
+                              ("startup", "--t-en", "enable")):
+        b = sub.add_parser(name, help=f"v(out) after {what}: excursion and settling")
+        b.add_argument(event, type=_number, required=True, help=f"time of {what}, s")
+        b.add_argument("--band", type=_positive, default=0.02,
+                       help="settled within final +/- band, V (default 0.02)")
+        b.add_argument("--t-final-window", type=_positive, default=0.5e-6,
+                       help="final value: mean over the last span of the data, s (default 0.5e-6)")
+    return p
+
+
+BENCHES = {"function": function, "efficiency": efficiency,
+           "loadstep": loadstep, "startup": startup}
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(__doc__, file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    path = os.path.join(folder, f"{argv[1]}.raw")
+    a = _parser().parse_args(argv[1:])
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{a.bench}.raw")
     try:
-        figures = BENCHES[argv[1]](raw.read(path), vdd)
+        figures = BENCHES[a.bench](raw.read(path), a)
     except (raw.RawError, wave.MeasureError) as e:
-        print(f"error: {e}", file=sys.stderr)
+        print(f"error: {a.bench}: {e}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,7 +1,8 @@
 """A small reader of ngspice raw files (binary or ASCII, real transient data).
 
 It refuses anything it does not fully understand: a missing header line, a
-complex (AC) plot, a point count that the data do not hold, or a NaN.
+count that is not a positive number, a complex (AC) plot, a point count that
+the data do not hold, or a NaN.
 """
 import numpy as np
 
@@ -26,6 +27,16 @@ def read(path):
     return plots[-1]
 
 
+def _count(value, path, what):
+    try:
+        n = int(value)
+    except ValueError:
+        raise RawError(f"{path}: number of {what} is not a number: {value.strip()!r}") from None
+    if n < 1:
+        raise RawError(f"{path}: {n} {what}")
+    return n
+
+
 def _one_plot(blob, pos, path):
     header = {}
     names = []
@@ -42,9 +53,9 @@ def _one_plot(blob, pos, path):
         if key == "flags":
             flags = value.strip().lower()
         elif key == "no. variables":
-            nvars = int(value)
+            nvars = _count(value, path, "variables")
         elif key == "no. points":
-            npoints = int(value)
+            npoints = _count(value, path, "points")
         elif key == "variables":
             if nvars is None:
                 raise RawError(f"{path}: variables before their count")

@@ -1,4 +1,7 @@
-"""Measurements on sampled waveforms (time t in s, values on the same grid)."""
+"""Measurements on sampled waveforms (time t in s, values on the same grid).
+
+The simulator's time steps are uneven: values between samples are taken by
+linear interpolation, never from the nearest or the next sample."""
 import numpy as np
 
 
@@ -11,12 +14,23 @@ def _window(t, t0, t1):
         raise MeasureError(f"window {t0}..{t1} s outside data {t[0]}..{t[-1]} s")
 
 
-def average(t, y, t0, t1):
-    """Time average of y over [t0, t1] (trapezoids on the simulator's own steps)."""
+def clip(t, y, t0, t1):
+    """The samples of y in [t0, t1], with the values at t0 and t1 interpolated."""
     _window(t, t0, t1)
     tt = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
-    yy = np.interp(tt, t, y)
+    return tt, np.interp(tt, t, y)
+
+
+def average(t, y, t0, t1):
+    """Time average of y over [t0, t1] (trapezoids on the simulator's own steps)."""
+    tt, yy = clip(t, y, t0, t1)
     return float(np.trapezoid(yy, tt) / (t1 - t0))
+
+
+def peak_to_peak(t, y, t0, t1):
+    """Highest minus lowest value of y in [t0, t1]."""
+    _, yy = clip(t, y, t0, t1)
+    return float(yy.max() - yy.min())
 
 
 def rising_edges(t, y, level):
@@ -29,6 +43,7 @@ def rising_edges(t, y, level):
 
 def whole_cycles(t, clock, level, t0, t1):
     """First and last rising clock edges in [t0, t1]: a window of whole cycles."""
+    _window(t, t0, t1)
     e = rising_edges(t, clock, level)
     e = e[(e >= t0) & (e <= t1)]
     if len(e) < 2:
@@ -40,7 +55,16 @@ def efficiency_pct(t, v_out, i_out, supplies, t0, t1):
     """100 * P_out / P_in over [t0, t1]; supplies is a list of (v, i_drawn)
     waveforms, each i_drawn positive when the converter draws power."""
     p_out = average(t, v_out * i_out, t0, t1)
-    p_in = sum(average(t, v * i, t0, t1) for v, i in supplies)
+    return efficiency_from_powers(p_out, [average(t, v * i, t0, t1) for v, i in supplies])
+
+
+def efficiency_from_powers(p_out, p_supplies):
+    """100 * p_out / sum(p_supplies), powers in W. A supply that takes power
+    back would flatter the figure (or its current has the wrong sign): refused."""
+    for k, p in enumerate(p_supplies):
+        if p < 0:
+            raise MeasureError(f"supply {k} takes power back ({p} W): sign of its current?")
+    p_in = sum(p_supplies)
     if p_in <= 0:
         raise MeasureError(f"input power {p_in} W is not positive")
     if p_out < 0:
@@ -50,15 +74,21 @@ def efficiency_pct(t, v_out, i_out, supplies, t0, t1):
 
 def settle_time(t, y, final, band, t_start):
     """Time from t_start until y stays within final +/- band to the end of the
-    data. Fails if y is outside the band at the last sample."""
-    inside = np.abs(y - final) <= band
+    data. The last exit from the band is interpolated between the samples
+    around it. Fails if y is outside the band at the last sample."""
+    if band <= 0:
+        raise MeasureError(f"band {band} is not positive")
+    tt, yy = clip(t, y, t_start, t[-1])
+    inside = np.abs(yy - final) <= band
     if not inside[-1]:
-        raise MeasureError("the waveform does not end inside the band")
-    outside = np.nonzero(~inside & (t >= t_start))[0]
+        raise MeasureError(f"the waveform ends at {yy[-1]:.6g}, outside {final:.6g} +/- {band}")
+    outside = np.nonzero(~inside)[0]
     if len(outside) == 0:
         return 0.0
     k = outside[-1]
-    return float(t[k + 1] - t_start)
+    edge = final + band if yy[k] > final else final - band
+    t_exit = tt[k] + (edge - yy[k]) * (tt[k + 1] - tt[k]) / (yy[k + 1] - yy[k])
+    return float(t_exit - t_start)
 
 
 def pulses_per_us(t, y, level, t0, t1):
@@ -75,6 +105,9 @@ def worst(values, sense):
         raise MeasureError("no values to pick from")
     if sense not in ("min", "max"):
         raise MeasureError(f"sense must be min or max, not {sense}")
+    bad = [c for c, x in values.items() if not np.isfinite(x)]
+    if bad:
+        raise MeasureError(f"no figure at {', '.join(bad)}")
     pick = min if sense == "min" else max
     corner = pick(values, key=lambda c: values[c])
     return corner, values[corner]

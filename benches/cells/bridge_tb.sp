@@ -52,7 +52,7 @@ CO2   out2  co2 470n
 RCO2  co2   0 10m
 RLD2  out2  0 1Meg
 
-.ic v(vin)=2.2 v(vs1)=2.2 v(vmid)=1.1 v(out)=0.985 v(co1)=0.985 v(l2)=0.985 v(gp)=2.2 v(gn)=0
+.ic v(vin)=2.2 v(vs1)=2.2 v(vmid)=1.1 v(out)=0.985 v(l2)=0.985
 + v(gpi)=1.1 v(gni)=0 v(x1.pi)=1.1 v(x1.ni)=0 v(lx)=0
 + v(vin2)=2.2 v(vs21)=2.2 v(vmid2)=1.1 v(gp2)=2.2 v(gn2)=0 v(x2.pi)=1.1 v(x2.ni)=1.1 v(gpi2)=1.1 v(gni2)=1.1
 .control

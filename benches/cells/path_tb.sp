@@ -40,7 +40,6 @@ CGN GNI 0 0.4p
 
 * overlap flag (measurement only): both switches on
 BOV ov 0 V = (v(GPI) > {(vin+vmid)/2}) && (v(GNI) < {vmid/2}) ? 1 : 0
-.ic v(XLH.A)={vin} v(XLH.B)={vmid} v(XLL.A)={vmid} v(XLL.B)=0
 .tran 20p 205n
 
 .param thh={(vin+vmid)/2} thl={vmid/2} thc={vctl/2}

@@ -1,0 +1,40 @@
+* efficiency: the whole converter on transistors at 30 mA (33.3 ohm), VIN
+* from the row's condition, started as the function deck (slow states at their
+* operating point, OUT 35 mV high to land near 1.0 V when RUN rises).
+* The post script averages over whole CLK cycles from 2 us to 3 us: output
+* power in the load against the power drawn from both sources, VIN and VCTL
+* (their source resistances counted against the converter).
+.include $ROOT/spice/yuccabuck.spice
+.include $ROOT/build/ctrl/yuccabuck_ctrl.spice
+.param vin=2.2
+.csparam vdd_c={vdd}
+.csparam vin_c={vin}
+vvin   vin_src 0 {vin}
+rvin   vin_src vin_l 0.1
+lvin   vin_l vin 0.5n
+vvctl  vctl_src 0 {vdd}
+rvctl  vctl_src vctl 1
+vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
+rclk   clk_src clk 50
+ven    en_src 0 pulse(0 {vdd} 5n 1n 1n 1 2)
+ren    en_src en 50
+vvref  vref_src 0 0.5
+rvref  vref_src vref 1k
+xdut   vin 0 vctl lx out vref clk en yuccabuck
+lcoil  lx lxr 1u
+rdcr   lxr out 0.3
+rq     lx lxr 2.5k
+cout   out outc 470n
+resr   outc 0 10m
+rload  out 0 33.3
+.ic v(out)=1.035 v(outc)=0 v(xdut.vc)={7*vdd/12} v(xdut.fbn)=0.5
++ v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.vmid)={vin/2}
+.tran 0.1n 3u 0 1n
+.control
+set num_threads=1
+save v(out) v(clk) v(vin_src) v(vctl_src) i(vvin) i(vvctl)
+run
+meas tran vout_mean_v avg v(out) from=2u to=3u
+write efficiency.raw v(out) v(clk) v(vin_src) i(vvin) v(vctl_src) i(vvctl)
+.endc
+.end

@@ -1,0 +1,92 @@
+* start_states: the converter from each start state of its latches (design
+* review L1). The four latches of the switching path (each half's lsh_up latch
+* A/B and nol latch Q/QB) power up in either state in silicon; this deck sets
+* them with .ic, the case under test and the only latch .ic of the project.
+* Case 1: both halves "on" (the worst: both stacks commanded on), run until
+* RUN has risen and the converter switches; cases 2-4 (HS on, LS on, both
+* off) run 250 ns, past the off state being reached and held. Figures: how
+* far GP falls below VIN and GN rises above VSS from 50 ns (one clock) until
+* RUN, in each case (worst as start_states.off_err_v), and the switching
+* after RUN in case 1 (the fifth LX rise and LX's mean).
+.include $ROOT/spice/yuccabuck.spice
+.include $ROOT/build/ctrl/yuccabuck_ctrl.spice
+.param vin=2.2
+.param hs=1 ls=1 tstop=1.1u
+.csparam vdd_c={vdd}
+.csparam vin_c={vin}
+vvin   vin_src 0 {vin}
+rvin   vin_src vin_l 0.1
+lvin   vin_l vin 0.5n
+vvctl  vctl_src 0 {vdd}
+rvctl  vctl_src vctl 1
+vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
+rclk   clk_src clk 50
+ven    en_src 0 pulse(0 {vdd} 5n 1n 1n 1 2)
+ren    en_src en 50
+vvref  vref_src 0 0.5
+rvref  vref_src vref 1k
+xdut   vin 0 vctl lx out vref clk en yuccabuck
+lcoil  lx lxr 1u
+rdcr   lxr out 0.3
+rq     lx lxr 2.5k
+cout   out outc 470n
+resr   outc 0 10m
+rload  out 0 33.3
+* slow states at their operating point, as the function deck
+.ic v(out)=1.035 v(outc)=0 v(xdut.vc)={7*vdd/12} v(xdut.fbn)=0.5
++ v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.vmid)={vin/2}
+* the case under test: "on" is A low, B high in lsh_up and Q high in nol
+.ic v(xdut.xlshp.a)={vin-hs*vin/2} v(xdut.xlshp.b)={vin/2+hs*vin/2}
++ v(xdut.xnolp.q)={vin/2+hs*vin/2} v(xdut.xnolp.qb)={vin-hs*vin/2}
++ v(xdut.xlshn.a)={vin/2-ls*vin/2} v(xdut.xlshn.b)={ls*vin/2}
++ v(xdut.xnoln.q)={ls*vin/2} v(xdut.xnoln.qb)={vin/2-ls*vin/2}
+.tran 0.1n {tstop} 0 1n
+.control
+set num_threads=1
+save v(xdut.gp) v(xdut.gn) v(xdut.run) v(xdut.pwm) v(lx) v(vin)
+let worst = 0
+* case 1: both on, through RUN
+run
+meas tran t_run when v(xdut.run)={vdd/2} rise=1
+let gperr = v(vin) - v(xdut.gp)
+meas tran c1_gp_err max gperr from=50n to=$&t_run
+meas tran c1_gn_err max v(xdut.gn) from=50n to=$&t_run
+meas tran c1_t_gp_off when v(xdut.gp)={vin-0.1} rise=1
+let c1_t_gp_off_ns = c1_t_gp_off*1e9
+echo "c1_t_gp_off_ns = $&c1_t_gp_off_ns"
+let t_run_us = t_run*1e6
+echo "t_run_us = $&t_run_us"
+* switching after RUN: the fifth LX rise after RUN, and LX's mean (D VIN)
+meas tran t_lx5 when v(lx)={vin/2} rise=5 from=$&t_run
+let lx5_after_run_ns = (t_lx5 - t_run)*1e9
+echo "lx5_after_run_ns = $&lx5_after_run_ns"
+meas tran lx_mean_v avg v(lx) from=0.8u to=1.1u
+let worst = (c1_gp_err + c1_gn_err + abs(c1_gp_err - c1_gn_err))/2
+* cases 2-4: 250 ns each (RUN is far off: the whole window is before it)
+foreach c 2 3 4
+  if $c = 2
+    alterparam hs=1
+    alterparam ls=0
+  end
+  if $c = 3
+    alterparam hs=0
+    alterparam ls=1
+  end
+  if $c = 4
+    alterparam hs=0
+    alterparam ls=0
+  end
+  alterparam tstop=250n
+  reset
+  run
+  let gperr = v(vin) - v(xdut.gp)
+  meas tran gp_err max gperr from=50n to=250n
+  meas tran gn_err max v(xdut.gn) from=50n to=250n
+  echo "c$c""_gp_err = $&gp_err"
+  echo "c$c""_gn_err = $&gn_err"
+  let m = (gp_err + gn_err + abs(gp_err - gn_err))/2
+  let worst = (worst + m + abs(worst - m))/2
+end
+echo "off_err_v = $&worst"
+.endc
+.end
