@@ -63,3 +63,8 @@ sweep-bridge: build/xschem/drv.spice build/xschem/decap.spice
 
 clean:
 	rm -rf build
+
+# ---- benches that do not fit CI yet (benches/long.toml): one corner a run ----
+CORNER ?= tt
+long-%: all
+	signoff sim benches/long.toml $* --corner $(CORNER)

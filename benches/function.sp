@@ -42,24 +42,32 @@ rload  out 0 33.3
 * slow states only (no latch or logic node)
 .ic v(out)=1.035 v(outc)=0 v(xdut.vc)={7*vdd/12} v(xdut.fbn)=0.5
 + v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.vmid)={vin/2}
-.tran 0.1n 3u 0 1n
+* step at most 50 ps: with longer steps Newton fails at the logic edges
+* (timestep too small, design review L8; docs/failures.md)
+.tran 0.1n 3u 0 0.05n
 .control
 set num_threads=1
 save v(out) v(clk) v(xdut.pwm) v(xdut.vmid) v(xdut.run) v(xdut.vc) v(lx)
 + v(xdut.gp) v(xdut.gn) v(xdut.gpi) v(xdut.gni) v(vin) v(xdut.xbridge.pi) v(xdut.xbridge.ni)
 + i(vvin) i(vvctl) i(lcoil) v(vin_src) v(vctl_src)
 run
+let th_run = vdd_c/2
+let th_gp = vin_c - 0.5
+let th_gp1 = vin_c - 0.1
+let th_lx = vin_c/2
 meas tran vout_v avg v(out) from=2.5u to=3u
 meas tran vmid_mean_v avg v(xdut.vmid) from=2.5u to=3u
 meas tran vmid_pp pp v(xdut.vmid) from=2.5u to=3u
 let vmid_ripple_mv = vmid_pp*1000
 echo "vmid_ripple_mv = $&vmid_ripple_mv"
-meas tran t_run_us when v(xdut.run)={vdd/2} rise=1
+meas tran t_run when v(xdut.run)=$&th_run rise=1
+let t_run_us = t_run*1e6
+echo "t_run_us = $&t_run_us"
 * dead times at the bridge gates, last cycle before 3 us (gate thresholds:
 * GP at VIN - 0.5 V is P off/on, GN at 0.5 V is N on/off)
 meas tran t_gn_off when v(xdut.gn)=0.5 fall=last
-meas tran t_gp_on when v(xdut.gp)={vin-0.5} fall=last
-meas tran t_gp_off when v(xdut.gp)={vin-0.5} rise=last
+meas tran t_gp_on when v(xdut.gp)=$&th_gp fall=last
+meas tran t_gp_off when v(xdut.gp)=$&th_gp rise=last
 meas tran t_gn_on when v(xdut.gn)=0.5 rise=last
 let dt_ls_hs_ns = (t_gp_on - t_gn_off)*1e9
 let dt_hs_ls_ns = (t_gn_on - t_gp_off)*1e9

@@ -21,7 +21,9 @@ rq     lx lxr 2.5k
 cout   out outc 470n
 resr   outc 0 10m
 rload  out 0 33.3
-.tran 1n 3u 0 5n
+* step at most 50 ps: with longer steps Newton fails at the logic edges
+* (timestep too small, design review L8; docs/failures.md)
+.tran 0.1n 3u 0 0.05n
 .control
 set num_threads=1
 save i(vvctl) v(xdut.run)

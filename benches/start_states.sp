@@ -40,24 +40,30 @@ rload  out 0 33.3
 + v(xdut.xnolp.q)={vin/2+hs*vin/2} v(xdut.xnolp.qb)={vin-hs*vin/2}
 + v(xdut.xlshn.a)={vin/2-ls*vin/2} v(xdut.xlshn.b)={ls*vin/2}
 + v(xdut.xnoln.q)={ls*vin/2} v(xdut.xnoln.qb)={vin/2-ls*vin/2}
-.tran 0.1n {tstop} 0 1n
+* step at most 50 ps: with longer steps Newton fails at the logic edges
+* (timestep too small, design review L8; docs/failures.md)
+.tran 0.1n {tstop} 0 0.05n
 .control
 set num_threads=1
 save v(xdut.gp) v(xdut.gn) v(xdut.run) v(xdut.pwm) v(lx) v(vin)
 let worst = 0
 * case 1: both on, through RUN
 run
-meas tran t_run when v(xdut.run)={vdd/2} rise=1
+let th_run = vdd_c/2
+let th_gp = vin_c - 0.5
+let th_gp1 = vin_c - 0.1
+let th_lx = vin_c/2
+meas tran t_run when v(xdut.run)=$&th_run rise=1
 let gperr = v(vin) - v(xdut.gp)
 meas tran c1_gp_err max gperr from=50n to=$&t_run
 meas tran c1_gn_err max v(xdut.gn) from=50n to=$&t_run
-meas tran c1_t_gp_off when v(xdut.gp)={vin-0.1} rise=1
+meas tran c1_t_gp_off when v(xdut.gp)=$&th_gp1 rise=1
 let c1_t_gp_off_ns = c1_t_gp_off*1e9
 echo "c1_t_gp_off_ns = $&c1_t_gp_off_ns"
 let t_run_us = t_run*1e6
 echo "t_run_us = $&t_run_us"
 * switching after RUN: the fifth LX rise after RUN, and LX's mean (D VIN)
-meas tran t_lx5 when v(lx)={vin/2} rise=5 from=$&t_run
+meas tran t_lx5 when v(lx)=$&th_lx rise=5 from=$&t_run
 let lx5_after_run_ns = (t_lx5 - t_run)*1e9
 echo "lx5_after_run_ns = $&lx5_after_run_ns"
 meas tran lx_mean_v avg v(lx) from=0.8u to=1.1u

@@ -29,7 +29,7 @@
 VS   vs   0 {vin}
 RS   vs   vs1 0.1
 LS   vs1  vin 0.5n
-XDC  vin  0 decap
+XDC  vin  0 0 decap
 Cw_VIN vin 0 500f
 * VMID: an ideal 1.1 V source through 1 ohm with 400 pF, in place of the midrail cell
 * (its follower's share of the gate charge is added by the script from the net

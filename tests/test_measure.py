@@ -552,3 +552,40 @@ def test_post_garbled_data(tmp_path, bench):
     data[150, 0] = -1.0
     write_raw(tmp_path / f"{bench}.raw", names, data)
     failed(run_post(tmp_path, bench, *BENCHES[bench][1]), "garbled")
+
+
+# ---- regulation: how the two deviations add up --------------------------------
+from yuccameas import regulation
+
+
+def test_regulation_adds_magnitudes_with_the_larger_sign():
+    # 12 mV low in the converter, 5 mV high from the DC bench: 17 mV low
+    assert regulation.combine(-0.012, 0.005) == pytest.approx(0.983, abs=1e-12)
+    # both orders of unequal values: the larger deviation sets the sign
+    assert regulation.combine(0.005, -0.012) == pytest.approx(0.983, abs=1e-12)
+    assert regulation.combine(0.012, -0.005) == pytest.approx(1.017, abs=1e-12)
+    assert regulation.combine(-0.005, 0.012) == pytest.approx(1.017, abs=1e-12)
+    # never less than either deviation alone
+    assert abs(regulation.combine(0.02, 0.0) - 1.0) == pytest.approx(0.02)
+
+
+def test_regulation_reads_each_figure_and_refuses_garble():
+    log = "noise\nvout_30ma_v         =  9.876e-01 from= 1e-06\nvout_3ma_v = 1.0012\n"
+    f = regulation.figures(log, ["vout_30ma_v", "vout_3ma_v"])
+    assert f == {"vout_30ma_v": pytest.approx(0.9876), "vout_3ma_v": pytest.approx(1.0012)}
+    with pytest.raises(regulation.RegulationError):
+        regulation.figures("vout_30ma_v = 0.98\n", ["vout_30ma_v", "vout_3ma_v"])
+    with pytest.raises(regulation.RegulationError):
+        regulation.figures("vout_30ma_v = nan\nvout_3ma_v = 1\n", ["vout_30ma_v", "vout_3ma_v"])
+    with pytest.raises(regulation.RegulationError):
+        regulation.figures("vout_30ma_v = 0.98x\nvout_3ma_v = 1\n", ["vout_30ma_v", "vout_3ma_v"])
+
+
+def test_regulation_outside_signoff_fails(tmp_path):
+    env = {k: v for k, v in __import__("os").environ.items() if not k.startswith("SIGNOFF_")}
+    env["SIGNOFF_DIR"] = str(tmp_path)
+    r = subprocess.run([__import__("sys").executable, "-m", "yuccameas.regulation"],
+                       capture_output=True, text=True, env=env,
+                       cwd=pathlib.Path(__file__).resolve().parents[1])
+    assert r.returncode != 0
+    assert "regulation" in r.stderr

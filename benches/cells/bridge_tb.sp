@@ -13,7 +13,7 @@
 VS   vs   0 {vin}
 RS   vs   vs1 0.1
 LS   vs1  vin 0.5n
-XD   vin  0 decap
+XD   vin  0 0 decap
 VM   vm   0 {vmid}
 RM   vm   vmid 1
 CM   vmid 0 400p
@@ -37,7 +37,7 @@ RLD  out  0 33.3
 VS2   vs2   0 {vin}
 RS2   vs2   vs21 0.1
 LS2   vs21  vin2 0.5n
-XD2   vin2  0 decap
+XD2   vin2  0 0 decap
 VM2   vm2   0 {vmid}
 RM2   vm2   vmid2 1
 CM2   vmid2 0 400p

@@ -16,7 +16,7 @@ VC vctl_s 0 {vctl}
 RC vctl_s VCTL 1
 XM VIN VMID VINOK VCTL 0 midrail
 * the die decoupling beside the bridge, as in the converter
-XD VIN 0 decap
+XD VIN 0 VCTL decap
 * stand-in for the bridge: 25 pC into VMID at each high-side turn-on (25 mA for 1 ns),
 * 21 pC back at turn-off 22.5 ns later: net 4 pC a cycle = 80 uA average sink at 20 MHz
 IQ1 0 VMID PULSE(0 25m 30u 0.2n 0.2n 0.8n 50n)

@@ -1,0 +1,42 @@
+* loadstep: the whole converter on transistors, 3 mA (333 ohm) until 3 us,
+* then a sink adds 27 mA with a 10 ns edge (3 to 30 mA). Started as the
+* function deck with its slow states at their operating point (OUT 4 mV high
+* for the 3 mA drawn before RUN). The post script prints the undershoot below
+* the mean of the 0.5 us before the step and the time until OUT stays within
+* 20 mV of its final value (mean of the last 0.5 us).
+.include $ROOT/spice/yuccabuck.spice
+.include $ROOT/build/ctrl/yuccabuck_ctrl.spice
+.param vin=2.2
+.csparam vdd_c={vdd}
+.csparam vin_c={vin}
+vvin   vin_src 0 {vin}
+rvin   vin_src vin_l 0.1
+lvin   vin_l vin 0.5n
+vvctl  vctl_src 0 {vdd}
+rvctl  vctl_src vctl 1
+vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
+rclk   clk_src clk 50
+ven    en_src 0 pulse(0 {vdd} 5n 1n 1n 1 2)
+ren    en_src en 50
+vvref  vref_src 0 0.5
+rvref  vref_src vref 1k
+xdut   vin 0 vctl lx out vref clk en yuccabuck
+lcoil  lx lxr 1u
+rdcr   lxr out 0.3
+rq     lx lxr 2.5k
+cout   out outc 470n
+resr   outc 0 10m
+rload  out 0 333
+iload  out 0 pwl(0 0 3u 0 3.01u 27m)
+.ic v(out)=1.004 v(outc)=0 v(xdut.vc)={7*vdd/12} v(xdut.fbn)=0.5
++ v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.004 v(xdut.vmid)={vin/2}
+* step at most 50 ps: with longer steps Newton fails at the logic edges
+* (timestep too small, design review L8; docs/failures.md)
+.tran 0.1n 6u 0 0.05n
+.control
+set num_threads=1
+save v(out)
+run
+write loadstep.raw v(out)
+.endc
+.end

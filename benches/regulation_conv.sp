@@ -1,0 +1,43 @@
+* regulation_conv: the converter of the regulation command bench
+* (yuccameas/regulation.py writes the sample's models and cells in place of
+* $HEADER and $NETLIST). 30 mA until 1.4 us, then 3 mA; started as the
+* function deck. Prints the mean output at 30 mA (1.1-1.4 us) and 3 mA
+* (1.8-2.0 us).
+.include $HEADER
+.include $NETLIST
+.include $ROOT/spice/yuccabuck.spice
+.include $ROOT/build/ctrl/yuccabuck_ctrl.spice
+.csparam vdd_c={vdd}
+.csparam vin_c={vin}
+vvin   vin_src 0 {vin}
+rvin   vin_src vin_l 0.1
+lvin   vin_l vin 0.5n
+vvctl  vctl_src 0 {vdd}
+rvctl  vctl_src vctl 1
+vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
+rclk   clk_src clk 50
+ven    en_src 0 pulse(0 {vdd} 5n 1n 1n 1 2)
+ren    en_src en 50
+vvref  vref_src 0 0.5
+rvref  vref_src vref 1k
+xdut   vin 0 vctl lx out vref clk en yuccabuck
+lcoil  lx lxr 1u
+rdcr   lxr out 0.3
+rq     lx lxr 2.5k
+cout   out outc 470n
+resr   outc 0 10m
+rload  out 0 333
+iload  out 0 pwl(0 27m 1.4u 27m 1.41u 0)
+.ic v(out)=1.035 v(outc)=0 v(xdut.vc)={7*vdd/12} v(xdut.fbn)=0.5
++ v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.vmid)={vin/2}
+* step at most 50 ps: with longer steps Newton fails at the logic edges
+* (timestep too small, design review L8; docs/failures.md)
+.tran 0.1n 2u 0 0.05n
+.control
+set num_threads=1
+save v(out)
+run
+meas tran vout_30ma_v avg v(out) from=1.1u to=1.4u
+meas tran vout_3ma_v avg v(out) from=1.8u to=2u
+.endc
+.end

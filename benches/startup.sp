@@ -1,0 +1,40 @@
+* startup: the whole converter on transistors from all off, 30 mA load (33.3
+* ohm): EN rises at 5 ns, and the SoC ramps VREF from 0 to 0.5 V over 5 us
+* from EN (specification); OUT and every slow state start at 0 V as after a
+* long disable. The post script prints the time from EN until OUT stays
+* within 20 mV of its final value (mean of the last 0.5 us) and the highest
+* OUT after EN.
+.include $ROOT/spice/yuccabuck.spice
+.include $ROOT/build/ctrl/yuccabuck_ctrl.spice
+.param vin=2.2
+.csparam vdd_c={vdd}
+.csparam vin_c={vin}
+vvin   vin_src 0 {vin}
+rvin   vin_src vin_l 0.1
+lvin   vin_l vin 0.5n
+vvctl  vctl_src 0 {vdd}
+rvctl  vctl_src vctl 1
+vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
+rclk   clk_src clk 50
+ven    en_src 0 pulse(0 {vdd} 5n 1n 1n 1 2)
+ren    en_src en 50
+vvref  vref_src 0 pwl(0 0 5n 0 5.005u 0.5)
+rvref  vref_src vref 1k
+xdut   vin 0 vctl lx out vref clk en yuccabuck
+lcoil  lx lxr 1u
+rdcr   lxr out 0.3
+rq     lx lxr 2.5k
+cout   out outc 470n
+resr   outc 0 10m
+rload  out 0 33.3
+.ic v(out)=0 v(outc)=0
+* step at most 50 ps: with longer steps Newton fails at the logic edges
+* (timestep too small, design review L8; docs/failures.md)
+.tran 0.1n 9u 0 0.05n
+.control
+set num_threads=1
+save v(out)
+run
+write startup.raw v(out)
+.endc
+.end

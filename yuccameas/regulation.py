@@ -1,0 +1,104 @@
+"""Regulation command bench (row regulation, figure regulation.vout_dc_v).
+
+At one corner and one mismatch sample (signoff sets SIGNOFF_* and supplies the
+models with the sample's seed in $SIGNOFF_HEADER and the cells in
+$SIGNOFF_NETLIST), two simulations of this sample:
+  1. the whole converter on transistors, 30 mA until 1.4 us, then 3 mA
+     (benches/regulation_conv.sp): the mean output over 1.1-1.4 us (30 mA)
+     and over 1.8-2.0 us (3 mA); the converter's error is the larger of the
+     two deviations from 1.0 V, with its sign;
+  2. a DC bench of the error amplifier and its Type-III network on transistors
+     (benches/regulation_dc.sp), FB closed at DC through an averaged converter:
+     FB's deviation from 1.0 V is the amplifier's offset and the divider's
+     mismatch, times the divider's gain.
+The converter run already holds the sample's offset, so adding the DC error
+again counts it twice: the figure is 1.0 V plus the sum of both deviations'
+magnitudes, with the sign of the larger. It never counts less than the
+sample's whole error. Exit non-zero when a simulation or measure fails.
+
+usage: python3 -m yuccameas.regulation
+"""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+NOMINAL = 1.0
+
+
+class RegulationError(Exception):
+    pass
+
+
+def combine(e_conv, e_dc):
+    """The sample's figure from the converter's and the DC bench's deviations
+    (V): nominal plus both magnitudes, signed as the larger deviation."""
+    sign = 1.0 if (e_conv if abs(e_conv) >= abs(e_dc) else e_dc) >= 0 else -1.0
+    return NOMINAL + sign * (abs(e_conv) + abs(e_dc))
+
+
+def figures(log, names):
+    """Read 'name = number' lines of an ngspice log; every name must be there once
+    with a finite value."""
+    found = {}
+    for line in log.splitlines():
+        m = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
+        if m and m.group(1) in names:
+            try:
+                x = float(m.group(2))
+            except ValueError:
+                raise RegulationError(f"{m.group(1)}: value {m.group(2)!r} is not a number")
+            if x != x or x in (float("inf"), float("-inf")):
+                raise RegulationError(f"{m.group(1)} is not finite")
+            if m.group(1) in found and found[m.group(1)] != x:
+                raise RegulationError(f"{m.group(1)} printed twice with different values")
+            found[m.group(1)] = x
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise RegulationError(f"the simulation printed no {', '.join(missing)}")
+    return found
+
+
+def simulate(deck, folder, env):
+    """Write the deck with the sample's header and netlist, run ngspice, return its log."""
+    text = (ROOT / "benches" / deck).read_text()
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if k not in env:
+            raise RegulationError(f"${k} is not set: run this through signoff")
+    text = text.replace("$HEADER", env["SIGNOFF_HEADER"]).replace("$NETLIST", env["SIGNOFF_NETLIST"])
+    text = text.replace("$ROOT", str(ROOT))
+    path = pathlib.Path(folder) / deck
+    path.write_text(text)
+    r = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    (pathlib.Path(folder) / (path.stem + ".log")).write_text(log)
+    if r.returncode != 0 or re.search(r"timestep too small|aborted|singular|error", log, re.I):
+        raise RegulationError(f"{deck} failed; see {path.stem}.log")
+    return log
+
+
+def main():
+    env = dict(os.environ)
+    folder = env.get("SIGNOFF_DIR", ".")
+    try:
+        if "SIGNOFF_VDD" not in env:
+            raise RegulationError("$SIGNOFF_VDD is not set: run this through signoff")
+        conv = figures(simulate("regulation_conv.sp", folder, env), ["vout_30ma_v", "vout_3ma_v"])
+        dc = figures(simulate("regulation_dc.sp", folder, env), ["fb_dc_v"])
+    except (RegulationError, OSError) as e:
+        print(f"error: regulation: {e}", file=sys.stderr)
+        return 1
+    devs = [conv["vout_30ma_v"] - NOMINAL, conv["vout_3ma_v"] - NOMINAL]
+    e_conv = max(devs, key=abs)
+    e_dc = dc["fb_dc_v"] - NOMINAL
+    print(f"vout_30ma_v = {conv['vout_30ma_v']:.6g}")
+    print(f"vout_3ma_v = {conv['vout_3ma_v']:.6g}")
+    print(f"fb_dc_v = {dc['fb_dc_v']:.6g}")
+    print(f"vout_dc_v = {combine(e_conv, e_dc):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

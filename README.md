@@ -21,19 +21,41 @@ Type-III compensated error amplifier. The coil (1 uH) and output capacitor
 
 ## State and results
 
-The converter is not assembled yet, so no converter figure exists. The cells
-built so far are first cuts, each with a unit deck at tt (`make unit-CELL`):
-bridge (with its last driver stages, keepers and the HSK-gated N keeper),
-decap, deadtime, lsh_up, nol, drv and pwm_comp. The controller logic is
-written (rtl/yuccabuck_ctrl.sv) and synthesised by Yosys to sg13g2 cells,
-whose transistors the converter decks are to simulate. Every row of the
-specification, and every cell, fault and finding not yet built or met, is listed
-in signoff/pending, which CI prints.
+The whole converter runs on transistors (schematic: the xschem cells with
+their estimated wire loads, the controller as synthesised sg13g2 cells with a
+wire load on every net) and regulates at 30 mA. Nothing is drawn or extracted
+yet and the real-number model is not written, so every figure below is a
+schematic figure. Every row of the specification, and every cell, fault and
+finding not yet built or met, is listed in signoff/pending, which CI prints.
 
-| figure | value | run | source |
-|---|---|---|---|
-| dead times at the drv outputs, tt | 0.35 ns and 0.26 ns, no overlap | `make unit-path` | schematic |
-| bridge off-state output after 2 us from 0 V | 0.11 mV | `make unit-bridge` | schematic |
+@@RESULTS@@
+
+Bridge widths (design review L5): `make sweep-bridge` sweeps the stacks at
+30 mA, VIN 2.2 V, tt (42 transients, about 3 minutes on 3 cores). With the
+other stack at 6 mm the P sweep is least at 5.4 mm and the N sweep at 2.5 mm,
+but the two halves are coupled through LX (P's hard turn-on charges the N
+stack's drain) and through VMID (unequal gate charges leave 120-170 uA on the
+mid rail), so the pick moves both together:
+
+| W (both stacks) | R_P ohm | R_N ohm | conduction mW | gating mW | switching mW | bridge + mid rail mW | Q_GP / Q_GN pC | VMID net uA |
+|---|---|---|---|---|---|---|---|---|
+| 3000u | 1.562 | 0.453 | 0.945 | 0.264 | 0.566 | 1.785 | 5.10 / 5.49 | 8.3 |
+| 3500u | 1.332 | 0.387 | 0.806 | 0.306 | 0.639 | 1.761 | 5.93 / 6.40 | 9.5 |
+| 3600u (cell) | 1.294 | 0.377 | 0.782 | 0.314 | 0.657 | 1.763 | 6.10 / 6.58 | 9.6 |
+| 4000u | 1.161 | 0.339 | 0.701 | 0.347 | 0.721 | 1.780 | 6.77 / 7.31 | 10.3 |
+| 5000u | 0.924 | 0.270 | 0.557 | 0.429 | 0.884 | 1.882 | 8.43 / 9.13 | 10.7 |
+| 6000u (before) | 0.768 | 0.225 | 0.462 | 0.512 | 1.051 | 2.034 | 10.09 / 10.95 | 8.8 |
+
+The least loss is at 3529u; the cell takes 3600u (ng 360), rounded up toward
+ss at 85 C where conduction grows, with its last inverters scaled to 140u/70u.
+
+## Wall times
+
+Each converter deck steps at most 50 ps (docs/failures.md, design review L8)
+and costs about 10 minutes per simulated microsecond on one core, switching
+or not.
+
+@@TIMES@@
 
 ## Commands
 

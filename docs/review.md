@@ -1,23 +1,49 @@
 # Review table
 
-One row for each finding of the plan's design review (F1-F10) and each case of
-the second review of the plan (C1-C4): the bench, test or run that covers it
-and what it showed. "Not run yet" says why. Figures come from the schematic
-unless marked otherwise.
+One row for each finding of the plan's design review (F1-F10), each case of
+the second review of the plan (C1-C4) and each finding of the review of the
+first landing (L1-L11): the bench, test or run that covers it and what it
+showed. "Not run yet" says why. Every figure here comes from the schematic
+(xschem netlists with their estimated wire loads, the controller as
+synthesised sg13g2 cells with wire loads by fan-out); nothing is drawn or
+extracted yet, and no figure comes from a model.
+
+## Findings of the plan's review
 
 | finding | fix in the design | covered by | result |
 |---|---|---|---|
-| F1 PWM flop never sets | rtl/yuccabuck_ctrl.sv: PWM loaded at RST falling when TRIP is low, cleared by TRIP or RUN low, output gated by RST | benches/function.sp (PWM pulses per us, post script) | not run yet: the converter is not assembled (cells ota, type3, bias, midrail, ramp missing) |
-| F2 error amplifier too slow | ota GBW >= 60 MHz at ss_cold, network poles near 5 MHz | ea and loop benches | not run yet: ota and type3 not drawn |
-| F3 dead time through cross-domain sensing | deadtime cell in the VCTL domain, identical lsh_up, nol, drv paths | `make unit-path` at tt | 0.35 ns (HS off to LS on) and 0.26 ns (LS off to HS on) at the drv outputs, no overlap; a hand run of an earlier version at ss_cold gave 0.52 ns (over 0.5 ns, listed) |
-| F4 cascode devices over-stressed | keepers on both inner nodes, decap >= 300 pF | `make unit-bridge` | run, but the coil current was 169 mA, not 30 mA (filter not at its operating point): MP2 VDS 2.14 V, MN2 VGD 1.69 V; to be rerun at 30 mA (listed) |
-| F5 mid-rail budgets | MN1 as wide as MP1 (equal gate charge), VMID decoupling split | function deck (VMID mean and ripple) | not run yet: midrail not drawn |
-| F6 VIN before VCTL | lsh_up forces "off" while VCTL is absent | `make unit-lsh_up` | with VCTL at 0 and VIN present, OUTP = VL and OUTN = VH in both placements, 30 nA from VH; the power-sequence deck comes with the corners work |
-| F7 start without a working loop | BOK reset, HOLD, 8-cycle TRIP proof, CLKOK | rtl/yuccabuck_ctrl.sv; start-variant deck | not run yet: the start-variant deck comes with the corners work |
-| F8 ota input headroom | PMOS pair with an hv PMOS tail from VIN | ea bench at ss_cold | not run yet: ota not drawn |
-| F9 no reverse-current limit | CLKOK and EN switch both sides off; datasheet states the supported sequences | EN-at-peak deck | not run yet: comes with the corners work |
-| F10 simulation time | function deck measured first | wall time of 1 us of the tt function deck | not run yet: the converter is not assembled |
-| C1 off-state pre-charge through the N keeper | N keeper is two series PMOS, gated by GN and by KN = NOT HSK (HSK = HSON): it conducts only while the high side is commanded on | `make unit-bridge`, off-state copy | OUT 0.11 mV after 2 us from 0 V with both halves off (limit of the deck 50 mV); the converter-level disabled, unloaded run is not written yet |
-| C2 start proof blocked by comparator offset | HOLD pins VC at VCTL/2, 0.1 V above the ramp valley VCTL*5/12 | start-variant deck with mismatch | not built yet: ota and ramp not drawn |
-| C3 restart with VREF already up | ctrl latches off after a VINOK or CLKOK dropout, and when the start misses a 32-cycle window after EN, until EN toggles | logic bench | written in the RTL; the logic bench is not written yet |
+| F1 PWM flop never sets | rtl/yuccabuck_ctrl.sv: PWM loaded at RST falling when TRIP is low, cleared by TRIP or RUN low, output gated by RST | benches/function.sp (post: PWM pulses per us) | tt: 20 PWM pulses per us once RUN is high (`signoff sim ... function --corner tt`); ss_cold and ff_hot: in CI's run |
+| F2 error amplifier too slow | ota GBW target 60 MHz at ss_cold, network poles near 5 MHz | benches/ea.sp, benches/loop.sp | ea_stability met: 70.7 / 63.9 / 71.7 deg at tt / ss_cold / ff_hot; loop_pm met: 55.3 / 53.1 / 53.6 deg, crossover 0.87 / 1.11 / 0.71 MHz. The ota's own GBW (47.7 MHz tt, 37 MHz ss_cold in its unit deck) stays listed (ota_gbw) |
+| F3 dead time through cross-domain sensing | deadtime cell in the VCTL domain, identical lsh_up, nol, drv paths | `make unit-path` at tt; function deck | unit deck: 0.37 ns (HS off to LS on) and 0.27 ns (LS off to HS on) at the drv outputs, no overlap; converter at tt: see README; ss_cold of an earlier path 0.52 ns (listed) |
+| F4 cascode devices over-stressed | keepers on both inner nodes, decap >= 300 pF | function deck (largest terminal-pair voltages, last us) | a gear run of the tt deck to 2.1 us (not a sign-off run) printed MP2 VDS 1.88 V and VDG 1.36 V, MN2 VDS 1.35 V: over 1.32 V steady on MP2; listed (bridge_stress) |
+| F5 mid-rail budgets | N and P stacks equal (gate charge 6.6 and 6.1 pC), VMID decoupling split | `make sweep-bridge` (net VMID current); function deck (VMID mean and ripple) | sweep: 9.6 uA net into VMID at the picked 3600u; converter VMID figures: README |
+| F6 VIN before VCTL | lsh_up holds "off" while VCTL is absent (and now while IN is low) | `make unit-lsh_up` | with VCTL stepped to 0 while on: off in 4.4 ns (HS) and 2.2 ns (LS) at tt; the power-sequence deck comes with the corners work |
+| F7 start without a working loop | BOK reset, HOLD, 8-cycle TRIP proof, CLKOK | function and start_states decks (RUN rises after the proof) | RUN rises at about 0.6 us at tt; start-variant deck not written yet (corners work) |
+| F8 ota input headroom | PMOS pair with an hv PMOS tail from VIN | ea bench at ss_cold | ea_stability met at ss_cold (63.9 deg); the tail's VDS - VDSAT print is not in the bench yet |
+| F9 no reverse-current limit | CLKOK and EN switch both sides off; datasheet states the sequences | EN-at-peak deck | not run yet: comes with the corners work |
+| F10 simulation time | 50 ps maximum step, clock-gated controller, benches kept to their budgets | wall times in the README | README, "Wall times" |
+
+## Cases of the second review
+
+| case | fix in the design | covered by | result |
+|---|---|---|---|
+| C1 off-state pre-charge through the N keeper | N keeper is two series PMOS, gated by GN and by KN = NOT HSK (HSK = HSON): it conducts only while the high side is commanded on | `make unit-bridge`, off-state copy | OUT 0.11 mV after 2 us from 0 V with both halves off (earlier run of the unit deck); the converter-level disabled, unloaded run is not written yet (listed) |
+| C2 start proof blocked by comparator offset | HOLD pins VC at 7/12 VCTL, the middle of the ramp (valley 5/12 VCTL): 0.2 V of overdrive at 1.2 V, 0.18 V at 1.1 V | function and start_states decks at tt (TRIP toggles, RUN rises) | RUN rose at tt; the start-variant deck with 8 mismatch samples at ss_cold comes with the corners work |
+| C3 restart with VREF already up | ctrl latches off after a VINOK or CLKOK dropout, and when the start misses a 32-cycle window after EN, until EN toggles | logic bench | in the RTL; the logic bench is not written yet (listed) |
 | C4 non-overlap under mismatch | matched paths | mismatch run of the path at VIN 2.0 V, VCTL 1.1 and 1.3 V | not run yet (listed) |
+
+## Findings of the review of the first landing
+
+| finding | fix | covered by | result |
+|---|---|---|---|
+| L1 high side on at start | lsh_up off state by level: while IN is low (and with VCTL absent) MPU raises N and MNF holds the latch off; no deck sets a latch or logic node except start_states | `make unit-lsh_up`; benches/start_states.sp (row start_states) | unit deck from its own operating point: outputs off at 20 ns, 0.2 nA while off, 5.4 uA while on; start_states at tt: README |
+| L2 output capacitor started empty | .ic on OUT with the ESR node at 0 V, on VC, the Type-III nodes and VMID | function deck | OUT 1.035 V at 0, 0.996 V when RUN rises, 0.992-0.996 V after |
+| L3 CI time | 50 ps step (L8); clock gating; benches that do not fit run as make targets (benches/long.toml) | README wall times | README, "Wall times" |
+| L4 schematics cannot be read | - | - | not done: the cells are still drawn as label grids; redrawn with the datasheet work (pending row xschem_generators) |
+| L5 bridge sizing had no run | `make sweep-bridge` | its table in the README | least loss at 3529u with both stacks equal; cell set to 3600u (R_P 1.29 ohm, R_N 0.38 ohm) |
+| L6 comparator at the ramp valley, ss_cold | - | pwm_comp unit deck at ss_cold | not run yet: corners work; HOLD now sits mid-ramp, which moves the comparator's common mode up by 0.1 V |
+| L7 ea bench open at DC | FB closed at DC through an averaged converter; loop probed by voltage and current injection | benches/ea.sp | VC at 0.743 / 0.756 / 0.804 V at tt / ss_cold / ff_hot; samples in the corners work |
+| L8 deck stops at logic edges | wire loads on every controller net (flow/v2spice.py, by fan-out); 100 pF VCTL decoupling on the die; 50 ps maximum step | function, start_states and idle decks at tt | ran to their ends at tt (docs/failures.md lists what did not cure it) |
+| L9 VINOK margin | - | midrail unit deck at corners | not run yet: corners work |
+| L10 VCTL lost while on | the level off state of L1 works with VCTL absent | `make unit-lsh_up` (tt) | off in 4.4 ns (HS) and 2.2 ns (LS) after VCTL falls; ss_cold and the converter run: corners work |
+| L11 slow recovery, no loss table | HOLD level mid-ramp, deck from the loop's operating point | function deck at tt | OUT within 8 mV of 1.0 V from RUN on; the per-block loss table is not printed yet (listed) |
