@@ -3,7 +3,9 @@
 * operating point, OUT 35 mV high to land near 1.0 V when RUN rises).
 * The post script averages over whole CLK cycles from 2 us to 3 us: output
 * power in the load against the power drawn from both sources, VIN and VCTL
-* (their source resistances counted against the converter).
+* (their source resistances counted against the converter). The output is
+* still settling there, so what the converter delivers counts the energy that
+* the output capacitor and the coil gain or give up over the window as well.
 .include $ROOT/spice/yuccabuck.spice
 .include $ROOT/build/ctrl/yuccabuck_ctrl.spice
 .param vin=2.2
@@ -34,9 +36,9 @@ rload  out 0 33.3
 .tran 0.1n 3u 0 0.05n
 .control
 set num_threads=1
-save v(out) v(clk) v(vin_src) v(vctl_src) i(vvin) i(vvctl)
+save v(out) v(outc) i(lcoil) v(clk) v(vin_src) v(vctl_src) i(vvin) i(vvctl)
 run
 meas tran vout_mean_v avg v(out) from=2u to=3u
-write efficiency.raw v(out) v(clk) v(vin_src) i(vvin) v(vctl_src) i(vvctl)
+write efficiency.raw v(out) v(outc) i(lcoil) v(clk) v(vin_src) i(vvin) v(vctl_src) i(vvctl)
 .endc
 .end

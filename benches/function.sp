@@ -49,7 +49,7 @@ rload  out 0 33.3
 set num_threads=1
 save v(out) v(clk) v(xdut.pwm) v(xdut.vmid) v(xdut.run) v(xdut.vc) v(lx)
 + v(xdut.gp) v(xdut.gn) v(xdut.gpi) v(xdut.gni) v(vin) v(xdut.xbridge.pi) v(xdut.xbridge.ni)
-+ i(vvin) i(vvctl) i(lcoil) v(vin_src) v(vctl_src)
++ i(vvin) i(vvctl) i(lcoil) v(vin_src) v(vctl_src) v(lxr) v(outc)
 run
 let th_run = vdd_c/2
 let th_gp = vin_c - 0.5
@@ -88,6 +88,37 @@ meas tran mn1_vds_max max vmn1 from=2u to=3u
 meas tran mp2_vdg_max max vgdmp2 from=2u to=3u
 meas tran mn2_vdg_max max vgdmn2 from=2u to=3u
 meas tran icoil_ma avg i(lcoil) from=2.5u to=3u
+* power balance over the last 10 cycles (2.5-3 us), mW: from VIN and VCTL at
+* their sources, into the load, the coil's DCR and its 2.5 kohm; the rest is
+* lost on the die (bridge, drivers, shifters, mid rail, control blocks)
+let p_vin = -v(vin_src)*i(vvin)
+let p_vctl = -v(vctl_src)*i(vvctl)
+let p_out = v(out)*v(out)/33.3
+let p_dcr = i(lcoil)*i(lcoil)*0.3
+let p_rq = (v(lx)-v(lxr))*(v(lx)-v(lxr))/2500
+meas tran pin_vin avg p_vin from=2.5u to=3u
+meas tran pin_vctl avg p_vctl from=2.5u to=3u
+meas tran pout avg p_out from=2.5u to=3u
+meas tran pcoil_dcr avg p_dcr from=2.5u to=3u
+meas tran pcoil_rq avg p_rq from=2.5u to=3u
+* energy the output capacitor and the coil gain over the window (the output
+* is still settling): part of what the converter delivers
+let vcap = v(out) - v(outc)
+meas tran vc0 find vcap at=2.5u
+meas tran vc1 find vcap at=3u
+meas tran il0 find i(lcoil) at=2.5u
+meas tran il1 find i(lcoil) at=3u
+let pstore = (0.5*470e-9*(vc1*vc1 - vc0*vc0) + 0.5*1e-6*(il1*il1 - il0*il0))/0.5e-6
+let pstore_mw = pstore*1000
+echo "pstore_mw = $&pstore_mw"
+let loss_die_mw = (pin_vin + pin_vctl - pout - pstore - pcoil_dcr - pcoil_rq)*1000
+let loss_coil_mw = (pcoil_dcr + pcoil_rq)*1000
+let pin_vctl_mw = pin_vctl*1000
+let eff_est_pct = 100*(pout + pstore)/(pin_vin + pin_vctl)
+echo "loss_die_mw = $&loss_die_mw"
+echo "loss_coil_mw = $&loss_coil_mw"
+echo "pin_vctl_mw = $&pin_vctl_mw"
+echo "eff_est_pct = $&eff_est_pct"
 write function.raw v(xdut.pwm) v(out) v(clk) v(vin_src) i(vvin) v(vctl_src) i(vvctl)
 .endc
 .end

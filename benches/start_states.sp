@@ -67,7 +67,8 @@ meas tran t_lx5 when v(lx)=$&th_lx rise=5 from=$&t_run
 let lx5_after_run_ns = (t_lx5 - t_run)*1e9
 echo "lx5_after_run_ns = $&lx5_after_run_ns"
 meas tran lx_mean_v avg v(lx) from=0.8u to=1.1u
-let worst = (c1_gp_err + c1_gn_err + abs(c1_gp_err - c1_gn_err))/2
+set e1 = "$&c1_gp_err"
+set e2 = "$&c1_gn_err"
 * cases 2-4: 250 ns each (RUN is far off: the whole window is before it)
 foreach c 2 3 4
   if $c = 2
@@ -88,11 +89,13 @@ foreach c 2 3 4
   let gperr = v(vin) - v(xdut.gp)
   meas tran gp_err max gperr from=50n to=250n
   meas tran gn_err max v(xdut.gn) from=50n to=250n
-  echo "c$c""_gp_err = $&gp_err"
-  echo "c$c""_gn_err = $&gn_err"
-  let m = (gp_err + gn_err + abs(gp_err - gn_err))/2
-  let worst = (worst + m + abs(worst - m))/2
+  echo gp_err_c$c = $&gp_err
+  echo gn_err_c$c = $&gn_err
+  set gp$c = "$&gp_err"
+  set gn$c = "$&gn_err"
 end
+compose allerr values $e1 $e2 $gp2 $gn2 $gp3 $gn3 $gp4 $gn4
+let worst = vecmax(allerr)
 echo "off_err_v = $&worst"
 .endc
 .end

@@ -589,3 +589,39 @@ def test_regulation_outside_signoff_fails(tmp_path):
                        cwd=pathlib.Path(__file__).resolve().parents[1])
     assert r.returncode != 0
     assert "regulation" in r.stderr
+
+
+# -- efficiency with the output filter's stored energy counted
+def test_efficiency_counts_energy_leaving_the_output_capacitor(tmp_path):
+    # the capacitor sags from 1.01 V to 1.00 V over the 19 whole cycles (0.95 us)
+    # while the load takes 30 mW: it gives 0.5 C (1.01^2 - 1.00^2) / 0.95 us =
+    # 4.974 mW of the load's power, so the converter delivered 25.026 mW of 37.2
+    v = efficiency_vectors()
+    t = v["time"]
+    c = 470e-9
+    t0, t1 = 0.55e-6, 1.50e-6
+    vc = np.interp(t, [0, t0, t1, t[-1]], [1.01, 1.01, 1.00, 1.00])
+    v["v(outc)"] = v["v(out)"] - vc
+    v["i(lcoil)"] = np.full_like(t, 0.03)        # constant: no energy change
+    put(tmp_path, "efficiency", v)
+    f = figures(run_post(tmp_path, "efficiency", "--t0", "0.51e-6", "--t1", "1.53e-6",
+                         "--rload", "33.333333333", "--cout", str(c), "--lcoil", "1e-6"))
+    p_store = 0.5 * c * (1.00 ** 2 - 1.01 ** 2) / (t1 - t0)
+    assert f["pstore_mw"] == pytest.approx(1e3 * p_store, rel=1e-3)
+    assert f["pstore_mw"] < 0                    # energy left the capacitor
+    assert f["eff_pct"] == pytest.approx(100 * (30e-3 + p_store) / 37.2e-3, rel=1e-3)
+    # the coil alone: its current rising from 20 to 40 mA stores energy
+    v["v(outc)"] = v["v(out)"] - 1.0
+    v["i(lcoil)"] = np.interp(t, [0, t0, t1, t[-1]], [0.02, 0.02, 0.04, 0.04])
+    put(tmp_path, "efficiency", v)
+    f = figures(run_post(tmp_path, "efficiency", "--t0", "0.51e-6", "--t1", "1.53e-6",
+                         "--rload", "33.333333333", "--cout", str(c), "--lcoil", "1e-6"))
+    assert f["pstore_mw"] == pytest.approx(1e3 * 0.5e-6 * (0.04 ** 2 - 0.02 ** 2) / 0.95e-6, rel=1e-3)
+
+
+def test_efficiency_stored_energy_needs_both_parts_and_vectors(tmp_path):
+    put(tmp_path, "efficiency", efficiency_vectors())
+    failed(run_post(tmp_path, "efficiency", "--t0", "0.51e-6", "--t1", "1.53e-6",
+                    "--rload", "33.3", "--cout", "470e-9"), "--lcoil")
+    failed(run_post(tmp_path, "efficiency", "--t0", "0.51e-6", "--t1", "1.53e-6",
+                    "--rload", "33.3", "--cout", "470e-9", "--lcoil", "1e-6"), "v(outc)")

@@ -258,3 +258,15 @@ m=1}
 C {devices/lab_pin.sym} 1190 1210 2 0 {name=l125 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 1190 1270 2 0 {name=l126 sig_type=std_logic lab=VSS}
 T {estimated wire load} 1235 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2190 1720 0 0 {name=MLK
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2210 1690 2 0 {name=l_mlk1 sig_type=std_logic lab=NI}
+C {devices/lab_pin.sym} 2170 1720 0 0 {name=l_mlk2 sig_type=std_logic lab=VMID}
+C {devices/lab_pin.sym} 2210 1750 2 0 {name=l_mlk3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2210 1720 2 0 {name=l_mlk4 sig_type=std_logic lab=VSS}
+T {NI leaker, 0.15u/10u (below 1 uA): with both stacks off and the N keeper off, NI has no path but leakage; this defines it (near VSS) so that the off state has a solution at every corner, and draws under 1 uA from VMID while the keeper holds NI} 2235 1680 0 0 0.2 0.2 {}

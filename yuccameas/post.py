@@ -4,7 +4,7 @@ raw file is missing, truncated or garbled, or a figure cannot be made. Times
 are in seconds; VCTL is $SIGNOFF_VDD (1.2 V if unset).
 
   python3 -m yuccameas.post function   --t0 T0 --t1 T1
-  python3 -m yuccameas.post efficiency --t0 T0 --t1 T1 [--rload R]
+  python3 -m yuccameas.post efficiency --t0 T0 --t1 T1 [--rload R] [--cout C --lcoil L]
   python3 -m yuccameas.post loadstep   --t-step TS [--band 0.02] [--t-final-window 0.5e-6]
   python3 -m yuccameas.post startup    --t-en TEN [--band 0.02] [--t-final-window 0.5e-6]
 """
@@ -74,11 +74,24 @@ def efficiency(v, a):
     p_out = wave.average(t, out * i_out, t0, t1)
     p_vin = wave.average(t, _vec(v, "v(vin_src)") * -_vec(v, "i(vvin)"), t0, t1)
     p_vctl = wave.average(t, _vec(v, "v(vctl_src)") * -_vec(v, "i(vvctl)"), t0, t1)
+    # energy stored in the output filter: what the converter delivers is the
+    # load's power plus the rate at which the capacitor (v(out) - v(outc)
+    # across it, outc the ESR node) and the coil gain energy over the window
+    p_store = 0.0
+    if (a.cout is None) != (a.lcoil is None):
+        raise wave.MeasureError("give both --cout and --lcoil, or neither")
+    if a.cout is not None:
+        vc = out - _vec(v, "v(outc)")
+        il = _vec(v, "i(lcoil)")
+        e = 0.5 * a.cout * vc * vc + 0.5 * a.lcoil * il * il
+        e0, e1 = np.interp([t0, t1], t, e)
+        p_store = (e1 - e0) / (t1 - t0)
     return {
-        "eff_pct": wave.efficiency_from_powers(p_out, [p_vin, p_vctl]),
+        "eff_pct": wave.efficiency_from_powers(p_out + p_store, [p_vin, p_vctl]),
         "pout_mw": 1e3 * p_out,
         "pin_vin_mw": 1e3 * p_vin,
         "pin_vctl_mw": 1e3 * p_vctl,
+        "pstore_mw": 1e3 * p_store,
         "eff_cycles": n,
     }
 
@@ -139,6 +152,10 @@ def _parser():
     b.add_argument("--t1", type=_number, required=True, help="window end, s")
     b.add_argument("--rload", type=_positive,
                    help="load resistance, ohm (else the raw file holds i(vload))")
+    b.add_argument("--cout", type=_positive,
+                   help="output capacitor, F: count its energy change (needs v(outc))")
+    b.add_argument("--lcoil", type=_positive,
+                   help="coil, H: count its energy change (needs i(lcoil))")
     for name, event, what in (("loadstep", "--t-step", "the load step"),
                               ("startup", "--t-en", "enable")):
         b = sub.add_parser(name, help=f"v(out) after {what}: excursion and settling")

@@ -53,3 +53,11 @@
   gear's 2.1 us run: Newton starts close enough at each edge. It costs about
   25,000 time points per simulated us. Fix: every converter deck steps at
   most 50 ps; the [spice] options use method=trap.
+- No operating point at ss_cold (function deck): gmin and source stepping
+  failed and the transient operating point ended with NaN on every node. The
+  deck's operating point converged with the bridge removed, or with 1 Gohm
+  from NI to VSS. Cause: with both stacks off and the HSK-gated N keeper off
+  (the C1 fix), the inner node NI of the N stack had no path but junction
+  and subthreshold leakage, which at ss and -20 C is too small to define it.
+  Fix: MLK, a 0.15u/10u NMOS (gate VMID) from NI to VSS in the bridge cell,
+  under 1 uA; it does not feed VMID into the output (C1 holds).
