@@ -28,7 +28,35 @@ yet and the real-number model is not written, so every figure below is a
 schematic figure. Every row of the specification, and every cell, fault and
 finding not yet built or met, is listed in signoff/pending, which CI prints.
 
-@@RESULTS@@
+Converter figures (schematic; `signoff sim signoff/yuccabuck.toml BENCH
+--corner C` during the work, then CI's `signoff run`; the function runs at tt
+and ff_hot were made before the NI leaker joined the bridge, a 0.15u device
+that is off while the converter switches):
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| OUT mean, 30 mA, 2.5-3 us (row function_tt / function: 0.95-1.05 V) | 1.0115 V | @@FSS@@ | 1.0118 V | function |
+| PWM pulses per us once running (F1) | 20 | @@FSSP@@ | 20 | function (post) |
+| output ripple, 2-3 us | 10.6 mV p-p | | 11.1 mV p-p | function (post) |
+| RUN after EN (bias, EN synchroniser, 8-cycle proof) | 0.67 us | | 0.67 us | function |
+| dead time GN off to GP on / GP off to GN on, bridge gates (F3) | 0.14 / 0.33 ns | | 0.084 / 0.21 ns | function |
+| VMID mean and ripple (F5) | 1.086 V, 62 mV p-p | | 1.170 V, 76 mV p-p | function |
+| largest terminal-pair voltage, MP1 / MP2 / MN2 / MN1, last us (F4) | 1.25 / 1.88 / 1.35 / 1.11 V | | 1.33 / 1.74 / 1.39 / 1.20 V | function |
+| latches started on: GP back at VIN - 0.1 V / worst error from 50 ns to RUN, every start state (row start_states, at most 0.1 V) | 0.81 ns / 16.9 mV | | | start_states |
+| control-supply current, switching stopped (row idle_current, at most 0.7 mA) | 0.187 mA | | | idle |
+| efficiency at 30 mA, VIN 2.2 V, -20 / 27 / 85 C (row efficiency, extracted bridge required: pending) | @@EFF@@ | | | make long-efficiency |
+| error amplifier's own loop, phase margin (row ea_stability, at least 45 deg) | @@EA@@ | ea |
+| loop phase margin, crossover (row loop_pm, at least 45 deg) | @@LOOP@@ | loop |
+| bias start from VCTL's ramp (row bias_startup, at most 2 us) | @@BIAS@@ | bias |
+
+Unit decks at tt (schematic): lsh_up off by level from its own operating
+point in under 20 ns, off 4.4 ns (HS) and 2.2 ns (LS) after VCTL falls, 0.2 nA
+while off and 5.4 uA while on (`make unit-lsh_up`); dead times at the drv
+outputs 0.37 and 0.27 ns with no overlap (`make unit-path`); ramp valley 0.494
+/ 0.454 / 0.539 V and peak 0.898 / 0.799 / 1.006 V at tt / ss_cold / ff_hot,
+17 uA from VCTL at tt (`make unit-ramp`, the other corners by copies of the
+deck); the Type-III network's zeros at 117 and 234 kHz and poles at 5.07 and
+10.3 MHz (`make unit-type3`).
 
 Bridge widths (design review L5): `make sweep-bridge` sweeps the stacks at
 30 mA, VIN 2.2 V, tt (42 transients, about 3 minutes on 3 cores). With the
