@@ -5,6 +5,8 @@
 * (1.8-2.0 us).
 .include $HEADER
 .include $NETLIST
+* the controller's kit cells (yuccameas/regulation.py: from PDK_ROOT)
+.include $STDCELLS
 .include $ROOT/spice/yuccabuck.spice
 .include $ROOT/build/ctrl/yuccabuck_ctrl.spice
 .csparam vdd_c={vdd}

@@ -69,6 +69,11 @@ def simulate(deck, folder, env):
             raise RegulationError(f"${k} is not set: run this through signoff")
     text = text.replace("$HEADER", env["SIGNOFF_HEADER"]).replace("$NETLIST", env["SIGNOFF_NETLIST"])
     text = text.replace("$ROOT", str(ROOT))
+    if "$STDCELLS" in text:
+        if not env.get("PDK_ROOT"):
+            raise RegulationError("$PDK_ROOT is not set: the kit's standard cells are needed")
+        cells = pathlib.Path(env["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        text = text.replace("$STDCELLS", str(cells))
     path = pathlib.Path(folder) / deck
     path.write_text(text)
     r = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
