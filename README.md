@@ -31,20 +31,22 @@ finding not yet built or met, is listed in signoff/pending, which CI prints.
 Converter figures (schematic; `signoff sim signoff/yuccabuck.toml BENCH
 --corner C` during the work, then CI's `signoff run`; the function runs at tt
 and ff_hot were made before the NI leaker joined the bridge, a 0.15u device
-that is off while the converter switches):
+that only defines NI while both stacks are off; ss_cold's run has it):
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| OUT mean, 30 mA, 2.5-3 us (row function_tt / function: 0.95-1.05 V) | 1.0115 V | @@FSS@@ | 1.0118 V | function |
-| PWM pulses per us once running (F1) | 20 | @@FSSP@@ | 20 | function (post) |
-| output ripple, 2-3 us | 10.6 mV p-p | | 11.1 mV p-p | function (post) |
-| RUN after EN (bias, EN synchroniser, 8-cycle proof) | 0.67 us | | 0.67 us | function |
-| dead time GN off to GP on / GP off to GN on, bridge gates (F3) | 0.14 / 0.33 ns | | 0.084 / 0.21 ns | function |
-| VMID mean and ripple (F5) | 1.086 V, 62 mV p-p | | 1.170 V, 76 mV p-p | function |
-| largest terminal-pair voltage, MP1 / MP2 / MN2 / MN1, last us (F4) | 1.25 / 1.88 / 1.35 / 1.11 V | | 1.33 / 1.74 / 1.39 / 1.20 V | function |
+| OUT mean, 30 mA, 2.5-3 us (row function_tt / function: 0.95-1.05 V) | 1.0115 V | 1.0120 V | 1.0118 V | function |
+| PWM pulses per us once running (F1) | 20 | 20 | 20 | function (post) |
+| output ripple, 2-3 us | 10.6 mV p-p | 2.7 mV p-p | 11.1 mV p-p | function (post) |
+| RUN after EN (bias, EN synchroniser, 8-cycle proof) | 0.67 us | 1.02 us | 0.67 us | function |
+| dead time GN off to GP on / GP off to GN on, bridge gates (F3) | 0.14 / 0.33 ns | 0.28 / 0.47 ns | 0.084 / 0.21 ns | function |
+| VMID mean and ripple (F5) | 1.086 V, 62 mV p-p | 1.006 V, 53 mV p-p | 1.170 V, 76 mV p-p | function |
+| largest terminal-pair voltage, MP1 / MP2 / MN2 / MN1, last us (F4) | 1.25 / 1.88 / 1.35 / 1.11 V | 1.18 / 2.03 / 1.29 / 1.02 V | 1.33 / 1.74 / 1.39 / 1.20 V | function |
 | latches started on: GP back at VIN - 0.1 V / worst error from 50 ns to RUN, every start state (row start_states, at most 0.1 V) | 0.81 ns / 16.9 mV | | | start_states |
 | control-supply current, switching stopped (row idle_current, at most 0.7 mA) | 0.187 mA | | | idle |
-| efficiency at 30 mA, VIN 2.2 V, -20 / 27 / 85 C (row efficiency, extracted bridge required: pending) | @@EFF@@ | | | make long-efficiency |
+| efficiency at 30 mA, VIN 2.2 V, -20 / 27 / 85 C, over 2-3 us with the output filter's stored energy counted (row efficiency: pending, it needs the extracted bridge) | 91.05 / 90.84 / 90.85 % | not run | not run | make long-efficiency |
+| 3 to 30 mA step at 3 us: undershoot / recovery into +/-20 mV (rows loadstep_*: pending, not in CI) | 14.7 mV / 0 us | not run | not run | make long-loadstep |
+| DC output, untrimmed, worst of the converter at 30 and 3 mA plus the DC bench's FB error (row regulation: pending, not in CI) | 1.0283, 1.0290 V (2 samples) | not run | not run | `signoff sim benches/long.toml regulation --corner tt --samples 2` |
 | error amplifier's own loop, phase margin (row ea_stability, at least 45 deg) | @@EA@@ | ea |
 | loop phase margin, crossover (row loop_pm, at least 45 deg) | @@LOOP@@ | loop |
 | bias start from VCTL's ramp (row bias_startup, at most 2 us) | @@BIAS@@ | bias |
@@ -83,7 +85,31 @@ Each converter deck steps at most 50 ps (docs/failures.md, design review L8)
 and costs about 10 minutes per simulated microsecond on one core, switching
 or not.
 
-@@TIMES@@
+Measured on this 8-core machine while other runs shared it (so on the slow
+side), each a single corner unless named:
+
+| bench | simulated | tt | ss_cold | ff_hot | where |
+|---|---|---|---|---|---|
+| function | 3 us | 30 min (36 min beside 8 other runs) | 39 min | 36 min | CI |
+| start_states | 1.1 us + 3 x 0.25 us | 17 min | - | - | CI (tt) |
+| idle | 3 us | 15 min | - | - | CI (tt) |
+| ea, loop, bias | AC, 3 us ramp, 4 us | under 1 min each | under 1 min | under 1 min | CI |
+| efficiency | 3 us at each of 3 temperatures | 45 min for the three side by side | not run | not run | make long-efficiency |
+| loadstep | 6 us | 77 min | not run | not run | make long-loadstep |
+| startup | 9 us | stopped unfinished (about 90 min expected) | not run | not run | make long-startup |
+| regulation | 2 us + DC, a sample | 27 min for 2 samples side by side | not run | not run | make long-regulation |
+| sweep-bridge | 42 short transients | 3 min on 3 cores | - | - | make sweep-bridge |
+
+Sign-off (`make signoff`, the function rows at three corners, start_states
+and idle at tt, ea, loop and bias at three corners, all side by side):
+projected from the table, about 40 minutes on 8 cores (the longest run sets
+it); measured on a clean clone: @@SIGNOFF@@. The locked rows not in CI need
+about 3 x 3 x 3 us (efficiency), 24 x 2 us (regulation), 3 x 6 us (loadstep)
+and 3 x 9 us (startup) more: about 120 simulated us, some 20 core-hours at
+10 minutes per us, which is why they run as make targets until the cost per
+microsecond falls (the 50 ps step costs about twice the time points of the
+switching itself). The tolerance study of design review L3 (reltol 1e-3
+against 1e-4 on the switching converter) is not run yet.
 
 ## Commands
 
@@ -102,3 +128,8 @@ that failed stands in signoff/pending.
 
 Needs: xschem, ngspice, Yosys (with read_slang), the IHP SG13G2 kit under
 PDK_ROOT, Python 3 with pytest.
+
+Other targets, outside CI: `make unit-CELL` (a cell's own deck at tt, from
+benches/cells/), `make sweep-bridge` (the bridge width sweep),
+`make long-BENCH CORNER=C` (the converter benches that do not fit CI yet,
+benches/long.toml: efficiency, loadstep, startup, regulation).

@@ -61,3 +61,14 @@
   and subthreshold leakage, which at ss and -20 C is too small to define it.
   Fix: MLK, a 0.15u/10u NMOS (gate VMID) from NI to VSS in the bridge cell,
   under 1 uA; it does not feed VMID into the output (C1 holds).
+- Efficiency over 100 % (first efficiency runs at tt, schematic): 93.6,
+  108.0 and 110.0 % at -20, 27 and 85 C. Cause: 2-3 us after the start the
+  output is still settling (at 27 C OUT falls about 8 mV/us from its 1.025 V
+  peak), so the output capacitor gives up about 4 mW of the load's 30 mW and
+  the load power is not what the converter delivered. Fix: the efficiency
+  post script counts what the output capacitor and the coil gain or lose
+  over its whole cycles (--cout, --lcoil, a known-answer test in
+  tests/test_measure.py); the function deck's power balance does the same.
+- Command bench of the regulation row: its first decks named only the ota's
+  netlist, then lacked the controller's kit cells. Fix: the bench lists every
+  cell, and its deck includes the kit's standard-cell SPICE from PDK_ROOT.
