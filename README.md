@@ -47,9 +47,10 @@ that only defines NI while both stacks are off; ss_cold's run has it):
 | efficiency at 30 mA, VIN 2.2 V, -20 / 27 / 85 C, over 2-3 us with the output filter's stored energy counted (row efficiency: pending, it needs the extracted bridge) | 91.05 / 90.84 / 90.85 % | not run | not run | make long-efficiency |
 | 3 to 30 mA step at 3 us: undershoot / recovery into +/-20 mV (rows loadstep_*: pending, not in CI) | 14.7 mV / 0 us | not run | not run | make long-loadstep |
 | DC output, untrimmed, worst of the converter at 30 and 3 mA plus the DC bench's FB error (row regulation: pending, not in CI) | 1.0283, 1.0290 V (2 samples) | not run | not run | `signoff sim benches/long.toml regulation --corner tt --samples 2` |
-| error amplifier's own loop, phase margin (row ea_stability, at least 45 deg) | @@EA@@ | ea |
-| loop phase margin, crossover (row loop_pm, at least 45 deg) | @@LOOP@@ | loop |
-| bias start from VCTL's ramp (row bias_startup, at most 2 us) | @@BIAS@@ | bias |
+| error amplifier's own loop, phase margin at its unity gain (row ea_stability, at least 45 deg) | 70.5 deg, 4.92 MHz | 63.8 deg, 4.25 MHz | 71.5 deg, 5.61 MHz | ea |
+| loop phase margin, crossover, modulator gain from the measured ramp (row loop_pm, at least 45 deg) | 55.2 deg, 0.90 MHz, 4.85 | 54.4 deg, 0.99 MHz, 5.03 | 54.6 deg, 0.81 MHz, 4.62 | loop |
+| ramp valley / peak | 0.494 / 0.901 V | 0.454 / 0.805 V | 0.538 / 1.007 V | loop |
+| bias start, counted from the start of VCTL's 1 us ramp (row bias_startup, at most 2 us); BOK after EN | 0.84 us; 147 ns | 0.90 us; 151 ns | 0.81 us; 146 ns | bias |
 
 Unit decks at tt (schematic): lsh_up off by level from its own operating
 point in under 20 ns, off 4.4 ns (HS) and 2.2 ns (LS) after VCTL falls, 0.2 nA

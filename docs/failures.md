@@ -72,3 +72,8 @@
 - Command bench of the regulation row: its first decks named only the ota's
   netlist, then lacked the controller's kit cells. Fix: the bench lists every
   cell, and its deck includes the kit's standard-cell SPICE from PDK_ROOT.
+- First whole CI run on a clean clone ended SIGNOFF FAIL: the function run
+  at ss_cold and the idle run hit their time-outs (40 and 30 minutes) while
+  eight other simulations shared the machine's cores. Cause: time-outs set
+  near the measured run times. Fix: 90 minutes for function, 60 for idle and
+  start_states, above the 30-39 minutes measured a corner.

@@ -13,13 +13,13 @@ extracted yet, and no figure comes from a model.
 | finding | fix in the design | covered by | result |
 |---|---|---|---|
 | F1 PWM flop never sets | rtl/yuccabuck_ctrl.sv: PWM loaded at RST falling when TRIP is low, cleared by TRIP or RUN low, output gated by RST | benches/function.sp (post: PWM pulses per us) | 20 PWM pulses per us once RUN is high at tt, ss_cold and ff_hot (`signoff sim signoff/yuccabuck.toml function --corner C`, post script) |
-| F2 error amplifier too slow | ota GBW target 60 MHz at ss_cold, network poles near 5 MHz | benches/ea.sp, benches/loop.sp | ea_stability met: 70.7 / 63.9 / 71.7 deg at tt / ss_cold / ff_hot; loop_pm met: 55.3 / 53.1 / 53.6 deg, crossover 0.87 / 1.11 / 0.71 MHz. The ota's own GBW (47.7 MHz tt, 37 MHz ss_cold in its unit deck) stays listed (ota_gbw) |
+| F2 error amplifier too slow | ota GBW target 60 MHz at ss_cold, network poles near 5 MHz | benches/ea.sp, benches/loop.sp | ea_stability met: 70.5 / 63.8 / 71.5 deg at tt / ss_cold / ff_hot; loop_pm met: 55.2 / 54.4 / 54.6 deg, crossover 0.90 / 0.99 / 0.81 MHz, with the redrawn ramp (`signoff sim signoff/yuccabuck.toml ea loop --corner tt,ss_cold,ff_hot`). The ota's own GBW (47.7 MHz tt, 37 MHz ss_cold in its unit deck) stays listed (ota_gbw) |
 | F3 dead time through cross-domain sensing | deadtime cell in the VCTL domain, identical lsh_up, nol, drv paths | `make unit-path` at tt; function deck | unit deck: 0.37 ns (HS off to LS on) and 0.27 ns (LS off to HS on) at the drv outputs, no overlap; converter, bridge gates, GN off to GP on / GP off to GN on: 0.14 / 0.33 ns at tt, 0.28 / 0.47 ns at ss_cold, 0.084 / 0.21 ns at ff_hot: never overlapping, under 0.2 ns at tt and ff_hot (listed, dead_time); the sweep of VC across the ramp is not run yet |
 | F4 cascode devices over-stressed | keepers on both inner nodes, decap >= 300 pF | function deck (largest terminal-pair voltages, last us) | largest in the last us, edges included: MP2 VDS 1.88 / 2.03 / 1.74 V at tt / ss_cold / ff_hot, MN2 1.35 / 1.29 / 1.39 V, MP1 up to 1.33 V: over 1.32 V, and MP2 over BVDSS's 2.0 V minimum at ss_cold; listed (bridge_stress); the 3 mA runs and the time above 1.32 V are not printed yet |
 | F5 mid-rail budgets | N and P stacks equal (gate charge 6.6 and 6.1 pC), VMID decoupling split | `make sweep-bridge` (net VMID current); function deck (VMID mean and ripple) | sweep: 9.6 uA net into VMID at the picked 3600u; converter: VMID mean 1.086 / 1.006 / 1.170 V (-1.2 / +0.6 / -2.5 %) and ripple 62 / 53 / 76 mV at tt / ss_cold / ff_hot: ripple over 60 mV at tt and ff_hot (listed, vmid_ripple); the follower's sink current is not printed yet |
 | F6 VIN before VCTL | lsh_up holds "off" while VCTL is absent (and now while IN is low) | `make unit-lsh_up` | with VCTL stepped to 0 while on: off in 4.4 ns (HS) and 2.2 ns (LS) at tt; the power-sequence deck comes with the corners work |
 | F7 start without a working loop | BOK reset, HOLD, 8-cycle TRIP proof, CLKOK | function and start_states decks (RUN rises after the proof) | RUN rises 0.67 us after EN at tt and ff_hot, 1.02 us at ss_cold; the start-variant deck is not written yet (corners work) |
-| F8 ota input headroom | PMOS pair with an hv PMOS tail from VIN | ea bench at ss_cold | ea_stability met at ss_cold (63.9 deg); the tail's VDS - VDSAT print is not in the bench yet |
+| F8 ota input headroom | PMOS pair with an hv PMOS tail from VIN | ea bench at ss_cold | ea_stability met at ss_cold (63.8 deg); the tail's VDS - VDSAT print is not in the bench yet |
 | F9 no reverse-current limit | CLKOK and EN switch both sides off; datasheet states the sequences | EN-at-peak deck | not run yet: comes with the corners work |
 | F10 simulation time | 50 ps maximum step, clock-gated controller, benches kept to their budgets | wall times in the README | README, "Wall times" |
 
@@ -42,7 +42,7 @@ extracted yet, and no figure comes from a model.
 | L4 schematics cannot be read | - | - | not done: the cells are still drawn as label grids; redrawn with the datasheet work (pending row xschem_generators) |
 | L5 bridge sizing had no run | `make sweep-bridge` | its table in the README | least loss at 3529u with both stacks equal; cell set to 3600u (R_P 1.29 ohm, R_N 0.38 ohm) |
 | L6 comparator at the ramp valley, ss_cold | - | pwm_comp unit deck at ss_cold | not run yet: corners work; HOLD now sits mid-ramp, which moves the comparator's common mode up by 0.1 V |
-| L7 ea bench open at DC | FB closed at DC through an averaged converter; loop probed by voltage and current injection | benches/ea.sp | VC at 0.743 / 0.756 / 0.804 V at tt / ss_cold / ff_hot; samples in the corners work |
+| L7 ea bench open at DC | FB closed at DC through an averaged converter; loop probed by voltage and current injection | benches/ea.sp | VC at 0.683 / 0.702 / 0.668 V and FB at 0.9996 / 1.0000 / 0.9990 V at tt / ss_cold / ff_hot; samples in the corners work |
 | L8 deck stops at logic edges | wire loads on every controller net (flow/v2spice.py, by fan-out); 100 pF VCTL decoupling on the die; 50 ps maximum step | function, start_states and idle decks at tt | the function deck ran to its end at all three corners, start_states and idle at tt (docs/failures.md lists what did not cure it); ss_cold also needed the NI leaker for its operating point |
 | L9 VINOK margin | - | midrail unit deck at corners | not run yet: corners work |
 | L10 VCTL lost while on | the level off state of L1 works with VCTL absent | `make unit-lsh_up` (tt) | off in 4.4 ns (HS) and 2.2 ns (LS) after VCTL falls; ss_cold and the converter run: corners work |
