@@ -104,7 +104,7 @@ side), each a single corner unless named:
 Sign-off (`make signoff`, the function rows at three corners, start_states
 and idle at tt, ea, loop and bias at three corners, all side by side):
 projected from the table, about 40 minutes on 8 cores (the longest run sets
-it); measured on a clean clone: @@SIGNOFF@@. The locked rows not in CI need
+it); measured: 38.5 minutes for the whole .ci/run on a clean clone with nothing else running (SIGNOFF OPEN, 7 of 19 spec items passed: function_tt, function at 1.0115 / 1.0120 / 1.0118 V, start_states, idle_current, loop_pm, ea_stability, bias_startup; its idle run noted an operating point reached only through ngspice's transient fallback). The locked rows not in CI need
 about 3 x 3 x 3 us (efficiency), 24 x 2 us (regulation), 3 x 6 us (loadstep)
 and 3 x 9 us (startup) more: about 120 simulated us, some 20 core-hours at
 10 minutes per us, which is why they run as make targets until the cost per
