@@ -31,8 +31,8 @@ build/ctrl/yuccabuck_ctrl.spice: build/ctrl/yuccabuck_ctrl.v flow/v2spice.py
 test: all
 	$(PYTHON) -m pytest -q tests
 
-# ---- the main job: build, then sign-off of every configuration ----
-signoff: all
+# ---- the main job: build (the drawn bridge too), then sign-off of every configuration ----
+signoff: all layout
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
@@ -68,3 +68,46 @@ clean:
 CORNER ?= tt
 long-%: all
 	signoff sim benches/long.toml $* --corner $(CORNER)
+
+# ---- loss table (review L11): the function run with each block probed ----
+# ngspice's .probe reaches only deck-level instances: the deck reads the top's
+# body without its .subckt and .ends lines
+.PHONY: loss
+build/loss/yuccabuck_flat.spice: spice/yuccabuck.spice
+	@mkdir -p build/loss
+	sed -e '/^\.subckt yuccabuck /d' -e '/^\.ends yuccabuck/d' $< > $@
+loss: all build/loss/yuccabuck_flat.spice
+	signoff sim benches/long.toml loss --corner $(CORNER) --out build/signoff/loss.$(CORNER)
+
+# ---- layout: the bridge in Magic (layout/bridge.tcl) ----
+# make layout      build/layout/bridge.{mag,gds} from the script, and the LVS copy
+# make layout-drc  the kit's KLayout deck on one thread (reports in build/layout/drc)
+# make layout-png  docs/bridge_layout.png from the GDS (layout/png.py)
+# The LVS reference build/layout/bridge_lvs.spice is the schematic's netlist
+# without its estimated wire loads (Cw_*): ideal capacitors LVS cannot match.
+MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+KLDRC    := $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
+PYTHON_EXE ?= python3
+.PHONY: layout layout-drc layout-png
+layout: build/layout/bridge.gds build/layout/bridge_lvs.spice
+
+build/layout/bridge.gds: layout/bridge.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/bridge.gds build/layout/bridge.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bridge.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@grep 'magic DRC count' build/layout/magic.log
+	@test -s $@ || { echo "magic wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
+
+build/layout/bridge_lvs.spice: build/xschem/bridge.spice
+	@mkdir -p build/layout
+	sed '/^Cw_/d' $< > $@
+
+layout-drc: build/layout/bridge.gds
+	rm -rf build/layout/drc && mkdir -p build/layout/drc
+	$(PYTHON_EXE) $(KLDRC) --path=build/layout/bridge.gds --run_dir=build/layout/drc \
+	  --run_mode=deep --no_density --mp=1 > build/layout/drc.log 2>&1; \
+	  rc=$$?; tail -3 build/layout/drc.log; exit $$rc
+
+layout-png: docs/bridge_layout.png
+docs/bridge_layout.png: build/layout/bridge.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=build/layout/bridge.gds -rd png=$@

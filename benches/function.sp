@@ -42,9 +42,11 @@ rload  out 0 33.3
 * slow states only (no latch or logic node)
 .ic v(out)=1.035 v(outc)=0 v(xdut.vc)={7*vdd/12} v(xdut.fbn)=0.5
 + v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.vmid)={vin/2}
-* step at most 50 ps: with longer steps Newton fails at the logic edges
-* (timestep too small, design review L8; docs/failures.md)
-.tran 0.1n 3u 0 0.05n
+* step at most 0.1 ns, method gear at reltol 1e-3 ([spice] options): with
+* longer steps Newton fails at the logic edges (timestep too small, design
+* review L8; docs/failures.md); against 50 ps, trap and 1e-4 the function
+* figures moved by under 0.4 mV and 0.02 points at half the cost (L3, README)
+.tran 0.1n 3u 0 0.1n
 .control
 set num_threads=1
 save v(out) v(clk) v(xdut.pwm) v(xdut.vmid) v(xdut.run) v(xdut.vc) v(lx)

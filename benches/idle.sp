@@ -21,9 +21,11 @@ rq     lx lxr 2.5k
 cout   out outc 470n
 resr   outc 0 10m
 rload  out 0 33.3
-* step at most 50 ps: with longer steps Newton fails at the logic edges
-* (timestep too small, design review L8; docs/failures.md)
-.tran 0.1n 3u 0 0.05n
+* step at most 0.1 ns, method gear at reltol 1e-3 ([spice] options): with
+* longer steps Newton fails at the logic edges (timestep too small, design
+* review L8; docs/failures.md); against 50 ps, trap and 1e-4 the function
+* figures moved by under 0.4 mV and 0.02 points at half the cost (L3, README)
+.tran 0.1n 3u 0 0.1n
 .control
 set num_threads=1
 save i(vvctl) v(xdut.run)

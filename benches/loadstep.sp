@@ -30,13 +30,16 @@ rload  out 0 333
 iload  out 0 pwl(0 0 3u 0 3.01u 27m)
 .ic v(out)=1.004 v(outc)=0 v(xdut.vc)={7*vdd/12} v(xdut.fbn)=0.5
 + v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.004 v(xdut.vmid)={vin/2}
-* step at most 50 ps: with longer steps Newton fails at the logic edges
-* (timestep too small, design review L8; docs/failures.md)
-.tran 0.1n 6u 0 0.05n
+* step at most 0.1 ns, method gear at reltol 1e-3 ([spice] options): with
+* longer steps Newton fails at the logic edges (timestep too small, design
+* review L8; docs/failures.md); against 50 ps, trap and 1e-4 the function
+* figures moved by under 0.4 mV and 0.02 points at half the cost (L3, README)
+.tran 0.1n 6u 0 0.1n
 .control
 set num_threads=1
-save v(out)
+* VINOK and RUN beside OUT: a stop (VINOK or CLKOK dropout, latched off) shows in them
+save v(out) v(xdut.vinok) v(xdut.run)
 run
-write loadstep.raw v(out)
+write loadstep.raw v(out) v(xdut.vinok) v(xdut.run)
 .endc
 .end

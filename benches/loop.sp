@@ -56,9 +56,11 @@ rload  out 0 33.3
 
 .control
 set num_threads=1
-* ---- 1. the ramp: ten whole cycles from 2.52 us (clock edges at 20n + k*50n)
+* ---- 1. the ramp: ten whole cycles from 2.52 us (clock edges at 20n + k*50n);
+* step at most 0.1 ns as in the converter decks (0.2 ns stopped at ff_hot with
+* gear at 1e-3: timestep too small at 0.62 us)
 save v(ramp)
-tran 0.05n 3.05u 0 0.2n
+tran 0.05n 3.05u 0 0.1n
 meas tran ramp_valley_v min v(ramp) from=2.52u to=3.02u
 meas tran ramp_peak_v max v(ramp) from=2.52u to=3.02u
 let vpp = ramp_peak_v - ramp_valley_v

@@ -40,9 +40,11 @@ rload  out 0 33.3
 + v(xdut.xnolp.q)={vin/2+hs*vin/2} v(xdut.xnolp.qb)={vin-hs*vin/2}
 + v(xdut.xlshn.a)={vin/2-ls*vin/2} v(xdut.xlshn.b)={ls*vin/2}
 + v(xdut.xnoln.q)={ls*vin/2} v(xdut.xnoln.qb)={vin/2-ls*vin/2}
-* step at most 50 ps: with longer steps Newton fails at the logic edges
-* (timestep too small, design review L8; docs/failures.md)
-.tran 0.1n {tstop} 0 0.05n
+* step at most 0.1 ns, method gear at reltol 1e-3 ([spice] options): with
+* longer steps Newton fails at the logic edges (timestep too small, design
+* review L8; docs/failures.md); against 50 ps, trap and 1e-4 the function
+* figures moved by under 0.4 mV and 0.02 points at half the cost (L3, README)
+.tran 0.1n {tstop} 0 0.1n
 .control
 set num_threads=1
 save v(xdut.gp) v(xdut.gn) v(xdut.run) v(xdut.pwm) v(lx) v(vin)

@@ -28,13 +28,16 @@ cout   out outc 470n
 resr   outc 0 10m
 rload  out 0 33.3
 .ic v(out)=0 v(outc)=0
-* step at most 50 ps: with longer steps Newton fails at the logic edges
-* (timestep too small, design review L8; docs/failures.md)
-.tran 0.1n 9u 0 0.05n
+* step at most 0.1 ns, method gear at reltol 1e-3 ([spice] options): with
+* longer steps Newton fails at the logic edges (timestep too small, design
+* review L8; docs/failures.md); against 50 ps, trap and 1e-4 the function
+* figures moved by under 0.4 mV and 0.02 points at half the cost (L3, README)
+.tran 0.1n 9u 0 0.1n
 .control
 set num_threads=1
-save v(out)
+* VINOK and RUN beside OUT: a stop (VINOK or CLKOK dropout, latched off) shows in them
+save v(out) v(xdut.vinok) v(xdut.run)
 run
-write startup.raw v(out)
+write startup.raw v(out) v(xdut.vinok) v(xdut.run)
 .endc
 .end

@@ -475,7 +475,7 @@ def test_startup_known_answer(tmp_path):
     x = np.clip(t - TEN, 0, None) / 0.5e-6
     out = 1 - (1 - x / 2) * np.exp(-x)
     put(tmp_path, "startup", {"time": t, "v(out)": out})
-    f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN)))
+    f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"))
     assert f["peak_v"] == pytest.approx(1 + np.exp(-3) / 2, abs=1e-5)
     lo, hi = 3.0, 10.0
     for _ in range(60):
@@ -489,7 +489,8 @@ def test_startup_from_below(tmp_path):
     t = np.linspace(0, 10e-6, 100001)
     out = np.where(t < TEN, 0.0, 1 - np.exp(-(t - TEN) / 1e-6))
     put(tmp_path, "startup", {"time": t, "v(out)": out})
-    f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN), "--t-final-window", "0.1e-6"))
+    f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN), "--t-final-window", "0.1e-6",
+                             "--target", "1.0"))
     # the mean of the last 0.1 us is 1 - 0.13 mV: the band edge moves with it
     final = 1 - np.exp(-9) * (np.exp(0.1) - 1) / 0.1
     assert f["settle_us"] == pytest.approx(-np.log(1 - (final - 0.02)), abs=1e-4)
@@ -501,7 +502,7 @@ def test_startup_two_overshoots_both_orders(tmp_path):
     for h1, h2 in ((0.045, 0.03), (0.03, 0.045)):
         out = rise + bump(t, 3e-6, h1) + bump(t, 5e-6, h2) + bump(t, 0.5e-6, 1.2)
         put(tmp_path, "startup", {"time": t, "v(out)": out})
-        f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN)))
+        f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"))
         assert f["peak_v"] == pytest.approx(1.045, abs=1e-4)
         assert f["settle_us"] == pytest.approx(1e6 * (exit_after(5e-6, h2) - TEN), abs=2e-3)
 
@@ -509,7 +510,23 @@ def test_startup_two_overshoots_both_orders(tmp_path):
 def test_startup_refuses_no_start(tmp_path):
     t = np.linspace(0, 10e-6, 1001)
     put(tmp_path, "startup", {"time": t, "v(out)": np.zeros_like(t)})
-    failed(run_post(tmp_path, "startup", "--t-en", str(TEN)), "no start-up")
+    failed(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"), "no start-up")
+
+
+def test_startup_refuses_a_stop_short_of_regulation(tmp_path):
+    # rises to 0.1 V after enable and settles at 0.064 V (a converter latched off
+    # early): it settles, but not at the 1.0 V it regulates
+    t = np.linspace(0, 10e-6, 10001)
+    out = np.where(t < TEN, 0.0, 0.064 + 0.036 * np.exp(-(t - TEN) / 1e-6))
+    out = np.where((t >= TEN) & (t < TEN + 0.2e-6), 0.1 * (t - TEN) / 0.2e-6, out)
+    put(tmp_path, "startup", {"time": t, "v(out)": out})
+    failed(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"),
+           "did not reach regulation")
+    # and a final value 49 mV from the target still counts
+    out2 = np.where(t < TEN, 0.0, 0.951 * (1 - np.exp(-(t - TEN) / 0.3e-6)))
+    put(tmp_path, "startup", {"time": t, "v(out)": out2})
+    f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"))
+    assert f["vfinal_v"] == pytest.approx(0.951, abs=1e-4)
 
 
 # -- every bench refuses a missing, truncated or garbled raw file
@@ -518,7 +535,7 @@ BENCHES = {
     "efficiency": (["v(out)", "v(clk)", "v(vin_src)", "i(vvin)", "v(vctl_src)", "i(vvctl)"],
                    ["--t0", "1e-6", "--t1", "2e-6", "--rload", "33.3"]),
     "loadstep": (["v(out)"], ["--t-step", "1e-6"]),
-    "startup": (["v(out)"], ["--t-en", "1e-6"]),
+    "startup": (["v(out)"], ["--t-en", "1e-6", "--target", "1.0"]),
 }
 
 

@@ -119,6 +119,12 @@ def startup(v, a):
     if abs(after[0] - final) <= a.band:
         raise wave.MeasureError(
             f"no start-up seen: v(out) is {after[0]:.6g} V at enable and {final:.6g} V at the end")
+    # a converter that stops part way (a latch-off, say) settles too, but not
+    # at the output it regulates: its settling time would mean nothing
+    if abs(final - a.target) > a.target_tol:
+        raise wave.MeasureError(
+            f"the output did not reach regulation: {final:.6g} V at the end against "
+            f"{a.target:.6g} +/- {a.target_tol:.6g} V")
     return {
         "settle_us": 1e6 * wave.settle_time(t, out, final, a.band, a.t_en),
         "peak_v": float(after.max()),
@@ -164,6 +170,10 @@ def _parser():
                        help="settled within final +/- band, V (default 0.02)")
         b.add_argument("--t-final-window", type=_positive, default=0.5e-6,
                        help="final value: mean over the last span of the data, s (default 0.5e-6)")
+    b.add_argument("--target", type=_positive, required=True,
+                   help="the regulated output, V: the final value must lie near it")
+    b.add_argument("--target-tol", type=_positive, default=0.05,
+                   help="largest distance of the final value from the target, V (default 0.05)")
     return p
 
 

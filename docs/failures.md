@@ -77,3 +77,51 @@
   eight other simulations shared the machine's cores. Cause: time-outs set
   near the measured run times. Fix: 90 minutes for function, 60 for idle and
   start_states, above the 30-39 minutes measured a corner.
+- Cost of the converter decks (design review L3): at trap and reltol 1e-4
+  with 50 ps steps the function deck took 34-38 minutes a corner in CI.
+  Cause: the 50 ps step cap (20,000 points per us whatever the circuit
+  does) and the tight tolerance. Fix: method gear at reltol 1e-3 with a
+  0.1 ns cap (every converter deck and the configuration's [spice]
+  options). Runs (`signoff sim` of the function deck at tt, ss_cold,
+  ff_hot, schematic, beside seven other runs): 15.7, 15.5 and 17.3 minutes;
+  OUT moved by 0.34, 0.29 and 0.37 mV, VMID by under 0.3 mV, the power
+  balance's efficiency by under 0.02 points against CI's trap runs. Gear at
+  1e-3 with the 50 ps cap took 21.5 minutes at tt and moved OUT by 0.08 mV.
+- Loop deck's ramp transient at ff_hot with gear at 1e-3: timestep too
+  small at 0.62 us with its 0.2 ns step cap. Fix: the 0.1 ns cap of the
+  converter decks; the ramp's valley and peak and the loop's margin came out
+  as before (55.2 / 54.4 / 54.6 deg).
+- Loss deck (benches/loss.sp): with gear at 1e-3 and 0.1 ns it stopped at
+  1.25 us with timestep too small at a probe's node (the 0 V sources that
+  .probe puts in every pin of every block). Fix: this deck alone keeps trap
+  at 1e-4 with 50 ps steps (an .option line after the configuration's),
+  with which it ran to its end. Its first run also failed at `<` in a let
+  expression (ngspice wants lt and gt there).
+- Start-up post script passed a converter that never started: at ss_cold
+  (gear, 1e-3) OUT rose to 0.103 V after EN and sat at 0.064 V, and the
+  script printed a settling time of 4.46 us and a peak of 0.103 V, both
+  "met". Cause: settling was measured to the run's own final value, and the
+  only guard refused an output that never moved. Fix: the script takes the
+  regulated output (--target 1.0 in benches/long.toml) and refuses a final
+  value more than 0.05 V from it, with a test (a stop at 0.064 V fails, a
+  final 0.951 V counts). Still open: why ss_cold did not start (the deck
+  saves only OUT; the other ss_cold runs point at VINOK, below).
+- Converter stopped at ss_cold, VIN 2.0 V (loadstep deck at 3 mA; five of
+  eight regulation samples): VMID dipped to 0.977 V after RUN, VINOK fell
+  at 1.40 us and the controller latched RUN off, as a VINOK dropout must
+  (C3). Cause: VINOK's threshold, VMID about 1.01 V at ss_cold, sits inside
+  VMID's swing at VIN 2.0 V, with no hysteresis (design review L9). Not
+  mended yet: the corners work lowers the trip below VIN 1.8 V, adds
+  hysteresis and a filter longer than a cycle.
+- Start-up overshoot at tt and ff_hot: 1.111 and 1.100 V (at most 1.05 V),
+  settling 7.61 and 7.32 us (at most 7 us). Cause: in HOLD the ota follows
+  7/12 VCTL while FB is at 0 V, so the Type-III capacitors charge to the HOLD
+  level; at RUN VC starts mid-ramp with VREF near 0, OUT leads 2 VREF by
+  50-70 mV up the ramp and overshoots at its end (5.5 us), then settles on
+  the network's slow tail. Not mended yet: a reset of the integrator in
+  HOLD (FBN tied to VC) would start the loop from VC = VREF, below the
+  valley, while HOLD's mid-ramp level keeps C2's margin for the proof.
+- Regulation samples with mismatch stopped with timestep too small under
+  gear at 1e-3 with 0.1 ns steps: sample 5 of 8 at tt (0.40 us), samples 2,
+  6 and 8 at ff_hot (1.87, 1.47 and 1.17 us). Not mended yet: the regulation deck
+  can keep trap at 1e-4 with 50 ps, as the loss deck does, at twice the cost.

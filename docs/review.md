@@ -38,12 +38,12 @@ extracted yet, and no figure comes from a model.
 |---|---|---|---|
 | L1 high side on at start | lsh_up off state by level: while IN is low (and with VCTL absent) MPU raises N and MNF holds the latch off; no deck sets a latch or logic node except start_states | `make unit-lsh_up`; benches/start_states.sp (row start_states) | unit deck from its own operating point: outputs off at 20 ns, 0.2 nA while off, 5.4 uA while on; start_states at tt: from both halves on, GP back within 0.1 V of VIN in 0.81 ns; worst error from 50 ns to RUN over the four start states 16.9 mV (row met, at most 0.1 V); RUN at 0.67 us, then LX switches every cycle |
 | L2 output capacitor started empty | .ic on OUT with the ESR node at 0 V, on VC, the Type-III nodes and VMID | function deck | OUT 1.035 V at 0 and about 1.0 V when RUN rises; mean over 2.5-3 us 1.0115 / 1.0120 / 1.0118 V at tt / ss_cold / ff_hot |
-| L3 CI time | 50 ps step (L8); clock gating; benches that do not fit run as make targets (benches/long.toml) | README wall times | README, "Wall times" |
+| L3 CI time | gear at reltol 1e-3 with a 0.1 ns step cap in every converter deck (was trap at 1e-4 with 50 ps); clock gating; benches that do not fit run as make targets (benches/long.toml) | the function deck at tt, ss_cold and ff_hot with both settings (README, "Wall times") | 15.5-17.3 minutes a corner against 33.8-38.3; OUT within 0.37 mV, VMID within 0.3 mV, the power balance within 0.02 points; the loss deck and one regulation sample with mismatch do not run with it (trap kept for the loss deck) |
 | L4 schematics cannot be read | - | - | not done: the cells are still drawn as label grids; redrawn with the datasheet work (pending row xschem_generators) |
 | L5 bridge sizing had no run | `make sweep-bridge` | its table in the README | least loss at 3529u with both stacks equal; cell set to 3600u (R_P 1.29 ohm, R_N 0.38 ohm) |
 | L6 comparator at the ramp valley, ss_cold | - | pwm_comp unit deck at ss_cold | not run yet: corners work; HOLD now sits mid-ramp, which moves the comparator's common mode up by 0.1 V |
 | L7 ea bench open at DC | FB closed at DC through an averaged converter; loop probed by voltage and current injection | benches/ea.sp | VC at 0.683 / 0.702 / 0.668 V and FB at 0.9996 / 1.0000 / 0.9990 V at tt / ss_cold / ff_hot; samples in the corners work |
-| L8 deck stops at logic edges | wire loads on every controller net (flow/v2spice.py, by fan-out); 100 pF VCTL decoupling on the die; 50 ps maximum step | function, start_states and idle decks at tt | the function deck ran to its end at all three corners, start_states and idle at tt (docs/failures.md lists what did not cure it); ss_cold also needed the NI leaker for its operating point |
-| L9 VINOK margin | - | midrail unit deck at corners | not run yet: corners work |
+| L8 deck stops at logic edges | wire loads on every controller net (flow/v2spice.py, by fan-out); 100 pF VCTL decoupling on the die; a step cap (50 ps with trap, 0.1 ns with gear at 1e-3, L3) | function, start_states and idle decks | the function deck ran to its end at all three corners with both settings, start_states and idle at tt (docs/failures.md lists what did not cure it); ss_cold also needed the NI leaker for its operating point; the start-up deck at ss_cold found no operating point with trap at 1e-4 (all states at 0 V) |
+| L9 VINOK margin | - | midrail unit deck at corners; seen in the loadstep deck at ss_cold | not mended yet (corners work): in `make long-loadstep CORNER=ss_cold` (VIN 2.0 V, 3 mA) VMID dipped to 0.977 V after RUN and VINOK fell at 1.40 us; RUN latched off and the converter stopped before the step (undershoot 191 mV); a diagnostic copy of the deck saving VINOK and RUN showed it |
 | L10 VCTL lost while on | the level off state of L1 works with VCTL absent | `make unit-lsh_up` (tt) | off in 4.4 ns (HS) and 2.2 ns (LS) after VCTL falls; ss_cold and the converter run: corners work |
-| L11 slow recovery, no loss table | HOLD level mid-ramp, deck from the loop's operating point | function deck at tt | tt: OUT peaks 1.025 V at 1.4 us, then settles toward 1.0 V (1.0115 V mean over 2.5-3 us), a slow tail from the network's 117 kHz zero; the deck prints the power balance (VIN, VCTL, load, coil, the die's rest); the per-block split is not printed yet (listed, loss_table) |
+| L11 slow recovery, no loss table | HOLD level mid-ramp, deck from the loop's operating point; benches/loss.sp (the function deck with every block probed, `make loss`) | function deck at every corner; loss deck at tt | OUT 1.0115 / 1.0117 / 1.0114 V over 2.5-3 us at tt / ss_cold / ff_hot, a slow tail from the network's 117 kHz zero; the loss table (README) puts 1.93 mW on the die at tt: bridge 1.50 (P conduction 0.57, N 0.14, the rest 0.79), ota 0.21, pwm_comp 0.07, midrail 0.04; it comes from the loss deck, not from CI's function run |
