@@ -49,7 +49,7 @@ rload  out 0 33.3
 .tran 0.1n 3u 0 0.1n
 .control
 set num_threads=1
-save v(out) v(clk) v(xdut.pwm) v(xdut.vmid) v(xdut.run) v(xdut.vc) v(lx)
+save v(out) v(clk) v(xdut.pwm) v(xdut.vmid) v(xdut.run) v(xdut.vc) v(lx) v(xdut.vinok)
 + v(xdut.gp) v(xdut.gn) v(xdut.gpi) v(xdut.gni) v(vin) v(xdut.xbridge.pi) v(xdut.xbridge.ni)
 + i(vvin) i(vvctl) i(lcoil) v(vin_src) v(vctl_src) v(lxr) v(outc)
 run
@@ -65,6 +65,10 @@ echo "vmid_ripple_mv = $&vmid_ripple_mv"
 meas tran t_run when v(xdut.run)=$&th_run rise=1
 let t_run_us = t_run*1e6
 echo "t_run_us = $&t_run_us"
+* VINOK's lowest level and VMID's lowest from RUN to the end (design review L9:
+* a dip of VINOK latches the converter off)
+meas tran vinok_min_v min v(xdut.vinok) from=$&t_run to=3u
+meas tran vmid_min_v min v(xdut.vmid) from=$&t_run to=3u
 * dead times at the bridge gates, last cycle before 3 us (gate thresholds:
 * GP at VIN - 0.5 V is P off/on, GN at 0.5 V is N on/off)
 meas tran t_gn_off when v(xdut.gn)=0.5 fall=last

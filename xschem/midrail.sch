@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 200 750 2 0 {name=l53 sig_type=std_logic lab=VSS}
 T {estimated wire load} 245 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 530 720 0 0 {name=MNS
 l=1u
-w=4u
+w=20u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -139,18 +139,18 @@ C {devices/lab_pin.sym} 550 690 2 0 {name=l56 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 510 720 0 0 {name=l57 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 550 750 2 0 {name=l58 sig_type=std_logic lab=NSS}
 C {devices/lab_pin.sym} 550 720 2 0 {name=l59 sig_type=std_logic lab=VSS}
-T {VMID sense, W=4u: conducts when VMID > VGS + I RS, 0.9 V at tt (0.75-1.0 V over corners)} 575 680 0 0 0.2 0.2 {}
+T {VMID sense, W=20u: conducts when VMID > VGS + I (RS + RH); wide for a low VGS: rises at VMID 0.69 V at tt, 0.79 V at ss_cold, 0.88 V at ss -20 C with VCTL 1.3 V (VIN 1.77 V, under the 1.8 V of review L9)} 575 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 860 720 0 0 {name=RS
 w=0.5u
-l=101.5u
+l=15u
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1}
 C {devices/lab_pin.sym} 860 690 2 0 {name=l62 sig_type=std_logic lab=NSS}
-C {devices/lab_pin.sym} 860 750 2 0 {name=l63 sig_type=std_logic lab=VSS}
-T {source degeneration 300k: sets the threshold with the pull-up current} 905 680 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 860 750 2 0 {name=l63 sig_type=std_logic lab=NSH}
+T {source degeneration 41k (with RH below): sets the threshold with the pull-up current (about 1 uA)} 905 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1190 720 0 0 {name=MPU
 l=16u
 w=0.3u
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 1210 690 2 0 {name=l68 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 1210 720 2 0 {name=l69 sig_type=std_logic lab=VCTL}
 T {weak pull-up, L=16u: about 0.6 uA from VCTL; holds NS high while VIN is absent} 1235 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1520 720 0 0 {name=MNI1
-l=1u
+l=10u
 w=0.3u
 ng=1
 m=1
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 1540 690 2 0 {name=l72 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 1500 720 0 0 {name=l73 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 1540 750 2 0 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1540 720 2 0 {name=l75 sig_type=std_logic lab=VSS}
-T {first inverter, L=1u: small crowbar current on the slow NS} 1565 680 0 0 0.2 0.2 {}
+T {first inverter; its pull-down L=10u into CF delays VINOK falling by 92-123 ns (about two cycles), so a shorter dip of VMID does not stop the converter (L9 filter)} 1565 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 980 0 0 {name=MPI1
 l=1u
 w=0.6u
@@ -232,3 +232,36 @@ C {devices/lab_pin.sym} 1540 1010 2 0 {name=l100 sig_type=std_logic lab=VINOK}
 C {devices/lab_pin.sym} 1500 980 0 0 {name=l101 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 1540 950 2 0 {name=l102 sig_type=std_logic lab=VCTL}
 C {devices/lab_pin.sym} 1540 980 2 0 {name=l103 sig_type=std_logic lab=VCTL}
+C {sg13g2_pr/rhigh.sym} 200 1240 0 0 {name=RH
+w=0.5u
+l=30u
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 200 1210 2 0 {name=l110 sig_type=std_logic lab=NSH}
+C {devices/lab_pin.sym} 200 1270 2 0 {name=l111 sig_type=std_logic lab=VSS}
+T {hysteresis 82k: in series with RS until VINOK is high, then shorted by MNH; VMID must fall 56-159 mV below the rising trip (corners, VCTL 1.1-1.3 V) before VINOK falls} 245 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 530 1240 0 0 {name=MNH
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 550 1210 2 0 {name=l112 sig_type=std_logic lab=NSH}
+C {devices/lab_pin.sym} 510 1240 0 0 {name=l113 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 550 1270 2 0 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 550 1240 2 0 {name=l115 sig_type=std_logic lab=VSS}
+T {shorts RH while N1 (= VINOK) is high: the positive feedback of the hysteresis} 575 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 860 1240 0 0 {name=CF
+model=cap_cmim
+w=11.5e-6
+l=11.5e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 860 1210 2 0 {name=l116 sig_type=std_logic lab=N1}
+C {devices/lab_pin.sym} 860 1270 2 0 {name=l117 sig_type=std_logic lab=VSS}
+T {filter, about 200 fF: with MNI1 sets VINOK's falling delay} 905 1200 0 0 0.2 0.2 {}

@@ -31,19 +31,24 @@ specification, and every cell, fault and finding not yet built or met, is
 listed in signoff/pending, which CI prints.
 
 Converter figures (schematic; `signoff sim signoff/yuccabuck.toml BENCH
---corner C` during the work, then CI's `signoff run`; the function runs at tt
-and ff_hot were made before the NI leaker joined the bridge, a 0.15u device
-that only defines NI while both stacks are off; ss_cold's run has it):
+--corner C` during the work, then CI's `signoff run`). The function, ea,
+loop, bias, start_states and idle figures come from runs of 2026-12-23 on
+the present circuit (the VINOK detector of L9 included, gear at 1e-3); the
+long benches' figures (efficiency, loadstep, startup, regulation) come from
+runs of the same day before the VINOK change, each marked where its
+settings were trap at 1e-4:
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| OUT mean, 30 mA, 2.5-3 us (row function_tt / function: 0.95-1.05 V) | 1.0115 V | 1.0120 V | 1.0118 V | function |
+| OUT mean, 30 mA, 2.5-3 us (row function_tt / function: 0.95-1.05 V) | 1.0112 V | 1.0085 V | 1.0111 V | function |
 | PWM pulses per us once running (F1) | 20 | 20 | 20 | function (post) |
-| output ripple, 2-3 us | 10.6 mV p-p | 2.7 mV p-p | 11.1 mV p-p | function (post) |
-| RUN after EN (bias, EN synchroniser, 8-cycle proof) | 0.67 us | 1.02 us | 0.67 us | function |
-| dead time GN off to GP on / GP off to GN on, bridge gates (F3) | 0.14 / 0.33 ns | 0.28 / 0.47 ns | 0.084 / 0.21 ns | function |
-| VMID mean and ripple (F5) | 1.086 V, 62 mV p-p | 1.006 V, 53 mV p-p | 1.170 V, 76 mV p-p | function |
-| largest terminal-pair voltage, MP1 / MP2 / MN2 / MN1, last us (F4) | 1.25 / 1.88 / 1.35 / 1.11 V | 1.18 / 2.03 / 1.29 / 1.02 V | 1.33 / 1.74 / 1.39 / 1.20 V | function |
+| output ripple, 2-3 us | 10.5 mV p-p | 6.6 mV p-p | 10.8 mV p-p | function (post) |
+| RUN after EN (bias, EN synchroniser, 8-cycle proof) | 0.67 us | 0.67 us | 0.67 us | function |
+| dead time GN off to GP on / GP off to GN on, bridge gates (F3) | 0.13 / 0.32 ns | 0.26 / 0.47 ns | 0.080 / 0.20 ns | function |
+| VMID mean and ripple (F5) | 1.086 V, 62 mV p-p | 1.003 V, 51 mV p-p | 1.169 V, 78 mV p-p | function |
+| VINOK / VMID at their lowest from RUN to 3 us (L9: a VINOK dip latches the converter off) | 1.199 / 1.041 V | 1.099 / 0.966 V | 1.298 / 1.110 V | function |
+| power balance: efficiency with the output filter's stored energy counted, 2.5-3 us | 90.91 % | 90.68 % | 89.74 % | function |
+| largest terminal-pair voltage, MP1 / MP2 / MN2 / MN1, last us (F4) | 1.25 / 1.86 / 1.34 / 1.10 V | 1.17 / 2.00 / 1.28 / 1.01 V | 1.33 / 1.72 / 1.39 / 1.20 V | function |
 | latches started on: GP back at VIN - 0.1 V / worst error from 50 ns to RUN, every start state (row start_states, at most 0.1 V) | 0.81 ns / 16.9 mV | | | start_states |
 | control-supply current, switching stopped (row idle_current, at most 0.7 mA) | 0.187 mA | | | idle |
 | efficiency at 30 mA, VIN 2.2 V, -20 / 27 / 85 C, over 2-3 us with the output filter's stored energy counted (row efficiency: pending, it needs the extracted bridge) | 91.05 / 90.84 / 90.85 % | 90.77 / 90.79 / 90.81 % | 91.19 / 91.11 / 90.63 % | make long-efficiency |
@@ -94,7 +99,9 @@ the coil's 0.77) leaves the budget's margin mostly in the bridge's conduction.
 The split by gate state is approximate: an edge counts in the stack whose gate
 has crossed its threshold.
 
-Unit decks at tt (schematic): lsh_up off by level from its own operating
+Unit decks at tt (schematic): midrail's VINOK rises at VIN 1.37 V (was
+1.80 V before the L9 change), VMID 1.104 V, 19.8 uA from VIN
+(`make unit-midrail`); lsh_up off by level from its own operating
 point in under 20 ns, off 4.4 ns (HS) and 2.2 ns (LS) after VCTL falls, 0.2 nA
 while off and 5.4 uA while on (`make unit-lsh_up`); dead times at the drv
 outputs 0.37 and 0.27 ns with no overlap (`make unit-path`); ramp valley 0.494
@@ -186,7 +193,7 @@ corner unless named:
 
 | bench | simulated | tt | ss_cold | ff_hot | where |
 |---|---|---|---|---|---|
-| function | 3 us | 15.7 min | 15.5 min | 17.3 min | CI |
+| function | 3 us | 15.7 min | 15.5 min | 17.3 min (18.6 min for the three side by side beside five other runs) | CI |
 | start_states and idle | 1.1 us + 3 x 0.25 us; 3 us | 11.1 min for both side by side | - | - | CI (tt) |
 | ea, loop, bias | AC, 3 us ramp, 4 us | under 1 min each | under 1 min | under 1 min | CI |
 | efficiency | 3 us at each of 3 temperatures | 45 min for the three side by side (trap, 1e-4) | 36 min (trap, 1e-4) | 43 min (trap, 1e-4) | make long-efficiency |

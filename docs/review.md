@@ -44,6 +44,6 @@ extracted yet, and no figure comes from a model.
 | L6 comparator at the ramp valley, ss_cold | - | pwm_comp unit deck at ss_cold | not run yet: corners work; HOLD now sits mid-ramp, which moves the comparator's common mode up by 0.1 V |
 | L7 ea bench open at DC | FB closed at DC through an averaged converter; loop probed by voltage and current injection | benches/ea.sp | VC at 0.683 / 0.702 / 0.668 V and FB at 0.9996 / 1.0000 / 0.9990 V at tt / ss_cold / ff_hot; samples in the corners work |
 | L8 deck stops at logic edges | wire loads on every controller net (flow/v2spice.py, by fan-out); 100 pF VCTL decoupling on the die; a step cap (50 ps with trap, 0.1 ns with gear at 1e-3, L3) | function, start_states and idle decks | the function deck ran to its end at all three corners with both settings, start_states and idle at tt (docs/failures.md lists what did not cure it); ss_cold also needed the NI leaker for its operating point; the start-up deck at ss_cold found no operating point with trap at 1e-4 (all states at 0 V) |
-| L9 VINOK margin | - | midrail unit deck at corners; seen in the loadstep deck at ss_cold | not mended yet (corners work): in `make long-loadstep CORNER=ss_cold` (VIN 2.0 V, 3 mA) VMID dipped to 0.977 V after RUN and VINOK fell at 1.40 us; RUN latched off and the converter stopped before the step (undershoot 191 mV); a diagnostic copy of the deck saving VINOK and RUN showed it |
+| L9 VINOK margin | midrail: the VMID sense NMOS five times wider, its degeneration split into RS (41k) and RH (82k), RH shorted by MNH while VINOK is high (hysteresis), the first inverter's pull-down L=10u into 200 fF (VINOK falls 92-123 ns after VMID, about two cycles) | detector hand runs (tt, ss_cold, ff_hot and VCTL 1.1/1.3 V crossings); `make unit-midrail`; function deck at every corner (prints vinok_min_v, vmid_min_v) | before: VINOK rose at VIN 2.03 V at ss_cold, and in the loadstep deck at ss_cold VINOK fell at 1.40 us after VMID dipped to 0.977 V, so RUN latched off; now: rises at VMID 0.69 / 0.79 / 0.55 V (VIN 1.38 / 1.58 / 1.11 V) at tt / ss_cold / ff_hot, 0.88 V (VIN 1.77 V) at ss, -20 C, VCTL 1.3 V, hysteresis 56-159 mV, 60 ns dips rejected (ideal VMID source); unit deck at tt: VIN 1.37 V (was 1.80 V); function deck: VINOK never below 1.199 / 1.099 / 1.298 V after RUN with VMID down to 1.041 / 0.966 / 1.110 V, RUN at 0.67 us at every corner (ss_cold was 1.02 us); 8 mismatch samples of the unit deck not run yet |
 | L10 VCTL lost while on | the level off state of L1 works with VCTL absent | `make unit-lsh_up` (tt) | off in 4.4 ns (HS) and 2.2 ns (LS) after VCTL falls; ss_cold and the converter run: corners work |
 | L11 slow recovery, no loss table | HOLD level mid-ramp, deck from the loop's operating point; benches/loss.sp (the function deck with every block probed, `make loss`) | function deck at every corner; loss deck at tt | OUT 1.0115 / 1.0117 / 1.0114 V over 2.5-3 us at tt / ss_cold / ff_hot, a slow tail from the network's 117 kHz zero; the loss table (README) puts 1.93 mW on the die at tt: bridge 1.50 (P conduction 0.57, N 0.14, the rest 0.79), ota 0.21, pwm_comp 0.07, midrail 0.04; it comes from the loss deck, not from CI's function run |
