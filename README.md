@@ -53,8 +53,8 @@ settings were trap at 1e-4:
 | control-supply current, switching stopped (row idle_current, at most 0.7 mA) | 0.187 mA | | | idle |
 | efficiency at 30 mA, VIN 2.2 V, -20 / 27 / 85 C, over 2-3 us with the output filter's stored energy counted (row efficiency: pending, it needs the extracted bridge) | 91.05 / 90.84 / 90.85 % | 90.77 / 90.79 / 90.81 % | 91.19 / 91.11 / 90.63 % | make long-efficiency |
 | OUT mean over that window, -20 / 27 / 85 C (1.0 V once settled: the window is not yet steady where it is far from it) | 0.996 / 1.014 / 1.035 V | 1.022 / 1.041 / 1.058 V | 0.969 / 0.985 / 1.004 V | make long-efficiency |
-| 3 to 30 mA step at 3 us: undershoot / recovery into +/-20 mV (rows loadstep_undershoot, at most 30 mV, and loadstep_recovery, at most 4 us: pending, not in CI) | 14.7 mV / 0 us (trap, 1e-4) | 191 mV / 2.43 us: missed, the converter had stopped before the step (VINOK fell at 1.40 us, L9) | 14.6 mV / 0 us | make long-loadstep |
-| start-up from EN, VREF ramped from 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT (rows startup_settle, at most 7 us, and startup_peak, at most 1.05 V: pending, not in CI) | 7.61 us / 1.111 V: both missed (trap, 1e-4) | did not start: OUT at most 0.103 V, 0.064 V at 9 us (gear, 1e-3; with trap at 1e-4 no operating point); both rows unmeasured | 7.32 us / 1.100 V: both missed (trap, 1e-4) | make long-startup |
+| 3 to 30 mA step at 3 us: undershoot / recovery into +/-20 mV (rows loadstep_undershoot, at most 30 mV, and loadstep_recovery, at most 4 us: pending, not in CI) | 14.7 mV / 0 us (trap, 1e-4) | 16.1 mV / 0 us with the L9 detector (before it: 191 mV, the converter stopped when VINOK fell at 1.40 us) | 14.6 mV / 0 us | make long-loadstep |
+| start-up from EN, VREF ramped from 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT (rows startup_settle, at most 7 us, and startup_peak, at most 1.05 V: pending, not in CI) | 7.61 us / 1.111 V: both missed (trap, 1e-4) | 7.98 us / 1.139 V with the L9 detector: both missed (before it: did not start, OUT at most 0.103 V; with trap at 1e-4 no operating point) | 7.32 us / 1.100 V: both missed (trap, 1e-4) | make long-startup |
 | DC output, untrimmed, worst of the converter at 30 and 3 mA plus the DC bench's FB error, 8 mismatch samples (row regulation, 0.97-1.03 V: pending, not in CI) | 1.0252-1.0378 V over 7 samples, 3 over 1.03 V; sample 5 stopped (timestep too small at 0.40 us) | 0.942-1.031 V, 6 of 8 outside: in 5 samples OUT over 1.1-1.4 us is 0.95492 V to five digits, the converter not switching (VINOK, L9, as the loadstep run at ss_cold showed) | 1.0261-1.0389 V over 5 samples, 3 over 1.03 V; samples 2, 6 and 8 stopped (timestep too small at 1.17-1.87 us) | make long-regulation |
 | error amplifier's own loop, phase margin at its unity gain (row ea_stability, at least 45 deg) | 70.5 deg, 4.92 MHz | 63.8 deg, 4.25 MHz | 71.5 deg, 5.61 MHz | ea |
 | loop phase margin, crossover, modulator gain from the measured ramp (row loop_pm, at least 45 deg) | 55.2 deg, 0.90 MHz, 4.85 | 54.4 deg, 0.99 MHz, 5.03 | 54.6 deg, 0.81 MHz, 4.62 | loop |
@@ -197,8 +197,8 @@ corner unless named:
 | start_states and idle | 1.1 us + 3 x 0.25 us; 3 us | 11.1 min for both side by side | - | - | CI (tt) |
 | ea, loop, bias | AC, 3 us ramp, 4 us | under 1 min each | under 1 min | under 1 min | CI |
 | efficiency | 3 us at each of 3 temperatures | 45 min for the three side by side (trap, 1e-4) | 36 min (trap, 1e-4) | 43 min (trap, 1e-4) | make long-efficiency |
-| loadstep | 6 us | 77 min (trap, 1e-4) | 44.5 min | 44.5 min | make long-loadstep |
-| startup | 9 us | 106 min (trap, 1e-4) | 38 min | 100 min (trap, 1e-4) | make long-startup |
+| loadstep | 6 us | 77 min (trap, 1e-4) | 44.5 min (46 min with the L9 detector) | 44.5 min | make long-loadstep |
+| startup | 9 us | 106 min (trap, 1e-4) | 62 min with the L9 detector (38 min before it, not starting) | 100 min (trap, 1e-4) | make long-startup |
 | regulation | 2 us + DC, a sample | 51 min for 8 samples, 2 at a time | 43 min for 8 samples, 2 at a time | 27 min for 8 samples, 3 at a time | make long-regulation |
 | loss | 3 us, every block probed | 42 min (trap, 1e-4) | - | - | make loss |
 | sweep-bridge | 42 short transients | 3 min on 3 cores | - | - | make sweep-bridge |
@@ -207,8 +207,13 @@ corner unless named:
 Sign-off (`make signoff`: signoff/bridge.toml, then signoff/yuccabuck.toml
 with the function rows at three corners, start_states and idle at tt, ea,
 loop and bias at three corners, all side by side): projected from the table,
-about 20 minutes on 8 cores (the longest run sets it). The last measured
-whole .ci/run on a clean clone (38.5 minutes) had the old settings. The locked
+about 20 minutes on 8 cores (the longest run sets it); measured: 23.5
+minutes for the whole .ci/run on a clean clone of 4dd13b9 (two long runs of
+this work beside it), against 38.5 minutes with the old settings. Its
+verdicts: SIGNOFF PASS for signoff/bridge.toml (its fault caught) and SIGNOFF
+OPEN for signoff/yuccabuck.toml, 7 of 19 spec items passed (function_tt,
+function at 1.0112 / 1.0085 / 1.0111 V, start_states, idle_current, loop_pm,
+ea_stability, bias_startup) and its fault caught. The locked
 rows not in CI need 9 runs of 3 us (efficiency), 24 of 2 us (regulation), 3 of
 6 us (loadstep) and 3 of 9 us (startup) more: about 120 simulated us, some
 10 core-hours at 5 minutes per us, which is why they run as make targets.

@@ -104,8 +104,9 @@
   only guard refused an output that never moved. Fix: the script takes the
   regulated output (--target 1.0 in benches/long.toml) and refuses a final
   value more than 0.05 V from it, with a test (a stop at 0.064 V fails, a
-  final 0.951 V counts). Still open: why ss_cold did not start (the deck
-  saves only OUT; the other ss_cold runs point at VINOK, below).
+  final 0.951 V counts). Why ss_cold did not start: VINOK (below); with
+  the mended detector it starts (settling 7.98 us, peak 1.139 V, both
+  missed as at tt and ff_hot).
 - Converter stopped at ss_cold, VIN 2.0 V (loadstep deck at 3 mA; five of
   eight regulation samples): VMID dipped to 0.977 V after RUN, VINOK fell
   at 1.40 us and the controller latched RUN off, as a VINOK dropout must
