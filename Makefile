@@ -76,8 +76,8 @@ long-%: all
 build/loss/yuccabuck_flat.spice: spice/yuccabuck.spice
 	@mkdir -p build/loss
 	sed -e '/^\.subckt yuccabuck /d' -e '/^\.ends yuccabuck/d' $< > $@
-loss: all build/loss/yuccabuck_flat.spice
-	signoff sim benches/long.toml loss --corner $(CORNER) --out build/signoff/loss.$(CORNER)
+long-loss: build/loss/yuccabuck_flat.spice
+loss: long-loss
 
 # ---- layout: the bridge in Magic (layout/bridge.tcl) ----
 # make layout      build/layout/bridge.{mag,gds} from the script, and the LVS copy

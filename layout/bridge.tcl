@@ -446,25 +446,25 @@ proc leaker {y0 G S D} {
     return [expr {$y0+1.5}]
 }
 
-# substrate NMOS group: leaker and the HSK chain's NMOS (sizes as schematic)
+# the HSK inverter chain, stage by stage: input, output, NMOS and PMOS width
+# (sizes as schematic: MK1N/MK1P, MK2N/MK2P, MK3N/MK3P)
+set chain {HSK K1 0.5 1.0  K1 K2 0.5 1.0  K2 KN 1.0 2.0}
+# substrate NMOS group: leaker and the chain's NMOS
 set y [expr {$y0(R8) + 1.5}]
 set y [leaker $y VMID VSS NI]
-set y [expr {$y + 3.0}]
-set y [keeper n $y 1 0.5 HSK VSS K1]
-set y [expr {$y + 3.0}]
-set y [keeper n $y 1 0.5 K1 VSS K2]
-set y [expr {$y + 3.0}]
-set y [keeper n $y 1 1.0 K2 VSS KN]
+foreach {in out wn wp} $chain {
+    set y [expr {$y + 3.0}]
+    set y [keeper n $y 1 $wn $in VSS $out]
+}
 # VMID n-well group: the chain's PMOS and the NI keeper MKN1/MKN2 (2 x 5 um
 # fingers each = 10u ng=2 as in the schematic). MKN2's source is KM: no tap of
 # its own, its well is tied by the others'.
-set y [expr {$y + 3.5}]
-set pya $y
-set y [keeper p $y 1 1.0 HSK VMID K1]
-set y [expr {$y + 3.0}]
-set y [keeper p $y 1 1.0 K1 VMID K2]
-set y [expr {$y + 3.0}]
-set y [keeper p $y 1 2.0 K2 VMID KN]
+set pya [expr {$y + 3.5}]
+set y [expr {$pya - 3.0}]
+foreach {in out wn wp} $chain {
+    set y [expr {$y + 3.0}]
+    set y [keeper p $y 1 $wp $in VMID $out]
+}
 set y [expr {$y + 3.0}]
 set y [keeper p $y 2 5.0 GN VMID KM]
 set y [expr {$y + 3.0}]
