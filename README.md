@@ -209,7 +209,8 @@ with the function rows at three corners, start_states and idle at tt, ea,
 loop and bias at three corners, all side by side): projected from the table,
 about 20 minutes on 8 cores (the longest run sets it); measured: 23.5
 minutes for the whole .ci/run on a clean clone of 4dd13b9 (two long runs of
-this work beside it), against 38.5 minutes with the old settings. Its
+this work beside it) and 19.8 minutes on a clean clone of 8418021 (nothing
+beside it), against 38.5 minutes with the old settings. Its
 verdicts: SIGNOFF PASS for signoff/bridge.toml (its fault caught) and SIGNOFF
 OPEN for signoff/yuccabuck.toml, 7 of 19 spec items passed (function_tt,
 function at 1.0112 / 1.0085 / 1.0111 V, start_states, idle_current, loop_pm,
