@@ -2,7 +2,11 @@
 * (yuccameas/regulation.py writes the sample's models and cells in place of
 * $HEADER and $NETLIST). 30 mA until 1.4 us, then 3 mA; started as the
 * function deck. Prints the mean output at 30 mA (1.1-1.4 us) and 3 mA
-* (1.8-2.0 us).
+* (1.8-2.0 us). The slow states start at this sample's own operating point
+* from the DC bench (regulation_dc.sp, run first): the network's nodes as it
+* gives them, OUT 35 mV above its FB as in the function deck, so that the
+* windows see the sample's DC error rather than the settling of a nominal
+* start ($FB0, $VC0, $FBN0, $N20 are written by yuccameas/regulation.py).
 .include $HEADER
 .include $NETLIST
 * the controller's kit cells (yuccameas/regulation.py: from PDK_ROOT)
@@ -30,8 +34,8 @@ cout   out outc 470n
 resr   outc 0 10m
 rload  out 0 333
 iload  out 0 pwl(0 27m 1.4u 27m 1.41u 0)
-.ic v(out)=1.035 v(outc)=0 v(xdut.vc)={7*vdd/12} v(xdut.fbn)=0.5
-+ v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.vmid)={vin/2}
+.ic v(out)={$FB0+0.035} v(outc)=0 v(xdut.vc)=$VC0 v(xdut.fbn)=$FBN0
++ v(xdut.xnet.n2)=$N20 v(xdut.xnet.n3)={$FB0+0.035} v(xdut.vmid)={vin/2}
 * step at most 0.1 ns, method gear at reltol 1e-3 ([spice] options): with
 * longer steps Newton fails at the logic edges (timestep too small, design
 * review L8; docs/failures.md); against 50 ps, trap and 1e-4 the function

@@ -4,7 +4,9 @@
 * with the comparator on VC, FB closed at DC through an averaged converter
 * (nominal ramp 0.5-0.9 V: the ramp only sets VC, not FB). FB's operating
 * point carries the amplifier's offset and the divider's mismatch of this
-* sample. Prints fb_dc_v.
+* sample. Prints fb_dc_v, and the network's slow states at this operating
+* point (vc_dc_v, fbn_dc_v, n2_dc_v), which the converter run of the same
+* sample starts from (yuccameas/regulation.py).
 .include $HEADER
 .include $NETLIST
 .param valley=0.5 vm=0.4
@@ -36,6 +38,12 @@ rload  out 0 33.3
 set num_threads=1
 op
 let fb_dc_v = v(out)
+let vc_dc_v = v(vc)
+let fbn_dc_v = v(fbn)
+let n2_dc_v = v(xnet.n2)
 echo "fb_dc_v = $&fb_dc_v"
+echo "vc_dc_v = $&vc_dc_v"
+echo "fbn_dc_v = $&fbn_dc_v"
+echo "n2_dc_v = $&n2_dc_v"
 .endc
 .end

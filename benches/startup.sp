@@ -27,12 +27,15 @@ rq     lx lxr 2.5k
 cout   out outc 470n
 resr   outc 0 10m
 rload  out 0 33.3
-.ic v(out)=0 v(outc)=0
-* step at most 0.1 ns, method gear at reltol 1e-3 ([spice] options): with
-* longer steps Newton fails at the logic edges (timestep too small, design
-* review L8; docs/failures.md); against 50 ps, trap and 1e-4 the function
-* figures moved by under 0.4 mV and 0.02 points at half the cost (L3, README)
-.tran 0.1n 9u 0 0.1n
+* slow states: OUT at 0 V as after a long disable; VMID at VIN/2, where the
+* mid rail holds it whenever VIN is present (the operating point at ss_cold
+* did not converge without it: docs/failures.md)
+.ic v(out)=0 v(outc)=0 v(xdut.vmid)={vin/2}
+* trap at 1e-4 with a 50 ps step (the settings before design review L3), as
+* the loss deck: under gear at 1e-3 with 0.1 ns the start-up stopped at ff_hot
+* with timestep too small at 2.84 us (docs/failures.md)
+.options method=trap reltol=1e-4
+.tran 0.05n 9u 0 0.05n
 .control
 set num_threads=1
 * VINOK and RUN beside OUT: a stop (VINOK or CLKOK dropout, latched off) shows in them

@@ -642,3 +642,25 @@ def test_efficiency_stored_energy_needs_both_parts_and_vectors(tmp_path):
                     "--rload", "33.3", "--cout", "470e-9"), "--lcoil")
     failed(run_post(tmp_path, "efficiency", "--t0", "0.51e-6", "--t1", "1.53e-6",
                     "--rload", "33.3", "--cout", "470e-9", "--lcoil", "1e-6"), "v(outc)")
+
+
+def test_regulation_trap_copy_rewrites_the_tran_line():
+    deck = "* x\n.tran 0.1n 2u 0 0.1n\n.control\nrun\n.endc\n"
+    out = regulation.trap_copy(deck)
+    assert ".options method=trap reltol=1e-4\n.tran 0.05n 2u 0 0.05n\n" in out
+    assert ".tran 0.1n" not in out
+
+
+def test_regulation_trap_copy_refuses_a_deck_without_the_line():
+    with pytest.raises(regulation.RegulationError):
+        regulation.trap_copy("* x\n.tran 1n 2u\n")
+
+
+def test_regulation_start_values_are_written(tmp_path, monkeypatch):
+    # a deck whose $NAME is not given is refused before any simulation
+    env = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
+    monkeypatch.setattr(regulation, "ROOT", tmp_path)
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "d.sp").write_text(".ic v(out)=$FB0 v(vc)=$VC0\n")
+    with pytest.raises(regulation.RegulationError, match=r"\$VC0"):
+        regulation.simulate("d.sp", tmp_path, env, {"FB0": 1.0})

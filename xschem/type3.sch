@@ -9,8 +9,8 @@ C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=FBN}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=VC}
 C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VSS}
 T {type3: Type-III compensation network (rsil, cap_cmim). FB -> R1 || (R3+C3) -> FBN -> ota INN; feedback C2 || (R2+C1) from FBN to VC.} -420 200 0 0 0.3 0.3 {}
-T {Values: R1 = Rbottom = 50 kohm (100 kohm divider, 10 uA at 1.0 V), R3 = 2.42 kohm, C3 = 13.2 pF, R2 = 36 kohm, C1 = 38.4 pF, C2 = 0.44 pF.} -420 230 0 0 0.3 0.3 {}
-T {Zeros: R2*C1 = 115 kHz, (R1+R3)*C3 = 230 kHz. Poles: R3*C3 = 5 MHz, R2*C2 = 10 MHz. Spread placement: about 55-57 deg loop margin by hand with an 80 MHz ota.} -420 260 0 0 0.3 0.3 {}
+T {Values: R1 = Rbottom = 50 kohm (100 kohm divider, 10 uA at 1.0 V), R3 = 2.42 kohm, C3 = 13.2 pF, R2 = 36 kohm, C1 = 19.2 pF, C2 = 0.44 pF.} -420 230 0 0 0.3 0.3 {}
+T {Zeros: R2*C1 = 230 kHz, (R1+R3)*C3 = 230 kHz (both at the filter's 232 kHz). Poles: R3*C3 = 5 MHz, R2*C2 = 10 MHz. C1 was 38.4 pF (zero at 115 kHz, 55 deg): the slow closed-loop pole near that zero gave a 2 us tail and a 1.11 V start-up peak; at 230 kHz the loop bench gives 46-48 deg (docs/failures.md).} -420 260 0 0 0.3 0.3 {}
 T {Mid-band: |VC/FB| = R2*2*pi*f*C3 about 3.0 at 1 MHz; high-frequency gain R2/R3 = 15 (ota closed-loop pole GBW/15). Crossover about 1.0 MHz at modulator gain 5.5.} -420 290 0 0 0.3 0.3 {}
 T {R1 and Rbottom are equal separate unit resistors drawn side by side (ratio match). rsil w=0.5u: 7 ohm/sq, l = (R - 18 ohm)*0.51u/7.} -420 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1
@@ -85,14 +85,14 @@ C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=C1
 model=cap_cmim
 w=80e-6
 l=80e-6
-m=4
+m=2
 spiceprefix=X
 }
 N 2000 -30 2000 -60 {lab=N2}
 C {devices/lab_pin.sym} 2000 -60 2 0 {name=l_C1_2000_-30 lab=N2}
 N 2000 30 2000 60 {lab=VC}
 C {devices/lab_pin.sym} 2000 60 2 0 {name=l_C1_2000_30 lab=VC}
-T {C1 = 38.4 pF (4 x 80 um square): zero R2*C1 at 115 kHz} 1940 95 0 0 0.2 0.2 {}
+T {C1 = 19.2 pF (2 x 80 um square): zero R2*C1 at 230 kHz, integrator fast enough for the start-up ramp's end} 1940 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C2
 model=cap_cmim
 w=17.1e-6

@@ -11,6 +11,12 @@ $SIGNOFF_NETLIST), two simulations of this sample:
      (benches/regulation_dc.sp), FB closed at DC through an averaged converter:
      FB's deviation from 1.0 V is the amplifier's offset and the divider's
      mismatch, times the divider's gain.
+The DC bench runs first: its operating point of the network (FB, VC, FBN
+and N2, this sample's) is where the converter run starts its slow states, so
+that its windows see this sample's DC error, not the tail of a nominal start.
+When the converter run stops with "timestep too small" under the
+configuration's gear at 1e-3, it is run once more with trap at 1e-4 and a
+50 ps step (the settings before design review L3), and the log says so.
 The converter run already holds the sample's offset, so adding the DC error
 again counts it twice: the figure is 1.0 V plus the sum of both deviations'
 magnitudes, with the sign of the larger. It never counts less than the
@@ -61,9 +67,14 @@ def figures(log, names):
     return found
 
 
-def simulate(deck, folder, env):
-    """Write the deck with the sample's header and netlist, run ngspice, return its log."""
+def simulate(deck, folder, env, subst=None, fallback=False):
+    """Write the deck with the sample's header and netlist (and the values of
+    subst in place of their $NAMEs), run ngspice, return its log. With
+    fallback, a run that stops with "timestep too small" is run once more with
+    trap at 1e-4 and a 50 ps step."""
     text = (ROOT / "benches" / deck).read_text()
+    for k, v in (subst or {}).items():
+        text = text.replace("$" + k, f"{v:.6g}")
     for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if k not in env:
             raise RegulationError(f"${k} is not set: run this through signoff")
@@ -74,13 +85,38 @@ def simulate(deck, folder, env):
             raise RegulationError("$PDK_ROOT is not set: the kit's standard cells are needed")
         cells = pathlib.Path(env["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
         text = text.replace("$STDCELLS", str(cells))
-    path = pathlib.Path(folder) / deck
+    left = re.findall(r"\$[A-Z][A-Z0-9_]*", text)
+    if left:
+        raise RegulationError(f"{deck}: {', '.join(sorted(set(left)))} not written")
+    log = run_deck(pathlib.Path(folder) / deck, text)
+    if fallback and re.search(r"timestep too small", log, re.I):
+        slow = trap_copy(text)
+        print(f"note: {deck} stopped with timestep too small under gear at 1e-3; "
+              "run again with trap at 1e-4 and a 50 ps step", file=sys.stderr)
+        log = run_deck(pathlib.Path(folder) / (pathlib.Path(deck).stem + "_trap.sp"), slow)
+    if re.search(r"timestep too small|aborted|singular|error", log, re.I):
+        raise RegulationError(f"{deck} failed; see its log in {folder}")
+    return log
+
+
+def trap_copy(text):
+    """The deck with trap at 1e-4 and a 50 ps step in place of its
+    '.tran 0.1n T 0 0.1n' line (the configuration's gear at 1e-3 stays in the
+    header; the later .options line wins)."""
+    m = re.search(r"^\.tran 0\.1n (\S+) 0 0\.1n\s*$", text, re.M)
+    if not m:
+        raise RegulationError("no '.tran 0.1n T 0 0.1n' line to rerun with trap")
+    return text[:m.start()] + f".options method=trap reltol=1e-4\n.tran 0.05n {m.group(1)} 0 0.05n" + text[m.end():]
+
+
+def run_deck(path, text):
+    """Write and run one deck; its log beside it. A non-zero exit fails."""
     path.write_text(text)
-    r = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    r = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     log = r.stdout + r.stderr
-    (pathlib.Path(folder) / (path.stem + ".log")).write_text(log)
-    if r.returncode != 0 or re.search(r"timestep too small|aborted|singular|error", log, re.I):
-        raise RegulationError(f"{deck} failed; see {path.stem}.log")
+    path.with_suffix(".log").write_text(log)
+    if r.returncode != 0 and not re.search(r"timestep too small", log, re.I):
+        raise RegulationError(f"{path.name} failed (exit {r.returncode}); see {path.stem}.log")
     return log
 
 
@@ -90,8 +126,11 @@ def main():
     try:
         if "SIGNOFF_VDD" not in env:
             raise RegulationError("$SIGNOFF_VDD is not set: run this through signoff")
-        conv = figures(simulate("regulation_conv.sp", folder, env), ["vout_30ma_v", "vout_3ma_v"])
-        dc = figures(simulate("regulation_dc.sp", folder, env), ["fb_dc_v"])
+        dc = figures(simulate("regulation_dc.sp", folder, env),
+                     ["fb_dc_v", "vc_dc_v", "fbn_dc_v", "n2_dc_v"])
+        start = {"FB0": dc["fb_dc_v"], "VC0": dc["vc_dc_v"], "FBN0": dc["fbn_dc_v"], "N20": dc["n2_dc_v"]}
+        conv = figures(simulate("regulation_conv.sp", folder, env, start, fallback=True),
+                       ["vout_30ma_v", "vout_3ma_v"])
     except (RegulationError, OSError) as e:
         print(f"error: regulation: {e}", file=sys.stderr)
         return 1
