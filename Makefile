@@ -13,7 +13,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist ctrl test signoff unit-% clean
-all: netlist ctrl
+all: netlist ctrl layout
 
 # ---- controller: SystemVerilog -> sg13g2 cells (Yosys) -> SPICE of those cells ----
 STDCELL  := $(KIT)/libs.ref/sg13g2_stdcell
@@ -80,16 +80,20 @@ long-loss: build/loss/yuccabuck_flat.spice
 loss: long-loss
 
 # ---- layout: the bridge in Magic (layout/bridge.tcl) ----
-# make layout      build/layout/bridge.{mag,gds} from the script, and the LVS copy
+# make layout      build/layout/bridge.{mag,gds} from the script, and the netlist
+#                  the converter decks simulate (build/layout/bridge_sim.spice)
 # make layout-drc  the kit's KLayout deck on one thread (reports in build/layout/drc)
 # make layout-png  docs/bridge_layout.png from the GDS (layout/png.py)
-# The LVS reference build/layout/bridge_lvs.spice is the schematic's netlist
-# without its estimated wire loads (Cw_*): ideal capacitors LVS cannot match.
+# The LVS reference is the schematic's own netlist (build/xschem/bridge.spice):
+# with the bridge drawn, its wire loads come from the extraction, not estimates.
+# Magic's flat extraction (signoff extract: build/extracted/bridge.spice, one
+# transistor a finger) is merged finger by finger into the schematic's devices
+# by layout/merge_extracted.py, with every extracted capacitor kept.
 MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 KLDRC    := $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
 PYTHON_EXE ?= python3
 .PHONY: layout layout-drc layout-png
-layout: build/layout/bridge.gds build/layout/bridge_lvs.spice
+layout: build/layout/bridge.gds build/layout/bridge_sim.spice
 
 build/layout/bridge.gds: layout/bridge.tcl
 	@mkdir -p build/layout
@@ -98,9 +102,11 @@ build/layout/bridge.gds: layout/bridge.tcl
 	@grep 'magic DRC count' build/layout/magic.log
 	@test -s $@ || { echo "magic wrote no GDS, see build/layout/magic.log" >&2; exit 1; }
 
-build/layout/bridge_lvs.spice: build/xschem/bridge.spice
-	@mkdir -p build/layout
-	sed '/^Cw_/d' $< > $@
+build/extracted/bridge.spice: build/layout/bridge.gds build/xschem/bridge.spice signoff/bridge.toml
+	signoff extract signoff/bridge.toml bridge
+
+build/layout/bridge_sim.spice: build/extracted/bridge.spice build/xschem/bridge.spice layout/merge_extracted.py
+	$(PYTHON) layout/merge_extracted.py --schematic build/xschem/bridge.spice $< $@
 
 layout-drc: build/layout/bridge.gds
 	rm -rf build/layout/drc && mkdir -p build/layout/drc
@@ -111,3 +117,10 @@ layout-drc: build/layout/bridge.gds
 layout-png: docs/bridge_layout.png
 docs/bridge_layout.png: build/layout/bridge.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=build/layout/bridge.gds -rd png=$@
+
+# ---- the merged bridge against Magic's flat extraction (layout/check_merged.py) ----
+# R_P, R_N, the node capacitances and the gate charges of both netlists at one
+# hand corner (CORNER=tt|ss_cold|ff_hot); fails where R or C differ by over 1 %
+.PHONY: check-bridge
+check-bridge: build/layout/bridge_sim.spice
+	$(PYTHON) layout/check_merged.py build/extracted/bridge.spice $< --corner $(CORNER) --qg

@@ -216,48 +216,7 @@ C {devices/lab_pin.sym} 550 1010 2 0 {name=l96 sig_type=std_logic lab=KN}
 C {devices/lab_pin.sym} 510 980 0 0 {name=l97 sig_type=std_logic lab=K2}
 C {devices/lab_pin.sym} 550 950 2 0 {name=l98 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 550 980 2 0 {name=l99 sig_type=std_logic lab=VMID}
-C {devices/capa.sym} 860 980 0 0 {name=Cw_LX
-value=300f
-m=1}
-C {devices/lab_pin.sym} 860 950 2 0 {name=l101 sig_type=std_logic lab=LX}
-C {devices/lab_pin.sym} 860 1010 2 0 {name=l102 sig_type=std_logic lab=VSS}
-T {estimated wire load} 905 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1190 980 0 0 {name=Cw_GP
-value=150f
-m=1}
-C {devices/lab_pin.sym} 1190 950 2 0 {name=l105 sig_type=std_logic lab=GP}
-C {devices/lab_pin.sym} 1190 1010 2 0 {name=l106 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1235 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1520 980 0 0 {name=Cw_GN
-value=150f
-m=1}
-C {devices/lab_pin.sym} 1520 950 2 0 {name=l109 sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 1520 1010 2 0 {name=l110 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1565 940 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1240 0 0 {name=Cw_PI
-value=80f
-m=1}
-C {devices/lab_pin.sym} 200 1210 2 0 {name=l113 sig_type=std_logic lab=PI}
-C {devices/lab_pin.sym} 200 1270 2 0 {name=l114 sig_type=std_logic lab=VSS}
-T {estimated wire load} 245 1200 0 0 0.2 0.2 {}
-C {devices/capa.sym} 530 1240 0 0 {name=Cw_NI
-value=80f
-m=1}
-C {devices/lab_pin.sym} 530 1210 2 0 {name=l117 sig_type=std_logic lab=NI}
-C {devices/lab_pin.sym} 530 1270 2 0 {name=l118 sig_type=std_logic lab=VSS}
-T {estimated wire load} 575 1200 0 0 0.2 0.2 {}
-C {devices/capa.sym} 860 1240 0 0 {name=Cw_VIN
-value=500f
-m=1}
-C {devices/lab_pin.sym} 860 1210 2 0 {name=l121 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 860 1270 2 0 {name=l122 sig_type=std_logic lab=VSS}
-T {estimated wire load} 905 1200 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1190 1240 0 0 {name=Cw_VMID
-value=300f
-m=1}
-C {devices/lab_pin.sym} 1190 1210 2 0 {name=l125 sig_type=std_logic lab=VMID}
-C {devices/lab_pin.sym} 1190 1270 2 0 {name=l126 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1235 1200 0 0 0.2 0.2 {}
+T {Wire loads: from the layout (make layout, layout/merge_extracted.py -> build/layout/bridge_sim.spice), not estimated here.} 860 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2190 1720 0 0 {name=MLK
 l=10u
 w=0.15u
