@@ -236,6 +236,7 @@ def merge(flat, sch=None):
             pairs[k] = 0.0
             order_c.append(k)
         pairs[k] += c
+    order_c.sort(key=lambda k: (k[0].upper(), k[1].upper()))   # Magic's order varies
     c_in, c_out = sum(c for *_, c in caps), sum(pairs.values())
     if c_in > 0 and c_out < 0.5 * c_in:
         raise Fail(f"merged capacitance {c_out:.4g} F is under half of Magic's {c_in:.4g} F")

@@ -35,7 +35,7 @@ def test_fingers_merge_both_ways_round(tmp_path):
         "pre_layout=0",
     ]
     # capacitors summed per net pair, either order; one across a single net dropped
-    assert body(out)[3:] == ["Cw0 A Y 2f", "Cw1 VSS Y 3f", "Cw2 A VDD 0.25f", ".ends inv2"]
+    assert body(out)[3:] == ["Cw0 A VDD 0.25f", "Cw1 A Y 2f", "Cw2 VSS Y 3f", ".ends inv2"]
     assert "devices 5 -> 2" in r.stdout
     assert "total C 8.25 fF -> 5.25 fF (1 across one net dropped)" in r.stdout
 
