@@ -31,11 +31,10 @@ rload  out 0 33.3
 * mid rail holds it whenever VIN is present (the operating point at ss_cold
 * did not converge without it: docs/failures.md)
 .ic v(out)=0 v(outc)=0 v(xdut.vmid)={vin/2}
-* trap at 1e-4 with a 50 ps step (the settings before design review L3), as
-* the loss deck: under gear at 1e-3 with 0.1 ns the start-up stopped at ff_hot
-* with timestep too small at 2.84 us (docs/failures.md)
-.options method=trap reltol=1e-4
-.tran 0.05n 9u 0 0.05n
+* step at most 0.1 ns, method gear at reltol 1e-3 ([spice] options), as the
+* other converter decks (design review L3). One run stopped with timestep too
+* small (ff_hot, 2.84 us, before the bridge was drawn): docs/failures.md
+.tran 0.1n 9u 0 0.1n
 .control
 set num_threads=1
 * VINOK and RUN beside OUT: a stop (VINOK or CLKOK dropout, latched off) shows in them
