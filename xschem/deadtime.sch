@@ -4,14 +4,26 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=PWM}
-C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=RUN}
-C {devices/opin.sym} -400 80 0 0 {name=p3 lab=HSON}
-C {devices/opin.sym} -400 120 0 0 {name=p4 lab=LSON}
-C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VCTL}
-C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
-T {deadtime: HSON = PWM AND PWM delayed AND RUN, LSON = NOT PWM AND NOT PWM delayed AND RUN, both taken from one chain; both dead times span three matched stages (c3..c5 / c4..c6), so they track over corners. Both low while RUN low.} -420 280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1
+C {devices/ipin.sym} -600 0 0 0 {name=p1 lab=PWM}
+C {devices/ipin.sym} -600 40 0 0 {name=p2 lab=RUN}
+C {devices/opin.sym} -600 80 0 0 {name=p3 lab=HSON}
+C {devices/opin.sym} -600 120 0 0 {name=p4 lab=LSON}
+C {devices/iopin.sym} -600 160 0 0 {name=p5 lab=VCTL}
+C {devices/iopin.sym} -600 200 0 0 {name=p6 lab=VSS}
+T {deadtime: the two bridge commands from PWM in the VCTL domain, never both high.} -620 -420 0 0 0.35 0.35 {}
+T {HSON = PWM and PWM-delayed-rise and RUN; LSON = not PWM and PWM-delayed-fall and RUN. Each command turns off from a short tap (c2, c3)} -620 -370 0 0 0.25 0.25 {}
+T {and turns on only after an RC delay (rppd into an NMOS gate), so the dead time added here moves little over corners (design review F3).} -620 -340 0 0 0.25 0.25 {}
+T {Cell dead times (HSON/LSON at VCTL/2, unit runs): LS off -> HS on 0.29 / 0.40 / 0.24 ns, HS off -> LS on 0.25 / 0.35 / 0.21 ns at tt / ss_cold / ff_hot.} -620 -310 0 0 0.25 0.25 {}
+T {Both low while RUN is low. The bridge gates' dead times add the paths' own skew: benches/path.sp.} -620 -280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=MN1
 l=0.13u
 w=0.5u
 ng=1
@@ -19,16 +31,26 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N -20 0 -60 0 {lab=PWM}
-C {devices/lab_pin.sym} -60 0 0 0 {name=l_MN1_-20_0 lab=PWM}
-N 20 -30 20 -60 {lab=c1}
-C {devices/lab_pin.sym} 20 -60 2 0 {name=l_MN1_20_-30 lab=c1}
-N 20 30 20 60 {lab=VSS}
-C {devices/lab_pin.sym} 20 60 2 0 {name=l_MN1_20_30 lab=VSS}
-N 20 0 60 0 {lab=VSS}
-C {devices/lab_pin.sym} 60 0 2 0 {name=l_MN1_20_0 lab=VSS}
-T {input inverter, 0.5u/1u: about 3 fF on PWM} -60 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=MP1
+N -40 -60 -20 -60 {lab=PWM}
+N -40 60 -20 60 {lab=PWM}
+N -40 -60 -40 0 {lab=PWM}
+N -40 0 -40 60 {lab=PWM}
+N -80 0 -40 0 {lab=PWM}
+C {devices/lab_pin.sym} -80 0 0 0 {name=l7 sig_type=std_logic lab=PWM}
+N 20 -30 20 0 {lab=c1}
+N 20 0 20 30 {lab=c1}
+N 20 0 60 0 {lab=c1}
+C {devices/lab_pin.sym} 60 0 2 0 {name=l8 sig_type=std_logic lab=c1}
+N 20 -90 20 -110 {lab=VCTL}
+C {devices/lab_pin.sym} 20 -110 3 0 {name=l9 sig_type=std_logic lab=VCTL}
+N 20 -60 40 -60 {lab=VCTL}
+C {devices/lab_pin.sym} 40 -60 2 0 {name=l10 sig_type=std_logic lab=VCTL}
+N 20 90 20 110 {lab=VSS}
+C {devices/lab_pin.sym} 20 110 1 0 {name=l11 sig_type=std_logic lab=VSS}
+N 20 60 40 60 {lab=VSS}
+C {devices/lab_pin.sym} 40 60 2 0 {name=l12 sig_type=std_logic lab=VSS}
+T {input inverter 0.5u/1u} -80 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=MP2
 l=0.13u
 w=1u
 ng=1
@@ -36,16 +58,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 340 0 300 0 {lab=PWM}
-C {devices/lab_pin.sym} 300 0 0 0 {name=l_MP1_340_0 lab=PWM}
-N 380 30 380 60 {lab=c1}
-C {devices/lab_pin.sym} 380 60 2 0 {name=l_MP1_380_30 lab=c1}
-N 380 -30 380 -60 {lab=VCTL}
-C {devices/lab_pin.sym} 380 -60 2 0 {name=l_MP1_380_-30 lab=VCTL}
-N 380 0 420 0 {lab=VCTL}
-C {devices/lab_pin.sym} 420 0 2 0 {name=l_MP1_380_0 lab=VCTL}
-T {} 300 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MN2
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=MN2
 l=0.13u
 w=0.5u
 ng=1
@@ -53,16 +66,26 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 700 0 660 0 {lab=c1}
-C {devices/lab_pin.sym} 660 0 0 0 {name=l_MN2_700_0 lab=c1}
-N 740 -30 740 -60 {lab=c2}
-C {devices/lab_pin.sym} 740 -60 2 0 {name=l_MN2_740_-30 lab=c2}
-N 740 30 740 60 {lab=VSS}
-C {devices/lab_pin.sym} 740 60 2 0 {name=l_MN2_740_30 lab=VSS}
-N 740 0 780 0 {lab=VSS}
-C {devices/lab_pin.sym} 780 0 2 0 {name=l_MN2_740_0 lab=VSS}
-T {c2: HS turn-off tap} 660 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MP2
+N 260 -60 280 -60 {lab=c1}
+N 260 60 280 60 {lab=c1}
+N 260 -60 260 0 {lab=c1}
+N 260 0 260 60 {lab=c1}
+N 220 0 260 0 {lab=c1}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l13 sig_type=std_logic lab=c1}
+N 320 -30 320 0 {lab=c2}
+N 320 0 320 30 {lab=c2}
+N 320 0 360 0 {lab=c2}
+C {devices/lab_pin.sym} 360 0 2 0 {name=l14 sig_type=std_logic lab=c2}
+N 320 -90 320 -110 {lab=VCTL}
+C {devices/lab_pin.sym} 320 -110 3 0 {name=l15 sig_type=std_logic lab=VCTL}
+N 320 -60 340 -60 {lab=VCTL}
+C {devices/lab_pin.sym} 340 -60 2 0 {name=l16 sig_type=std_logic lab=VCTL}
+N 320 90 320 110 {lab=VSS}
+C {devices/lab_pin.sym} 320 110 1 0 {name=l17 sig_type=std_logic lab=VSS}
+N 320 60 340 60 {lab=VSS}
+C {devices/lab_pin.sym} 340 60 2 0 {name=l18 sig_type=std_logic lab=VSS}
+T {c2 = PWM: HS turn-off tap} 220 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=MP3
 l=0.13u
 w=1u
 ng=1
@@ -70,16 +93,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1060 0 1020 0 {lab=c1}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l_MP2_1060_0 lab=c1}
-N 1100 30 1100 60 {lab=c2}
-C {devices/lab_pin.sym} 1100 60 2 0 {name=l_MP2_1100_30 lab=c2}
-N 1100 -30 1100 -60 {lab=VCTL}
-C {devices/lab_pin.sym} 1100 -60 2 0 {name=l_MP2_1100_-30 lab=VCTL}
-N 1100 0 1140 0 {lab=VCTL}
-C {devices/lab_pin.sym} 1140 0 2 0 {name=l_MP2_1100_0 lab=VCTL}
-T {} 1020 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MN3
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=MN3
 l=0.13u
 w=0.5u
 ng=1
@@ -87,356 +101,27 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1420 0 1380 0 {lab=c2}
-C {devices/lab_pin.sym} 1380 0 0 0 {name=l_MN3_1420_0 lab=c2}
-N 1460 -30 1460 -60 {lab=c3}
-C {devices/lab_pin.sym} 1460 -60 2 0 {name=l_MN3_1460_-30 lab=c3}
-N 1460 30 1460 60 {lab=VSS}
-C {devices/lab_pin.sym} 1460 60 2 0 {name=l_MN3_1460_30 lab=VSS}
-N 1460 0 1500 0 {lab=VSS}
-C {devices/lab_pin.sym} 1500 0 2 0 {name=l_MN3_1460_0 lab=VSS}
-T {c3: LS turn-off tap} 1380 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MP3
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 1780 0 1740 0 {lab=c2}
-C {devices/lab_pin.sym} 1740 0 0 0 {name=l_MP3_1780_0 lab=c2}
-N 1820 30 1820 60 {lab=c3}
-C {devices/lab_pin.sym} 1820 60 2 0 {name=l_MP3_1820_30 lab=c3}
-N 1820 -30 1820 -60 {lab=VCTL}
-C {devices/lab_pin.sym} 1820 -60 2 0 {name=l_MP3_1820_-30 lab=VCTL}
-N 1820 0 1860 0 {lab=VCTL}
-C {devices/lab_pin.sym} 1860 0 2 0 {name=l_MP3_1820_0 lab=VCTL}
-T {} 1740 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MN4
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N -20 260 -60 260 {lab=c3}
-C {devices/lab_pin.sym} -60 260 0 0 {name=l_MN4_-20_260 lab=c3}
-N 20 230 20 200 {lab=c4}
-C {devices/lab_pin.sym} 20 200 2 0 {name=l_MN4_20_230 lab=c4}
-N 20 290 20 320 {lab=VSS}
-C {devices/lab_pin.sym} 20 320 2 0 {name=l_MN4_20_290 lab=VSS}
-N 20 260 60 260 {lab=VSS}
-C {devices/lab_pin.sym} 60 260 2 0 {name=l_MN4_20_260 lab=VSS}
-T {delay stage 0.3u/0.6u} -60 335 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 260 0 0 {name=MP4
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 340 260 300 260 {lab=c3}
-C {devices/lab_pin.sym} 300 260 0 0 {name=l_MP4_340_260 lab=c3}
-N 380 290 380 320 {lab=c4}
-C {devices/lab_pin.sym} 380 320 2 0 {name=l_MP4_380_290 lab=c4}
-N 380 230 380 200 {lab=VCTL}
-C {devices/lab_pin.sym} 380 200 2 0 {name=l_MP4_380_230 lab=VCTL}
-N 380 260 420 260 {lab=VCTL}
-C {devices/lab_pin.sym} 420 260 2 0 {name=l_MP4_380_260 lab=VCTL}
-T {} 300 335 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=MN5
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 700 260 660 260 {lab=c4}
-C {devices/lab_pin.sym} 660 260 0 0 {name=l_MN5_700_260 lab=c4}
-N 740 230 740 200 {lab=c5}
-C {devices/lab_pin.sym} 740 200 2 0 {name=l_MN5_740_230 lab=c5}
-N 740 290 740 320 {lab=VSS}
-C {devices/lab_pin.sym} 740 320 2 0 {name=l_MN5_740_290 lab=VSS}
-N 740 260 780 260 {lab=VSS}
-C {devices/lab_pin.sym} 780 260 2 0 {name=l_MN5_740_260 lab=VSS}
-T {delay stage 0.3u/0.6u} 660 335 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 260 0 0 {name=MP5
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 1060 260 1020 260 {lab=c4}
-C {devices/lab_pin.sym} 1020 260 0 0 {name=l_MP5_1060_260 lab=c4}
-N 1100 290 1100 320 {lab=c5}
-C {devices/lab_pin.sym} 1100 320 2 0 {name=l_MP5_1100_290 lab=c5}
-N 1100 230 1100 200 {lab=VCTL}
-C {devices/lab_pin.sym} 1100 200 2 0 {name=l_MP5_1100_230 lab=VCTL}
-N 1100 260 1140 260 {lab=VCTL}
-C {devices/lab_pin.sym} 1140 260 2 0 {name=l_MP5_1100_260 lab=VCTL}
-T {} 1020 335 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 260 0 0 {name=MN6
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 1420 260 1380 260 {lab=c5}
-C {devices/lab_pin.sym} 1380 260 0 0 {name=l_MN6_1420_260 lab=c5}
-N 1460 230 1460 200 {lab=c6}
-C {devices/lab_pin.sym} 1460 200 2 0 {name=l_MN6_1460_230 lab=c6}
-N 1460 290 1460 320 {lab=VSS}
-C {devices/lab_pin.sym} 1460 320 2 0 {name=l_MN6_1460_290 lab=VSS}
-N 1460 260 1500 260 {lab=VSS}
-C {devices/lab_pin.sym} 1500 260 2 0 {name=l_MN6_1460_260 lab=VSS}
-T {c6: HS turn-on tap; dead time = t(c5)-t(c2) = t(c6)-t(c3), three stages each} 1380 335 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=MP6
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 1780 260 1740 260 {lab=c5}
-C {devices/lab_pin.sym} 1740 260 0 0 {name=l_MP6_1780_260 lab=c5}
-N 1820 290 1820 320 {lab=c6}
-C {devices/lab_pin.sym} 1820 320 2 0 {name=l_MP6_1820_290 lab=c6}
-N 1820 230 1820 200 {lab=VCTL}
-C {devices/lab_pin.sym} 1820 200 2 0 {name=l_MP6_1820_230 lab=VCTL}
-N 1820 260 1860 260 {lab=VCTL}
-C {devices/lab_pin.sym} 1860 260 2 0 {name=l_MP6_1820_260 lab=VCTL}
-T {} 1740 335 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MNH0
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N -20 520 -60 520 {lab=c2}
-C {devices/lab_pin.sym} -60 520 0 0 {name=l_MNH0_-20_520 lab=c2}
-N 20 490 20 460 {lab=h_s0}
-C {devices/lab_pin.sym} 20 460 2 0 {name=l_MNH0_20_490 lab=h_s0}
-N 20 550 20 580 {lab=VSS}
-C {devices/lab_pin.sym} 20 580 2 0 {name=l_MNH0_20_550 lab=VSS}
-N 20 520 60 520 {lab=VSS}
-C {devices/lab_pin.sym} 60 520 2 0 {name=l_MNH0_20_520 lab=VSS}
-T {NAND3 HSON = PWM, PWM delayed, RUN} -60 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 520 0 0 {name=MPH0
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 340 520 300 520 {lab=c2}
-C {devices/lab_pin.sym} 300 520 0 0 {name=l_MPH0_340_520 lab=c2}
-N 380 550 380 580 {lab=hsb}
-C {devices/lab_pin.sym} 380 580 2 0 {name=l_MPH0_380_550 lab=hsb}
-N 380 490 380 460 {lab=VCTL}
-C {devices/lab_pin.sym} 380 460 2 0 {name=l_MPH0_380_490 lab=VCTL}
-N 380 520 420 520 {lab=VCTL}
-C {devices/lab_pin.sym} 420 520 2 0 {name=l_MPH0_380_520 lab=VCTL}
-T {} 300 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MNH1
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 700 520 660 520 {lab=c6}
-C {devices/lab_pin.sym} 660 520 0 0 {name=l_MNH1_700_520 lab=c6}
-N 740 490 740 460 {lab=h_s1}
-C {devices/lab_pin.sym} 740 460 2 0 {name=l_MNH1_740_490 lab=h_s1}
-N 740 550 740 580 {lab=h_s0}
-C {devices/lab_pin.sym} 740 580 2 0 {name=l_MNH1_740_550 lab=h_s0}
-N 740 520 780 520 {lab=VSS}
-C {devices/lab_pin.sym} 780 520 2 0 {name=l_MNH1_740_520 lab=VSS}
-T {} 660 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 520 0 0 {name=MPH1
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 1060 520 1020 520 {lab=c6}
-C {devices/lab_pin.sym} 1020 520 0 0 {name=l_MPH1_1060_520 lab=c6}
-N 1100 550 1100 580 {lab=hsb}
-C {devices/lab_pin.sym} 1100 580 2 0 {name=l_MPH1_1100_550 lab=hsb}
-N 1100 490 1100 460 {lab=VCTL}
-C {devices/lab_pin.sym} 1100 460 2 0 {name=l_MPH1_1100_490 lab=VCTL}
-N 1100 520 1140 520 {lab=VCTL}
-C {devices/lab_pin.sym} 1140 520 2 0 {name=l_MPH1_1100_520 lab=VCTL}
-T {} 1020 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 520 0 0 {name=MNH2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 1420 520 1380 520 {lab=RUN}
-C {devices/lab_pin.sym} 1380 520 0 0 {name=l_MNH2_1420_520 lab=RUN}
-N 1460 490 1460 460 {lab=hsb}
-C {devices/lab_pin.sym} 1460 460 2 0 {name=l_MNH2_1460_490 lab=hsb}
-N 1460 550 1460 580 {lab=h_s1}
-C {devices/lab_pin.sym} 1460 580 2 0 {name=l_MNH2_1460_550 lab=h_s1}
-N 1460 520 1500 520 {lab=VSS}
-C {devices/lab_pin.sym} 1500 520 2 0 {name=l_MNH2_1460_520 lab=VSS}
-T {} 1380 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 520 0 0 {name=MPH2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 1780 520 1740 520 {lab=RUN}
-C {devices/lab_pin.sym} 1740 520 0 0 {name=l_MPH2_1780_520 lab=RUN}
-N 1820 550 1820 580 {lab=hsb}
-C {devices/lab_pin.sym} 1820 580 2 0 {name=l_MPH2_1820_550 lab=hsb}
-N 1820 490 1820 460 {lab=VCTL}
-C {devices/lab_pin.sym} 1820 460 2 0 {name=l_MPH2_1820_490 lab=VCTL}
-N 1820 520 1860 520 {lab=VCTL}
-C {devices/lab_pin.sym} 1860 520 2 0 {name=l_MPH2_1820_520 lab=VCTL}
-T {} 1740 595 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MNL0
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N -20 780 -60 780 {lab=c3}
-C {devices/lab_pin.sym} -60 780 0 0 {name=l_MNL0_-20_780 lab=c3}
-N 20 750 20 720 {lab=l_s0}
-C {devices/lab_pin.sym} 20 720 2 0 {name=l_MNL0_20_750 lab=l_s0}
-N 20 810 20 840 {lab=VSS}
-C {devices/lab_pin.sym} 20 840 2 0 {name=l_MNL0_20_810 lab=VSS}
-N 20 780 60 780 {lab=VSS}
-C {devices/lab_pin.sym} 60 780 2 0 {name=l_MNL0_20_780 lab=VSS}
-T {NAND3 LSON = not PWM, not PWM delayed, RUN} -60 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 780 0 0 {name=MPL0
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 340 780 300 780 {lab=c3}
-C {devices/lab_pin.sym} 300 780 0 0 {name=l_MPL0_340_780 lab=c3}
-N 380 810 380 840 {lab=lsb}
-C {devices/lab_pin.sym} 380 840 2 0 {name=l_MPL0_380_810 lab=lsb}
-N 380 750 380 720 {lab=VCTL}
-C {devices/lab_pin.sym} 380 720 2 0 {name=l_MPL0_380_750 lab=VCTL}
-N 380 780 420 780 {lab=VCTL}
-C {devices/lab_pin.sym} 420 780 2 0 {name=l_MPL0_380_780 lab=VCTL}
-T {} 300 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 780 0 0 {name=MNL1
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 700 780 660 780 {lab=c5}
-C {devices/lab_pin.sym} 660 780 0 0 {name=l_MNL1_700_780 lab=c5}
-N 740 750 740 720 {lab=l_s1}
-C {devices/lab_pin.sym} 740 720 2 0 {name=l_MNL1_740_750 lab=l_s1}
-N 740 810 740 840 {lab=l_s0}
-C {devices/lab_pin.sym} 740 840 2 0 {name=l_MNL1_740_810 lab=l_s0}
-N 740 780 780 780 {lab=VSS}
-C {devices/lab_pin.sym} 780 780 2 0 {name=l_MNL1_740_780 lab=VSS}
-T {} 660 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 780 0 0 {name=MPL1
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 1060 780 1020 780 {lab=c5}
-C {devices/lab_pin.sym} 1020 780 0 0 {name=l_MPL1_1060_780 lab=c5}
-N 1100 810 1100 840 {lab=lsb}
-C {devices/lab_pin.sym} 1100 840 2 0 {name=l_MPL1_1100_810 lab=lsb}
-N 1100 750 1100 720 {lab=VCTL}
-C {devices/lab_pin.sym} 1100 720 2 0 {name=l_MPL1_1100_750 lab=VCTL}
-N 1100 780 1140 780 {lab=VCTL}
-C {devices/lab_pin.sym} 1140 780 2 0 {name=l_MPL1_1100_780 lab=VCTL}
-T {} 1020 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 780 0 0 {name=MNL2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 1420 780 1380 780 {lab=RUN}
-C {devices/lab_pin.sym} 1380 780 0 0 {name=l_MNL2_1420_780 lab=RUN}
-N 1460 750 1460 720 {lab=lsb}
-C {devices/lab_pin.sym} 1460 720 2 0 {name=l_MNL2_1460_750 lab=lsb}
-N 1460 810 1460 840 {lab=l_s1}
-C {devices/lab_pin.sym} 1460 840 2 0 {name=l_MNL2_1460_810 lab=l_s1}
-N 1460 780 1500 780 {lab=VSS}
-C {devices/lab_pin.sym} 1500 780 2 0 {name=l_MNL2_1460_780 lab=VSS}
-T {} 1380 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 780 0 0 {name=MPL2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 1780 780 1740 780 {lab=RUN}
-C {devices/lab_pin.sym} 1740 780 0 0 {name=l_MPL2_1780_780 lab=RUN}
-N 1820 810 1820 840 {lab=lsb}
-C {devices/lab_pin.sym} 1820 840 2 0 {name=l_MPL2_1820_810 lab=lsb}
-N 1820 750 1820 720 {lab=VCTL}
-C {devices/lab_pin.sym} 1820 720 2 0 {name=l_MPL2_1820_750 lab=VCTL}
-N 1820 780 1860 780 {lab=VCTL}
-C {devices/lab_pin.sym} 1860 780 2 0 {name=l_MPL2_1820_780 lab=VCTL}
-T {} 1740 855 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MNHO
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N -20 1040 -60 1040 {lab=hsb}
-C {devices/lab_pin.sym} -60 1040 0 0 {name=l_MNHO_-20_1040 lab=hsb}
-N 20 1010 20 980 {lab=HSON}
-C {devices/lab_pin.sym} 20 980 2 0 {name=l_MNHO_20_1010 lab=HSON}
-N 20 1070 20 1100 {lab=VSS}
-C {devices/lab_pin.sym} 20 1100 2 0 {name=l_MNHO_20_1070 lab=VSS}
-N 20 1040 60 1040 {lab=VSS}
-C {devices/lab_pin.sym} 60 1040 2 0 {name=l_MNHO_20_1040 lab=VSS}
-T {1u/2u: drives lsh_up input and one bridge inverter} -60 1115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1040 0 0 {name=MPHO
+N 560 -60 580 -60 {lab=c2}
+N 560 60 580 60 {lab=c2}
+N 560 -60 560 0 {lab=c2}
+N 560 0 560 60 {lab=c2}
+N 520 0 560 0 {lab=c2}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l19 sig_type=std_logic lab=c2}
+N 620 -30 620 0 {lab=c3}
+N 620 0 620 30 {lab=c3}
+N 620 0 660 0 {lab=c3}
+C {devices/lab_pin.sym} 660 0 2 0 {name=l20 sig_type=std_logic lab=c3}
+N 620 -90 620 -110 {lab=VCTL}
+C {devices/lab_pin.sym} 620 -110 3 0 {name=l21 sig_type=std_logic lab=VCTL}
+N 620 -60 640 -60 {lab=VCTL}
+C {devices/lab_pin.sym} 640 -60 2 0 {name=l22 sig_type=std_logic lab=VCTL}
+N 620 90 620 110 {lab=VSS}
+C {devices/lab_pin.sym} 620 110 1 0 {name=l23 sig_type=std_logic lab=VSS}
+N 620 60 640 60 {lab=VSS}
+C {devices/lab_pin.sym} 640 60 2 0 {name=l24 sig_type=std_logic lab=VSS}
+T {c3 = not PWM: LS turn-off tap} 520 130 0 0 0.2 0.2 {}
+T {PWM sees about 6 fF: MN1/MP1 and the LS delay driver MNDF/MPDF} -80 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPDR
 l=0.13u
 w=2u
 ng=1
@@ -444,16 +129,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 340 1040 300 1040 {lab=hsb}
-C {devices/lab_pin.sym} 300 1040 0 0 {name=l_MPHO_340_1040 lab=hsb}
-N 380 1070 380 1100 {lab=HSON}
-C {devices/lab_pin.sym} 380 1100 2 0 {name=l_MPHO_380_1070 lab=HSON}
-N 380 1010 380 980 {lab=VCTL}
-C {devices/lab_pin.sym} 380 980 2 0 {name=l_MPHO_380_1010 lab=VCTL}
-N 380 1040 420 1040 {lab=VCTL}
-C {devices/lab_pin.sym} 420 1040 2 0 {name=l_MPHO_380_1040 lab=VCTL}
-T {} 300 1115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1040 0 0 {name=MNLO
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MNDR
 l=0.13u
 w=1u
 ng=1
@@ -461,33 +137,58 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 700 1040 660 1040 {lab=lsb}
-C {devices/lab_pin.sym} 660 1040 0 0 {name=l_MNLO_700_1040 lab=lsb}
-N 740 1010 740 980 {lab=LSON}
-C {devices/lab_pin.sym} 740 980 2 0 {name=l_MNLO_740_1010 lab=LSON}
-N 740 1070 740 1100 {lab=VSS}
-C {devices/lab_pin.sym} 740 1100 2 0 {name=l_MNLO_740_1070 lab=VSS}
-N 740 1040 780 1040 {lab=VSS}
-C {devices/lab_pin.sym} 780 1040 2 0 {name=l_MNLO_740_1040 lab=VSS}
-T {1u/2u: same as HSON, matched} 660 1115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1040 0 0 {name=MPLO
+N -40 400 -20 400 {lab=c1}
+N -40 560 -20 560 {lab=c1}
+N -40 400 -40 500 {lab=c1}
+N -40 500 -40 560 {lab=c1}
+N -80 500 -40 500 {lab=c1}
+C {devices/lab_pin.sym} -80 500 0 0 {name=l25 sig_type=std_logic lab=c1}
+N 20 370 20 350 {lab=VCTL}
+C {devices/lab_pin.sym} 20 350 3 0 {name=l26 sig_type=std_logic lab=VCTL}
+N 20 400 40 400 {lab=VCTL}
+C {devices/lab_pin.sym} 40 400 2 0 {name=l27 sig_type=std_logic lab=VCTL}
+N 20 430 20 440 {lab=dr}
+C {sg13g2_pr/rppd.sym} 20 470 0 0 {name=RR
+w=0.5e-6
+l=17.7u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 20 500 20 530 {lab=xr}
+N 20 590 20 610 {lab=VSS}
+C {devices/lab_pin.sym} 20 610 1 0 {name=l28 sig_type=std_logic lab=VSS}
+N 20 560 40 560 {lab=VSS}
+C {devices/lab_pin.sym} 40 560 2 0 {name=l29 sig_type=std_logic lab=VSS}
+N 20 500 100 500 {lab=xr}
+C {devices/lab_pin.sym} 100 500 3 0 {name=l30 sig_type=std_logic lab=xr}
+C {devices/lab_pin.sym} 20 440 2 0 {name=l31 sig_type=std_logic lab=dr}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 560 0 0 {name=MCR
+l=1.5u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 100 500 100 560 {lab=xr}
+N 100 560 120 560 {lab=xr}
+N 160 530 160 560 {lab=VSS}
+N 160 560 160 590 {lab=VSS}
+N 160 590 160 610 {lab=VSS}
+C {devices/lab_pin.sym} 160 610 1 0 {name=l32 sig_type=std_logic lab=VSS}
+N 100 500 220 500 {lab=xr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 440 0 0 {name=MPS1R
 l=0.13u
-w=2u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1060 1040 1020 1040 {lab=lsb}
-C {devices/lab_pin.sym} 1020 1040 0 0 {name=l_MPLO_1060_1040 lab=lsb}
-N 1100 1070 1100 1100 {lab=LSON}
-C {devices/lab_pin.sym} 1100 1100 2 0 {name=l_MPLO_1100_1070 lab=LSON}
-N 1100 1010 1100 980 {lab=VCTL}
-C {devices/lab_pin.sym} 1100 980 2 0 {name=l_MPLO_1100_1010 lab=VCTL}
-N 1100 1040 1140 1040 {lab=VCTL}
-C {devices/lab_pin.sym} 1140 1040 2 0 {name=l_MPLO_1100_1040 lab=VCTL}
-T {} 1020 1115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1040 0 0 {name=MN9
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 560 0 0 {name=MNS1R
 l=0.13u
 w=0.3u
 ng=1
@@ -495,29 +196,448 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1420 1040 1380 1040 {lab=c6}
-C {devices/lab_pin.sym} 1380 1040 0 0 {name=l_MN9_1420_1040 lab=c6}
-N 1460 1010 1460 980 {lab=c6x}
-C {devices/lab_pin.sym} 1460 980 2 0 {name=l_MN9_1460_1010 lab=c6x}
-N 1460 1070 1460 1100 {lab=VSS}
-C {devices/lab_pin.sym} 1460 1100 2 0 {name=l_MN9_1460_1070 lab=VSS}
-N 1460 1040 1500 1040 {lab=VSS}
-C {devices/lab_pin.sym} 1500 1040 2 0 {name=l_MN9_1460_1040 lab=VSS}
-T {dummy load on c6: balances the load of c3} 1380 1115 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1040 0 0 {name=MP9
+N 260 440 280 440 {lab=xr}
+N 260 560 280 560 {lab=xr}
+N 260 440 260 500 {lab=xr}
+N 260 500 260 560 {lab=xr}
+N 320 470 320 500 {lab=xrb}
+N 320 500 320 530 {lab=xrb}
+N 320 500 360 500 {lab=xrb}
+C {devices/lab_pin.sym} 360 500 2 0 {name=l33 sig_type=std_logic lab=xrb}
+N 320 410 320 390 {lab=VCTL}
+C {devices/lab_pin.sym} 320 390 3 0 {name=l34 sig_type=std_logic lab=VCTL}
+N 320 440 340 440 {lab=VCTL}
+C {devices/lab_pin.sym} 340 440 2 0 {name=l35 sig_type=std_logic lab=VCTL}
+N 320 590 320 610 {lab=VSS}
+C {devices/lab_pin.sym} 320 610 1 0 {name=l36 sig_type=std_logic lab=VSS}
+N 320 560 340 560 {lab=VSS}
+C {devices/lab_pin.sym} 340 560 2 0 {name=l37 sig_type=std_logic lab=VSS}
+T {sense inverter 0.3u/0.6u: little load on xr} 220 630 0 0 0.2 0.2 {}
+N 220 500 260 500 {lab=xr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 440 0 0 {name=MPS2R
 l=0.13u
-w=0.3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1780 1040 1740 1040 {lab=c6}
-C {devices/lab_pin.sym} 1740 1040 0 0 {name=l_MP9_1780_1040 lab=c6}
-N 1820 1070 1820 1100 {lab=c6x}
-C {devices/lab_pin.sym} 1820 1100 2 0 {name=l_MP9_1820_1070 lab=c6x}
-N 1820 1010 1820 980 {lab=VCTL}
-C {devices/lab_pin.sym} 1820 980 2 0 {name=l_MP9_1820_1010 lab=VCTL}
-N 1820 1040 1860 1040 {lab=VCTL}
-C {devices/lab_pin.sym} 1860 1040 2 0 {name=l_MP9_1820_1040 lab=VCTL}
-T {} 1740 1115 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 560 0 0 {name=MNS2R
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 460 440 480 440 {lab=xrb}
+N 460 560 480 560 {lab=xrb}
+N 460 440 460 500 {lab=xrb}
+N 460 500 460 560 {lab=xrb}
+N 520 470 520 500 {lab=xrs}
+N 520 500 520 530 {lab=xrs}
+N 520 500 560 500 {lab=xrs}
+C {devices/lab_pin.sym} 560 500 2 0 {name=l38 sig_type=std_logic lab=xrs}
+N 520 410 520 390 {lab=VCTL}
+C {devices/lab_pin.sym} 520 390 3 0 {name=l39 sig_type=std_logic lab=VCTL}
+N 520 440 540 440 {lab=VCTL}
+C {devices/lab_pin.sym} 540 440 2 0 {name=l40 sig_type=std_logic lab=VCTL}
+N 520 590 520 610 {lab=VSS}
+C {devices/lab_pin.sym} 520 610 1 0 {name=l41 sig_type=std_logic lab=VSS}
+N 520 560 540 560 {lab=VSS}
+C {devices/lab_pin.sym} 540 560 2 0 {name=l42 sig_type=std_logic lab=VSS}
+T {restores the edge for the NAND} 420 630 0 0 0.2 0.2 {}
+N 380 500 460 500 {lab=xrb}
+C {devices/lab_pin.sym} 380 500 2 0 {name=l43 sig_type=std_logic lab=xrb}
+T {MPDR 2u: on-resistance about 1.5 kohm at tt, small beside RR, so the delay is mostly RR times MCR} -80 650 0 0 0.2 0.2 {}
+T {MNDR 1u: clears xr in about 50 ps at the other edge, so a 5 ns off time or a 2 ns pulse starts the next delay from 0 V} -80 675 0 0 0.2 0.2 {}
+T {RR rppd 0.5u x 17.7u: 9.2 kohm (260 ohm/sq, +170 ppm/K)} 60 440 0 0 0.2 0.2 {}
+T {MCR: NMOS gate 1.5u x 1.5u (about 25 fF above Vth). Its charge sits mostly above Vth, so at slow cold corners less of it is seen before S1R trips:} 180 650 0 0 0.18 0.18 {}
+T {over tt / ss_cold / ff_hot the delay spreads less than with a MIM capacitor (ss_cold over ff_hot 1.6 against 1.9 in unit runs of both)} 180 672 0 0 0.18 0.18 {}
+T {HS turn-on delay: xr rises through RR when PWM rises (MPDR gate c1), falls at once when PWM falls} -80 300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPDF
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1060 0 0 {name=MNDF
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -40 900 -20 900 {lab=PWM}
+N -40 1060 -20 1060 {lab=PWM}
+N -40 900 -40 1000 {lab=PWM}
+N -40 1000 -40 1060 {lab=PWM}
+N -80 1000 -40 1000 {lab=PWM}
+C {devices/lab_pin.sym} -80 1000 0 0 {name=l44 sig_type=std_logic lab=PWM}
+N 20 870 20 850 {lab=VCTL}
+C {devices/lab_pin.sym} 20 850 3 0 {name=l45 sig_type=std_logic lab=VCTL}
+N 20 900 40 900 {lab=VCTL}
+C {devices/lab_pin.sym} 40 900 2 0 {name=l46 sig_type=std_logic lab=VCTL}
+N 20 930 20 940 {lab=df}
+C {sg13g2_pr/rppd.sym} 20 970 0 0 {name=RF
+w=0.5e-6
+l=19.4u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 20 1000 20 1030 {lab=xf}
+N 20 1090 20 1110 {lab=VSS}
+C {devices/lab_pin.sym} 20 1110 1 0 {name=l47 sig_type=std_logic lab=VSS}
+N 20 1060 40 1060 {lab=VSS}
+C {devices/lab_pin.sym} 40 1060 2 0 {name=l48 sig_type=std_logic lab=VSS}
+N 20 1000 100 1000 {lab=xf}
+C {devices/lab_pin.sym} 100 1000 3 0 {name=l49 sig_type=std_logic lab=xf}
+C {devices/lab_pin.sym} 20 940 2 0 {name=l50 sig_type=std_logic lab=df}
+C {sg13g2_pr/sg13_lv_nmos.sym} 140 1060 0 0 {name=MCF
+l=1.5u
+w=1.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 100 1000 100 1060 {lab=xf}
+N 100 1060 120 1060 {lab=xf}
+N 160 1030 160 1060 {lab=VSS}
+N 160 1060 160 1090 {lab=VSS}
+N 160 1090 160 1110 {lab=VSS}
+C {devices/lab_pin.sym} 160 1110 1 0 {name=l51 sig_type=std_logic lab=VSS}
+N 100 1000 220 1000 {lab=xf}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 940 0 0 {name=MPS1F
+l=0.13u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1060 0 0 {name=MNS1F
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 260 940 280 940 {lab=xf}
+N 260 1060 280 1060 {lab=xf}
+N 260 940 260 1000 {lab=xf}
+N 260 1000 260 1060 {lab=xf}
+N 320 970 320 1000 {lab=xfb}
+N 320 1000 320 1030 {lab=xfb}
+N 320 1000 360 1000 {lab=xfb}
+C {devices/lab_pin.sym} 360 1000 2 0 {name=l52 sig_type=std_logic lab=xfb}
+N 320 910 320 890 {lab=VCTL}
+C {devices/lab_pin.sym} 320 890 3 0 {name=l53 sig_type=std_logic lab=VCTL}
+N 320 940 340 940 {lab=VCTL}
+C {devices/lab_pin.sym} 340 940 2 0 {name=l54 sig_type=std_logic lab=VCTL}
+N 320 1090 320 1110 {lab=VSS}
+C {devices/lab_pin.sym} 320 1110 1 0 {name=l55 sig_type=std_logic lab=VSS}
+N 320 1060 340 1060 {lab=VSS}
+C {devices/lab_pin.sym} 340 1060 2 0 {name=l56 sig_type=std_logic lab=VSS}
+T {sense inverter 0.3u/0.6u: little load on xf} 220 1130 0 0 0.2 0.2 {}
+N 220 1000 260 1000 {lab=xf}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 940 0 0 {name=MPS2F
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1060 0 0 {name=MNS2F
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 460 940 480 940 {lab=xfb}
+N 460 1060 480 1060 {lab=xfb}
+N 460 940 460 1000 {lab=xfb}
+N 460 1000 460 1060 {lab=xfb}
+N 520 970 520 1000 {lab=xfs}
+N 520 1000 520 1030 {lab=xfs}
+N 520 1000 560 1000 {lab=xfs}
+C {devices/lab_pin.sym} 560 1000 2 0 {name=l57 sig_type=std_logic lab=xfs}
+N 520 910 520 890 {lab=VCTL}
+C {devices/lab_pin.sym} 520 890 3 0 {name=l58 sig_type=std_logic lab=VCTL}
+N 520 940 540 940 {lab=VCTL}
+C {devices/lab_pin.sym} 540 940 2 0 {name=l59 sig_type=std_logic lab=VCTL}
+N 520 1090 520 1110 {lab=VSS}
+C {devices/lab_pin.sym} 520 1110 1 0 {name=l60 sig_type=std_logic lab=VSS}
+N 520 1060 540 1060 {lab=VSS}
+C {devices/lab_pin.sym} 540 1060 2 0 {name=l61 sig_type=std_logic lab=VSS}
+T {restores the edge for the NAND} 420 1130 0 0 0.2 0.2 {}
+N 380 1000 460 1000 {lab=xfb}
+C {devices/lab_pin.sym} 380 1000 2 0 {name=l62 sig_type=std_logic lab=xfb}
+T {MPDF 2u: on-resistance about 1.5 kohm at tt, small beside RF, so the delay is mostly RF times MCF} -80 1150 0 0 0.2 0.2 {}
+T {MNDF 1u: clears xf in about 50 ps at the other edge, so a 5 ns off time or a 2 ns pulse starts the next delay from 0 V} -80 1175 0 0 0.2 0.2 {}
+T {RF rppd 0.5u x 19.4u: 10.1 kohm} 60 940 0 0 0.2 0.2 {}
+T {MCF: NMOS gate 1.5u x 1.5u (about 25 fF above Vth). Its charge sits mostly above Vth, so at slow cold corners less of it is seen before S1F trips:} 180 1150 0 0 0.18 0.18 {}
+T {over tt / ss_cold / ff_hot the delay spreads less than with a MIM capacitor (ss_cold over ff_hot 1.6 against 1.9 in unit runs of both)} 180 1172 0 0 0.18 0.18 {}
+T {LS turn-on delay: xf rises through RF when PWM falls (MPDF gate PWM), falls at once when PWM rises} -80 800 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1480 0 0 {name=MPH0
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -20 1480 -40 1480 {lab=xrs}
+C {devices/lab_pin.sym} -40 1480 0 0 {name=l63 sig_type=std_logic lab=xrs}
+N 20 1450 20 1430 {lab=VCTL}
+C {devices/lab_pin.sym} 20 1430 3 0 {name=l64 sig_type=std_logic lab=VCTL}
+N 20 1480 40 1480 {lab=VCTL}
+C {devices/lab_pin.sym} 40 1480 2 0 {name=l65 sig_type=std_logic lab=VCTL}
+N 20 1510 20 1540 {lab=hsb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 1480 0 0 {name=MPH1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 100 1480 80 1480 {lab=RUN}
+C {devices/lab_pin.sym} 80 1480 0 0 {name=l66 sig_type=std_logic lab=RUN}
+N 140 1450 140 1430 {lab=VCTL}
+C {devices/lab_pin.sym} 140 1430 3 0 {name=l67 sig_type=std_logic lab=VCTL}
+N 140 1480 160 1480 {lab=VCTL}
+C {devices/lab_pin.sym} 160 1480 2 0 {name=l68 sig_type=std_logic lab=VCTL}
+N 140 1510 140 1540 {lab=hsb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1480 0 0 {name=MPH2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 220 1480 200 1480 {lab=c2}
+C {devices/lab_pin.sym} 200 1480 0 0 {name=l69 sig_type=std_logic lab=c2}
+N 260 1450 260 1430 {lab=VCTL}
+C {devices/lab_pin.sym} 260 1430 3 0 {name=l70 sig_type=std_logic lab=VCTL}
+N 260 1480 280 1480 {lab=VCTL}
+C {devices/lab_pin.sym} 280 1480 2 0 {name=l71 sig_type=std_logic lab=VCTL}
+N 260 1510 260 1540 {lab=hsb}
+N 20 1540 140 1540 {lab=hsb}
+N 140 1540 260 1540 {lab=hsb}
+N 260 1540 380 1540 {lab=hsb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1600 0 0 {name=MNH2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 340 1600 320 1600 {lab=xrs}
+C {devices/lab_pin.sym} 320 1600 0 0 {name=l72 sig_type=std_logic lab=xrs}
+N 380 1600 400 1600 {lab=VSS}
+C {devices/lab_pin.sym} 400 1600 2 0 {name=l73 sig_type=std_logic lab=VSS}
+N 380 1630 380 1650 {lab=h_s1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1680 0 0 {name=MNH1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 340 1680 320 1680 {lab=RUN}
+C {devices/lab_pin.sym} 320 1680 0 0 {name=l74 sig_type=std_logic lab=RUN}
+N 380 1680 400 1680 {lab=VSS}
+C {devices/lab_pin.sym} 400 1680 2 0 {name=l75 sig_type=std_logic lab=VSS}
+N 380 1710 380 1730 {lab=h_s0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1760 0 0 {name=MNH0
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 340 1760 320 1760 {lab=c2}
+C {devices/lab_pin.sym} 320 1760 0 0 {name=l76 sig_type=std_logic lab=c2}
+N 380 1760 400 1760 {lab=VSS}
+C {devices/lab_pin.sym} 400 1760 2 0 {name=l77 sig_type=std_logic lab=VSS}
+N 380 1540 380 1570 {lab=hsb}
+N 380 1790 380 1810 {lab=VSS}
+C {devices/lab_pin.sym} 380 1810 1 0 {name=l78 sig_type=std_logic lab=VSS}
+N 380 1540 480 1540 {lab=hsb}
+C {devices/lab_pin.sym} 480 1540 3 0 {name=l79 sig_type=std_logic lab=hsb}
+T {NAND3, 1u each: xrs (the last input on the turn-on edge) at the output end of the stack} -40 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1480 0 0 {name=MPHO
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1600 0 0 {name=MNHO
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 600 1480 620 1480 {lab=hsb}
+N 600 1600 620 1600 {lab=hsb}
+N 600 1480 600 1540 {lab=hsb}
+N 600 1540 600 1600 {lab=hsb}
+N 660 1510 660 1540 {lab=HSON}
+N 660 1540 660 1570 {lab=HSON}
+N 660 1540 700 1540 {lab=HSON}
+C {devices/lab_pin.sym} 700 1540 2 0 {name=l80 sig_type=std_logic lab=HSON}
+N 660 1450 660 1430 {lab=VCTL}
+C {devices/lab_pin.sym} 660 1430 3 0 {name=l81 sig_type=std_logic lab=VCTL}
+N 660 1480 680 1480 {lab=VCTL}
+C {devices/lab_pin.sym} 680 1480 2 0 {name=l82 sig_type=std_logic lab=VCTL}
+N 660 1630 660 1650 {lab=VSS}
+C {devices/lab_pin.sym} 660 1650 1 0 {name=l83 sig_type=std_logic lab=VSS}
+N 660 1600 680 1600 {lab=VSS}
+C {devices/lab_pin.sym} 680 1600 2 0 {name=l84 sig_type=std_logic lab=VSS}
+T {1u/2u: drives lsh_up's input and the bridge's HSK inverter (about 8 fF)} 560 1670 0 0 0.2 0.2 {}
+N 480 1540 600 1540 {lab=hsb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=MPL0
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -20 1980 -40 1980 {lab=xfs}
+C {devices/lab_pin.sym} -40 1980 0 0 {name=l85 sig_type=std_logic lab=xfs}
+N 20 1950 20 1930 {lab=VCTL}
+C {devices/lab_pin.sym} 20 1930 3 0 {name=l86 sig_type=std_logic lab=VCTL}
+N 20 1980 40 1980 {lab=VCTL}
+C {devices/lab_pin.sym} 40 1980 2 0 {name=l87 sig_type=std_logic lab=VCTL}
+N 20 2010 20 2040 {lab=lsb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 1980 0 0 {name=MPL1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 100 1980 80 1980 {lab=RUN}
+C {devices/lab_pin.sym} 80 1980 0 0 {name=l88 sig_type=std_logic lab=RUN}
+N 140 1950 140 1930 {lab=VCTL}
+C {devices/lab_pin.sym} 140 1930 3 0 {name=l89 sig_type=std_logic lab=VCTL}
+N 140 1980 160 1980 {lab=VCTL}
+C {devices/lab_pin.sym} 160 1980 2 0 {name=l90 sig_type=std_logic lab=VCTL}
+N 140 2010 140 2040 {lab=lsb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 1980 0 0 {name=MPL2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 220 1980 200 1980 {lab=c3}
+C {devices/lab_pin.sym} 200 1980 0 0 {name=l91 sig_type=std_logic lab=c3}
+N 260 1950 260 1930 {lab=VCTL}
+C {devices/lab_pin.sym} 260 1930 3 0 {name=l92 sig_type=std_logic lab=VCTL}
+N 260 1980 280 1980 {lab=VCTL}
+C {devices/lab_pin.sym} 280 1980 2 0 {name=l93 sig_type=std_logic lab=VCTL}
+N 260 2010 260 2040 {lab=lsb}
+N 20 2040 140 2040 {lab=lsb}
+N 140 2040 260 2040 {lab=lsb}
+N 260 2040 380 2040 {lab=lsb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2100 0 0 {name=MNL2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 340 2100 320 2100 {lab=xfs}
+C {devices/lab_pin.sym} 320 2100 0 0 {name=l94 sig_type=std_logic lab=xfs}
+N 380 2100 400 2100 {lab=VSS}
+C {devices/lab_pin.sym} 400 2100 2 0 {name=l95 sig_type=std_logic lab=VSS}
+N 380 2130 380 2150 {lab=l_s1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2180 0 0 {name=MNL1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 340 2180 320 2180 {lab=RUN}
+C {devices/lab_pin.sym} 320 2180 0 0 {name=l96 sig_type=std_logic lab=RUN}
+N 380 2180 400 2180 {lab=VSS}
+C {devices/lab_pin.sym} 400 2180 2 0 {name=l97 sig_type=std_logic lab=VSS}
+N 380 2210 380 2230 {lab=l_s0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 2260 0 0 {name=MNL0
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 340 2260 320 2260 {lab=c3}
+C {devices/lab_pin.sym} 320 2260 0 0 {name=l98 sig_type=std_logic lab=c3}
+N 380 2260 400 2260 {lab=VSS}
+C {devices/lab_pin.sym} 400 2260 2 0 {name=l99 sig_type=std_logic lab=VSS}
+N 380 2040 380 2070 {lab=lsb}
+N 380 2290 380 2310 {lab=VSS}
+C {devices/lab_pin.sym} 380 2310 1 0 {name=l100 sig_type=std_logic lab=VSS}
+N 380 2040 480 2040 {lab=lsb}
+C {devices/lab_pin.sym} 480 2040 3 0 {name=l101 sig_type=std_logic lab=lsb}
+T {NAND3, 1u each: xfs at the output end} -40 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1980 0 0 {name=MPLO
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2100 0 0 {name=MNLO
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 600 1980 620 1980 {lab=lsb}
+N 600 2100 620 2100 {lab=lsb}
+N 600 1980 600 2040 {lab=lsb}
+N 600 2040 600 2100 {lab=lsb}
+N 660 2010 660 2040 {lab=LSON}
+N 660 2040 660 2070 {lab=LSON}
+N 660 2040 700 2040 {lab=LSON}
+C {devices/lab_pin.sym} 700 2040 2 0 {name=l102 sig_type=std_logic lab=LSON}
+N 660 1950 660 1930 {lab=VCTL}
+C {devices/lab_pin.sym} 660 1930 3 0 {name=l103 sig_type=std_logic lab=VCTL}
+N 660 1980 680 1980 {lab=VCTL}
+C {devices/lab_pin.sym} 680 1980 2 0 {name=l104 sig_type=std_logic lab=VCTL}
+N 660 2130 660 2150 {lab=VSS}
+C {devices/lab_pin.sym} 660 2150 1 0 {name=l105 sig_type=std_logic lab=VSS}
+N 660 2100 680 2100 {lab=VSS}
+C {devices/lab_pin.sym} 680 2100 2 0 {name=l106 sig_type=std_logic lab=VSS}
+T {1u/2u: same as HSON, matched} 560 2170 0 0 0.2 0.2 {}
+N 480 2040 600 2040 {lab=lsb}

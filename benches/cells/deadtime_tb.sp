@@ -1,5 +1,6 @@
 * deadtime_tb: dead times and delays of the VCTL-domain command generator, at tt
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
 .include ../../xschem/deadtime.spice
 .param vctl=1.2
 .temp 27

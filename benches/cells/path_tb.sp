@@ -2,6 +2,7 @@
 * Dead times at the drv outputs (50 % of each domain), overlap, path delays.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
 .include ../../xschem/deadtime.spice
 .include ../../xschem/lsh_up.spice
 .include ../../xschem/nol.spice
