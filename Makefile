@@ -111,3 +111,12 @@ layout-drc: build/layout/bridge.gds
 layout-png: docs/bridge_layout.png
 docs/bridge_layout.png: build/layout/bridge.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=build/layout/bridge.gds -rd png=$@
+
+# ---- the crossings: every unit deck at crossed corners (outside CI) ----
+# slow/cold/VCTL 1.1 V, fast/hot/VCTL 1.3 V (VIN 2.0 V), and R/C at their worst
+# against fast transistors and at their best against slow ones, with tt beside
+# them; two ngspice at a time; writes build/crossings/table.md
+.PHONY: crossings
+crossings: netlist
+	mkdir -p build/crossings
+	$(PYTHON) flow/crossings.py --spiceinit $(SPICEINIT) -j 2
