@@ -10,7 +10,7 @@ C {devices/opin.sym} -400 80 0 0 {name=p3 lab=OUT}
 C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=IB}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VCTL}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
-T {pwm_comp: NMOS-input two-stage comparator, OUT high when INP > INN. Bias 5 uA in at IB, about 65 uA static.} -420 280 0 0 0.3 0.3 {}
+T {pwm_comp: NMOS-input two-stage comparator, OUT high when INP > INN. Bias 5 uA in at IB, about 63 uA static. Works from the ramp valley (5/12 VCTL) to its peak at VCTL 1.1 V, ss, -20 C (design review L6); 10 mV overdrive delay 1.4-2.5 ns at tt, ss_cold, ff_hot (benches/cells/pwm_comp_tb.sp).} -420 280 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB
 l=1u
 w=2u
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 780 0 2 0 {name=l_MNB_740_0 lab=VSS}
 T {NMOS bias diode 10 uA} 660 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 0 0 0 {name=MNT
 l=1u
-w=6u
+w=7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -78,7 +78,7 @@ N 1100 30 1100 60 {lab=VSS}
 C {devices/lab_pin.sym} 1100 60 2 0 {name=l_MNT_1100_30 lab=VSS}
 N 1100 0 1140 0 {lab=VSS}
 C {devices/lab_pin.sym} 1140 0 2 0 {name=l_MNT_1100_0 lab=VSS}
-T {tail 30 uA: gm for 3 ns at 10 mV} 1020 75 0 0 0.2 0.2 {}
+T {tail 35 uA (7u/1u from the 10 uA diode): gm for under 3 ns at 10 mV at every corner} 1020 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=M1
 l=0.5u
 w=10u
@@ -95,7 +95,7 @@ N 1460 30 1460 60 {lab=T}
 C {devices/lab_pin.sym} 1460 60 2 0 {name=l_M1_1460_30 lab=T}
 N 1460 0 1500 0 {lab=VSS}
 C {devices/lab_pin.sym} 1500 0 2 0 {name=l_M1_1460_0 lab=VSS}
-T {NMOS pair L=0.5u, low Vth: works down to 0.45 V common mode} 1380 75 0 0 0.2 0.2 {}
+T {NMOS pair 10u/0.5u: at the ramp valley at ss_cold (0.458 V) the tail node sits at 77 mV, the tail leaves saturation, and 10 mV still resolves in 2.2 ns} 1380 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=M2
 l=0.5u
 w=10u
@@ -114,7 +114,7 @@ N 1820 0 1860 0 {lab=VSS}
 C {devices/lab_pin.sym} 1860 0 2 0 {name=l_M2_1820_0 lab=VSS}
 T {} 1740 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M3
-l=0.5u
+l=0.25u
 w=3u
 ng=1
 m=1
@@ -129,9 +129,9 @@ N 20 230 20 200 {lab=VCTL}
 C {devices/lab_pin.sym} 20 200 2 0 {name=l_M3_20_230 lab=VCTL}
 N 20 260 60 260 {lab=VCTL}
 C {devices/lab_pin.sym} 60 260 2 0 {name=l_M3_20_260 lab=VCTL}
-T {mirror load} -60 335 0 0 0.2 0.2 {}
+T {mirror load 3u/0.25u: short, so X2 carries little gate and junction charge (the 10 mV delay was 3.7 ns with 0.5u); wide enough that VSG leaves the pair in saturation at the ramp peak, ss_cold} -60 335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 260 0 0 {name=M4
-l=0.5u
+l=0.25u
 w=3u
 ng=1
 m=1
@@ -148,8 +148,8 @@ N 380 260 420 260 {lab=VCTL}
 C {devices/lab_pin.sym} 420 260 2 0 {name=l_M4_380_260 lab=VCTL}
 T {} 300 335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 260 0 0 {name=M5
-l=0.5u
-w=4u
+l=0.25u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -163,10 +163,10 @@ N 740 230 740 200 {lab=VCTL}
 C {devices/lab_pin.sym} 740 200 2 0 {name=l_M5_740_230 lab=VCTL}
 N 740 260 780 260 {lab=VCTL}
 C {devices/lab_pin.sym} 780 260 2 0 {name=l_M5_740_260 lab=VCTL}
-T {second stage 20 uA: W/L 4/3 of M3 (20 vs 15 uA) for zero systematic offset} 660 335 0 0 0.2 0.2 {}
+T {second stage 3u/0.25u = M3: 17.5 uA, equal to each pair half, so no systematic offset} 660 335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 260 0 0 {name=M6
 l=1u
-w=4u
+w=3.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -180,7 +180,7 @@ N 1100 290 1100 320 {lab=VSS}
 C {devices/lab_pin.sym} 1100 320 2 0 {name=l_M6_1100_290 lab=VSS}
 N 1100 260 1140 260 {lab=VSS}
 C {devices/lab_pin.sym} 1140 260 2 0 {name=l_M6_1100_260 lab=VSS}
-T {sink 20 uA} 1020 335 0 0 0.2 0.2 {}
+T {sink 17.5 uA (3.5u/1u from the 10 uA diode)} 1020 335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 260 0 0 {name=MNO
 l=0.13u
 w=1u

@@ -1,39 +1,60 @@
-* pwm_comp_tb: delay at 10 mV overdrive after full ramp overdrive, supply current, at tt
+* pwm_comp_tb: the comparator at its three working levels, each after a full
+* ramp overdrive, then 10 mV either way (design review L6, open item
+* pwm_comp_delay). INN (VC) sits at:
+*   v: the ramp valley, 5/12 VCTL (0.458 V at VCTL 1.1 V)
+*   h: HOLD's level, 7/12 VCTL, where the start proof needs TRIP every cycle
+*   p: the ramp peak, valley + 0.4 V
+* INP: 0.4 V past INN for 20 ns (the ramp's far end), a 1 ns swing to 50 mV
+* on the other side (ramp reset or crossing), then 10 mV over and 10 mV under.
+* Corner: the lines below are tt. ss_cold: mos_ss, .temp -20, vctl=1.1;
+* ff_hot: mos_ff, .temp 85, vctl=1.3 (make crossings writes those copies).
 .lib cornerMOSlv.lib mos_tt
-.include ../../xschem/pwm_comp.spice
-.param vctl=1.2
 .temp 27
+.param vctl=1.2
+.include ../../xschem/pwm_comp.spice
 .option method=gear reltol=1e-4
+.param lv={5*vctl/12} lh={7*vctl/12} lp={5*vctl/12+0.4}
 VC vctl_s 0 {vctl}
 RC vctl_s VCTL 1
-* bias cell model: 5 uA sunk from IB
-IB IB 0 5u
-* two instances: VC (INN) at 0.5 V and at 0.9 V
-* INP: ramp peak (+0.4 V / -0.4 V away), 1 ns ramp reset, then 10 mV overdrive each way
-VINA inpa 0 PWL(0 0.9 20n 0.9 21n 0.45 26n 0.45 26.1n 0.51 36n 0.51 36.1n 0.49 46n 0.49)
-VINB inpb 0 PWL(0 0.5 20n 0.5 21n 0.95 26n 0.95 26.1n 0.89 36n 0.89 36.1n 0.91 46n 0.91)
-VNA inna 0 0.5
-VNB innb 0 0.9
-XCA inpa inna TRIPA IB VCTL 0 pwm_comp
-XCB inpb innb TRIPB IB2 VCTL 0 pwm_comp
-IB2 IB2 0 5u
-* load: a few standard-cell inputs
-CLA TRIPA 0 10f
-CLB TRIPB 0 10f
+* the bias cell's 5 uA, sunk from each IB
+IBV IBV 0 5u
+IBH IBH 0 5u
+IBP IBP 0 5u
+* valley and HOLD: from above (ramp peak), reset below, +10 mV, -10 mV
+VINV inpv 0 PWL(0 {lv+0.4} 20n {lv+0.4} 21n {lv-0.05} 26n {lv-0.05} 26.1n {lv+0.01} 36n {lv+0.01} 36.1n {lv-0.01} 46n {lv-0.01})
+VINH inph 0 PWL(0 {lh+0.4} 20n {lh+0.4} 21n {lh-0.05} 26n {lh-0.05} 26.1n {lh+0.01} 36n {lh+0.01} 36.1n {lh-0.01} 46n {lh-0.01})
+* peak: from below (ramp valley), crossing above, -10 mV, +10 mV
+VINP inpp 0 PWL(0 {lp-0.4} 20n {lp-0.4} 21n {lp+0.05} 26n {lp+0.05} 26.1n {lp-0.01} 36n {lp-0.01} 36.1n {lp+0.01} 46n {lp+0.01})
+VNV innv 0 {lv}
+VNH innh 0 {lh}
+VNP innp 0 {lp}
+XCV inpv innv TRIPV IBV VCTL 0 pwm_comp
+XCH inph innh TRIPH IBH VCTL 0 pwm_comp
+XCP inpp innp TRIPP IBP VCTL 0 pwm_comp
+* load: the controller's input (a few standard-cell inputs)
+CLV TRIPV 0 10f
+CLH TRIPH 0 10f
+CLP TRIPP 0 10f
 .tran 10p 46n
 .param thc={vctl/2}
-* A: VC 0.5 V. full overdrive +0.4 -> -0.05 (fall), then +10 mV 5 ns later (rise), then -10 mV (fall)
-.meas tran a_tpd_fall_large TRIG v(inpa) VAL=0.5 FALL=1 TARG v(TRIPA) VAL={thc} FALL=1
-.meas tran a_tpd_rise_10mV TRIG v(inpa) VAL=0.5 RISE=1 TD=25n TARG v(TRIPA) VAL={thc} RISE=1 TD=25n
-.meas tran a_tpd_fall_10mV TRIG v(inpa) VAL=0.5 FALL=1 TD=35n TARG v(TRIPA) VAL={thc} FALL=1 TD=35n
-* B: VC 0.9 V
-.meas tran b_tpd_rise_large TRIG v(inpb) VAL=0.9 RISE=1 TARG v(TRIPB) VAL={thc} RISE=1
-.meas tran b_tpd_fall_10mV TRIG v(inpb) VAL=0.9 FALL=1 TD=25n TARG v(TRIPB) VAL={thc} FALL=1 TD=25n
-.meas tran b_tpd_rise_10mV TRIG v(inpb) VAL=0.9 RISE=1 TD=35n TARG v(TRIPB) VAL={thc} RISE=1 TD=35n
-.meas tran trip_high_level FIND v(TRIPA) AT=19n
-.meas tran trip_low_level FIND v(TRIPA) AT=25n
-* both comparators together (two instances)
-.meas tran i_vctl_two_avg AVG i(VC) FROM=5n TO=19n
+.meas tran v_tpd_large TRIG v(inpv) VAL={lv} FALL=1 TARG v(TRIPV) VAL={thc} FALL=1
+.meas tran v_tpd_rise_10mV TRIG v(inpv) VAL={lv} RISE=1 TD=25n TARG v(TRIPV) VAL={thc} RISE=1 TD=25n
+.meas tran v_tpd_fall_10mV TRIG v(inpv) VAL={lv} FALL=1 TD=35n TARG v(TRIPV) VAL={thc} FALL=1 TD=35n
+.meas tran h_tpd_large TRIG v(inph) VAL={lh} FALL=1 TARG v(TRIPH) VAL={thc} FALL=1
+.meas tran h_tpd_rise_10mV TRIG v(inph) VAL={lh} RISE=1 TD=25n TARG v(TRIPH) VAL={thc} RISE=1 TD=25n
+.meas tran h_tpd_fall_10mV TRIG v(inph) VAL={lh} FALL=1 TD=35n TARG v(TRIPH) VAL={thc} FALL=1 TD=35n
+.meas tran p_tpd_large TRIG v(inpp) VAL={lp} RISE=1 TARG v(TRIPP) VAL={thc} RISE=1
+.meas tran p_tpd_fall_10mV TRIG v(inpp) VAL={lp} FALL=1 TD=25n TARG v(TRIPP) VAL={thc} FALL=1 TD=25n
+.meas tran p_tpd_rise_10mV TRIG v(inpp) VAL={lp} RISE=1 TD=35n TARG v(TRIPP) VAL={thc} RISE=1 TD=35n
+* output levels: valley case high before 20 ns, low at 25 ns, high at 35.5 ns, low at 45.5 ns
+.meas tran v_trip_hi FIND v(TRIPV) AT=19n
+.meas tran v_trip_lo FIND v(TRIPV) AT=25n
+.meas tran h_trip_hi FIND v(TRIPH) AT=35.5n
+.meas tran h_trip_lo FIND v(TRIPH) AT=45.5n
+* tail node of the valley copy: the input pair's headroom (L6)
+.meas tran v_tail_v FIND v(XCV.T) AT=35.5n
+* three comparators together
+.meas tran i_vctl_three_avg AVG i(VC) FROM=5n TO=19n
 .control
 set num_threads=1
 run
