@@ -7,7 +7,9 @@
 *   t1+2 - t1+4 us  VMID loaded as in the unit deck (bridge stand-in, 25 pC in
 *                   at each high-side turn-on, 21 pC out 22.5 ns later: an
 *                   80 uA average sink at 20 MHz): VMID offset, ripple
-*   t1+4 - t2       load off, VIN vin -> 0.6 V at 0.1 V/us: VINOK's falling trip
+*   t1+4 - t1+6 us  30 uA drawn from VMID (DC): in the converter the mid rail
+*                   sources about 21 uA at tt (loss table, benches/loss.sp)
+*   t1+6 - t2       load off, VIN vin -> 0.6 V at 0.1 V/us: VINOK's falling trip
 *   t2 - t2+1 us    VIN back to vin in 1 us (VINOK rises again)
 *   t3 = t2+2 us    VIN drops to 0.5 V in 10 ns: VINOK's delay (the filter)
 * Figures (schematic):
@@ -18,23 +20,26 @@
 *                    delay on the ramp (about 10 mV of VIN) is not counted
 *   fall_filter_ns   from VIN crossing the static falling trip in the fast
 *                    drop until VINOK falls
-*   vmid_offset_pct, vmid_offset_load_pct   VMID against VIN/2, no load and
-*                    at the 80 uA sink; vmid_ripple_mv under that load
+*   vmid_offset_pct, vmid_offset_load_pct, vmid_offset_source_pct   VMID
+*                    against VIN/2: no load, at the 80 uA sink, at the 30 uA
+*                    source; vmid_ripple_mv under the sink
 *   i_vin_ua, i_vctl_ua   quiescent currents, no load, VINOK high
 .param vin=2.2
 .param t1={0.5e-6 + (vin-0.8)*10e-6}
 .param tl0={t1 + 2e-6}
 .param tl1={t1 + 4e-6}
-.param t2={tl1 + (vin-0.6)*10e-6}
+.param ts1={tl1 + 2e-6}
+.param t2={ts1 + (vin-0.6)*10e-6}
 .param t3={t2 + 2e-6}
 .csparam vdd_c={vdd}
 .csparam t1_c={t1}
 .csparam tl0_c={tl0}
 .csparam tl1_c={tl1}
+.csparam ts1_c={ts1}
 .csparam t2_c={t2}
 .csparam t3_c={t3}
 
-VS vin_s 0 PWL(0 0 0.5e-6 0.8 {t1} {vin} {tl1} {vin} {t2} 0.6 {t2+1e-6} {vin}
+VS vin_s 0 PWL(0 0 0.5e-6 0.8 {t1} {vin} {ts1} {vin} {t2} 0.6 {t2+1e-6} {vin}
 + {t3} {vin} {t3+10e-9} 0.5 {t3+1e-6} 0.5)
 RS vin_s vin_r 0.1
 LS vin_r VIN 0.5n
@@ -45,6 +50,8 @@ XD VIN 0 VCTL decap
 * bridge stand-in: 40 high-side turn-ons (2 us at 20 MHz) from tl0
 IQ1 0 VMID PULSE(0 25m {tl0} 0.2n 0.2n 0.8n 50n 40)
 IQ2 VMID 0 PULSE(0 21m {tl0+22.5e-9} 0.2n 0.2n 0.8n 50n 40)
+* 30 uA drawn from VMID from tl1 to ts1 (0.1 us edges)
+ISRC VMID 0 PWL(0 0 {tl1} 0 {tl1+0.1e-6} 30u {ts1-0.1e-6} 30u {ts1} 0)
 * VINOK load: a few standard-cell inputs of the controller
 CL VINOK 0 10f
 .tran 2n {t3+1e-6} 0 20n
@@ -58,10 +65,10 @@ meas tran t_ok_r when v(VINOK)=$&th rise=1
 meas tran vinok_rise_vin find v(VIN) at=$&t_ok_r
 meas tran t_ns_f when v(XM.NS)=$&th fall=1
 meas tran ns_rise_vin find v(VIN) at=$&t_ns_f
-* falling trip on the down ramp (after the load window)
-meas tran t_ok_f when v(VINOK)=$&th fall=1 from=$&tl1_c
+* falling trip on the down ramp (after the load windows)
+meas tran t_ok_f when v(VINOK)=$&th fall=1 from=$&ts1_c
 meas tran vinok_fall_vin find v(VIN) at=$&t_ok_f
-meas tran t_ns_r when v(XM.NS)=$&th rise=1 from=$&tl1_c
+meas tran t_ns_r when v(XM.NS)=$&th rise=1 from=$&ts1_c
 meas tran ns_fall_vin find v(VIN) at=$&t_ns_r
 let hyst_v = ns_rise_vin - ns_fall_vin
 echo "hyst_v = $&hyst_v"
@@ -89,6 +96,13 @@ let vmid_offset_load_pct = 100*(vmid_ld/(vin_ld/2) - 1)
 echo "vmid_offset_load_pct = $&vmid_offset_load_pct"
 let vmid_ripple_mv = vmid_ld_pp*1000
 echo "vmid_ripple_mv = $&vmid_ripple_mv"
+* sourcing: last us of the 30 uA window
+let td = ts1_c - 1e-6
+let te = ts1_c - 0.1e-6
+meas tran vin_src avg v(VIN) from=$&td to=$&te
+meas tran vmid_src avg v(VMID) from=$&td to=$&te
+let vmid_offset_source_pct = 100*(vmid_src/(vin_src/2) - 1)
+echo "vmid_offset_source_pct = $&vmid_offset_source_pct"
 * the fast drop: VINOK high before it, then the delay from VIN crossing the
 * static falling trip (ns_fall_vin) to VINOK falling
 let tc = t3_c - 0.5e-6

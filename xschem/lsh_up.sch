@@ -11,7 +11,7 @@ C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VH}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VL}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VCTL}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
-T {lsh_up: pulsed hv level shifter into a VL..VH latch. Set and reset pulses from IN edges flip latch A/B fast; outputs OUTP = IN, OUTN = NOT IN. Off state by level (L1, F6): while IN is low (also with VCTL absent) MND is off, MPU raises N to VH and MNF holds B at VL (off, resets the nol) from either latch state, edges or none; while IN is high MND holds N at VSS, drawing MPU's few uA.} -420 320 0 0 0.3 0.3 {}
+T {lsh_up: pulsed hv level shifter into a VL..VH latch. Set and reset pulses from IN edges flip latch A/B fast; outputs OUTP = IN, OUTN = NOT IN. Off state by level (L1, F6): while IN is low (also with VCTL absent) MND is off, MPU raises N to VH, MNX and MNY/MPY turn F high and MNF holds B at VL (off, resets the nol) from either latch state, edges or none; while IN is high MND holds N at VH - VGS(MNC), drawing MPU's few uA. N, M and F stay within VL..VH except N's 1 V swing, so the force is a thin-oxide NMOS (L10).} -420 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI1
 l=0.13u
 w=0.5u
@@ -354,7 +354,7 @@ C {devices/lab_pin.sym} 420 780 2 0 {name=l_MNR1_380_780 lab=VSS}
 T {} 300 855 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 780 0 0 {name=MHS
 l=0.45u
-w=6u
+w=5u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -368,10 +368,10 @@ N 740 810 740 840 {lab=VSS}
 C {devices/lab_pin.sym} 740 840 2 0 {name=l_MHS_740_810 lab=VSS}
 N 740 780 780 780 {lab=VSS}
 C {devices/lab_pin.sym} 780 780 2 0 {name=l_MHS_740_780 lab=VSS}
-T {hv 6u: pulls A through VL against the weak latch PMOS; VDS up to VIN} 660 855 0 0 0.2 0.2 {}
+T {hv 5u: pulls A through VL against MPA (about 3:1 at ss_cold); 5u, not 6u, so A dips at most 0.29 V (ff_hot) below VL in the pulse: VH - A 1.52 V at VIN 2.4 V (lsh_up_stress, under 1.65 V)} 660 855 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 780 0 0 {name=MHR
 l=0.45u
-w=6u
+w=5u
 ng=2
 m=1
 model=sg13_hv_nmos
@@ -385,10 +385,10 @@ N 1100 810 1100 840 {lab=VSS}
 C {devices/lab_pin.sym} 1100 840 2 0 {name=l_MHR_1100_810 lab=VSS}
 N 1100 780 1140 780 {lab=VSS}
 C {devices/lab_pin.sym} 1140 780 2 0 {name=l_MHR_1100_780 lab=VSS}
-T {hv 6u: same for B} 1020 855 0 0 0.2 0.2 {}
+T {hv 5u: same for B} 1020 855 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 780 0 0 {name=MPA
 l=0.13u
-w=0.6u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -402,7 +402,7 @@ N 1460 750 1460 720 {lab=VH}
 C {devices/lab_pin.sym} 1460 720 2 0 {name=l_MPA_1460_750 lab=VH}
 N 1460 780 1500 780 {lab=VH}
 C {devices/lab_pin.sym} 1500 780 2 0 {name=l_MPA_1460_780 lab=VH}
-T {latch PMOS 0.6u: the hv pulse wins 4:1; sets the latch completion (turn-on) time} 1380 855 0 0 0.2 0.2 {}
+T {latch PMOS 0.8u: with 5u pulls the set and reset flips complete as fast as the former 0.6u/6u pair (worst delay 0.80 ns at ss_cold)} 1380 855 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 780 0 0 {name=MNA
 l=0.13u
 w=1u
@@ -422,7 +422,7 @@ C {devices/lab_pin.sym} 1860 780 2 0 {name=l_MNA_1820_780 lab=VL}
 T {latch NMOS 1u: clamps A at VL after the flip} 1740 855 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MPB
 l=0.13u
-w=0.6u
+w=0.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -504,7 +504,7 @@ N 1460 1010 1460 980 {lab=VH}
 C {devices/lab_pin.sym} 1460 980 2 0 {name=l_MPU_1460_1010 lab=VH}
 N 1460 1040 1500 1040 {lab=VH}
 C {devices/lab_pin.sym} 1500 1040 2 0 {name=l_MPU_1460_1040 lab=VH}
-T {off-level pull-up, hv 0.6u/0.5u, gate VL: 5 uA tt (2 ss_cold, 10 ff_hot); raises N in about 20 ns once IN is low (L1), flows only while IN is high} 1380 1115 0 0 0.2 0.2 {}
+T {off-level pull-up, hv 0.6u/0.5u, gate VL: 2 uA ss_cold, 5 uA tt, 10 uA ff_hot; flows only while IN is high; raises N by about 1 V (from VH - VGS(MNC)) into about 5 fF: F high 6 ns after VCTL is lost at ss_cold (L10)} 1380 1115 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MND
 l=0.45u
 w=1u
@@ -515,30 +515,30 @@ spiceprefix=X
 }
 N -20 1300 -60 1300 {lab=IN}
 C {devices/lab_pin.sym} -60 1300 0 0 {name=l_MND_-20_1300 lab=IN}
-N 20 1270 20 1240 {lab=N}
-C {devices/lab_pin.sym} 20 1240 2 0 {name=l_MND_20_1270 lab=N}
+N 20 1270 20 1240 {lab=NC}
+C {devices/lab_pin.sym} 20 1240 2 0 {name=l_MND_20_1270 lab=NC}
 N 20 1330 20 1360 {lab=VSS}
 C {devices/lab_pin.sym} 20 1360 2 0 {name=l_MND_20_1330 lab=VSS}
 N 20 1300 60 1300 {lab=VSS}
 C {devices/lab_pin.sym} 60 1300 2 0 {name=l_MND_20_1300 lab=VSS}
-T {off level (L1, F6): hv 1u/0.45u, gate IN: IN high pulls N to VSS in about 0.3 ns (MNF off); IN low or VCTL absent lets MPU raise N} -60 1375 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 1300 0 0 {name=MNF
-l=0.45u
-w=6u
-ng=2
+T {off level (L1, F6): hv 1u/0.45u, gate IN: IN high pulls N down through MNC in about 0.2 ns (F low, force off); IN low or VCTL absent lets MPU raise N} -60 1375 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1300 0 0 {name=MNF
+l=0.13u
+w=1.5u
+ng=1
 m=1
-model=sg13_hv_nmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-N 340 1300 300 1300 {lab=N}
-C {devices/lab_pin.sym} 300 1300 0 0 {name=l_MNF_340_1300 lab=N}
+N 340 1300 300 1300 {lab=F}
+C {devices/lab_pin.sym} 300 1300 0 0 {name=l_MNF_340_1300 lab=F}
 N 380 1270 380 1240 {lab=B}
 C {devices/lab_pin.sym} 380 1240 2 0 {name=l_MNF_380_1270 lab=B}
 N 380 1330 380 1360 {lab=VL}
 C {devices/lab_pin.sym} 380 1360 2 0 {name=l_MNF_380_1330 lab=VL}
 N 380 1300 420 1300 {lab=VL}
 C {devices/lab_pin.sym} 420 1300 2 0 {name=l_MNF_380_1300 lab=VL}
-T {off force, 6u (wins over MPB 0.6u): while IN is low or VCTL absent, N = VH, B to VL: OUTP=VL, OUTN=VH} 300 1375 0 0 0.2 0.2 {}
+T {off force, lv 1.5u, gate F (VL..VH): about 4:1 over MPB 0.8u at B mid-swing, 3:1 with B 0.25 V above VL (ss_cold, VIN 2.0 V); while IN is low or VCTL absent B goes to VL: OUTP=VL, OUTN=VH} 300 1375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=MNOP
 l=0.13u
 w=0.6u
@@ -607,3 +607,88 @@ C {devices/lab_pin.sym} 1820 1240 2 0 {name=l_MPON_1820_1270 lab=VH}
 N 1820 1300 1860 1300 {lab=VH}
 C {devices/lab_pin.sym} 1860 1300 2 0 {name=l_MPON_1820_1300 lab=VH}
 T {} 1740 1375 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MNC
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N -20 1560 -60 1560 {lab=VH}
+C {devices/lab_pin.sym} -60 1560 0 0 {name=l_MNC_g lab=VH}
+N 20 1530 20 1500 {lab=N}
+C {devices/lab_pin.sym} 20 1500 2 0 {name=l_MNC_t lab=N}
+N 20 1590 20 1620 {lab=NC}
+C {devices/lab_pin.sym} 20 1620 2 0 {name=l_MNC_b lab=NC}
+N 20 1560 60 1560 {lab=VSS}
+C {devices/lab_pin.sym} 60 1560 2 0 {name=l_MNC_w lab=VSS}
+T {cascode, hv 1u, gate VH: N falls only to VH - VGS (0.9-1.1 V below VH), so N gates thin-oxide MPX and swings about 1 V, not VH} -60 1635 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1560 0 0 {name=MNX
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 340 1560 300 1560 {lab=N}
+C {devices/lab_pin.sym} 300 1560 0 0 {name=l_MNX_g lab=N}
+N 380 1530 380 1500 {lab=M}
+C {devices/lab_pin.sym} 380 1500 2 0 {name=l_MNX_t lab=M}
+N 380 1590 380 1620 {lab=VL}
+C {devices/lab_pin.sym} 380 1620 2 0 {name=l_MNX_b lab=VL}
+N 380 1560 420 1560 {lab=VL}
+C {devices/lab_pin.sym} 420 1560 2 0 {name=l_MNX_w lab=VL}
+T {N to M, hv 0.5u: its threshold keeps it off at N = VH - VGS(MNC) (ff_hot: VGS 0.4 V)} 300 1635 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1560 0 0 {name=MPX
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 700 1560 660 1560 {lab=N}
+C {devices/lab_pin.sym} 660 1560 0 0 {name=l_MPX_g lab=N}
+N 740 1530 740 1500 {lab=VH}
+C {devices/lab_pin.sym} 740 1500 2 0 {name=l_MPX_t lab=VH}
+N 740 1590 740 1620 {lab=M}
+C {devices/lab_pin.sym} 740 1620 2 0 {name=l_MPX_b lab=M}
+N 740 1560 780 1560 {lab=VH}
+C {devices/lab_pin.sym} 780 1560 2 0 {name=l_MPX_w lab=VH}
+T {lv 1u, VSG 0.7-1.1 V when N is down: M high 0.1 ns after IN rises, so the force lets go before B rises (VH..VL domain)} 660 1635 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1560 0 0 {name=MNY
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1060 1560 1020 1560 {lab=M}
+C {devices/lab_pin.sym} 1020 1560 0 0 {name=l_MNY_g lab=M}
+N 1100 1530 1100 1500 {lab=F}
+C {devices/lab_pin.sym} 1100 1500 2 0 {name=l_MNY_t lab=F}
+N 1100 1590 1100 1620 {lab=VL}
+C {devices/lab_pin.sym} 1100 1620 2 0 {name=l_MNY_b lab=VL}
+N 1100 1560 1140 1560 {lab=VL}
+C {devices/lab_pin.sym} 1140 1560 2 0 {name=l_MNY_w lab=VL}
+T {F = NOT M} 1020 1635 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1560 0 0 {name=MPY
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1420 1560 1380 1560 {lab=M}
+C {devices/lab_pin.sym} 1380 1560 0 0 {name=l_MPY_g lab=M}
+N 1460 1530 1460 1500 {lab=VH}
+C {devices/lab_pin.sym} 1460 1500 2 0 {name=l_MPY_t lab=VH}
+N 1460 1590 1460 1620 {lab=F}
+C {devices/lab_pin.sym} 1460 1620 2 0 {name=l_MPY_b lab=F}
+N 1460 1560 1500 1560 {lab=VH}
+C {devices/lab_pin.sym} 1500 1560 2 0 {name=l_MPY_w lab=VH}
+T {} 1380 1635 0 0 0.2 0.2 {}

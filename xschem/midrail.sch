@@ -36,8 +36,8 @@ C {devices/lab_pin.sym} 550 200 2 0 {name=l9 sig_type=std_logic lab=NREF}
 T {level-shift diode, isolated p-well at source (no body effect); 1/10 of MNO} 575 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 860 200 0 0 {name=MPD
 l=1u
-w=24u
-ng=2
+w=36u
+ng=3
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 880 230 2 0 {name=l12 sig_type=std_logic lab=NGP}
 C {devices/lab_pin.sym} 840 200 0 0 {name=l13 sig_type=std_logic lab=NGP}
 C {devices/lab_pin.sym} 880 170 2 0 {name=l14 sig_type=std_logic lab=NREF}
 C {devices/lab_pin.sym} 880 200 2 0 {name=l15 sig_type=std_logic lab=NREF}
-T {level-shift diode, 1/10 of MPO; W 2.4x NMOS so VSG about VGS} 905 160 0 0 0.2 0.2 {}
+T {level-shift diode, 1/10 of MPO; W 3.6x NMOS (was 2.4x): VSG about 7 mV lower, so NREF = VIN/2 + (VSG - VGS)/2 sits 0.6-1 % lower (+1.7 % at ss_cold, -0.6 % tt, -3.4 % ff_hot, hand op); with 80 uA sunk VMID stays within 4.2 % at ss_cold (was 5.2 %)} 905 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1190 200 0 0 {name=RB
 w=0.5u
 l=101.5u
@@ -71,8 +71,8 @@ C {devices/lab_pin.sym} 1540 200 2 0 {name=l25 sig_type=std_logic lab=VMID}
 T {source side, W=100u ng=10: 10x MND, about 15 uA quiescent, weak inversion} 1565 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 460 0 0 {name=MPO
 l=1u
-w=240u
-ng=24
+w=360u
+ng=36
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 220 490 2 0 {name=l28 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 180 460 0 0 {name=l29 sig_type=std_logic lab=NGP}
 C {devices/lab_pin.sym} 220 430 2 0 {name=l30 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 220 460 2 0 {name=l31 sig_type=std_logic lab=VMID}
-T {sink side, W=240u ng=24: 10x MPD; drain into RX} 245 420 0 0 0.2 0.2 {}
+T {sink side, W=360u ng=36: 10x MPD; drain into RX} 245 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 530 460 0 0 {name=RX
 w=0.5u
 l=16.9u

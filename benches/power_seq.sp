@@ -1,0 +1,95 @@
+* power_seq: the whole converter from all-zero through power sequences, EN low
+* unless a case says otherwise, OUT unloaded (design review F6, and the case
+* "off pre-charge": disabled and unloaded, OUT stays near 0 V). No .ic at all:
+* every node starts from the operating point with both supplies at 0 V.
+* Parameter pcase:
+*   1  VIN first: VIN 0 -> vin in 10 ns at 0.1 us, VCTL absent throughout
+*   2  VCTL first: VCTL 0 -> vdd in 10 ns at 0.1 us, VIN absent throughout
+*   3  both, VIN first: VIN at 0.1 us, VCTL at 1.0 us
+*   4  both, VCTL first: VCTL at 0.1 us, VIN at 1.0 us
+*   5  VIN first with VCTL absent, EN high and CLK running at 20 MHz from the
+*      SoC (its own supply) from 0.2 us
+* VREF is 0 V (the SoC ramps it from EN; with VCTL absent nothing uses it).
+* Figures (schematic), settled window 1.5-2.0 us:
+*   i_vin_max_ua, i_vin_avg_ua    VIN current (into the converter)
+*   i_vctl_max_ua                 VCTL current
+*   gp_err_v    largest VIN - GP once VIN > 1.2 V (P stack off: <= 0.1 V)
+*   gn_max_v    largest GN once VIN > 1.2 V (N stack off: <= 0.1 V); in
+*               case 2 (no VIN) both from 0.2 us
+*   out_max_v   highest OUT over the run; i_lx_na  current into the coil
+*               (what charges the unloaded output), window average
+*   vmid_v      VMID at the end; vinok_max_v  highest VINOK in the window
+.include $ROOT/spice/yuccabuck.spice
+.include $ROOT/build/ctrl/yuccabuck_ctrl.spice
+.param vin=2.2
+.param pcase=1
+.param tvin={pcase == 2 ? 10 : (pcase == 4 ? 1.0u : 0.1u)}
+.param tvctl={pcase == 1 || pcase == 5 ? 10 : (pcase == 3 ? 1.0u : 0.1u)}
+.param ten={pcase == 5 ? 0.2u : 10}
+.param tw0={pcase == 2 ? 0.2u : tvin + 6.5n}
+.csparam vin_c={vin}
+.csparam vdd_c={vdd}
+.csparam tw0_c={tw0}
+
+* ---- sources with their real impedances (architecture pin table) -----------
+vvin   vin_src 0 pwl(0 0 {tvin} 0 {tvin+10n} {vin})
+rvin   vin_src vin_l 0.1
+lvin   vin_l vin 0.5n
+vvctl  vctl_src 0 pwl(0 0 {tvctl} 0 {tvctl+10n} {vdd})
+rvctl  vctl_src vctl 1
+* CLK and EN from the SoC: low, except case 5 (from ten: EN high, CLK running)
+vclk   clk_src 0 pulse(0 {vdd} {ten+20n} 0.2n 0.2n 24.8n 50n)
+rclk   clk_src clk 50
+ven    en_src 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
+ren    en_src en 50
+vvref  vref_src 0 0
+rvref  vref_src vref 1k
+
+* ---- the converter ------------------------------------------------------------
+xdut   vin 0 vctl lx out vref clk en yuccabuck
+
+* ---- off-die coil and capacitor, no load ----------------------------------------
+lcoil  lx lxr 1u
+rdcr   lxr out 0.3
+rq     lx lxr 2.5k
+cout   out outc 470n
+resr   outc 0 10m
+
+* 0.2 ns at most: the 10 ns supply edges ring in the 0.5 nH and the decoupling
+.tran 0.1n 2u 0 0.2n
+.control
+set num_threads=1
+save v(vin) v(vctl) v(out) v(lx) v(xdut.gp) v(xdut.gn) v(xdut.vmid) v(xdut.vinok)
++ v(xdut.run) i(vvin) i(vvctl) i(lcoil)
+run
+let iv = -i(vvin)
+let ic = -i(vvctl)
+meas tran i_vin_max max iv from=1.5u to=2u
+meas tran i_vin_min min iv from=1.5u to=2u
+meas tran i_vin_avg avg iv from=1.5u to=2u
+meas tran i_vctl_max max ic from=1.5u to=2u
+meas tran i_vctl_min min ic from=1.5u to=2u
+* the largest magnitude of each current in the window
+let a = abs(i_vin_max)
+let b = abs(i_vin_min)
+let i_vin_max_ua = 1e6*(a + b + abs(a - b))/2
+let i_vin_avg_ua = 1e6*i_vin_avg
+let a = abs(i_vctl_max)
+let b = abs(i_vctl_min)
+let i_vctl_max_ua = 1e6*(a + b + abs(a - b))/2
+echo "i_vin_max_ua = $&i_vin_max_ua"
+echo "i_vin_avg_ua = $&i_vin_avg_ua"
+echo "i_vctl_max_ua = $&i_vctl_max_ua"
+* both stacks off once VIN is there (F6)
+let gpe = v(vin) - v(xdut.gp)
+meas tran gp_err_v max gpe from=$&tw0_c to=2u
+meas tran gn_max_v max v(xdut.gn) from=$&tw0_c to=2u
+meas tran out_max_v max v(out) from=0 to=2u
+meas tran i_lx avg i(lcoil) from=1.5u to=2u
+let i_lx_na = i_lx*1e9
+echo "i_lx_na = $&i_lx_na"
+meas tran vmid_v find v(xdut.vmid) at=2u
+meas tran vinok_max_v max v(xdut.vinok) from=1.5u to=2u
+meas tran run_max_v max v(xdut.run) from=0 to=2u
+.endc
+.end
