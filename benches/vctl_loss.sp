@@ -63,7 +63,8 @@ save v(out) v(lx) v(vin) v(vctl) v(vctl_src) v(xdut.vmid) v(xdut.run) v(xdut.vin
 + i(lcoil) i(vvin)
 run
 let t0 = tloss_c
-let tend = tloss_c + 0.26u
+* figures up to 0.25 us after the loss (the run ends 10 ns later)
+let tend = tloss_c + 0.25u
 let thr = vdd_c/2
 meas tran t_run_half when v(xdut.run)=$&thr rise=1
 let t_run_us = t_run_half*1e6

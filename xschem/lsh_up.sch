@@ -538,7 +538,7 @@ N 380 1330 380 1360 {lab=VL}
 C {devices/lab_pin.sym} 380 1360 2 0 {name=l_MNF_380_1330 lab=VL}
 N 380 1300 420 1300 {lab=VL}
 C {devices/lab_pin.sym} 420 1300 2 0 {name=l_MNF_380_1300 lab=VL}
-T {off force, lv 1.5u, gate F (VL..VH): about 4:1 over MPB 0.8u at B mid-swing, 3:1 with B 0.25 V above VL (ss_cold, VIN 2.0 V); while IN is low or VCTL absent B goes to VL: OUTP=VL, OUTN=VH} 300 1375 0 0 0.2 0.2 {}
+T {off force, lv 1.5u, gate F (VL..VH): about 4:1 over MPB 0.8u at B mid-swing, 3.2:1 with B 0.3 V above VL (ss_cold, VIN 2.0 V; hv 6u against 0.6u was 2.3:1 and 2.0:1); while IN is low or VCTL absent B goes to VL: OUTP=VL, OUTN=VH} 300 1375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=MNOP
 l=0.13u
 w=0.6u
