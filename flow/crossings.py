@@ -67,7 +67,7 @@ BUDGETS = {
         ("ls_tpd_outn_rise", NS, "ns", None, 0.8, "delay <= 0.8 ns"),
         ("z_hs_t_off", NS, "ns", None, 10.0, "off within 10 ns of VCTL's loss"),
         ("z_ls_t_off", NS, "ns", None, 10.0, "off within 10 ns of VCTL's loss"),
-        ("hs_ivh_on", -UA, "uA", None, 5.0, "a few uA static"),
+        ("hs_ivh_on", "abs_ua", "uA", None, 5.0, "a few uA static"),
     ],
     "nol": [
         ("ls_tset_out", NS, "ns", None, None, "set delay"),
@@ -101,7 +101,7 @@ BUDGETS = {
         ("p_tpd_fall_10mV", NS, "ns", None, 3.0, "<= 3 ns at 10 mV"),
         ("v_trip_hi", "vctl", "of VCTL", 0.9, None, "TRIP high at the valley"),
         ("v_trip_lo", "vctl", "of VCTL", None, 0.1, "TRIP low at the valley"),
-        ("i_vctl_three_avg", -UA / 3, "uA", None, 70.0, "<= 70 uA each"),
+        ("i_vctl_three_avg", "abs_ua3", "uA", None, 70.0, "<= 70 uA each"),
     ],
     "ramp": [
         ("valley", 1, "V", None, None, "valley 5/12 VCTL"),
@@ -116,7 +116,7 @@ BUDGETS = {
     ],
     "bias": [
         ("startup_after_en", 1e6, "us", None, 2.0, "starts in <= 2 us"),
-        ("i_own_supply", -UA, "uA", None, 20.0, "<= 20 uA"),
+        ("i_own_supply", "abs_ua", "uA", None, 20.0, "<= 20 uA"),
     ],
     "ota": [
         ("a0_db", 1, "dB", 60.0, None, "A0 >= 60 dB"),
@@ -185,15 +185,31 @@ def run_one(root, spiceinit, cell, case):
     wall = time.time() - t0
     log = p.stdout
     open(os.path.join(rundir, "run.log"), "w").write(log)
+    open(os.path.join(rundir, "rc"), "w").write("%d %.1f\n" % (p.returncode, wall))
+    return parse(cell, case, log, p.returncode, wall)
+
+
+def read_back(root, cell, case):
+    """Figures of an earlier run (--table-only); a missing log is a failed run."""
+    rundir = os.path.join(root, "build", "crossings", "%s-%s" % (case, cell))
+    try:
+        log = open(os.path.join(rundir, "run.log")).read()
+        rc, wall = open(os.path.join(rundir, "rc")).read().split()
+        return parse(cell, case, log, int(rc), float(wall))
+    except (OSError, ValueError):
+        return cell, case, {}, True, float("nan")
+
+
+def parse(cell, case, log, returncode, wall):
     figs = {}
     for line in log.splitlines():
         m = FIG.match(line.strip())
         if m:
             try:
-                figs[m.group(1)] = float(m.group(2))
+                figs[m.group(1).lower()] = float(m.group(2))
             except ValueError:
                 pass
-    bad = p.returncode != 0 or re.search(r"error|aborted|singular|timestep too small", log, re.I)
+    bad = returncode != 0 or re.search(r"error|aborted|singular|timestep too small", log, re.I)
     return cell, case, figs, bool(bad), wall
 
 
@@ -202,7 +218,9 @@ def judge(cell, case, figs, bad):
     shown, verdict, why = [], "met", []
     if bad:
         verdict = "failed to run"
+    judged = False
     for name, scale, unit, lo, hi, reason in BUDGETS.get(cell, []):
+        name = name.lower()
         if name not in figs:
             shown.append("%s missing" % name)
             verdict = "failed to run"
@@ -211,6 +229,10 @@ def judge(cell, case, figs, bad):
             val = figs[name] / (c["vin"] / 2)
         elif scale == "vctl":
             val = figs[name] / c["vctl"]
+        elif scale == "abs_ua":
+            val = abs(figs[name]) * UA
+        elif scale == "abs_ua3":
+            val = abs(figs[name]) * UA / 3
         else:
             val = figs[name] * scale
         shown.append("%s %.3g %s" % (name, val, unit))
@@ -221,13 +243,14 @@ def judge(cell, case, figs, bad):
             if hi is not None:
                 b.append("<= %g" % hi)
             why.append("%s %s" % (name, " ".join(b)))
+            judged = True
             ok = (lo is None or val >= lo) and (hi is None or val <= hi) and not math.isnan(val)
             if not ok and verdict == "met":
                 verdict = "missed"
             if not ok:
                 shown[-1] = "**" + shown[-1] + "**"
-    if not BUDGETS.get(cell):
-        verdict = "no budget listed" if not bad else verdict
+    if not judged and verdict == "met":
+        verdict = "figures only (no numeric budget)"
     return "; ".join(shown), "; ".join(sorted(set(r for r in why))) or "-", verdict
 
 
@@ -238,6 +261,8 @@ def main():
     ap.add_argument("-j", type=int, default=2)
     ap.add_argument("--cells", nargs="*", help="only these blocks")
     ap.add_argument("--cases", nargs="*", default=list(CASES))
+    ap.add_argument("--table-only", action="store_true",
+                    help="rewrite the table from the runs already in build/crossings")
     a = ap.parse_args()
     root = os.path.abspath(a.root)
     cells = sorted(f[:-6] for f in os.listdir(os.path.join(root, "benches", "cells"))
@@ -246,7 +271,10 @@ def main():
         cells = [c for c in cells if c in a.cells]
     jobs = [(c, k) for c in cells for k in a.cases]
     results = []
-    with cf.ThreadPoolExecutor(max_workers=a.j) as ex:
+    if a.table_only:
+        results = [read_back(root, c, k) for c, k in jobs]
+    else:
+      with cf.ThreadPoolExecutor(max_workers=a.j) as ex:
         futs = [ex.submit(run_one, root, a.spiceinit, c, k) for c, k in jobs]
         for f in cf.as_completed(futs):
             r = f.result()
@@ -264,7 +292,7 @@ def main():
                 w.writerow([cell, case, n, v])
     for cell, case, figs, bad, wall in results:
         shown, budget, verdict = judge(cell, case, figs, bad)
-        if verdict != "met" and verdict != "no budget listed":
+        if verdict in ("missed", "failed to run"):
             missed += 1
         note = FIXED_THRESHOLDS.get(cell, "")
         rows.append("| %s | %s | %s | %s | %s | %.0f s%s |" % (
