@@ -4,7 +4,8 @@
 * deadtime cell holds both halves off (benches/start_states.sp shows the
 * stacks off from every latch state while RUN is low).
 *   0-0.9 us     EN rises at 5 ns, VREF ramps, the start proof, RUN rises
-*   0.9-1.2 us   VIN sags to 1.2 V: VINOK falls and RUN with it
+*   0.9-1.2 us   VIN sags to 0.8 V: VINOK falls and RUN with it (a sag to
+*                1.2 V stays inside VINOK's hysteresis at tt: RUN stayed high)
 *   1.2-2.0 us   VIN back: RUN must stay low (latched off)
 *   2.0-2.2 us   EN low, then high with a fresh VREF ramp: RUN rises again
 *   3.0-8.0 us   CLK held low for 5 us: CLKOK falls and RUN with it
@@ -16,7 +17,7 @@
 .include $ROOT/build/ctrl/yuccabuck_ctrl.spice
 .param vin=2.2
 .csparam vdd_c={vdd}
-vvin   vin_src 0 pwl(0 {vin} 0.9u {vin} 0.91u 1.2 1.2u 1.2 1.21u {vin})
+vvin   vin_src 0 pwl(0 {vin} 0.9u {vin} 0.91u 0.8 1.2u 0.8 1.21u {vin})
 rvin   vin_src vin 0.1
 vvctl  vctl_src 0 {vdd}
 rvctl  vctl_src vctl 1

@@ -115,14 +115,52 @@
   mended yet: the corners work lowers the trip below VIN 1.8 V, adds
   hysteresis and a filter longer than a cycle.
 - Start-up overshoot at tt and ff_hot: 1.111 and 1.100 V (at most 1.05 V),
-  settling 7.61 and 7.32 us (at most 7 us). Cause: in HOLD the ota follows
-  7/12 VCTL while FB is at 0 V, so the Type-III capacitors charge to the HOLD
-  level; at RUN VC starts mid-ramp with VREF near 0, OUT leads 2 VREF by
-  50-70 mV up the ramp and overshoots at its end (5.5 us), then settles on
-  the network's slow tail. Not mended yet: a reset of the integrator in
-  HOLD (FBN tied to VC) would start the loop from VC = VREF, below the
-  valley, while HOLD's mid-ramp level keeps C2's margin for the proof.
+  settling 7.61 and 7.32 us (at most 7 us). Cause: at RUN (0.67 us after EN)
+  VREF is already 66 mV up while OUT is at 0 V; the ota slews VC to its top,
+  the coil takes about 300 mA, OUT overshoots 2 VREF by 0.13 V at 1.5 us,
+  and the Type-III integrator, whose zero sat at 115 kHz (C1 38.4 pF), then
+  carries the excess with a slow closed-loop pole (a tail of about 2 us) to
+  the end of VREF's ramp, where the coil's extra 94 mA of ramp current adds
+  its own overshoot. A deck with the ota and Type-III network on transistors
+  and an averaged bridge (build-only, 2 s a run) gave 1.108 V against the
+  converter's 1.111 V, and served the three attempts:
+  1. Integrator reset in HOLD (a transmission gate across C1): averaged peak
+     1.023-1.032 V and settling 5.1-6.2 us at the three corners, but every
+     converter deck that starts at the loop's operating point (function,
+     efficiency, loadstep, regulation, L2) then starts with C1 emptied: the
+     averaged function start fell to 0.888 V over 2-3 us. Not taken.
+  2. The reset only while EN is low (C1 partly recharged in HOLD): averaged
+     peak 1.048-1.049 V, settling 6.5-6.8 us. Not taken.
+  3. C1 halved (19.2 pF, first zero at 230 kHz, where the architecture puts
+     it): averaged 1.039-1.041 V and 5.95-6.19 us; loop bench 47.95 / 47.97 /
+     46.10 deg (was 55.2 / 54.4 / 54.6). Converter (schematic bridge, the mid
+     rail and shifters before the corners merge, gear at 1e-3): tt 6.27 us
+     and 1.041 V, both met; ss_cold 6.98 us (met) and 1.0512 V (missed by
+     1.2 mV); ff_hot stopped with timestep too small at 2.84 us. Taken. A 1.2
+     times larger R2 with C1 to match (averaged 1.027 V at ss_cold) leaves
+     44.5 deg at ss_cold, under the 45 of loop_pm, and was not taken. The
+     planted fault (C1 with m=1) now halves it again: 35.5 / 36.4 deg at tt /
+     ss_cold (loop bench).
+- Start-up operating point at ss_cold with C1 halved: no operating point
+  (gmin and source stepping failed). Fix: VMID's .ic at VIN/2, where the
+  mid rail holds it whenever VIN is present (a slow state, not a latch).
+- Control-block decks with a 0.5 ns step cap (dropout deck): timestep too
+  small when RUN rose at 0.67 us. Fix: the 0.1 ns cap of the converter decks.
 - Regulation samples with mismatch stopped with timestep too small under
   gear at 1e-3 with 0.1 ns steps: sample 5 of 8 at tt (0.40 us), samples 2,
-  6 and 8 at ff_hot (1.87, 1.47 and 1.17 us). Not mended yet: the regulation deck
-  can keep trap at 1e-4 with 50 ps, as the loss deck does, at twice the cost.
+  6 and 8 at ff_hot (1.87, 1.47 and 1.17 us). Fix (not yet rerun): the
+  command bench runs a sample that stops once more with trap at 1e-4 and a
+  50 ps step, and says so; and each sample starts at its own DC operating
+  point from the DC bench, so the windows see its DC error, not the
+  settling of a nominal start (tests in tests/test_measure.py).
+- Merged extraction of the bridge short of capacitance (found before use):
+  merged as w=3600u ng=360, the bridge had 14-37 % less capacitance than
+  Magic's fingers (PI -14 %, GP -25 %, GN -37 %). Cause: the kit divides the
+  outer fringe by ng (cfrw = 2e-16/ng). Fix: one finger with m = the finger
+  count; `make check-bridge` holds R and C within 1 % of Magic's flat
+  netlist (0.000 % at three corners).
+- The extracted bridge unbalances the gate charges: Q_GN 7.05 pC, Q_GP 5.35
+  pC (schematic 6.51 / 6.29 pC; full fringe on every finger, about 370 fF of
+  wiring a gate). VMID sags to -4.8 % at tt and the LS-to-HS dead time of
+  the function deck falls to 0.08-0.14 ns. Not mended: the N/P sizing of F5
+  and the dead time need redoing on the extracted bridge (listed).
