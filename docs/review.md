@@ -47,3 +47,20 @@ extracted yet, and no figure comes from a model.
 | L9 VINOK margin | midrail: the VMID sense NMOS five times wider, its degeneration split into RS (41k) and RH (82k), RH shorted by MNH while VINOK is high (hysteresis), the first inverter's pull-down L=10u into 200 fF (VINOK falls 92-123 ns after VMID, about two cycles) | detector hand runs (tt, ss_cold, ff_hot and VCTL 1.1/1.3 V crossings); `make unit-midrail`; function deck at every corner (prints vinok_min_v, vmid_min_v) | before: VINOK rose at VIN 2.03 V at ss_cold, and in the loadstep deck at ss_cold VINOK fell at 1.40 us after VMID dipped to 0.977 V, so RUN latched off; now: rises at VMID 0.69 / 0.79 / 0.55 V (VIN 1.38 / 1.58 / 1.11 V) at tt / ss_cold / ff_hot, 0.88 V (VIN 1.77 V) at ss, -20 C, VCTL 1.3 V, hysteresis 56-159 mV, 60 ns dips rejected (ideal VMID source); unit deck at tt: VIN 1.37 V (was 1.80 V); function deck: VINOK never below 1.199 / 1.099 / 1.298 V after RUN with VMID down to 1.041 / 0.966 / 1.110 V, RUN at 0.67 us at every corner (ss_cold was 1.02 us); 8 mismatch samples of the unit deck not run yet |
 | L10 VCTL lost while on | the level off state of L1 works with VCTL absent | `make unit-lsh_up` (tt) | off in 4.4 ns (HS) and 2.2 ns (LS) after VCTL falls; ss_cold and the converter run: corners work |
 | L11 slow recovery, no loss table | HOLD level mid-ramp, deck from the loop's operating point; benches/loss.sp (the function deck with every block probed, `make loss`) | function deck at every corner; loss deck at tt | OUT 1.0115 / 1.0117 / 1.0114 V over 2.5-3 us at tt / ss_cold / ff_hot, a slow tail from the network's 117 kHz zero; the loss table (README) puts 1.93 mW on the die at tt: bridge 1.50 (P conduction 0.57, N 0.14, the rest 0.79), ota 0.21, pwm_comp 0.07, midrail 0.04; it comes from the loss deck, not from CI's function run |
+
+## Runs of the corners work (2026-12-23), not yet folded into the rows above
+
+The rows above predate these runs; where they differ, these stand. Runs by
+`signoff sim` unless named; "extracted" is the drawn bridge in the converter.
+
+| finding or case | covered by | result |
+|---|---|---|
+| F3, C4 non-overlap and dead time | benches/path.sp, 8 samples at every corner and at VIN 2.0 V with VCTL 1.1 / 1.3 V (CI run of fd24fd8) | no overlap in any sample; dead time under 0.2 ns at ff_hot (0.194 ns) and, with VMID 5 % off, 0.12-0.15 ns at ff_hot and over 0.5 ns at tt (0.57-0.62 ns): listed |
+| F6 power sequences, C1 off pre-charge | benches/power_seq.sp (long bench, five sequences, three corners) | GN held at every corner; GP 1.01 V below VIN for 3.3-3.7 ns on a 10 ns VIN edge at ss_cold; disabled unloaded OUT 0.262 V at ff_hot; listed |
+| F7, C2 start proof | benches/start_variant.sp, 8 samples at ss_cold (CI) | nominal ss_cold: RUN 0.665 us after EN, HOLD 202 mV above the valley; rows in CI's run of fd24fd8 |
+| C3 restart | benches/dropout.sp at tt (long bench) | RUN off 112 ns after VIN sags to 0.8 V and 202 ns after CLK stops; latched off after both return; restarts 0.67 us after EN toggles |
+| F9 EN at the coil's peak | benches/en_fall.sp at tt (long bench) | ran, printed no figures (not yet read): open |
+| L9 VINOK | benches/midrail.sp, 8 samples, every corner, VCTL 1.1 / 1.3 V | rise at VIN 1.00-1.76 V, hysteresis 0.080-0.333 V, filter 92-124 ns: met |
+| L10 VCTL lost | benches/lsh_up.sp, 8 samples; benches/vctl_loss.sp at ss_cold | shifter off in 5.5-6.3 ns at ss_cold; converter both stacks off in 8.2 ns (high side on) and 3.9 ns (low side on) |
+| start-up (rows startup_settle, startup_peak) | make long-startup, extracted, C1 halved | 6.27 / 6.92 / 6.02 us and 1.041 / 1.049 / 1.039 V at tt / ss_cold / ff_hot: met outside CI |
+| L7 ea bench with samples | - | not run yet (listed) |
