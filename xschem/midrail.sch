@@ -10,10 +10,10 @@ C {devices/opin.sym} -200 140 0 0 {name=p1 lab=VMID}
 C {devices/opin.sym} -200 180 0 0 {name=p2 lab=VINOK}
 C {devices/iopin.sym} -200 220 0 0 {name=p3 lab=VCTL}
 C {devices/iopin.sym} -200 260 0 0 {name=p4 lab=VSS}
-T {midrail: VMID = VIN/2 from a push-pull sg13_hv source follower on an rhigh divider; the PMOS drain feeds RX and the shunt M2 (a flipped follower) so net sink current barely moves VMID. About 15 uA from VIN at tt. Decoupling 2 x 274 pF split to VIN and VSS (F5, F6).} -200 -120 0 0 0.25 0.25 {}
+T {midrail: VMID = VIN/2 from a push-pull sg13_hv source follower on an rhigh divider; the PMOS drain X feeds MNX, a sink of 22.5 x the replica current (MPR, M3: a fixed multiple of the divider current, so it tracks the follower's quiescent at every corner), and the diode MD that the shunt M2 mirrors 15:1: MD and M2 carry nothing at rest and take the net sink once MPO carries more than MNX (was RX 46k into M2's gate, whose threshold set the onset: 6.7 uA through M2 at rest at tt, 30 uA at ff_hot). About 17 uA from VIN at tt, 36 uA at ff_hot (was 20 and 52). Decoupling 2 x 274 pF split to VIN and VSS (F5, F6).} -200 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 200 200 0 0 {name=RT
 w=0.5u
-l=101.5u
+l=67.7u
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -21,10 +21,10 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 200 170 2 0 {name=l2 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 200 230 2 0 {name=l3 sig_type=std_logic lab=NGN}
-T {top of divider, 300k: about 1.5 uA (VIN - VGSn - VSGp)/600k} 245 160 0 0 0.2 0.2 {}
+T {top of divider, 200k = RB/1.5: it carries MPD's current and MPR's (half of it), so both halves drop the same; about 2.2 uA at tt} 245 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 530 200 0 0 {name=MND
 l=1u
-w=10u
+w=15u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 550 170 2 0 {name=l6 sig_type=std_logic lab=NGN}
 C {devices/lab_pin.sym} 510 200 0 0 {name=l7 sig_type=std_logic lab=NGN}
 C {devices/lab_pin.sym} 550 230 2 0 {name=l8 sig_type=std_logic lab=NREF}
 C {devices/lab_pin.sym} 550 200 2 0 {name=l9 sig_type=std_logic lab=NREF}
-T {level-shift diode, isolated p-well at source (no body effect); 1/10 of MNO} 575 160 0 0 0.2 0.2 {}
+T {level-shift diode, isolated p-well at source (no body effect); 1.5x the current of MPD, so W 15u keeps MNO at about 10x its density} 575 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 860 200 0 0 {name=MPD
 l=1u
 w=36u
@@ -80,22 +80,23 @@ C {devices/lab_pin.sym} 220 490 2 0 {name=l28 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 180 460 0 0 {name=l29 sig_type=std_logic lab=NGP}
 C {devices/lab_pin.sym} 220 430 2 0 {name=l30 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 220 460 2 0 {name=l31 sig_type=std_logic lab=VMID}
-T {sink side, W=360u ng=36: 10x MPD; drain into RX} 245 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 530 460 0 0 {name=RX
-w=0.5u
-l=16.9u
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {devices/lab_pin.sym} 530 430 2 0 {name=l34 sig_type=std_logic lab=X}
-C {devices/lab_pin.sym} 530 490 2 0 {name=l35 sig_type=std_logic lab=VSS}
-T {50k: X about 0.4 V at quiescent, M2 off; M2 turns on when MPO carries about 1.5x quiescent} 575 420 0 0 0.2 0.2 {}
+T {sink side, W=360u ng=36: 10x MPD; drain X into MNX and MD} 245 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 530 460 0 0 {name=MD
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 550 430 2 0 {name=l34 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 510 460 0 0 {name=l36 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 550 490 2 0 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 550 460 2 0 {name=l37 sig_type=std_logic lab=VSS}
+T {diode of M2, 4u: carries MPO's current beyond MNX's; its low impedance keeps the pole at X far above the loop's crossover (with RX 163k in its place VMID swung 109 mV p-p under the bench's sink at tt)} 575 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 860 460 0 0 {name=M2
 l=1u
-w=20u
-ng=2
+w=60u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -103,7 +104,7 @@ C {devices/lab_pin.sym} 880 430 2 0 {name=l38 sig_type=std_logic lab=VMID}
 C {devices/lab_pin.sym} 840 460 0 0 {name=l39 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 880 490 2 0 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 460 2 0 {name=l41 sig_type=std_logic lab=VSS}
-T {shunt sink, W=20u: carries the bridge net sink (up to about 80 uA) with a few tens of mV on VMID} 905 420 0 0 0.2 0.2 {}
+T {shunt sink, W=60u = 15 x MD: off at rest, carries the bridge net sink (up to about 80 uA); 20 x (80u) sank with 0.3 points less offset but 7 mV more ripple at ss_cold, 10 x (40u) 0.7 points more offset} 905 420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1190 460 0 0 {name=CT
 model=cap_cmim
 w=30e-6
@@ -265,3 +266,39 @@ spiceprefix=X
 C {devices/lab_pin.sym} 860 1210 2 0 {name=l116 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 860 1270 2 0 {name=l117 sig_type=std_logic lab=VSS}
 T {filter, about 200 fF: with MNI1 sets VINOK's falling delay} 905 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1190 1240 0 0 {name=MPR
+l=1u
+w=18u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1210 1270 2 0 {name=l120 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1170 1240 0 0 {name=l121 sig_type=std_logic lab=NGP}
+C {devices/lab_pin.sym} 1210 1210 2 0 {name=l122 sig_type=std_logic lab=NREF}
+C {devices/lab_pin.sym} 1210 1240 2 0 {name=l123 sig_type=std_logic lab=NREF}
+T {replica of MPD, W 18u = 1/2: half the divider current (about 0.7 uA at tt), whatever the corner; at 1/4 (9u) with MNX 90u the slow NB node lagged a 0.1 V/us VIN ramp, MD and M2 sank the difference, VMID fell 20 mV under VIN/2 at VIN 1.6 V and VINOK rose 32 mV of VIN later at ss_cold, VCTL 1.3 V} 1235 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1520 1240 0 0 {name=M3
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1540 1210 2 0 {name=l124 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1500 1240 0 0 {name=l125 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 1540 1270 2 0 {name=l126 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1540 1240 2 0 {name=l127 sig_type=std_logic lab=VSS}
+T {mirror diode, 2u/2u for matching} 1565 1200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1500 0 0 {name=MNX
+l=2u
+w=45u
+ng=5
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 220 1470 2 0 {name=l128 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 180 1500 0 0 {name=l129 sig_type=std_logic lab=NB}
+C {devices/lab_pin.sym} 220 1530 2 0 {name=l130 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 1500 2 0 {name=l131 sig_type=std_logic lab=VSS}
+T {X sink, 22.5 x M3 = about 11 x the divider current, a little above MPO's quiescent at every corner, so MD and M2 stay off at rest; each 10 % more adds about 0.4 points of VMID offset under the 80 uA sink} 245 1460 0 0 0.2 0.2 {}

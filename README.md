@@ -99,9 +99,9 @@ the coil's 0.77) leaves the budget's margin mostly in the bridge's conduction.
 The split by gate state is approximate: an edge counts in the stack whose gate
 has crossed its threshold.
 
-Unit decks at tt (schematic): midrail's VINOK rises at VIN 1.37 V (was
-1.80 V before the L9 change), VMID 1.104 V, 19.8 uA from VIN
-(`make unit-midrail`); lsh_up off by level from its own operating
+Unit decks at tt (schematic): midrail's VINOK rises at VIN 1.38 V (was
+1.80 V before the L9 change), VMID 1.105 V, 17.3 uA from VIN (19.8 uA before
+the mid rail's shunt got its tracking onset) (`make unit-midrail`); lsh_up off by level from its own operating
 point in under 20 ns, off 4.4 ns (HS) and 2.2 ns (LS) after VCTL falls, 0.2 nA
 while off and 5.4 uA while on (`make unit-lsh_up`); dead times at the drv
 outputs 0.37 and 0.27 ns with no overlap (`make unit-path`); ramp valley 0.494

@@ -164,3 +164,29 @@
   wiring a gate). VMID sags to -4.8 % at tt and the LS-to-HS dead time of
   the function deck falls to 0.08-0.14 ns. Not mended: the N/P sizing of F5
   and the dead time need redoing on the extracted bridge (listed).
+- Mid rail quiescent (midrail_corners): 20.2 uA from VIN at tt and 52.4 uA
+  at ff_hot (midrail bench, nominal, schematic). Cause: the shunt M2 took its
+  gate from RX (46k) on MPO's drain, so its onset was its own threshold: at
+  rest X sat at 0.66 V (tt) and 0.69 V (ff_hot), and M2 drew 6.7 and 30 uA
+  straight from MNO (hand operating points). Attempts (runs:
+  `signoff sim signoff/yuccabuck.toml midrail --corner C --samples 0`,
+  schematic, corners tt, ff_hot, ss_cold):
+  1. RX alone shorter and M2 wider (operating points of the cell only): no
+     size met both ends; RX 8.5u kept M2 off at ff_hot (35 uA) but VMID rose
+     5.5-8 % under the 80 uA sink at ss_cold, where M2's threshold is highest.
+  2. A sink MNX on X mirrored from a replica of MPD (MPR, M3), 45 x a
+     quarter of the divider current, RX 163k, M2 40u: 16.9 / 35.3 / 7.9 uA,
+     every VMID offset within 4.4 %, but the loop through RX's high
+     impedance rang: VMID 109 / 96 / 103 mV p-p under the sink (was 64 / 65 /
+     65). Not taken.
+  3. RX replaced by a diode MD (4u) that M2 mirrors 15:1, MNX 90u/2u: 16.9 /
+     35.3 / 7.9 uA, ripple 64.8 / 69.8 / 69.6 mV, but the slow NB node lagged
+     the 0.1 V/us ramp and VINOK rose at VIN 1.777 V at ss_cold, VCTL 1.3 V
+     (was 1.745 V). Not taken.
+  4. Taken: as 3 with MPR at half the divider current (18u, RT 67.7u, MND
+     15u) and MNX 45u/2u: 17.3 / 36.1 / 8.0 uA from VIN at tt / ff_hot /
+     ss_cold (was 20.2 / 52.4 / 7.6), VMID offset no load 0.43 / -0.77 / 1.65 %
+     (was -0.57 / -3.36 / 1.67), under the sink 2.03 / 0.36 / 3.89 % (was 0.88
+     / -2.26 / 3.91), sourcing -3.72 / -3.40 / -4.06 % (was -3.92 / -4.11 /
+     -4.02), ripple 60.4 / 65.6 / 64.1 mV; VINOK rises at VIN 1.750 V at
+     ss_cold, VCTL 1.3 V (`--at vdd=1.3`).
