@@ -1,22 +1,38 @@
-* en_fall: EN falls while the converter switches (design review F9), at the
-* coil current's peak (as the high side turns off) and at its valley (as it
-* turns on), at 30 mA and at 3 mA (forced conduction: the valley current is
-* negative at 3 mA). RUN falls at once with EN and the deadtime cell holds
-* both halves off, so the coil's current must find its own path: LX flies to
-* below VSS after the peak and above VIN after a negative valley.
-* Each case: a first run to 1.06 us finds the first PWM fall (peak) and rise
-* (valley) after 1.0 us; the second run repeats it with EN falling at that
-* edge and runs 0.3 us on. Slow states start as in the function deck.
-* Figures per case (c1 30 mA peak, c2 30 mA valley, c3 3 mA peak, c4 3 mA
-* valley): the coil current at EN's fall, LX's lowest and highest after it,
-* and the largest voltage across any terminal pair of each lv bridge device
-* after EN's fall (F4: 1.65 V in transients), en_fall.stress_max_v the worst.
+* en_fall: EN falls while the converter switches in steady state (design
+* review F9), at the coil current's peak (as PWM falls: the high side's
+* on-time ends) and at its valley (as PWM rises: the low side's ends), at
+* 30 mA (rl 33.3) and at 3 mA (rl 333, forced conduction: the valley current
+* is negative). RUN falls with EN and both halves are held off, so the coil's
+* current must find its own path: LX flies below VSS after a positive current
+* and above VIN after a negative one. One case a run (signoff's at = rl x pk,
+* pk 1 peak, 0 valley).
+* EN is a bench stimulus timed by the converter's own PWM: it is armed at tarm
+* and falls at the next PWM fall (pk 1, armed 12 ns after the CLK edge at
+* 1.97 us, while PWM is high) or rise (pk 0, armed 45 ns after it, while PWM
+* is low); once RUN has fallen PWM stays low and EN with it. 1.97 us is a
+* microsecond after RUN (0.67 us), when the loop has settled (function deck:
+* OUT's mean over 2.5-3 us). The deck is the function deck's converter and
+* slow-state .ic (no latch or logic node).
+* Figures (the bridge as the configuration gives it, extracted in signoff's runs):
+*   t_en_fall_ns         when EN crossed half after tarm
+*   il_en_ma             coil current then
+*   lx_min_v, lx_max_v   LX after EN's fall
+*   t_both_off_ns        EN at half to both stacks off for good (GP within
+*                        0.1 V of VIN, GN within 0.1 V of VSS)
+*   mp1/mp2/mn2/mn1_max_v  largest terminal-pair voltage of each lv bridge
+*                        device after EN's fall (F4: 1.65 V in transients)
+*   stress_max_v         the largest of the four
+*   stress_end_v         the largest over the run's last 50 ns (F4 steady
+*                        1.32 V: the coil's energy is gone by then)
 .include $ROOT/spice/yuccabuck.spice
 .include $ROOT/build/ctrl/yuccabuck_ctrl.spice
 .param vin=2.2
-.param rl=33.3 ten=10u tstop=1.06u
+.param rl=33.3 pk=1
+.param tarm={pk > 0.5 ? 1.982u : 2.015u}
 .csparam vdd_c={vdd}
-.csparam vin_c={vin}
+.csparam tarm_c={tarm}
+
+* ---- sources with their real impedances (architecture pin table) -----------
 vvin   vin_src 0 {vin}
 rvin   vin_src vin_l 0.1
 lvin   vin_l vin 0.5n
@@ -24,10 +40,15 @@ vvctl  vctl_src 0 {vdd}
 rvctl  vctl_src vctl 1
 vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
 rclk   clk_src clk 50
-ven    en_src 0 pwl(0 0 5n 0 6n {vdd} {ten} {vdd} {ten+1n} 0)
+* EN rises at 5 ns (1 ns edge); from tarm it follows PWM's level (peak) or
+* its complement (valley), so it falls at the chosen PWM edge
+venr   en_raw 0 pwl(0 0 5n 0 6n {vdd})
+ben    en_src 0 v = time < {tarm} ? v(en_raw) : ({pk} > 0.5 ? (v(xdut.pwm) > {vdd/2} ? {vdd} : 0) : (v(xdut.pwm) < {vdd/2} ? {vdd} : 0))
 ren    en_src en 50
 vvref  vref_src 0 0.5
 rvref  vref_src vref 1k
+
+* ---- the converter and its off-die parts ------------------------------------
 xdut   vin 0 vctl lx out vref clk en yuccabuck
 lcoil  lx lxr 1u
 rdcr   lxr out 0.3
@@ -35,63 +56,65 @@ rq     lx lxr 2.5k
 cout   out outc 470n
 resr   outc 0 10m
 rload  out 0 {rl}
+
+* slow states only (no latch or logic node), as the function deck
 .ic v(out)=1.035 v(outc)=0 v(xdut.vc)={7*vdd/12} v(xdut.fbn)=0.5
 + v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.vmid)={vin/2}
-.tran 0.1n {tstop} 0 0.1n
+* step at most 0.1 ns, as the function deck (design review L8, L3)
+.tran 0.1n {tarm+0.3u} 0 0.1n
 .control
 set num_threads=1
-save v(xdut.pwm) v(en) v(lx) v(vin) v(xdut.vmid) v(xdut.xbridge.pi) v(xdut.xbridge.ni)
-+ v(xdut.gp) v(xdut.gn) i(lcoil)
-let worst = 0
+save v(xdut.pwm) v(en) v(lx) v(vin) v(xdut.vmid) v(xdut.xbridge.pi)
++ v(xdut.xbridge.ni) v(xdut.gp) v(xdut.gn) i(lcoil) v(out)
 let th = vdd_c/2
-foreach load 33.3 333
-  alterparam rl = $load
-  alterparam ten = 10u
-  alterparam tstop = 1.06u
-  reset
-  run
-  meas tran t_pk when v(xdut.pwm)=$&th fall=1 from=1.0u
-  meas tran t_vl when v(xdut.pwm)=$&th rise=1 from=1.0u
-  set tpk = "$&t_pk"
-  set tvl = "$&t_vl"
-  foreach edge $tpk $tvl
-    alterparam ten = $edge
-    alterparam tstop = 1.4u
-    reset
-    run
-    let t0 = $edge
-    let t1 = t0 + 0.3u
-    meas tran il_at_en find i(lcoil) at=$&t0
-    meas tran lx_min min v(lx) from=$&t0 to=$&t1
-    meas tran lx_max max v(lx) from=$&t0 to=$&t1
-    let vmp1 = v(vin) - v(xdut.xbridge.pi)
-    let vmp2 = v(xdut.xbridge.pi) - v(lx)
-    let vmn2 = v(lx) - v(xdut.xbridge.ni)
-    let vmn1 = v(xdut.xbridge.ni)
-    let vgmp1 = v(vin) - v(xdut.gp)
-    let vgmp2 = v(xdut.xbridge.pi) - v(xdut.vmid)
-    let vgdp2 = v(xdut.vmid) - v(lx)
-    let vgdn2 = v(lx) - v(xdut.vmid)
-    let vgsn2 = v(xdut.vmid) - v(xdut.xbridge.ni)
-    let vgmn1 = v(xdut.gn)
-    meas tran s1 max abs(vmp1) from=$&t0 to=$&t1
-    meas tran s2 max abs(vmp2) from=$&t0 to=$&t1
-    meas tran s3 max abs(vmn2) from=$&t0 to=$&t1
-    meas tran s4 max abs(vmn1) from=$&t0 to=$&t1
-    meas tran s5 max abs(vgdp2) from=$&t0 to=$&t1
-    meas tran s6 max abs(vgdn2) from=$&t0 to=$&t1
-    meas tran s7 max abs(vgsn2) from=$&t0 to=$&t1
-    meas tran s8 max abs(vgmp2) from=$&t0 to=$&t1
-    let ilma = il_at_en*1000
-    echo "case rl=$load ten=$edge: il_ma = $&ilma lx_min = $&lx_min lx_max = $&lx_max"
-    echo "  mp1_vds $&s1 mp2_vds $&s2 mn2_vds $&s3 mn1_vds $&s4 mp2_vdg $&s5 mn2_vdg $&s6 mn2_vgs $&s7 mp2_vsg $&s8"
-    compose sv values $&s1 $&s2 $&s3 $&s4 $&s5 $&s6 $&s7 $&s8
-    let smax = vecmax(sv)
-    if smax gt worst
-      let worst = smax
-    end
-  end
-end
-echo "stress_max_v = $&worst"
+run
+meas tran t_en when v(en)=$&th fall=1 from=$&tarm_c
+let t_en_fall_ns = t_en*1e9
+echo "t_en_fall_ns = $&t_en_fall_ns"
+let t0 = t_en
+let tl = t_en
+let tend = t_en + 0.25u
+let tss = tend - 50n
+meas tran il_en find i(lcoil) at=$&t0
+let il_en_ma = il_en*1000
+echo "il_en_ma = $&il_en_ma"
+meas tran lx_min_v min v(lx) from=$&t0 to=$&tend
+meas tran lx_max_v max v(lx) from=$&t0 to=$&tend
+let offok = (v(xdut.gp) gt (v(vin) - 0.1)) * (v(xdut.gn) lt 0.1)
+meas tran t_ok when offok=0.5 rise=last from=$&t0
+let t_both_off_ns = (t_ok - tl)*1e9
+echo "t_both_off_ns = $&t_both_off_ns"
+* terminal pairs of the bridge's lv devices (magnitudes)
+let pi = v(xdut.xbridge.pi)
+let ni = v(xdut.xbridge.ni)
+let vm = v(xdut.vmid)
+let mp2_ds = abs(pi - v(lx))
+let mp2_gd = abs(vm - v(lx))
+let mp2_gs = abs(vm - pi)
+let mn2_ds = abs(v(lx) - ni)
+let mn2_gs = abs(vm - ni)
+let mp1_ds = abs(v(vin) - pi)
+let mp1_gs = abs(v(vin) - v(xdut.gp))
+let mp1_gd = abs(v(xdut.gp) - pi)
+let mn1_ds = abs(ni)
+let mn1_gs = abs(v(xdut.gn))
+let mn1_gd = abs(v(xdut.gn) - ni)
+let mp2 = (mp2_ds + mp2_gd + abs(mp2_ds - mp2_gd))/2
+let mp2 = (mp2 + mp2_gs + abs(mp2 - mp2_gs))/2
+let mn2 = (mn2_ds + mp2_gd + abs(mn2_ds - mp2_gd))/2
+let mn2 = (mn2 + mn2_gs + abs(mn2 - mn2_gs))/2
+let mp1 = (mp1_ds + mp1_gs + abs(mp1_ds - mp1_gs))/2
+let mp1 = (mp1 + mp1_gd + abs(mp1 - mp1_gd))/2
+let mn1 = (mn1_ds + mn1_gs + abs(mn1_ds - mn1_gs))/2
+let mn1 = (mn1 + mn1_gd + abs(mn1 - mn1_gd))/2
+let all4 = (mp2 + mn2 + abs(mp2 - mn2))/2
+let all4 = (all4 + mp1 + abs(all4 - mp1))/2
+let all4 = (all4 + mn1 + abs(all4 - mn1))/2
+meas tran mp1_max_v max mp1 from=$&t0 to=$&tend
+meas tran mp2_max_v max mp2 from=$&t0 to=$&tend
+meas tran mn2_max_v max mn2 from=$&t0 to=$&tend
+meas tran mn1_max_v max mn1 from=$&t0 to=$&tend
+meas tran stress_max_v max all4 from=$&t0 to=$&tend
+meas tran stress_end_v max all4 from=$&tss to=$&tend
 .endc
 .end

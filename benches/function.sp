@@ -93,6 +93,28 @@ meas tran mn2_vds_max max vmn2 from=2u to=3u
 meas tran mn1_vds_max max vmn1 from=2u to=3u
 meas tran mp2_vdg_max max vgdmp2 from=2u to=3u
 meas tran mn2_vdg_max max vgdmn2 from=2u to=3u
+* F4 tells steady from transient: the steady voltages are read 3 ns before
+* each half turns on in the last cycle (edges and ringing gone: MP2 and MP1
+* off with LX low before GP falls, MN2 and MN1 off with LX high before GN rises); the time above 1.32 V is
+* integrated over the last 1 us and given per cycle (20 cycles)
+let t_ps = t_gp_on - 3n
+let t_ns = t_gn_on - 3n
+meas tran mp2_vds_ss find vmp2 at=$&t_ps
+meas tran mp1_vds_ss find vmp1 at=$&t_ps
+meas tran mn2_vds_ss find vmn2 at=$&t_ns
+meas tran mn1_vds_ss find vmn1 at=$&t_ns
+let o_mp2 = vmp2 gt 1.32
+let o_mn2 = vmn2 gt 1.32
+let o_mp1 = vmp1 gt 1.32
+meas tran t_o_mp2 integ o_mp2 from=2u to=3u
+meas tran t_o_mn2 integ o_mn2 from=2u to=3u
+meas tran t_o_mp1 integ o_mp1 from=2u to=3u
+let mp2_over_ns = t_o_mp2*1e9/20
+let mn2_over_ns = t_o_mn2*1e9/20
+let mp1_over_ns = t_o_mp1*1e9/20
+echo "mp2_over_ns = $&mp2_over_ns"
+echo "mn2_over_ns = $&mn2_over_ns"
+echo "mp1_over_ns = $&mp1_over_ns"
 meas tran icoil_ma avg i(lcoil) from=2.5u to=3u
 * power balance over the last 10 cycles (2.5-3 us), mW: from VIN and VCTL at
 * their sources, into the load, the coil's DCR and its 2.5 kohm; the rest is

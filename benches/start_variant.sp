@@ -9,6 +9,15 @@
 * Figures: the time from EN to RUN (start_variant.run_us), how long before RUN the
 * eighth TRIP rise came (start_variant.trip8_before_run_ns), RUN at the end (start_variant.run_end_v: no latch-off), and VC's margin
 * above the ramp's valley while HOLD pins it (start_variant.hold_margin_mv).
+* The run starts from the operating point with both supplies up and EN low
+* (as after a long disable), VMID included: an .ic holding VMID at VIN/2
+* during that operating point kept it from converging in one mismatch sample
+* at ss_cold (CI's run on 40f1862, sample 8), while the free one converges.
+* At VIN 2.0 V, ss_cold, Newton needs more than ngspice's default 100 DC
+* iterations in some samples (sample 7 after the mid rail's shunt change
+* found no operating point, gmin and source stepping included; the same
+* sample at VIN 2.2 V did): the DC iteration limits are raised, which changes
+* no solution, only how long Newton may look for it.
 .include $ROOT/build/ctrl/yuccabuck_ctrl.spice
 .param vin=2.2
 .csparam vdd_c={vdd}
@@ -36,8 +45,8 @@ xcmp   ramp vc trip ib_cmp vctl 0 pwm_comp
 xctrl  clk en rst trip bok clkok vinok pwm run hold vctl 0 yuccabuck_ctrl
 * the deadtime cell's PWM input (a minimum gate)
 cpwm   pwm 0 2f
-.ic v(vmid)={vin/2}
 * step at most 0.1 ns, as the converter decks (logic edges)
+.option itl1=500 itl2=500
 .tran 0.1n 1.2u 0 0.1n
 .control
 set num_threads=1
