@@ -190,3 +190,47 @@
      / -2.26 / 3.91), sourcing -3.72 / -3.40 / -4.06 % (was -3.92 / -4.11 /
      -4.02), ripple 60.4 / 65.6 / 64.1 mV; VINOK rises at VIN 1.750 V at
      ss_cold, VCTL 1.3 V (`--at vdd=1.3`).
+- Dead time at the bridge gates under a mid-rail error (F3, case C4; rows
+  path_dead_time_*; path bench, schematic path with the extracted bridge,
+  worked on a branch and not merged). Cause: each half's path after its
+  shifter runs on its own swing (HS VIN - VMID, LS VMID), so VMID 5 % low
+  speeds the HS path and slows the LS path by about 0.065 / 0.15 / 0.03 ns
+  each at tt / ss_cold / ff_hot; on top, each turn-on waits for the shifter
+  latch's slow edge, and in the LS placement for lsh_up's off-level cascode
+  MNC (an hv NMOS whose gate sat at VMID, near its threshold at ss_cold).
+  Stage times from a diagnostic copy of the bench (45 % pulse, nominal).
+  Before (40f1862, `signoff sim signoff/yuccabuck.toml path --corner C
+  --samples 0`): both dead times 0.187-0.605 ns at tt, 0.231-1.076 ns at
+  ss_cold, 0.144-0.304 ns at ff_hot over VMID at VIN/2 and 5 % either side.
+  1. Skew delay, unbuffered: each half's command delayed on both edges in
+     the deadtime cell by a starved inverter pair whose current copies the
+     other half's drive (HS by an lv PMOS at VSG = VMID, LS by one at VSG =
+     VIN - VMID). The VMID spread fell from -0.26/+0.38 to +0.15/-0.05 ns at
+     tt (over-compensated), but the slow ramp, read at a high threshold on
+     one edge and VCTL/2 on the other, added 0.5-0.8 ns to both dead times
+     (0.92/0.90 ns at tt, diagnostic copy). Not kept.
+  2. Skew delay read by two plain inverters at VCTL/2, so both edges are
+     delayed alike: the VMID spread fell to -0.06/+0.15 ns at tt, -0.22/
+     +0.33 at ss_cold, +0.01/+0.02 at ff_hot; the corner spread stayed
+     (ss_cold 0.3-0.5 ns above ff_hot); an rsil (positive tempco) turn-on RC
+     to flatten it made it wider (0.37 ns). Not kept alone.
+  3. Attempt 2 with nol's series set PMOS 4u (was 2.5u), lsh_up's MNC gated
+     from VIN (new pin), RR/RF 21.4u/22.3u. Eight samples (`signoff sim
+     signoff/yuccabuck.toml path --corner C`): the minimum rows met at tt
+     (0.317-0.398 ns) and dt_nom_min at ff_hot (0.202-0.262), dt_min at
+     ff_hot 0.171-0.211 (was 0.12-0.15), vmid_max at tt 0.487-0.537 (was
+     0.57-0.62); but dt_nom_max missed at tt (0.418-0.515) and at ss_cold in
+     every sample (0.666-0.729, met before), vmid_max 0.769-0.865 at
+     ss_cold, one ss_cold sample found no operating point, path_overlap read
+     0.062-0.090 ns at ff_hot, and PWM to GP on grew by 0.4-1.1 ns. Not
+     merged: it trades met rows for missed ones and a non-zero overlap figure.
+  What would reach the 0.2-0.5 ns window: a dead time that does not grow
+  from ff_hot to ss_cold, which no delay made in the cell can give (every
+  delay made there grows with the paths' own turn-on lag): each turn-on
+  gated in its own domain by the other gate's sensed off state (an
+  interlock, with its sensing crossing the domains through a replica of the
+  shifter), or a delay from a corner-stable current. Not attempted here.
+  The branch also reported the path bench's overlap at ff_hot as 0.086 ns
+  on 40f1862 nominal (GN kicked to 0.287 V against the 0.277 V replica
+  threshold for about 20 ps as LX rises), while CI's run on 40f1862 printed
+  path_overlap 0 in every sample: not yet told apart (listed under dead_time).
