@@ -234,3 +234,17 @@
   on 40f1862 nominal (GN kicked to 0.287 V against the 0.277 V replica
   threshold for about 20 ps as LX rises), while CI's run on 40f1862 printed
   path_overlap 0 in every sample: not yet told apart (listed under dead_time).
+- start_variant found no operating point in one mismatch sample at ss_cold
+  (CI's run on 40f1862: sample 8, "Transient op failed, timestep too small",
+  every node NaN), so the row had no value and CI failed. Cause, found by
+  running the sample's deck by hand: at VIN 2.0 V (ss_cold) Newton needs
+  more than ngspice's default 100 DC iterations for some draws; the same
+  draw at VIN 2.2 V converged, and plain `op` with dynamic gmin stepping
+  converged where the transient's did not. A first mend (the deck starting
+  from all nodes at 0 V with the supplies ramped, uic) is not taken: the
+  ramp's slow references (rhigh dividers into 1-7 pF) need microseconds to
+  come up, so no sample reached RUN in 1.3 us (runs of 64dcfe1's parent,
+  `signoff sim ... start_variant --corner ss_cold`). Fix: the deck starts
+  from its operating point without the .ic on VMID (it held VMID during that
+  operating point) and raises the DC iteration limits (itl1, itl2 = 500),
+  which changes no solution; 8 of 8 samples ran (RUN 0.665-0.865 us).
