@@ -21,45 +21,62 @@ Type-III compensated error amplifier. The coil (1 uH) and output capacitor
 
 ## State and results
 
-The whole converter runs on transistors (schematic: the xschem cells with
-their estimated wire loads, the controller as synthesised sg13g2 cells with a
-wire load on every net) and regulates at 30 mA. The bridge is drawn (below,
-"The drawn bridge") and signed off on its own, but the converter rows still
-simulate its schematic; the real-number model is not written. So every
-converter figure below is a schematic figure. Every row of the
+The whole converter runs on transistors and regulates at 30 mA at every
+corner. The bridge is drawn (below, "The drawn bridge"), DRC and LVS clean,
+and every converter row simulates its extraction (capacitance only,
+layout/merge_extracted.py; `make check-bridge` agrees with Magic's flat
+netlist to 0.000 %). The other cells are schematic (the xschem cells with
+their estimated wire loads, the controller as synthesised sg13g2 cells with
+a wire load on every net). The real-number model, the controller's own
+bench and flow, and the datasheet are not built yet. Every row of the
 specification, and every cell, fault and finding not yet built or met, is
 listed in signoff/pending, which CI prints.
 
-Converter figures (schematic; `signoff sim signoff/yuccabuck.toml BENCH
---corner C` during the work, then CI's `signoff run`). The function, ea,
-loop, bias, start_states and idle figures come from runs of 2026-12-23 on
-the present circuit (the VINOK detector of L9 included, gear at 1e-3); the
-long benches' figures (efficiency, loadstep, startup, regulation) come from
-runs of the same day before the VINOK change, each marked where its
-settings were trap at 1e-4:
+Figures of the present circuit. "CI" is `.ci/run` on a clean clone of
+5cd781a (`signoff run signoff/yuccabuck.toml`); "long" is `make
+long-BENCH CORNER=C` (`signoff sim benches/long.toml BENCH`) on the same
+circuit, run on 2026-12-23; "extracted" means the drawn bridge:
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| OUT mean, 30 mA, 2.5-3 us (row function_tt / function: 0.95-1.05 V) | 1.0112 V | 1.0085 V | 1.0111 V | function |
-| PWM pulses per us once running (F1) | 20 | 20 | 20 | function (post) |
-| output ripple, 2-3 us | 10.5 mV p-p | 6.6 mV p-p | 10.8 mV p-p | function (post) |
-| RUN after EN (bias, EN synchroniser, 8-cycle proof) | 0.67 us | 0.67 us | 0.67 us | function |
-| dead time GN off to GP on / GP off to GN on, bridge gates (F3) | 0.13 / 0.32 ns | 0.26 / 0.47 ns | 0.080 / 0.20 ns | function |
-| VMID mean and ripple (F5) | 1.086 V, 62 mV p-p | 1.003 V, 51 mV p-p | 1.169 V, 78 mV p-p | function |
-| VINOK / VMID at their lowest from RUN to 3 us (L9: a VINOK dip latches the converter off) | 1.199 / 1.041 V | 1.099 / 0.966 V | 1.298 / 1.110 V | function |
-| power balance: efficiency with the output filter's stored energy counted, 2.5-3 us | 90.91 % | 90.68 % | 89.74 % | function |
-| largest terminal-pair voltage, MP1 / MP2 / MN2 / MN1, last us (F4) | 1.25 / 1.86 / 1.34 / 1.10 V | 1.17 / 2.00 / 1.28 / 1.01 V | 1.33 / 1.72 / 1.39 / 1.20 V | function |
-| latches started on: GP back at VIN - 0.1 V / worst error from 50 ns to RUN, every start state (row start_states, at most 0.1 V) | 0.81 ns / 16.9 mV | | | start_states |
-| control-supply current, switching stopped (row idle_current, at most 0.7 mA) | 0.187 mA | | | idle |
-| efficiency at 30 mA, VIN 2.2 V, -20 / 27 / 85 C, over 2-3 us with the output filter's stored energy counted (row efficiency: pending, it needs the extracted bridge) | 91.05 / 90.84 / 90.85 % | 90.77 / 90.79 / 90.81 % | 91.19 / 91.11 / 90.63 % | make long-efficiency |
-| OUT mean over that window, -20 / 27 / 85 C (1.0 V once settled: the window is not yet steady where it is far from it) | 0.996 / 1.014 / 1.035 V | 1.022 / 1.041 / 1.058 V | 0.969 / 0.985 / 1.004 V | make long-efficiency |
-| 3 to 30 mA step at 3 us: undershoot / recovery into +/-20 mV (rows loadstep_undershoot, at most 30 mV, and loadstep_recovery, at most 4 us: pending, not in CI) | 14.7 mV / 0 us (trap, 1e-4) | 16.1 mV / 0 us with the L9 detector (before it: 191 mV, the converter stopped when VINOK fell at 1.40 us) | 14.6 mV / 0 us | make long-loadstep |
-| start-up from EN, VREF ramped from 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT (rows startup_settle, at most 7 us, and startup_peak, at most 1.05 V: pending, not in CI) | 7.61 us / 1.111 V: both missed (trap, 1e-4) | 7.98 us / 1.139 V with the L9 detector: both missed (before it: did not start, OUT at most 0.103 V; with trap at 1e-4 no operating point) | 7.32 us / 1.100 V: both missed (trap, 1e-4) | make long-startup |
-| DC output, untrimmed, worst of the converter at 30 and 3 mA plus the DC bench's FB error, 8 mismatch samples (row regulation, 0.97-1.03 V: pending, not in CI) | 1.0252-1.0378 V over 7 samples, 3 over 1.03 V; sample 5 stopped (timestep too small at 0.40 us) | 0.942-1.031 V, 6 of 8 outside: in 5 samples OUT over 1.1-1.4 us is 0.95492 V to five digits, the converter not switching (VINOK, L9, as the loadstep run at ss_cold showed) | 1.0261-1.0389 V over 5 samples, 3 over 1.03 V; samples 2, 6 and 8 stopped (timestep too small at 1.17-1.87 us) | make long-regulation |
-| error amplifier's own loop, phase margin at its unity gain (row ea_stability, at least 45 deg) | 70.5 deg, 4.92 MHz | 63.8 deg, 4.25 MHz | 71.5 deg, 5.61 MHz | ea |
-| loop phase margin, crossover, modulator gain from the measured ramp (row loop_pm, at least 45 deg) | 55.2 deg, 0.90 MHz, 4.85 | 54.4 deg, 0.99 MHz, 5.03 | 54.6 deg, 0.81 MHz, 4.62 | loop |
-| ramp valley / peak | 0.494 / 0.901 V | 0.454 / 0.805 V | 0.538 / 1.007 V | loop |
-| bias start, counted from the start of VCTL's 1 us ramp (row bias_startup, at most 2 us); BOK after EN | 0.84 us; 147 ns | 0.90 us; 151 ns | 0.81 us; 146 ns | bias |
+| OUT mean, 30 mA, 2.5-3 us (rows function_tt / function: 0.95-1.05 V) | 1.0028 V | 1.0031 V | 1.0026 V | CI, function, extracted |
+| PWM pulses per us once running (F1) / output ripple 2-3 us | 20 / 8.7 mV p-p | 20 / 6.7 mV p-p | 20 / 8.7 mV p-p | CI, function (post), extracted |
+| RUN after EN (bias, EN synchroniser, 8-cycle proof) | 0.671 us | 0.671 us | 0.670 us | CI, function |
+| dead time GN off to GP on / GP off to GN on at the bridge gates (F3; target 0.2-0.5 ns) | 0.223 / 0.557 ns | 0.351 / 0.682 ns | 0.217 / 0.407 ns | CI, function, extracted |
+| VMID mean (against VIN/2) and ripple (F5: +/-5 %, 60 mV p-p) | 1.049 V (-4.7 %), 61.3 mV | 0.980 V (-2.0 %), 51.2 mV | 1.143 V (-4.7 %), 75.4 mV | CI, function, extracted |
+| VINOK / VMID at their lowest from RUN to 3 us (L9) | 1.199 / 1.021 V | 1.099 / 0.954 V | 1.298 / 1.104 V | CI, function |
+| power balance: efficiency with the output filter's stored energy counted, 2.5-3 us | 90.80 % | 90.47 % | 89.97 % | CI, function, extracted |
+| largest terminal-pair voltage MP1 / MP2 / MN2 / MN1, last us, edges included (F4: 1.65 V in transients) | 1.29 / 1.88 / 1.34 / 1.06 V | 1.20 / 1.97 / 1.26 / 0.99 V | 1.37 / 1.81 / 1.40 / 1.17 V | CI, function, extracted |
+| steady voltages MP1 / MP2 / MN2 / MN1, 3 ns before each half turns on (F4: 1.32 V steady) | 1.16 / 1.04 / 1.08 / 1.06 V | 1.03 / 0.98 / 0.94 / 0.99 V | 1.27 / 1.13 / 1.20 / 1.17 V | CI, function, extracted |
+| time above 1.32 V per cycle, MP2 / MN2 / MP1 | 0.11 / 0.43 / 0 ns | 0.56 / 0 / 0 ns | 0.08 / 1.29 / 0.04 ns | CI, function, extracted |
+| efficiency at 30 mA, VIN 2.2 V, -20 / 27 / 85 C, 2-3 us, stored energy counted (row efficiency, at least 80 %) | 90.92 / 90.67 / 90.44 % (circuit of 7d9dff6, before the mid rail's shunt change) | 90.44 / 90.28 / 90.25 % | no value / no value / 90.67 % (-20 and 27 C stopped: timestep too small at 2.35 and 0.87 us, node vin_l; listed) | long, efficiency, extracted |
+| 3 to 30 mA step at 3 us: undershoot / recovery into +/-20 mV (rows loadstep_undershoot, at most 30 mV; loadstep_recovery, at most 4 us) | 11.43 mV / 0 us | 12.39 mV / 0 us | 11.54 mV / 0 us | long, loadstep, extracted |
+| start-up from EN, VREF ramped 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT (rows startup_settle, at most 7 us; startup_peak, at most 1.05 V) | 6.27 us / 1.041 V | 6.92 us / 1.049 V | 6.02 us / 1.039 V | long, startup, extracted, circuit of fd24fd8 (before the mid rail's shunt change; not rerun: about 130 minutes a corner) |
+| DC output, worst of the converter at 30 and 3 mA plus the DC bench's FB error, 8 mismatch samples (row regulation, 0.97-1.03 V) | not rerun on the present circuit: its 24 runs were started beside CI and stopped for time; earlier circuit (schematic bridge, before the VINOK and C1 changes): 1.0252-1.0378 V | 0.942-1.031 V (earlier circuit) | 1.0261-1.0389 V (earlier circuit) | long, regulation; the DC part alone on the present circuit: FB 0.9953-1.0022 V over 24 samples (rows ea_fb_dc, CI) |
+| error amplifier's own loop, phase margin at its unity gain (row ea_stability, at least 45 deg) | 71.7 deg, 4.93 MHz | 65.0 deg, 4.26 MHz | 72.6 deg, 5.63 MHz | CI, ea |
+| loop phase margin, crossover, modulator gain from the measured ramp (row loop_pm, at least 45 deg) | 47.9 deg, 0.90 MHz, 4.83 | 48.0 deg, 0.99 MHz, 5.02 | 45.9 deg, 0.81 MHz, 4.55 | CI, loop |
+| ramp valley / peak | 0.494 / 0.904 V | 0.454 / 0.805 V | 0.538 / 1.015 V | CI, loop |
+| bias start from the start of VCTL's 1 us ramp (row bias_startup, at most 2 us); BOK after EN | 0.84 us; 143 ns | 0.90 us; 146 ns | 0.81 us; 143 ns | CI, bias |
+| latches started on: worst GP/GN error from 50 ns to RUN over the start states (row start_states, at most 0.1 V) | 12.5 mV | 24.4 mV | 8.9 mV | CI, start_states |
+| control-supply current, switching stopped (row idle_current, at most 0.7 mA) | 0.190 mA | | | CI, idle |
+| start proof from all off, 8 mismatch samples: EN to RUN / RUN at the end / HOLD above the ramp's valley (rows start_variant, at most 1 us; start_variant_latch, at least 0.55 V; F7, C2) | | 0.665-0.865 us / 1.0999 V / 180-241 mV | | CI, start_variant |
+| switching path with the bridge, 8 samples: overlap / overlap at VIN 2.0 V, VCTL 1.1 and 1.3 V (rows path_overlap, path_overlap_vctl, at most 0; C4) | 0 / 0 | 0 / up to 0.037 ns (3 of 16) | up to 0.103 ns (8 of 8) / 0 | CI (tt), signoff sim (ss_cold, ff_hot), extracted bridge |
+| the same: shortest / longest dead time, VMID at VIN/2 (rows path_dead_time_min, _max: 0.2-0.5 ns) | 0.313 / 0.455 ns | met / up to 0.778 ns | 0.197 ns / met | as above |
+| the same with VMID 5 % either side (rows path_dead_time_vmid_min, _max) | 0.168 / 0.622 ns | met / up to 1.133 ns | 0.126 ns / met | as above |
+| mid rail, 8 samples at VCTL 1.1 and 1.3 V: VINOK rises at VIN / hysteresis / fall filter (L9: at most 1.8 V, at least 50 mV, over one cycle) | 1.00-1.44 V / 0.18-0.23 V / 96-122 ns | 1.59-1.77 V / 0.25-0.34 V / 92-124 ns | met (rows at every corner) | CI (tt), signoff sim |
+| mid rail, 8 samples: VMID offset at no load / 80 uA sink / 30 uA source (rows midrail_vmid_*: +/-5 %) | 0.09-0.97 / 1.72-2.69 / -4.00 to -3.22 % | 1.43-2.01 / 3.75-4.38 / -4.24 to -3.65 % | -1.20 to 0.97 % (dc), met | CI (tt), signoff sim |
+| mid rail current from VIN, 8 samples (budget 20 uA, typical) | 16.96-17.79 uA | 7.9-8.1 uA | 35.4-36.4 uA | signoff sim, midrail |
+| level shifter, 8 samples: off after VCTL is lost / delay / latch stress (rows lsh_up_*: 10 ns, 0.8 ns, 1.65 V) | 2.41-2.68 ns / 0.366 ns / 1.43-1.45 V | up to 6.32 ns / 0.795 ns / met | met / met / up to 1.53 V | CI (tt), signoff sim |
+| EN falling at the coil's peak (F9), 30 mA, tt: coil current / LX low and high / largest device voltage (MP2) / after 50 ns / both stacks off | 63.1 mA (before the loop settled) / -0.55 and 2.11 V / 1.640 V / 1.09 V / 1.97 ns | | | an earlier two-run version of benches/en_fall.sp on 40f1862's circuit, EN at the first PWM fall after 1.0 us, extracted; the committed deck (EN armed by PWM at 1.98 / 2.02 us, four cases) timed out at 120 minutes beside CI at the lowest priority: not run to its end |
+
+The six path rows miss at some corner and stay listed with three recorded
+attempts (docs/failures.md); the overlap at ff_hot is the LS gate lifted a
+few millivolts past its threshold for about 20 ps as LX rises, not a dead
+time, and is not yet attempted. Efficiency, regulation, loadstep and
+start-up run outside CI for their time (README, "Wall times"); they stay in
+signoff/pending with these figures.
+
+### Loss table (schematic bridge, circuit before C1 was halved)
 
 Loss table (design review L11): `make loss` runs the function deck's
 converter, stimulus and start with every block of the top probed
@@ -158,42 +175,27 @@ hold no metal resistance, and ss_cold has 0.04 ohm of margin. The extracted
 capacitance per net (`signoff extract signoff/bridge.toml bridge`, summed by
 net): LX 1207 fF, GP 376 fF, GN 367 fF, PI 1130 fF, NI 1141 fF, VMID 696 fF,
 VIN 800 fF, mostly coupling between neighbouring Metal2 slabs, against the
-schematic's estimates of 300, 150, 150, 80, 80, 300 and 500 fF. The
-converter rows do not simulate the extracted bridge yet: Magic gives one
-device a finger (1573 against the schematic's 18), which the converter
-decks cannot afford as they stand (signoff/pending, bridge_layout).
+schematic's estimates of 300, 150, 150, 80, 80, 300 and 500 fF. Magic
+gives one device a finger (1573 against the schematic's 18);
+layout/merge_extracted.py merges each finger set into one device with m =
+the finger count (the kit divides the outer fringe by ng, so ng would lose
+14-37 % of the gate capacitance), and `make check-bridge` holds the merged
+netlist's R_P, R_N and node capacitances to Magic's flat one (0.000 % at
+three corners). Every converter row simulates the merged extraction
+([[cell]] bridge with layout and parasitics = "c" in
+signoff/yuccabuck.toml).
 
-## Corners work (2026-12-23): what this commit adds
+The extracted bridge beside its schematic (the schematic with its
+estimated wire loads):
 
-All figures below name their run; "extracted" means the converter simulated
-the drawn bridge (layout/merge_extracted.py from Magic's extraction, C only).
-
-- The bridge's extraction is what every converter row simulates
-  ([[cell]] bridge in signoff/yuccabuck.toml; `make check-bridge`: merged and
-  flat netlists agree to 0.000 % in R_P, R_N and node capacitances).
-- Type-III C1 halved (zero at 230 kHz) for the start-up (docs/failures.md,
-  three attempts). `make long-startup`, extracted, present circuit:
-  settling 6.27 / 6.92 / 6.02 us and peak 1.041 / 1.049 / 1.039 V at
-  tt / ss_cold / ff_hot: both rows met at every corner, outside CI.
-- `make long-efficiency` at tt, extracted: 90.92 / 90.67 / 90.44 % at
-  -20 / 27 / 85 C. ss_cold and ff_hot not rerun (time).
-- benches/start_variant.sp (rows start_variant, start_variant_latch, 8
-  samples at ss_cold, in CI); nominal ss_cold: RUN 0.665 us after EN, HOLD
-  202 mV above the ramp's valley.
-- benches/dropout.sp (long bench, tt): RUN falls 112 ns after VIN sags to
-  0.8 V and 202 ns after CLK stops, stays off (under 0.1 mV) after VIN and
-  CLK return, and rises 0.67 us after EN toggles (C3, F7).
-- Helpers' blocks: path bench with 8 samples (C4: no overlap at any corner
-  or VCTL; dead-time rows partly missed, listed), midrail bench (L9 rows met
-  at every corner, VCTL 1.1/1.3 V, 8 samples), lsh_up bench (L10: off within
-  6.3 ns of VCTL loss at ss_cold), vctl_loss and power_seq decks (long
-  benches; F6 misses listed), `make crossings` (docs/crossings.md).
-- CI: `.ci/run` on a clean clone of fd24fd8 took 59.4 minutes beside six
-  long runs and ended rc 2: signoff/bridge.toml SIGNOFF PASS, and
-  signoff/yuccabuck.toml SIGNOFF FAIL, 20 of 36 spec items passed, with one
-  row not in signoff/pending: path_dead_time_vmid_max (0.57-0.62 ns at tt
-  against 0.5 ns). That row was added to signoff/pending afterwards; CI was
-  not run again on this commit.
+| figure | schematic | extracted | runs |
+|---|---|---|---|
+| R_P / R_N at 30 mA, tt | 1.294 / 0.377 ohm | 1.294 / 0.377 ohm (no wire resistance: C only) | bridge_ron bench; signoff/bridge.toml |
+| gate charge Q_GP / Q_GN, tt | 6.29 / 6.51 pC | 5.35 / 7.05 pC | function deck's gate currents, corners work (docs/failures.md) |
+| LX / GP / GN capacitance | 300 / 150 / 150 fF (estimates) | 1207 / 376 / 367 fF | signoff extract |
+| function deck's power balance at 30 mA, tt / ss_cold / ff_hot, same circuit (before C1 was halved) | 90.91 / 90.68 / 89.74 % | 91.03 / 90.76 / 89.74 % | signoff sim function, 2026-12-23 |
+| the same on the present circuit | - | 90.80 / 90.47 / 89.97 % | CI, function |
+| efficiency row at tt, -20 / 27 / 85 C | 91.05 / 90.84 / 90.85 % (earlier circuit, trap at 1e-4) | 90.92 / 90.67 / 90.44 % | make long-efficiency |
 
 ## Wall times
 
@@ -237,19 +239,19 @@ corner unless named:
 | bridge (drawn) | DRC, LVS, extraction, on-resistance | about 1.5 min for signoff/bridge.toml; make layout 3 s | | | CI |
 
 Sign-off (`make signoff`: signoff/bridge.toml, then signoff/yuccabuck.toml
-with the function rows at three corners, start_states and idle at tt, ea,
-loop and bias at three corners, all side by side): projected from the table,
-about 20 minutes on 8 cores (the longest run sets it); measured: 23.5
-minutes for the whole .ci/run on a clean clone of 4dd13b9 (two long runs of
-this work beside it) and 19.8 minutes on a clean clone of 8418021 (nothing
-beside it), against 38.5 minutes with the old settings. Its
-verdicts: SIGNOFF PASS for signoff/bridge.toml (its fault caught) and SIGNOFF
-OPEN for signoff/yuccabuck.toml, 7 of 19 spec items passed (function_tt,
-function at 1.0112 / 1.0085 / 1.0111 V, start_states, idle_current, loop_pm,
-ea_stability, bias_startup) and its fault caught. The locked
-rows not in CI need 9 runs of 3 us (efficiency), 24 of 2 us (regulation), 3 of
-6 us (loadstep) and 3 of 9 us (startup) more: about 120 simulated us, some
-10 core-hours at 5 minutes per us, which is why they run as make targets.
+with the function rows at three corners, start_states, ea, loop and bias at
+three corners, idle at tt, start_variant with 8 samples at ss_cold, and the
+path, midrail and lsh_up rows with 8 samples at each corner, all side by
+side; the function runs on the extracted bridge set the time, about 28
+minutes for the three side by side): `.ci/run` on a clean clone took 33.3
+minutes on f96cdfe (its path, midrail and lsh_up rows at tt only) and
+53.8 minutes (beside long runs; 42.9 minutes on a6c5e68) on 5cd781a, each beside long runs at the lowest priority.
+Verdicts on 5cd781a: SIGNOFF PASS for signoff/bridge.toml (its fault caught) and SIGNOFF OPEN for signoff/yuccabuck.toml, 20 of 38 spec items passed, every other one in signoff/pending, its fault caught; exit 0. The locked rows not in CI need 9
+runs of 3 us (efficiency), 24 of 2 us (regulation), 3 of 6 us (loadstep) and
+3 of 9 us (startup): about 120 simulated us, some 10 core-hours, which is
+why they run as make targets; on 2026-12-23 the three loadstep runs took
+under an hour side by side beside CI, and the start-up runs 120-135 minutes
+each.
 
 ## Commands
 

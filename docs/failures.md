@@ -248,3 +248,10 @@
   from its operating point without the .ic on VMID (it held VMID during that
   operating point) and raises the DC iteration limits (itl1, itl2 = 500),
   which changes no solution; 8 of 8 samples ran (RUN 0.665-0.865 us).
+- Efficiency at ff_hot stopped at two of three temperatures (make
+  long-efficiency CORNER=ff_hot on 5cd781a's circuit, extracted bridge):
+  gear at 1e-3 with the 0.1 ns cap gave "timestep too small" on node vin_l
+  (between the VIN source's 0.1 ohm and its 0.5 nH) at 2.35 us (-20 C) and
+  0.87 us (27 C); 85 C ran (90.67 %). Not mended yet: a rerun of the 27 C
+  deck with trap at 1e-4 and 50 ps (the regulation bench's fallback) was
+  started by hand and stopped for time; listed under the efficiency row.

@@ -2,65 +2,51 @@
 
 One row for each finding of the plan's design review (F1-F10), each case of
 the second review of the plan (C1-C4) and each finding of the review of the
-first landing (L1-L11): the bench, test or run that covers it and what it
-showed. "Not run yet" says why. Every figure here comes from the schematic
-(xschem netlists with their estimated wire loads, the controller as
-synthesised sg13g2 cells with wire loads by fan-out); nothing is drawn or
-extracted yet, and no figure comes from a model.
+first landing (L1-L11): the fix in the design, the bench or run that covers
+it, and what it showed. Runs: "CI" is `.ci/run` on a clean clone of
+5cd781a; "sim" is `signoff sim signoff/yuccabuck.toml BENCH --corner C`
+on the same circuit; "long" is `make long-BENCH CORNER=C` (benches/long.toml)
+on the same circuit unless a row names an earlier one. "Extracted" means the
+converter simulated the drawn bridge (C only); every other cell is schematic.
+No figure here comes from a model (not written yet). Corners are tt /
+ss_cold / ff_hot unless named.
 
 ## Findings of the plan's review
 
 | finding | fix in the design | covered by | result |
 |---|---|---|---|
-| F1 PWM flop never sets | rtl/yuccabuck_ctrl.sv: PWM loaded at RST falling when TRIP is low, cleared by TRIP or RUN low, output gated by RST | benches/function.sp (post: PWM pulses per us) | 20 PWM pulses per us once RUN is high at tt, ss_cold and ff_hot (`signoff sim signoff/yuccabuck.toml function --corner C`, post script) |
-| F2 error amplifier too slow | ota GBW target 60 MHz at ss_cold, network poles near 5 MHz | benches/ea.sp, benches/loop.sp | ea_stability met: 70.5 / 63.8 / 71.5 deg at tt / ss_cold / ff_hot; loop_pm met: 55.2 / 54.4 / 54.6 deg, crossover 0.90 / 0.99 / 0.81 MHz, with the redrawn ramp (`signoff sim signoff/yuccabuck.toml ea loop --corner tt,ss_cold,ff_hot`). The ota's own GBW (47.7 MHz tt, 37 MHz ss_cold in its unit deck) stays listed (ota_gbw) |
-| F3 dead time through cross-domain sensing | deadtime cell in the VCTL domain, identical lsh_up, nol, drv paths | `make unit-path` at tt; function deck | unit deck: 0.37 ns (HS off to LS on) and 0.27 ns (LS off to HS on) at the drv outputs, no overlap; converter, bridge gates, GN off to GP on / GP off to GN on: 0.14 / 0.33 ns at tt, 0.28 / 0.47 ns at ss_cold, 0.084 / 0.21 ns at ff_hot: never overlapping, under 0.2 ns at tt and ff_hot (listed, dead_time); the sweep of VC across the ramp is not run yet |
-| F4 cascode devices over-stressed | keepers on both inner nodes, decap >= 300 pF | function deck (largest terminal-pair voltages, last us) | largest in the last us, edges included: MP2 VDS 1.88 / 2.03 / 1.74 V at tt / ss_cold / ff_hot, MN2 1.35 / 1.29 / 1.39 V, MP1 up to 1.33 V: over 1.32 V, and MP2 over BVDSS's 2.0 V minimum at ss_cold; listed (bridge_stress); the 3 mA runs and the time above 1.32 V are not printed yet |
-| F5 mid-rail budgets | N and P stacks equal (gate charge 6.6 and 6.1 pC), VMID decoupling split | `make sweep-bridge` (net VMID current); function deck (VMID mean and ripple) | sweep: 9.6 uA net into VMID at the picked 3600u; converter: VMID mean 1.086 / 1.006 / 1.170 V (-1.2 / +0.6 / -2.5 %) and ripple 62 / 53 / 76 mV at tt / ss_cold / ff_hot: ripple over 60 mV at tt and ff_hot (listed, vmid_ripple); the follower's sink current is not printed yet |
-| F6 VIN before VCTL | lsh_up holds "off" while VCTL is absent (and now while IN is low) | `make unit-lsh_up` | with VCTL stepped to 0 while on: off in 4.4 ns (HS) and 2.2 ns (LS) at tt; the power-sequence deck comes with the corners work |
-| F7 start without a working loop | BOK reset, HOLD, 8-cycle TRIP proof, CLKOK | function and start_states decks (RUN rises after the proof) | RUN rises 0.67 us after EN at tt and ff_hot, 1.02 us at ss_cold; the start-variant deck is not written yet (corners work) |
-| F8 ota input headroom | PMOS pair with an hv PMOS tail from VIN | ea bench at ss_cold | ea_stability met at ss_cold (63.8 deg); the tail's VDS - VDSAT print is not in the bench yet |
-| F9 no reverse-current limit | CLKOK and EN switch both sides off; datasheet states the sequences | EN-at-peak deck | not run yet: comes with the corners work |
-| F10 simulation time | 50 ps maximum step, clock-gated controller, benches kept to their budgets | wall times in the README | README, "Wall times" |
+| F1 PWM flop never sets | rtl/yuccabuck_ctrl.sv: PWM loaded at RST falling when TRIP is low, cleared by TRIP or RUN low, output gated by RST | function deck (post: PWM pulses per us), CI | 20 pulses per us once RUN is high at every corner, extracted; the logic bench is not written yet (listed, logic_bench) |
+| F2 error amplifier too slow | ota GBW aimed at 60 MHz at ss_cold, network poles near 5 MHz, C1 halved (zeros 230 kHz) | ea and loop benches, CI | ea_stability 71.7 / 65.0 / 72.6 deg; loop_pm 47.9 / 48.0 / 45.9 deg, crossover 0.90 / 0.99 / 0.81 MHz: met; the ota's own GBW (47.7 MHz tt, 37 MHz ss_cold, unit deck) stays listed (ota_gbw) |
+| F3 dead time through cross-domain sensing | deadtime cell in the VCTL domain, identical lsh_up, nol, drv paths | function deck (CI, extracted); path bench with 8 samples at each corner (CI at tt, sim at ss_cold and ff_hot) | converter: GN off to GP on / GP off to GN on 0.223 / 0.557, 0.351 / 0.682, 0.217 / 0.407 ns, never overlapping; path bench: the four dead-time rows miss at some corner (0.126-1.133 ns over corners, VMID +/-5 % and samples) and an overlap of up to 0.103 ns at ff_hot (the LS gate lifted past its threshold as LX rises); three attempts of a branch in docs/failures.md, none merged; listed |
+| F4 cascode devices over-stressed | keepers on both inner nodes, decap >= 300 pF | function deck (CI, extracted): largest terminal-pair voltages, steady voltages 3 ns before each turn-on, time over 1.32 V a cycle; en_fall (long) | steady at most 1.27 V (MP1 at ff_hot): under 1.32 V at every corner; transients: MP2 VDS 1.88 / 1.97 / 1.81 V, over 1.65 V, above 1.32 V for 0.11 / 0.56 / 0.08 ns a cycle; MN2 up to 1.40 V; listed (bridge_stress); EN falling: see F9 |
+| F5 mid-rail budgets | N and P stacks equal in the schematic, VMID decoupling split; the shunt's onset set by a replica of the divider current | function deck (CI, extracted); midrail bench, 8 samples a corner | VMID mean -4.7 / -2.0 / -4.7 %, ripple 61.3 / 51.2 / 75.4 mV (over 60 mV at tt and ff_hot; extracted gate charges 5.35 / 7.05 pC unbalance it; listed, vmid_ripple); midrail rows met at every corner; 16.96-17.79 uA from VIN at tt (budget 20), 35.4-36.4 uA at ff_hot |
+| F6 VIN before VCTL | lsh_up holds "off" while VCTL is absent and while IN is low | lsh_up bench 8 samples a corner (CI at tt, sim); vctl_loss and power_seq (long) | lsh_up off 2.41-2.68 ns after VCTL is lost at tt, up to 6.32 ns at ss_cold (row, 10 ns: met); converter with VCTL lost at ss_cold (earlier circuit): both stacks off in 8.2 / 3.9 ns; power sequences (earlier circuit): GP 1.01 V below VIN for 3.3-3.7 ns on a 10 ns VIN edge at ss_cold, disabled unloaded OUT 0.262 V at ff_hot (0.269 V after the mid rail change): listed (power_seq_gp, power_seq_out) |
+| F7 start without a working loop | BOK reset, HOLD, 8-cycle TRIP proof, CLKOK | start_variant, 8 samples at ss_cold (CI); dropout (long, tt, earlier circuit) | RUN 0.665-0.865 us after EN, HOLD 180-241 mV above the ramp's valley, no latch-off: met; after CLK stops RUN falls in 202 ns and stays off until EN toggles |
+| F8 ota input headroom | PMOS pair with an hv PMOS tail from VIN | ea bench at ss_cold (CI) | ea_stability 65.0 deg at ss_cold; the tail's VDS - VDSAT is not printed |
+| F9 no reverse-current limit | CLKOK and EN switch both sides off; the sequences for the datasheet | en_fall (long, tt): EN armed by PWM, falling at the coil's peak and valley at 30 and 3 mA | one case run to its end, by an earlier two-run version of the deck on 40f1862's circuit (EN at the first PWM fall after 1.0 us, 30 mA, tt, extracted): coil at 63.1 mA (the loop not yet settled), LX -0.55 to 2.11 V, largest device voltage 1.640 V (MP2, under F4's 1.65 V by 10 mV), 1.09 V 50 ns later, both stacks off in 1.97 ns; the committed four-case deck timed out at 120 minutes beside CI (not run to its end): listed (f9_en_fall) |
+| F10 simulation time | 0.1 ns step cap with gear at 1e-3, clock-gated controller, benches kept to their budgets | README, "Wall times" | CI within 60 minutes (README) |
 
 ## Cases of the second review
 
 | case | fix in the design | covered by | result |
 |---|---|---|---|
-| C1 off-state pre-charge through the N keeper | N keeper is two series PMOS, gated by GN and by KN = NOT HSK (HSK = HSON): it conducts only while the high side is commanded on | `make unit-bridge`, off-state copy | OUT 0.11 mV after 2 us from 0 V with both halves off (earlier run of the unit deck); the converter-level disabled, unloaded run is not written yet (listed) |
-| C2 start proof blocked by comparator offset | HOLD pins VC at 7/12 VCTL, the middle of the ramp (valley 5/12 VCTL): 0.2 V of overdrive at 1.2 V, 0.18 V at 1.1 V | function and start_states decks at tt (TRIP toggles, RUN rises) | RUN rose at tt; the start-variant deck with 8 mismatch samples at ss_cold comes with the corners work |
-| C3 restart with VREF already up | ctrl latches off after a VINOK or CLKOK dropout, and when the start misses a 32-cycle window after EN, until EN toggles | logic bench | in the RTL; the logic bench is not written yet (listed) |
-| C4 non-overlap under mismatch | matched paths | mismatch run of the path at VIN 2.0 V, VCTL 1.1 and 1.3 V | not run yet (listed) |
+| C1 off-state pre-charge through the N keeper | N keeper is two series PMOS gated by GN and by KN = NOT HSK: it conducts only while the high side is commanded on | power_seq (long, earlier circuit): disabled, unloaded converter | OUT 11 mV at tt, 0.6 mV at ss_cold, 0.262 V at ff_hot (0.269 V after the mid rail change): the keeper path is closed; the ff_hot figure is the off P stack's leakage into the 102 kohm divider, listed (power_seq_out) |
+| C2 start proof blocked by comparator offset | HOLD pins VC at 7/12 VCTL, mid-ramp (valley 5/12 VCTL) | start_variant, 8 samples at ss_cold (CI) | HOLD 180-241 mV above the valley, TRIP toggles through the proof, RUN 0.665-0.865 us after EN: met |
+| C3 restart with VREF already up | ctrl latches off after a VINOK or CLKOK dropout, and when the start misses a 32-cycle window after EN, until EN toggles | dropout (long, tt, earlier circuit); logic bench not written yet | RUN falls 112 ns after VIN sags to 0.8 V and 202 ns after CLK stops, stays off after both return, rises 0.67 us after EN toggles; the logic bench is listed (logic_bench) |
+| C4 non-overlap under mismatch | matched paths | path bench, 8 samples at each corner and at VIN 2.0 V with VCTL 1.1 / 1.3 V (CI at tt, sim) | no overlap at tt in any sample or VCTL; 0.037 ns at ss_cold with VCTL 1.3 V (3 of 16) and up to 0.103 ns at ff_hot (8 of 8): rows path_overlap and path_overlap_vctl listed |
 
 ## Findings of the review of the first landing
 
 | finding | fix | covered by | result |
 |---|---|---|---|
-| L1 high side on at start | lsh_up off state by level: while IN is low (and with VCTL absent) MPU raises N and MNF holds the latch off; no deck sets a latch or logic node except start_states | `make unit-lsh_up`; benches/start_states.sp (row start_states) | unit deck from its own operating point: outputs off at 20 ns, 0.2 nA while off, 5.4 uA while on; start_states at tt: from both halves on, GP back within 0.1 V of VIN in 0.81 ns; worst error from 50 ns to RUN over the four start states 16.9 mV (row met, at most 0.1 V); RUN at 0.67 us, then LX switches every cycle |
-| L2 output capacitor started empty | .ic on OUT with the ESR node at 0 V, on VC, the Type-III nodes and VMID | function deck | OUT 1.035 V at 0 and about 1.0 V when RUN rises; mean over 2.5-3 us 1.0115 / 1.0120 / 1.0118 V at tt / ss_cold / ff_hot |
-| L3 CI time | gear at reltol 1e-3 with a 0.1 ns step cap in every converter deck (was trap at 1e-4 with 50 ps); clock gating; benches that do not fit run as make targets (benches/long.toml) | the function deck at tt, ss_cold and ff_hot with both settings (README, "Wall times") | 15.5-17.3 minutes a corner against 33.8-38.3; OUT within 0.37 mV, VMID within 0.3 mV, the power balance within 0.02 points; the loss deck and one regulation sample with mismatch do not run with it (trap kept for the loss deck) |
-| L4 schematics cannot be read | - | - | not done: the cells are still drawn as label grids; redrawn with the datasheet work (pending row xschem_generators) |
-| L5 bridge sizing had no run | `make sweep-bridge` | its table in the README | least loss at 3529u with both stacks equal; cell set to 3600u (R_P 1.29 ohm, R_N 0.38 ohm) |
-| L6 comparator at the ramp valley, ss_cold | - | pwm_comp unit deck at ss_cold | not run yet: corners work; HOLD now sits mid-ramp, which moves the comparator's common mode up by 0.1 V |
-| L7 ea bench open at DC | FB closed at DC through an averaged converter; loop probed by voltage and current injection | benches/ea.sp | VC at 0.683 / 0.702 / 0.668 V and FB at 0.9996 / 1.0000 / 0.9990 V at tt / ss_cold / ff_hot; samples in the corners work |
-| L8 deck stops at logic edges | wire loads on every controller net (flow/v2spice.py, by fan-out); 100 pF VCTL decoupling on the die; a step cap (50 ps with trap, 0.1 ns with gear at 1e-3, L3) | function, start_states and idle decks | the function deck ran to its end at all three corners with both settings, start_states and idle at tt (docs/failures.md lists what did not cure it); ss_cold also needed the NI leaker for its operating point; the start-up deck at ss_cold found no operating point with trap at 1e-4 (all states at 0 V) |
-| L9 VINOK margin | midrail: the VMID sense NMOS five times wider, its degeneration split into RS (41k) and RH (82k), RH shorted by MNH while VINOK is high (hysteresis), the first inverter's pull-down L=10u into 200 fF (VINOK falls 92-123 ns after VMID, about two cycles) | detector hand runs (tt, ss_cold, ff_hot and VCTL 1.1/1.3 V crossings); `make unit-midrail`; function deck at every corner (prints vinok_min_v, vmid_min_v) | before: VINOK rose at VIN 2.03 V at ss_cold, and in the loadstep deck at ss_cold VINOK fell at 1.40 us after VMID dipped to 0.977 V, so RUN latched off; now: rises at VMID 0.69 / 0.79 / 0.55 V (VIN 1.38 / 1.58 / 1.11 V) at tt / ss_cold / ff_hot, 0.88 V (VIN 1.77 V) at ss, -20 C, VCTL 1.3 V, hysteresis 56-159 mV, 60 ns dips rejected (ideal VMID source); unit deck at tt: VIN 1.37 V (was 1.80 V); function deck: VINOK never below 1.199 / 1.099 / 1.298 V after RUN with VMID down to 1.041 / 0.966 / 1.110 V, RUN at 0.67 us at every corner (ss_cold was 1.02 us); 8 mismatch samples of the unit deck not run yet |
-| L10 VCTL lost while on | the level off state of L1 works with VCTL absent | `make unit-lsh_up` (tt) | off in 4.4 ns (HS) and 2.2 ns (LS) after VCTL falls; ss_cold and the converter run: corners work |
-| L11 slow recovery, no loss table | HOLD level mid-ramp, deck from the loop's operating point; benches/loss.sp (the function deck with every block probed, `make loss`) | function deck at every corner; loss deck at tt | OUT 1.0115 / 1.0117 / 1.0114 V over 2.5-3 us at tt / ss_cold / ff_hot, a slow tail from the network's 117 kHz zero; the loss table (README) puts 1.93 mW on the die at tt: bridge 1.50 (P conduction 0.57, N 0.14, the rest 0.79), ota 0.21, pwm_comp 0.07, midrail 0.04; it comes from the loss deck, not from CI's function run |
-
-## Runs of the corners work (2026-12-23), not yet folded into the rows above
-
-The rows above predate these runs; where they differ, these stand. Runs by
-`signoff sim` unless named; "extracted" is the drawn bridge in the converter.
-
-| finding or case | covered by | result |
-|---|---|---|
-| F3, C4 non-overlap and dead time | benches/path.sp, 8 samples at every corner and at VIN 2.0 V with VCTL 1.1 / 1.3 V (CI run of fd24fd8) | no overlap in any sample; dead time under 0.2 ns at ff_hot (0.194 ns) and, with VMID 5 % off, 0.12-0.15 ns at ff_hot and over 0.5 ns at tt (0.57-0.62 ns): listed |
-| F6 power sequences, C1 off pre-charge | benches/power_seq.sp (long bench, five sequences, three corners) | GN held at every corner; GP 1.01 V below VIN for 3.3-3.7 ns on a 10 ns VIN edge at ss_cold; disabled unloaded OUT 0.262 V at ff_hot; listed |
-| F7, C2 start proof | benches/start_variant.sp, 8 samples at ss_cold (CI) | nominal ss_cold: RUN 0.665 us after EN, HOLD 202 mV above the valley; rows in CI's run of fd24fd8 |
-| C3 restart | benches/dropout.sp at tt (long bench) | RUN off 112 ns after VIN sags to 0.8 V and 202 ns after CLK stops; latched off after both return; restarts 0.67 us after EN toggles |
-| F9 EN at the coil's peak | benches/en_fall.sp at tt (long bench) | ran, printed no figures (not yet read): open |
-| L9 VINOK | benches/midrail.sp, 8 samples, every corner, VCTL 1.1 / 1.3 V | rise at VIN 1.00-1.76 V, hysteresis 0.080-0.333 V, filter 92-124 ns: met |
-| L10 VCTL lost | benches/lsh_up.sp, 8 samples; benches/vctl_loss.sp at ss_cold | shifter off in 5.5-6.3 ns at ss_cold; converter both stacks off in 8.2 ns (high side on) and 3.9 ns (low side on) |
-| start-up (rows startup_settle, startup_peak) | make long-startup, extracted, C1 halved | 6.27 / 6.92 / 6.02 us and 1.041 / 1.049 / 1.039 V at tt / ss_cold / ff_hot: met outside CI |
-| L7 ea bench with samples | - | not run yet (listed) |
+| L1 high side on at start | lsh_up off state by level; no deck sets a latch or logic node (start_states starts the latches on by its stimulus) | start_states (CI, every corner) | worst GP/GN error from 50 ns to RUN 12.5 / 24.4 / 8.9 mV (row, 0.1 V: met); RUN at 0.671 us, then LX switches every cycle |
+| L2 output capacitor started empty | .ic on OUT with the ESR node at 0 V, on VC, the Type-III nodes and VMID (slow states only) | function deck (CI) | OUT 1.0028 / 1.0031 / 1.0026 V over 2.5-3 us, extracted |
+| L3 CI time | gear at 1e-3 with a 0.1 ns step cap; benches that do not fit run as make targets | README, "Wall times" | the function deck at 15.5-17.3 min a corner against 33.8-38.3 (schematic); 53.8 minutes (beside long runs; 42.9 minutes on a6c5e68) for the whole CI on 5cd781a |
+| L4 schematics cannot be read | - | - | not done: the cells are label grids; listed (xschem_generators) |
+| L5 bridge sizing had no run | `make sweep-bridge` | README table | least loss at 3529u with both stacks equal; cell at 3600u; on the extracted bridge the gate charges part (Q_GP 5.35, Q_GN 7.05 pC), listed under vmid_ripple |
+| L6 comparator at the ramp valley, ss_cold | HOLD mid-ramp moves the comparator's common mode up | start_variant at ss_cold (CI) | TRIP toggles through the proof in every sample; the pwm_comp unit deck at the valley at ss_cold is in docs/crossings.md (earlier circuit) |
+| L7 ea bench open at DC | FB closed at DC through an averaged converter | ea bench (CI), and rows ea_stability_samples and ea_fb_dc with 8 samples a corner (sim, CI) | nominal VC 0.683 / 0.702 / 0.668 V, FB 0.9996 / 1.0000 / 0.9990 V; over 24 samples: phase margin 63.9-74.0 deg, FB 0.9953-1.0022 V (rows, 45 deg and 1.0 V +/- 1 %: met) |
+| L8 deck stops at logic edges | wire loads on every controller net, VCTL decoupling, a step cap | every converter deck | the function, start_states, idle and loadstep decks ran to their ends at every corner; start_variant's operating point needed more DC iterations in one sample (docs/failures.md) |
+| L9 VINOK margin | midrail detector with hysteresis and a filter longer than a cycle | midrail bench, 8 samples a corner at VCTL 1.1 / 1.3 V (CI at tt, sim); function deck | VINOK rises at VIN 1.00-1.44 / 1.59-1.77 V at tt / ss_cold, hysteresis 0.18-0.34 V, filter 92-124 ns: met; in the converter VINOK never below 1.199 / 1.099 / 1.298 V after RUN |
+| L10 VCTL lost while on | lsh_up's level off state works with VCTL absent | lsh_up bench (CI at tt, sim); vctl_loss (long, ss_cold, earlier circuit) | off within 6.32 ns at ss_cold; converter both stacks off in 8.2 / 3.9 ns with MP2 up to 2.02 V (listed, bridge_stress) |
+| L11 slow recovery, no loss table | HOLD level mid-ramp, C1 halved; loss deck | loadstep (long, extracted); loss deck (schematic, earlier circuit) | 3 to 30 mA step: 11.43 / 12.39 / 11.54 mV undershoot, 0 us recovery: met; loss table in the README (1.93 mW on the die at tt) |
