@@ -92,6 +92,7 @@ let mp2_ds = abs(pi - v(lx))
 let mp2_gd = abs(vm - v(lx))
 let mp2_gs = abs(vm - pi)
 let mn2_ds = abs(v(lx) - ni)
+let mn2_gd = abs(v(lx) - vm)
 let mn2_gs = abs(vm - ni)
 let mp1_ds = abs(v(vin) - pi)
 let mp1_gs = abs(v(vin) - v(xdut.gp))
@@ -101,7 +102,7 @@ let mn1_gs = abs(v(xdut.gn))
 let mn1_gd = abs(v(xdut.gn) - ni)
 let mp2 = (mp2_ds + mp2_gd + abs(mp2_ds - mp2_gd))/2
 let mp2 = (mp2 + mp2_gs + abs(mp2 - mp2_gs))/2
-let mn2 = (mn2_ds + mp2_gd + abs(mn2_ds - mp2_gd))/2
+let mn2 = (mn2_ds + mn2_gd + abs(mn2_ds - mn2_gd))/2
 let mn2 = (mn2 + mn2_gs + abs(mn2 - mn2_gs))/2
 let mp1 = (mp1_ds + mp1_gs + abs(mp1_ds - mp1_gs))/2
 let mp1 = (mp1 + mp1_gd + abs(mp1 - mp1_gd))/2

@@ -95,8 +95,9 @@ meas tran mp2_vdg_max max vgdmp2 from=2u to=3u
 meas tran mn2_vdg_max max vgdmn2 from=2u to=3u
 * F4 tells steady from transient: the steady voltages are read 3 ns before
 * each half turns on in the last cycle (edges and ringing gone: MP2 and MP1
-* off with LX low before GP falls, MN2 and MN1 off with LX high before GN rises); the time above 1.32 V is
-* integrated over the last 1 us and given per cycle (20 cycles)
+* off with LX low before GP falls, MN2 and MN1 off with LX high before GN
+* rises); the time above 1.32 V is integrated over the last 1 us and given
+* per cycle (20 cycles)
 let t_ps = t_gp_on - 3n
 let t_ns = t_gn_on - 3n
 meas tran mp2_vds_ss find vmp2 at=$&t_ps

@@ -45,8 +45,8 @@ xcmp   ramp vc trip ib_cmp vctl 0 pwm_comp
 xctrl  clk en rst trip bok clkok vinok pwm run hold vctl 0 yuccabuck_ctrl
 * the deadtime cell's PWM input (a minimum gate)
 cpwm   pwm 0 2f
-* step at most 0.1 ns, as the converter decks (logic edges)
 .option itl1=500 itl2=500
+* step at most 0.1 ns, as the converter decks (logic edges)
 .tran 0.1n 1.2u 0 0.1n
 .control
 set num_threads=1
