@@ -133,3 +133,12 @@ check-bridge: build/layout/bridge_sim.spice
 crossings: netlist
 	mkdir -p build/crossings
 	$(PYTHON) flow/crossings.py --spiceinit $(SPICEINIT) -j 2
+
+# ---- the controller's netlist through the stock flow (flow/ctrl, into build/flow) ----
+.PHONY: flow logic
+flow: ctrl
+	sh flow/ctrl_flow.sh
+
+# ---- the controller's reset test in Icarus, netlist and RTL ----
+logic: ctrl
+	$(PYTHON) flow/reset_test.py build/ctrl/yuccabuck_ctrl.v rtl/yuccabuck_ctrl.sv

@@ -255,3 +255,25 @@
   0.87 us (27 C); 85 C ran (90.67 %). Not mended yet: a rerun of the 27 C
   deck with trap at 1e-4 and 50 ps (the regulation bench's fallback) was
   started by hand and stopped for time; listed under the efficiency row.
+- Controller flow, DRC of the stock flow's own deck (`make drc` of the
+  flow, the platform's minimal deck) on the routed controller: 15 markers,
+  every one a global density or fill coverage rule (Activ, GatPoly, Metal1 to
+  Metal5, TopMetal1 and 2) over the 94 um block. Cause: those rules judge a
+  finished chip, whose fill the block does not carry. Fix: the flow bench runs
+  the kit's full deck without its density rules on the flow's GDS, as the
+  drawn bridge does (0 markers); density stays with the chip.
+- First `signoff sim signoff/yuccabuck.toml flow`: every row not measured
+  ("no line 'slack_slow_ns = number' was printed"). Cause: the bench printed
+  flow.slack_slow_ns and the like, and signoff adds the bench's name itself.
+  Fix: the flow and logic benches print bare names (slack_slow_ns,
+  unknown_outputs).
+- Reset test on a netlist copy with the PWM flop's reset cut: the run stopped
+  at the testbench's start check, which found a PWM pulse in a case that never
+  started. Cause: PWM went unknown for zero time as RST fell (the cut flop was
+  still unknown in that time step) and the testbench counted that edge as a
+  pulse. Fix: PWM is judged at the 1 ns samples, like the unknown outputs, and
+  the start check skips a case whose outputs were unknown (those are counted).
+  The count is printed before the check.
+- A test of flow/reset_test.py expected a design with undriven outputs to
+  fail the script. It gives 192 unknown outputs (every output of every case
+  is z) and exits 0, so the row fails on the figure. The test now expects 192.
