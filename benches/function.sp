@@ -5,10 +5,13 @@
 * VIN/2. No latch or logic node is set: EN rises at 5 ns, the controller is
 * reset by BOK and runs its start proof (about 0.6 us), so OUT starts 35 mV
 * above 1.0 V to land near 1.0 V when RUN rises (30 mA from 470 nF for 0.55 us).
-* Figures: mean output over the last 0.5 us (function.vout_v); the post script
-* adds PWM pulses per us and ripple; the deck prints the design review's
-* unlocked figures: both dead times at the bridge gates (F3), VMID mean and
-* ripple (F5), each lv bridge device's largest terminal-pair voltage (F4).
+* Figures: mean output over the last 0.5 us (function.vout_v); the deck prints
+* the design review's unlocked figures: both dead times at the bridge gates
+* against replica thresholds, which it prints too (F3, R6), VMID mean and
+* ripple (F5), each lv bridge device's largest terminal-pair voltage over the
+* last 1 us (F4). The post script adds PWM pulses per us and ripple, the
+* settling after RUN and the final slope, the coil's peak current, VIN's
+* extremes and the F4 voltages over the whole run.
 .include $ROOT/spice/yuccabuck.spice
 .include $ROOT/build/ctrl/yuccabuck_ctrl.spice
 .param vin=2.2
@@ -39,6 +42,15 @@ cout   out outc 470n
 resr   outc 0 10m
 rload  out 0 33.3
 
+* threshold replicas for the dead times, as in benches/path.sp: one bridge
+* finger, 10u/0.13u, diode-connected at 0.1 uA*W/L, no mismatch draw, on a
+* source of their own so that the power balance does not count them
+vrep   rep 0 {vin}
+xrn    vthn vthn 0 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=1 mm_ok=0
+irn    rep vthn 7.7u
+xrp    vthp vthp rep rep sg13_lv_pmos w=10u l=0.13u ng=1 m=1 mm_ok=0
+irp    vthp 0 7.7u
+
 * slow states only (no latch or logic node)
 .ic v(out)=1.035 v(outc)=0 v(xdut.vc)={7*vdd/12} v(xdut.fbn)=0.5
 + v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.vmid)={vin/2}
@@ -51,12 +63,9 @@ rload  out 0 33.3
 set num_threads=1
 save v(out) v(clk) v(xdut.pwm) v(xdut.vmid) v(xdut.run) v(xdut.vc) v(lx) v(xdut.vinok)
 + v(xdut.gp) v(xdut.gn) v(xdut.gpi) v(xdut.gni) v(vin) v(xdut.xbridge.pi) v(xdut.xbridge.ni)
-+ i(vvin) i(vvctl) i(lcoil) v(vin_src) v(vctl_src) v(lxr) v(outc)
++ i(vvin) i(vvctl) i(lcoil) v(vin_src) v(vctl_src) v(lxr) v(outc) v(vthn) v(vthp)
 run
 let th_run = vdd_c/2
-let th_gp = vin_c - 0.5
-let th_gp1 = vin_c - 0.1
-let th_lx = vin_c/2
 meas tran vout_v avg v(out) from=2.5u to=3u
 meas tran vmid_mean_v avg v(xdut.vmid) from=2.5u to=3u
 meas tran vmid_pp pp v(xdut.vmid) from=2.5u to=3u
@@ -69,12 +78,21 @@ echo "t_run_us = $&t_run_us"
 * a dip of VINOK latches the converter off)
 meas tran vinok_min_v min v(xdut.vinok) from=$&t_run to=3u
 meas tran vmid_min_v min v(xdut.vmid) from=$&t_run to=3u
-* dead times at the bridge gates, last cycle before 3 us (gate thresholds:
-* GP at VIN - 0.5 V is P off/on, GN at 0.5 V is N on/off)
-meas tran t_gn_off when v(xdut.gn)=0.5 fall=last
-meas tran t_gp_on when v(xdut.gp)=$&th_gp fall=last
-meas tran t_gp_off when v(xdut.gp)=$&th_gp rise=last
-meas tran t_gn_on when v(xdut.gn)=0.5 rise=last
+* dead times at the bridge gates in the first cycle after 2.9 us: MN1 is on
+* while GN is above the replica's threshold, MP1 while VIN - GP at the die
+* is above the P replica's. Each crossing is searched from its PWM edge, so
+* that GN's kick as LX rises is not taken for a turn-on.
+meas tran vthn_v find v(vthn) at=2.9u
+meas tran vthp_rep find v(vthp) at=2.9u
+let vthp_v = vin_c - vthp_rep
+echo "vthp_v = $&vthp_v"
+let vsg_mp1 = v(vin) - v(xdut.gp)
+meas tran t_pwm_rise when v(xdut.pwm)=$&th_run rise=1 td=2.9u
+meas tran t_pwm_fall when v(xdut.pwm)=$&th_run fall=1 td=$&t_pwm_rise
+meas tran t_gn_off when v(xdut.gn)=$&vthn_v fall=1 td=$&t_pwm_rise
+meas tran t_gp_on when vsg_mp1=$&vthp_v rise=1 td=$&t_pwm_rise
+meas tran t_gp_off when vsg_mp1=$&vthp_v fall=1 td=$&t_pwm_fall
+meas tran t_gn_on when v(xdut.gn)=$&vthn_v rise=1 td=$&t_pwm_fall
 let dt_ls_hs_ns = (t_gp_on - t_gn_off)*1e9
 let dt_hs_ls_ns = (t_gn_on - t_gp_off)*1e9
 echo "dt_ls_hs_ns = $&dt_ls_hs_ns"
@@ -149,5 +167,7 @@ echo "loss_coil_mw = $&loss_coil_mw"
 echo "pin_vctl_mw = $&pin_vctl_mw"
 echo "eff_est_pct = $&eff_est_pct"
 write function.raw v(xdut.pwm) v(out) v(clk) v(vin_src) i(vvin) v(vctl_src) i(vvctl)
++ v(xdut.run) i(lcoil) v(vin) v(lx) v(xdut.gp) v(xdut.gn) v(xdut.vmid)
++ v(xdut.xbridge.pi) v(xdut.xbridge.ni)
 .endc
 .end

@@ -2,8 +2,13 @@
 * ohm): EN rises at 5 ns, and the SoC ramps VREF from 0 to 0.5 V over 5 us
 * from EN (specification); OUT and every slow state start at 0 V as after a
 * long disable. The post script prints the time from EN until OUT stays
-* within 20 mV of its final value (mean of the last 0.5 us) and the highest
-* OUT after EN.
+* within 20 mV of its final value (mean of the last 0.5 us), the highest OUT
+* after EN and the final window's slope, and over the whole run from 0 the
+* coil's peak current, VIN's extremes at the die and each lv bridge device's
+* largest terminal-pair voltage (design review R4, F4). The run lasts the
+* 7 us limit plus four of the loop's 0.7 us time constants plus the final
+* window (P5); the post script fails when the final slope times 0.7 us
+* exceeds 1 mV.
 .include $ROOT/spice/yuccabuck.spice
 .include $ROOT/build/ctrl/yuccabuck_ctrl.spice
 .param vin=2.2
@@ -34,12 +39,14 @@ rload  out 0 33.3
 * step at most 0.1 ns, method gear at reltol 1e-3 ([spice] options), as the
 * other converter decks (design review L3). One run stopped with timestep too
 * small (ff_hot, 2.84 us, before the bridge was drawn): docs/failures.md
-.tran 0.1n 9u 0 0.1n
+.tran 0.1n 10.5u 0 0.1n
 .control
 set num_threads=1
 * VINOK and RUN beside OUT: a stop (VINOK or CLKOK dropout, latched off) shows in them
-save v(out) v(xdut.vinok) v(xdut.run)
+save v(out) v(xdut.vinok) v(xdut.run) i(lcoil) v(vin) v(lx) v(xdut.gp) v(xdut.gn)
++ v(xdut.vmid) v(xdut.xbridge.pi) v(xdut.xbridge.ni)
 run
-write startup.raw v(out) v(xdut.vinok) v(xdut.run)
+write startup.raw v(out) v(xdut.vinok) v(xdut.run) i(lcoil) v(vin) v(lx) v(xdut.gp) v(xdut.gn)
++ v(xdut.vmid) v(xdut.xbridge.pi) v(xdut.xbridge.ni)
 .endc
 .end

@@ -280,14 +280,25 @@ def put(folder, bench, vectors):
     write_raw(folder / f"{bench}.raw", names, np.column_stack([vectors[n] for n in names]))
 
 
+# the vectors of the whole-run stress figures, at rest: VIN 2.2, GP 2.2, PI 1.3,
+# VMID 1.1, LX 0, NI 0.05, GN 1.1 V, coil 30 mA
+QUIET = {"i(lcoil)": 0.03, "v(vin)": 2.2, "v(xdut.gp)": 2.2, "v(xdut.xbridge.pi)": 1.3,
+         "v(xdut.vmid)": 1.1, "v(lx)": 0.0, "v(xdut.xbridge.ni)": 0.05, "v(xdut.gn)": 1.1}
+
+
+def quiet(t):
+    return {name: np.full_like(t, value) for name, value in QUIET.items()}
+
+
 # -- function
-def function_vectors():
+def function_vectors(vctl=1.2):
     n = np.arange(25001)                   # 0.1 ns steps, 500 to a 50 ns cycle
     t = n * 1e-10
     pwm = 1.2 * (n % 500 < 200)            # 20 MHz, 40 % duty, 0..1.2 V
     out = 1.0 + 0.005 * np.sin(2 * np.pi * 20e6 * t)
     out[t < 0.5e-6] = 0.8                  # before the window: not counted
-    return {"time": t, "v(xdut.pwm)": pwm, "v(out)": out}
+    return {"time": t, "v(xdut.pwm)": pwm, "v(out)": out, "v(clk)": vctl * (n % 500 < 250),
+            "v(xdut.run)": vctl * (t > 0.3e-6), **quiet(t)}
 
 
 def test_function_known_answer(tmp_path):
@@ -298,10 +309,12 @@ def test_function_known_answer(tmp_path):
 
 
 def test_function_threshold_is_half_vctl(tmp_path):
-    put(tmp_path, "function", function_vectors())
+    # CLK and RUN at the VCTL given, PWM at 1.2 V
     window = ("--t0", "1.01e-6", "--t1", "2.01e-6")
+    put(tmp_path, "function", function_vectors(vctl=2.0))
     assert figures(run_post(tmp_path, "function", *window, vdd="2.0"))["pwm_per_us"] == 20
     # a 1.2 V PWM never reaches 1.5 V
+    put(tmp_path, "function", function_vectors(vctl=3.0))
     assert figures(run_post(tmp_path, "function", *window, vdd="3.0"))["pwm_per_us"] == 0
 
 
@@ -398,6 +411,12 @@ def test_efficiency_on_real_ngspice_file(tmp_path):
 TS = 2e-6
 
 
+def ripple(t, pp=0.008, phase=5e-9):
+    """A 20 MHz triangle of pp volts peak to peak, zero mean over each cycle."""
+    x = ((t - phase) / 50e-9) % 1.0
+    return pp * (np.abs(2 * x - 1) - 0.5)
+
+
 def bump(t, at, depth, width=0.1e-6):
     return depth * np.exp(-((t - at) / width) ** 2 / 2)
 
@@ -405,6 +424,20 @@ def bump(t, at, depth, width=0.1e-6):
 def exit_after(at, depth, band=0.02, width=0.1e-6):
     """Where a Gaussian bump of the given depth re-enters the band."""
     return at + width * np.sqrt(2 * np.log(depth / band))
+
+
+def test_loadstep_final_slope(tmp_path):
+    # 1 mV/us in the last 0.5 us under 8 mV of ripple: printed, and within
+    # 1 mV over 0.7 us; 2 mV/us is not (1.4 mV)
+    t = np.linspace(0, 10e-6, 100001)
+    for s, passes in ((1.0, True), (-1.0, True), (2.0, False)):
+        out = 1.0 + 1e-3 * s * np.clip(t - 9.5e-6, 0, None) / 1e-6 + ripple(t)
+        put(tmp_path, "loadstep", {"time": t, "v(out)": out})
+        r = run_post(tmp_path, "loadstep", "--t-step", str(TS))
+        if passes:
+            assert figures(r)["final_slope_mv_per_us"] == pytest.approx(s, abs=0.01)
+        else:
+            failed(r, "still moves", "final slope 2 mV/us", "1.4 mV")
 
 
 def test_loadstep_known_dip(tmp_path):
@@ -474,7 +507,7 @@ def test_startup_known_answer(tmp_path):
     t = np.linspace(0, 20e-6, 40001)
     x = np.clip(t - TEN, 0, None) / 0.5e-6
     out = 1 - (1 - x / 2) * np.exp(-x)
-    put(tmp_path, "startup", {"time": t, "v(out)": out})
+    put(tmp_path, "startup", {"time": t, "v(out)": out, **quiet(t)})
     f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"))
     assert f["peak_v"] == pytest.approx(1 + np.exp(-3) / 2, abs=1e-5)
     lo, hi = 3.0, 10.0
@@ -488,7 +521,7 @@ def test_startup_known_answer(tmp_path):
 def test_startup_from_below(tmp_path):
     t = np.linspace(0, 10e-6, 100001)
     out = np.where(t < TEN, 0.0, 1 - np.exp(-(t - TEN) / 1e-6))
-    put(tmp_path, "startup", {"time": t, "v(out)": out})
+    put(tmp_path, "startup", {"time": t, "v(out)": out, **quiet(t)})
     f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN), "--t-final-window", "0.1e-6",
                              "--target", "1.0"))
     # the mean of the last 0.1 us is 1 - 0.13 mV: the band edge moves with it
@@ -501,7 +534,7 @@ def test_startup_two_overshoots_both_orders(tmp_path):
     rise = np.clip((t - TEN) / 0.5e-6, 0, 1)   # and a glitch before enable, not counted
     for h1, h2 in ((0.045, 0.03), (0.03, 0.045)):
         out = rise + bump(t, 3e-6, h1) + bump(t, 5e-6, h2) + bump(t, 0.5e-6, 1.2)
-        put(tmp_path, "startup", {"time": t, "v(out)": out})
+        put(tmp_path, "startup", {"time": t, "v(out)": out, **quiet(t)})
         f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"))
         assert f["peak_v"] == pytest.approx(1.045, abs=1e-4)
         assert f["settle_us"] == pytest.approx(1e6 * (exit_after(5e-6, h2) - TEN), abs=2e-3)
@@ -509,7 +542,7 @@ def test_startup_two_overshoots_both_orders(tmp_path):
 
 def test_startup_refuses_no_start(tmp_path):
     t = np.linspace(0, 10e-6, 1001)
-    put(tmp_path, "startup", {"time": t, "v(out)": np.zeros_like(t)})
+    put(tmp_path, "startup", {"time": t, "v(out)": np.zeros_like(t), **quiet(t)})
     failed(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"), "no start-up")
 
 
@@ -519,23 +552,256 @@ def test_startup_refuses_a_stop_short_of_regulation(tmp_path):
     t = np.linspace(0, 10e-6, 10001)
     out = np.where(t < TEN, 0.0, 0.064 + 0.036 * np.exp(-(t - TEN) / 1e-6))
     out = np.where((t >= TEN) & (t < TEN + 0.2e-6), 0.1 * (t - TEN) / 0.2e-6, out)
-    put(tmp_path, "startup", {"time": t, "v(out)": out})
+    put(tmp_path, "startup", {"time": t, "v(out)": out, **quiet(t)})
     failed(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"),
            "did not reach regulation")
     # and a final value 49 mV from the target still counts
     out2 = np.where(t < TEN, 0.0, 0.951 * (1 - np.exp(-(t - TEN) / 0.3e-6)))
-    put(tmp_path, "startup", {"time": t, "v(out)": out2})
+    put(tmp_path, "startup", {"time": t, "v(out)": out2, **quiet(t)})
     f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"))
     assert f["vfinal_v"] == pytest.approx(0.951, abs=1e-4)
 
 
+def test_startup_final_slope_printed_and_judged(tmp_path):
+    # a settled start, then a drift from 9.5 us under 8 mV of ripple: 1.2 mV/us
+    # (0.84 mV over 0.7 us) passes and is printed with its sign; 2.4 mV/us
+    # (1.68 mV) fails and names its slope; a shorter tau lets it pass
+    t = np.linspace(0, 10e-6, 100001)
+    start = np.where(t < TEN, 0.0, 1 - np.exp(-(t - TEN) / 0.5e-6))
+    args = ("--t-en", str(TEN), "--target", "1.0")
+    for s in (1.2, -1.2):
+        out = start + 1e-3 * s * np.clip(t - 9.5e-6, 0, None) / 1e-6 + ripple(t)
+        put(tmp_path, "startup", {"time": t, "v(out)": out, **quiet(t)})
+        assert figures(run_post(tmp_path, "startup", *args))["final_slope_mv_per_us"] == \
+            pytest.approx(s, abs=0.01)
+    out = start + 2.4e-3 * np.clip(t - 9.5e-6, 0, None) / 1e-6 + ripple(t)
+    put(tmp_path, "startup", {"time": t, "v(out)": out, **quiet(t)})
+    failed(run_post(tmp_path, "startup", *args), "still moves", "final slope 2.4 mV/us", "1.68 mV")
+    f = figures(run_post(tmp_path, "startup", *args, "--tau", "0.3e-6"))
+    assert f["final_slope_mv_per_us"] == pytest.approx(2.4, abs=0.01)
+    failed(run_post(tmp_path, "startup", *args, "--tau", "0.3e-6", "--drift", "0.5e-3"),
+           "still moves")
+    failed(run_post(tmp_path, "startup", *args, "--period", "0.3e-6"), "fewer than two periods")
+
+
+def settled_start():
+    t = np.linspace(0, 10e-6, 20001)
+    out = np.where(t < TEN, 0.0, 1 - np.exp(-(t - TEN) / 0.5e-6))
+    return t, {"time": t, "v(out)": out, **quiet(t)}
+
+
+def test_startup_coil_peak_and_vin_both_orders(tmp_path):
+    # +120 mA and -80 mA: 120 mA whichever sign is the larger and comes first
+    t, v = settled_start()
+    for a, b in ((0.12, -0.08), (-0.12, 0.08), (0.08, -0.12), (-0.08, 0.12)):
+        v["i(lcoil)"] = 0.03 + bump(t, 2e-6, a - 0.03) + bump(t, 4e-6, b - 0.03)
+        put(tmp_path, "startup", v)
+        f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"))
+        assert f["coil_peak_ma"] == pytest.approx(120.0, abs=1e-6)
+    for hi_at, lo_at in ((2e-6, 4e-6), (4e-6, 2e-6)):
+        v["v(vin)"] = 2.2 + bump(t, hi_at, 0.31) - bump(t, lo_at, 0.27)
+        put(tmp_path, "startup", v)
+        f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"))
+        assert f["vin_max_v"] == pytest.approx(2.51, abs=1e-9)
+        assert f["vin_min_v"] == pytest.approx(1.93, abs=1e-9)
+
+
+# terminal pairs as the bridge's netlist connects them (drain, gate, source):
+# MP1 PI GP VIN, MP2 LX VMID PI, MN2 LX VMID NI, MN1 NI GN VSS
+PAIRS = {
+    "mp1_ds": ("v(vin)", "v(xdut.xbridge.pi)"), "mp1_gs": ("v(vin)", "v(xdut.gp)"),
+    "mp1_gd": ("v(xdut.xbridge.pi)", "v(xdut.gp)"),
+    "mp2_ds": ("v(xdut.xbridge.pi)", "v(lx)"), "mp2_gs": ("v(xdut.xbridge.pi)", "v(xdut.vmid)"),
+    "mp2_gd": ("v(lx)", "v(xdut.vmid)"),
+    "mn2_ds": ("v(lx)", "v(xdut.xbridge.ni)"), "mn2_gs": ("v(xdut.xbridge.ni)", "v(xdut.vmid)"),
+    "mn2_gd": ("v(lx)", "v(xdut.vmid)"),
+    "mn1_ds": ("v(xdut.xbridge.ni)", None), "mn1_gs": ("v(xdut.gn)", None),
+    "mn1_gd": ("v(xdut.xbridge.ni)", "v(xdut.gn)"),
+}
+
+
+def test_startup_bridge_pairs_over_the_whole_run(tmp_path):
+    # every node wanders from its rest value, so that each pair has its own
+    # largest magnitude; a pair read between the wrong nodes reads another
+    rng = np.random.default_rng(7)
+    t, v = settled_start()
+    for name in QUIET:
+        v[name] = v[name] + 0.3 * rng.standard_normal(len(t))
+    put(tmp_path, "startup", v)
+    f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"))
+    want = {}
+    for name, (a, b) in PAIRS.items():
+        want[name] = np.max(np.abs(v[a] - (0 if b is None else v[b])))
+        assert f[f"{name}_max_v"] == pytest.approx(want[name], abs=1e-5), name
+    assert len({round(x, 3) for x in want.values()}) == len(PAIRS) - 1   # mp2_gd = mn2_gd
+    assert f["stress_max_v"] == pytest.approx(max(want.values()), abs=1e-5)
+
+
+def test_startup_bridge_pair_negative_and_before_enable(tmp_path):
+    # MN1's gate-drain pair at -1.4 V (NI low, GN high) outweighs +1.2 V in
+    # either order, and a peak before EN counts: the whole run is judged
+    t, v = settled_start()
+    for first, second in ((-1.4, 1.2), (1.2, -1.4)):
+        v["v(xdut.gn)"] = np.full_like(t, 0.1)
+        v["v(xdut.xbridge.ni)"] = 0.1 + bump(t, 0.5e-6, first) + bump(t, 5e-6, second)
+        put(tmp_path, "startup", v)
+        f = figures(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"))
+        assert f["mn1_gd_max_v"] == pytest.approx(1.4, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", list(QUIET))
+def test_startup_missing_stress_vector(tmp_path, name):
+    t, v = settled_start()
+    del v[name]
+    put(tmp_path, "startup", v)
+    failed(run_post(tmp_path, "startup", "--t-en", str(TEN), "--target", "1.0"), name)
+
+
+def test_startup_on_real_ngspice_file(tmp_path):
+    shutil.copy(CASES / "startup_dut.sp", tmp_path)
+    r = subprocess.run(["ngspice", "-b", "startup_dut.sp"], cwd=tmp_path,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    f = figures(run_post(tmp_path, "startup", "--t-en", "1e-7", "--target", "1.0"))
+    assert f["settle_us"] == pytest.approx(0.965, abs=1e-4)
+    assert f["peak_v"] == pytest.approx(1.03, abs=1e-6)
+    assert f["vfinal_v"] == pytest.approx(1.00025, abs=1e-6)
+    assert f["final_slope_mv_per_us"] == pytest.approx(1.0, abs=1e-3)
+    assert f["coil_peak_ma"] == pytest.approx(150.0, abs=0.1)
+    assert f["vin_max_v"] == pytest.approx(2.54, abs=1e-6)
+    assert f["vin_min_v"] == pytest.approx(1.93, abs=1e-6)
+    for name, want in (("mp1_ds", 1.24), ("mp1_gs", 1.0), ("mp1_gd", 0.95), ("mp2_ds", 1.9),
+                       ("mp2_gs", 1.05), ("mp2_gd", 1.7), ("mn2_ds", 1.3), ("mn2_gs", 1.05),
+                       ("mn2_gd", 1.7), ("mn1_ds", 1.0), ("mn1_gs", 1.1), ("mn1_gd", 1.05),
+                       ("stress", 1.9)):
+        assert f[f"{name}_max_v"] == pytest.approx(want, abs=1e-6), name
+
+
+# -- function: settling after RUN by whole clock cycles
+def settle_vectors(deviation):
+    """Clock rising at 20 ns + k 50 ns, RUN at 0.67 us, OUT 1.0 V plus 8 mV of
+    ripple plus deviation(t); 3 us."""
+    t = np.arange(30001) * 1e-10
+    clk = 1.2 * (((t - 20e-9) % 50e-9) < 25e-9)
+    run = 1.2 * np.clip((t - 0.66e-6) / 0.02e-6, 0, 1)
+    out = 1.0 + ripple(t) + deviation(t)
+    return {"time": t, "v(xdut.pwm)": clk, "v(out)": out, "v(clk)": clk, "v(xdut.run)": run,
+            **quiet(t)}
+
+
+def function_settle(tmp_path, deviation):
+    put(tmp_path, "function", settle_vectors(deviation))
+    return run_post(tmp_path, "function", "--t0", "2e-6", "--t1", "3e-6")
+
+
+def test_function_settle_known_answer(tmp_path):
+    # 3 mV high until 1.234 us: the cycle from 1.22 us averages 0.84 mV high,
+    # so OUT has settled from the next rising clock edge, 1.27 us, 0.60 us
+    # after RUN; until 1.225 us the cycle from 1.22 us averages 0.3 mV and counts
+    f = figures(function_settle(tmp_path, lambda t: 3e-3 * (t < 1.234e-6)))
+    assert f["settle_0p5mv_us"] == pytest.approx(0.60, abs=2e-3)
+    assert f["final_slope_mv_per_us"] == pytest.approx(0.0, abs=1e-6)
+    f = figures(function_settle(tmp_path, lambda t: 3e-3 * (t < 1.225e-6)))
+    assert f["settle_0p5mv_us"] == pytest.approx(0.55, abs=2e-3)
+
+
+def test_function_settle_last_excursion_both_orders(tmp_path):
+    # the later, smaller excursion (1.5-1.6 us) sets it, above or below: the
+    # cycle from 1.57 us still averages 1.2 mV off, settled from 1.62 us
+    for early, late in ((3e-3, -2e-3), (-3e-3, 2e-3)):
+        f = figures(function_settle(tmp_path, lambda t: early * (t < 1.0e-6)
+                                    + late * ((t > 1.5e-6) & (t < 1.6e-6))))
+        assert f["settle_0p5mv_us"] == pytest.approx(0.95, abs=2e-3)
+
+
+def test_function_settle_on_a_slope(tmp_path):
+    # 0.45 mV/us through 1.0 V at 2.75 us: final mean 1.0 V; the cycle from
+    # 1.57 us averages 0.52 mV low, the one from 1.62 us 0.497 mV
+    f = figures(function_settle(tmp_path, lambda t: 0.45e-3 * (t - 2.75e-6) / 1e-6))
+    assert f["final_slope_mv_per_us"] == pytest.approx(0.45, abs=1e-3)
+    assert f["settle_0p5mv_us"] == pytest.approx(0.95, abs=2e-3)
+    f = figures(function_settle(tmp_path, lambda t: -0.45e-3 * (t - 2.75e-6) / 1e-6))
+    assert f["final_slope_mv_per_us"] == pytest.approx(-0.45, abs=1e-3)
+
+
+def test_function_not_settled_fails(tmp_path):
+    failed(function_settle(tmp_path, lambda t: 4e-3 * (t - 2.75e-6) / 1e-6),
+           "not settled", "final slope 4 mV/us")
+
+
+def test_function_needs_run(tmp_path):
+    v = settle_vectors(lambda t: 0 * t)
+    v["v(xdut.run)"] = np.zeros_like(v["time"])
+    put(tmp_path, "function", v)
+    failed(run_post(tmp_path, "function", "--t0", "2e-6", "--t1", "3e-6"), "never rises")
+    del v["v(xdut.run)"]
+    put(tmp_path, "function", v)
+    failed(run_post(tmp_path, "function", "--t0", "2e-6", "--t1", "3e-6"), "v(xdut.run)")
+
+
+# ---- line and span measurements -----------------------------------------------
+def test_line_slope_known_answer_and_sign():
+    x = np.array([0.0, 1.0, 2.0, 4.0])
+    assert wave.line_slope(x, 3 - 0.5 * x) == pytest.approx(-0.5, abs=1e-12)
+    # residuals against x - 1.75: 0.1 / 8.75 more slope
+    assert wave.line_slope(x, 3 + 0.5 * x + np.array([0.1, -0.1, -0.1, 0.1])) == \
+        pytest.approx(0.5 + 0.1 / 8.75, abs=1e-12)
+    with pytest.raises(wave.MeasureError):
+        wave.line_slope([1.0], [2.0])
+    with pytest.raises(wave.MeasureError):
+        wave.line_slope([1.0, 1.0, 1.0], [1.0, 2.0, 3.0])
+
+
+def test_span_slope_ignores_ripple_on_uneven_steps():
+    # steps crowded at the ripple's corners, as the simulator's are at the
+    # edges; a line through the samples themselves is tilted by the ripple
+    coarse = np.linspace(2.5e-6, 3e-6, 1001)
+    dense = np.concatenate([c + np.linspace(0, 1e-9, 50)
+                            for c in np.arange(2.5e-6 + 5e-9, 3e-6, 25e-9)])
+    t = np.unique(np.concatenate([coarse, dense[dense <= 3e-6]]))
+    bounds = wave.period_bounds(t[-1], 0.5e-6, 50e-9)
+    for s in (2e3, -2e3):
+        y = 1.0 + s * (t - 2.5e-6) + ripple(t)
+        assert wave.span_slope(t, y, bounds) == pytest.approx(s, rel=1e-6)
+        assert abs(np.polyfit(t, y, 1)[0] - s) > 100
+
+
+def test_period_bounds_known_and_too_short():
+    b = wave.period_bounds(3e-6, 0.5e-6, 50e-9)
+    assert len(b) == 11 and b[0] == pytest.approx(2.5e-6) and b[-1] == 3e-6
+    assert wave.period_bounds(3e-6, 0.12e-6, 50e-9)[0] == pytest.approx(2.9e-6)
+    with pytest.raises(wave.MeasureError, match="two periods"):
+        wave.period_bounds(3e-6, 0.09e-6, 50e-9)
+
+
+def test_settle_spans_both_orders_and_unsettled():
+    bounds = np.arange(8.0)
+    for a, b in ((2.0, -1.0), (-2.0, 1.0)):
+        means = np.zeros(7)
+        means[1], means[4] = a, b
+        assert wave.settle_spans(bounds, means, 0.0, 0.5) == 5.0
+    assert wave.settle_spans(bounds, np.full(7, 0.4), 0.0, 0.5) == 0.0
+    with pytest.raises(wave.MeasureError, match="not settled"):
+        wave.settle_spans(bounds, np.array([0, 0, 0, 0, 0, 0, 0.6]), 0.0, 0.5)
+    with pytest.raises(wave.MeasureError):
+        wave.settle_spans(bounds, np.zeros(3), 0.0, 0.5)
+
+
+def test_largest_magnitude_both_orders():
+    assert wave.largest_magnitude(np.array([0.3, -1.4, 1.2])) == 1.4
+    assert wave.largest_magnitude(np.array([-0.3, 1.4, -1.2])) == 1.4
+    with pytest.raises(wave.MeasureError):
+        wave.largest_magnitude(np.array([]))
+
+
 # -- every bench refuses a missing, truncated or garbled raw file
 BENCHES = {
-    "function": (["v(xdut.pwm)", "v(out)"], ["--t0", "1e-6", "--t1", "2e-6"]),
+    "function": (["v(xdut.pwm)", "v(out)", "v(clk)", "v(xdut.run)", *QUIET],
+                 ["--t0", "1e-6", "--t1", "2e-6"]),
     "efficiency": (["v(out)", "v(clk)", "v(vin_src)", "i(vvin)", "v(vctl_src)", "i(vvctl)"],
                    ["--t0", "1e-6", "--t1", "2e-6", "--rload", "33.3"]),
     "loadstep": (["v(out)"], ["--t-step", "1e-6"]),
-    "startup": (["v(out)"], ["--t-en", "1e-6", "--target", "1.0"]),
+    "startup": (["v(out)", *QUIET], ["--t-en", "1e-6", "--target", "1.0"]),
 }
 
 

@@ -6,7 +6,9 @@ are in seconds; VCTL is $SIGNOFF_VDD (1.2 V if unset).
   python3 -m yuccameas.post function   --t0 T0 --t1 T1
   python3 -m yuccameas.post efficiency --t0 T0 --t1 T1 [--rload R] [--cout C --lcoil L]
   python3 -m yuccameas.post loadstep   --t-step TS [--band 0.02] [--t-final-window 0.5e-6]
-  python3 -m yuccameas.post startup    --t-en TEN [--band 0.02] [--t-final-window 0.5e-6]
+                                       [--period 50e-9] [--tau 0.7e-6] [--drift 1e-3]
+  python3 -m yuccameas.post startup    --t-en TEN --target V [--band 0.02] [--t-final-window 0.5e-6]
+                                       [--period 50e-9] [--tau 0.7e-6] [--drift 1e-3]
 """
 import argparse
 import math
@@ -19,6 +21,25 @@ from . import raw, wave
 
 # mean output before a load step is taken over this span
 T_BEFORE = 0.5e-6
+# the function deck's settling: cycle means within this band of the final mean
+SETTLE_BAND = 0.5e-3
+T_FINAL = 0.5e-6
+
+# terminal pairs of the lv bridge devices (F4), each read as a magnitude
+BRIDGE_PAIRS = {
+    "mp1_ds": ("v(vin)", "v(xdut.xbridge.pi)"),
+    "mp1_gs": ("v(vin)", "v(xdut.gp)"),
+    "mp1_gd": ("v(xdut.gp)", "v(xdut.xbridge.pi)"),
+    "mp2_ds": ("v(xdut.xbridge.pi)", "v(lx)"),
+    "mp2_gs": ("v(xdut.xbridge.pi)", "v(xdut.vmid)"),
+    "mp2_gd": ("v(xdut.vmid)", "v(lx)"),
+    "mn2_ds": ("v(lx)", "v(xdut.xbridge.ni)"),
+    "mn2_gs": ("v(xdut.vmid)", "v(xdut.xbridge.ni)"),
+    "mn2_gd": ("v(lx)", "v(xdut.vmid)"),
+    "mn1_ds": ("v(xdut.xbridge.ni)", None),
+    "mn1_gs": ("v(xdut.gn)", None),
+    "mn1_gd": ("v(xdut.xbridge.ni)", "v(xdut.gn)"),
+}
 
 
 def _vec(v, name):
@@ -53,12 +74,68 @@ def _final(t, y, width, t_event):
     return wave.average(t, y, t[-1] - width, t[-1])
 
 
+def stress(v):
+    """Over the whole run: the coil's peak current, VIN's extremes at the die and
+    the largest voltage across each terminal pair of the lv bridge devices."""
+    figures = {
+        "coil_peak_ma": 1e3 * wave.largest_magnitude(_vec(v, "i(lcoil)")),
+        "vin_max_v": float(_vec(v, "v(vin)").max()),
+        "vin_min_v": float(_vec(v, "v(vin)").min()),
+    }
+    for name, (plus, minus) in BRIDGE_PAIRS.items():
+        pair = _vec(v, plus) - (0.0 if minus is None else _vec(v, minus))
+        figures[f"{name}_max_v"] = wave.largest_magnitude(pair)
+    figures["stress_max_v"] = max(figures[f"{name}_max_v"] for name in BRIDGE_PAIRS)
+    return figures
+
+
+def _rise(t, v, name, level):
+    e = wave.rising_edges(t, _vec(v, name), level)
+    if len(e) == 0:
+        raise wave.MeasureError(f"{name} never rises through {level:.6g} V")
+    return float(e[0])
+
+
+def _end_slope(t, out, a):
+    """Slope of the final window, V/s; fails when slope * tau exceeds the drift
+    allowed, since the final value would then still be on its way."""
+    bounds = wave.period_bounds(t[-1], a.t_final_window, a.period)
+    slope = wave.span_slope(t, out, bounds)
+    if abs(slope) * a.tau > a.drift:
+        raise wave.MeasureError(
+            f"v(out) still moves at the end of the run: final slope {1e-3 * slope:.4g} mV/us, "
+            f"{1e3 * abs(slope) * a.tau:.3g} mV over tau {1e6 * a.tau:.3g} us against "
+            f"{1e3 * a.drift:.3g} mV: the run is too short to judge its settling")
+    return slope
+
+
 def function(v, a):
     t = _time(v)
-    return {
-        "pwm_per_us": wave.pulses_per_us(t, _vec(v, "v(xdut.pwm)"), _vdd() / 2, a.t0, a.t1),
-        "vout_ripple_mv": 1e3 * wave.peak_to_peak(t, _vec(v, "v(out)"), a.t0, a.t1),
+    out = _vec(v, "v(out)")
+    level = _vdd() / 2
+    figures = {
+        "pwm_per_us": wave.pulses_per_us(t, _vec(v, "v(xdut.pwm)"), level, a.t0, a.t1),
+        "vout_ripple_mv": 1e3 * wave.peak_to_peak(t, out, a.t0, a.t1),
     }
+    # settling after RUN: OUT's mean over each whole clock cycle against the
+    # mean of the final window
+    t_run = _rise(t, v, "v(xdut.run)", level)
+    final = _final(t, out, T_FINAL, t_run)
+    edges = wave.rising_edges(t, _vec(v, "v(clk)"), level)
+    edges = edges[edges >= t_run]
+    last = edges[edges >= t[-1] - T_FINAL]
+    if len(last) < 3:
+        raise wave.MeasureError("fewer than two whole clock cycles in the final window")
+    slope = wave.span_slope(t, out, last)
+    try:
+        t_settle = wave.settle_spans(edges, wave.span_means(t, out, edges), final, SETTLE_BAND)
+    except wave.MeasureError as e:
+        raise wave.MeasureError(f"v(out) against its final mean: {e} "
+                                f"(final slope {1e-3 * slope:.4g} mV/us)") from None
+    figures["settle_0p5mv_us"] = 1e6 * (t_settle - t_run)
+    figures["final_slope_mv_per_us"] = 1e-3 * slope
+    figures.update(stress(v))
+    return figures
 
 
 def efficiency(v, a):
@@ -102,11 +179,13 @@ def loadstep(v, a):
     before = wave.average(t, out, a.t_step - T_BEFORE, a.t_step)
     final = _final(t, out, a.t_final_window, a.t_step)
     _, after = wave.clip(t, out, a.t_step, t[-1])
+    recovery = wave.settle_time(t, out, final, a.band, a.t_step)
     return {
         "undershoot_mv": 1e3 * (before - after.min()),
-        "recovery_us": 1e6 * wave.settle_time(t, out, final, a.band, a.t_step),
+        "recovery_us": 1e6 * recovery,
         "vfinal_v": final,
         "vbefore_v": before,
+        "final_slope_mv_per_us": 1e-3 * _end_slope(t, out, a),
     }
 
 
@@ -125,11 +204,15 @@ def startup(v, a):
         raise wave.MeasureError(
             f"the output did not reach regulation: {final:.6g} V at the end against "
             f"{a.target:.6g} +/- {a.target_tol:.6g} V")
-    return {
-        "settle_us": 1e6 * wave.settle_time(t, out, final, a.band, a.t_en),
+    settle = wave.settle_time(t, out, final, a.band, a.t_en)
+    figures = {
+        "settle_us": 1e6 * settle,
         "peak_v": float(after.max()),
         "vfinal_v": final,
+        "final_slope_mv_per_us": 1e-3 * _end_slope(t, out, a),
     }
+    figures.update(stress(v))
+    return figures
 
 
 def _number(text):
@@ -170,6 +253,13 @@ def _parser():
                        help="settled within final +/- band, V (default 0.02)")
         b.add_argument("--t-final-window", type=_positive, default=0.5e-6,
                        help="final value: mean over the last span of the data, s (default 0.5e-6)")
+        b.add_argument("--period", type=_positive, default=50e-9,
+                       help="clock period: the final slope is taken through means over "
+                            "whole periods, s (default 50e-9)")
+        b.add_argument("--tau", type=_positive, default=0.7e-6,
+                       help="the loop's slowest time constant, s (default 0.7e-6)")
+        b.add_argument("--drift", type=_positive, default=1e-3,
+                       help="largest final slope times tau, V (default 1e-3)")
     b.add_argument("--target", type=_positive, required=True,
                    help="the regulated output, V: the final value must lie near it")
     b.add_argument("--target-tol", type=_positive, default=0.05,

@@ -111,3 +111,61 @@ def worst(values, sense):
     pick = min if sense == "min" else max
     corner = pick(values, key=lambda c: values[c])
     return corner, values[corner]
+
+
+def span_means(t, y, bounds):
+    """Time average of y over each span between consecutive times of bounds."""
+    b = np.asarray(bounds, dtype=float)
+    if len(b) < 2 or np.any(np.diff(b) <= 0):
+        raise MeasureError("spans need at least two increasing bounds")
+    return np.array([average(t, y, b0, b1) for b0, b1 in zip(b[:-1], b[1:])])
+
+
+def period_bounds(t_end, width, period):
+    """Bounds of the whole periods that fit in the last `width` before t_end."""
+    n = int(np.floor(width / period + 1e-9))
+    if n < 2:
+        raise MeasureError(f"a window of {width} s holds fewer than two periods of {period} s")
+    return t_end - period * np.arange(n, -1, -1)
+
+
+def line_slope(x, y):
+    """Slope of the least-squares line through the points (x, y)."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) != len(y) or len(x) < 2:
+        raise MeasureError(f"a line needs at least two points, not {len(x)}")
+    dx = x - x.mean()
+    spread = float(np.sum(dx * dx))
+    if spread <= 0:
+        raise MeasureError("the points of the line share one abscissa")
+    return float(np.sum(dx * (y - y.mean())) / spread)
+
+
+def span_slope(t, y, bounds):
+    """Slope of the least-squares line through y's means over the spans
+    between bounds, each placed at its middle. Over whole switching cycles the
+    means carry no ripple; a line through the samples themselves is tilted by
+    it (8 mV p-p over ten cycles: up to 1.5 mV/us, the size of what it judges)."""
+    b = np.asarray(bounds, dtype=float)
+    return line_slope((b[:-1] + b[1:]) / 2, span_means(t, y, b))
+
+
+def settle_spans(bounds, means, final, band):
+    """Start of the first span from which every span's mean stays within
+    final +/- band. Fails if the last span's mean is outside the band."""
+    inside = np.abs(np.asarray(means) - final) <= band
+    if len(inside) == 0 or len(bounds) != len(inside) + 1:
+        raise MeasureError("one mean is needed for each span")
+    if not inside[-1]:
+        raise MeasureError(f"the last span's mean {means[-1]:.6g} is outside "
+                           f"{final:.6g} +/- {band}: not settled by the end of the data")
+    outside = np.nonzero(~inside)[0]
+    return float(bounds[outside[-1] + 1 if len(outside) else 0])
+
+
+def largest_magnitude(y):
+    """Largest |y| over all samples."""
+    if len(y) == 0:
+        raise MeasureError("no samples")
+    return float(np.max(np.abs(y)))

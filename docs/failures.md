@@ -255,3 +255,29 @@
   0.87 us (27 C); 85 C ran (90.67 %). Not mended yet: a rerun of the 27 C
   deck with trap at 1e-4 and 50 ps (the regulation bench's fallback) was
   started by hand and stopped for time; listed under the efficiency row.
+- Final slope of a switching output (design review P5): a least-squares
+  line through OUT's samples over the last 0.5 us is tilted by the ripple,
+  up to 1.5 mV/us for 8 mV p-p over ten cycles, which is the size of the
+  bound it judges (1 mV over 0.7 us). Fix: the post scripts fit the line
+  through OUT's means over whole clock periods (tests in
+  tests/test_measure.py).
+- Function deck's settling after RUN, tt (`signoff sim
+  signoff/yuccabuck.toml function --corner tt` on 1f7b59e's circuit,
+  extracted bridge): OUT's cycle means sit 17.5 mV above the final mean
+  (1.0028 V) at 1.3 us, 2.8 mV at 2.3 us and 0.9 mV below it in the last
+  cycle; final slope -4.87 mV/us. OUT has not settled to 0.5 mV by 3 us,
+  so the post script exits non-zero and the run gives function_tt and
+  function no value. Cause: HOLD rewrites the loop's slow states during the
+  start proof (design review P3). Not mended here: the quiet start of P3
+  and P4.
+- Dead times at the replica thresholds (design review R6), same run: the
+  replicas read 0.373 V (N) and 0.412 V (P), and the dead times are 0.176
+  ns (GN off to GP on) and 0.511 ns (GP off to GN on), against 0.223 and
+  0.557 ns at the former 0.5 V thresholds: both outside 0.2-0.5 ns at tt.
+- Bridge voltages over the whole run (F4), same run: MP2 reads 2.06 V drain
+  to source at 0.83 us (LX at -0.39 V) and 1.73 V gate to drain at 0.81 us,
+  where LX falls to -0.65 V and NI follows it, so MN2 sees 1.72 V gate to
+  source; the last microsecond alone reads 1.88 V. A 2 us copy of the
+  start-up deck at tt (same circuit) reads a coil peak of 291 mA at 1.0 us,
+  VIN from 1.91 to 2.54 V, MP2 2.37 V drain to source and MN2 1.92 V gate
+  to source: the current kick at RUN (design review R4). Not mended here.
