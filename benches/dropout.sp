@@ -38,8 +38,9 @@ xmid   vin vmid vinok vctl 0 midrail
 xbias  en ib_ota ib_cmp ib_ramp bok vctl 0 bias
 xramp  clk ib_ramp ramp rst clkok vctl 0 ramp
 xnet   fb fbn vc 0 type3
-xota   vref fbn vc ib_ota hold vctl vin 0 ota
-xcmp   ramp vc trip ib_cmp vctl 0 pwm_comp
+xss    vref fb ref hold en ib_ota vctl 0 softstart
+xota   ref fbn vc ib_ota hold vctl vin 0 ota
+xcmp   ramp vc trip ib_cmp hold vctl 0 pwm_comp
 xctrl  clk en rst trip bok clkok vinok pwm run hold vctl 0 yuccabuck_ctrl
 cpwm   pwm 0 2f
 .ic v(vmid)={vin/2}

@@ -30,7 +30,7 @@ xbias  en ib_ota ib_cmp ib_ramp bok vctl 0 bias
 xramp  clk ib_ramp ramp rst clkok vctl 0 ramp
 xnet   out fbn vc 0 type3
 xota   vref fbn eo ib_ota hold vctl vin 0 ota
-xcmp   ramp vc trip ib_cmp vctl 0 pwm_comp
+xcmp   ramp vc trip ib_cmp hold vctl 0 pwm_comp
 
 * ---- probe at the ota output: series voltage vx, shunt current iz ------------
 vx     vc eo dc 0 ac 1

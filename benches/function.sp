@@ -1,10 +1,11 @@
 * function: the whole converter on transistors at 30 mA, VREF 0.5 V.
 * Every slow state starts at its operating point (design review L2): OUT on
-* the capacitor (ESR node at 0 V), VC at the HOLD level where the start
-* sequence holds it, the Type-III capacitors at their DC voltages, VMID at
-* VIN/2. No latch or logic node is set: EN rises at 5 ns, the controller is
-* reset by BOK and runs its start proof (about 0.6 us), so OUT starts 35 mV
-* above 1.0 V to land near 1.0 V when RUN rises (30 mA from 470 nF for 0.55 us).
+* the capacitor (ESR node at 0 V), VC and the soft start's held copy of it
+* (VCS) at the corner's 30 mA operating point, the Type-III capacitors at
+* their DC voltages, the soft-start capacitor at FBN, VMID at VIN/2. No latch
+* or logic node is set: EN rises at once, the controller is reset by BOK and
+* runs its start proof (about 0.67 us) while the ota follows VCS; the load
+* comes on with RUN.
 * Figures: mean output over the last 0.5 us (function.vout_v); the deck prints
 * the design review's unlocked figures: both dead times at the bridge gates
 * against replica thresholds, which it prints too (F3, R6), VMID mean and
@@ -22,11 +23,16 @@
 vvin   vin_src 0 {vin}
 rvin   vin_src vin_l 0.1
 lvin   vin_l vin 0.5n
+* the package inductance with its losses: damps the 400 MHz ring with the
+* die decoupling, and keeps Newton from failing at its edges
+rlvin  vin_l vin 1
 vvctl  vctl_src 0 {vdd}
 rvctl  vctl_src vctl 1
 vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
 rclk   clk_src clk 50
-ven    en_src 0 pulse(0 {vdd} 5n 1n 1n 1 2)
+* EN low would preset VCS to the ramp's valley (a disabled converter's
+* state): it rises at once so that VCS keeps its operating point
+ven    en_src 0 pulse(0 {vdd} 0 1n 1n 1 2)
 ren    en_src en 50
 vvref  vref_src 0 0.5
 rvref  vref_src vref 1k
@@ -40,7 +46,10 @@ rdcr   lxr out 0.3
 rq     lx lxr 2.5k
 cout   out outc 470n
 resr   outc 0 10m
-rload  out 0 33.3
+* the load comes on with RUN: the proof then leaves OUT and the network's
+* charges where the .ic put them (a sagging OUT drags FBN through C3 and
+* rewrites the integrator's charge)
+bload  out 0 i = v(out)/33.3*0.5*(1 + tanh((v(xdut.run) - {vdd/2})/0.03))
 
 * threshold replicas for the dead times, as in benches/path.sp: one bridge
 * finger, 10u/0.13u, diode-connected at 0.1 uA*W/L, no mismatch draw, on a
@@ -52,8 +61,12 @@ xrp    vthp vthp rep rep sg13_lv_pmos w=10u l=0.13u ng=1 m=1 mm_ok=0
 irp    vthp 0 7.7u
 
 * slow states only (no latch or logic node)
-.ic v(out)=1.035 v(outc)=0 v(xdut.vc)={7*vdd/12} v(xdut.fbn)=0.5
-+ v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.vmid)={vin/2}
+* VC at 30 mA: tt and ss_cold (VCTL 1.1 V) from function runs, ff_hot
+* (1.3 V) from the loop bench less the 20 mV the tt run showed
+.param vcop={vdd < 1.15 ? 0.630 : (vdd > 1.25 ? 0.740 : 0.683)}
+.ic v(out)=1.0 v(outc)=0 v(xdut.vc)={vcop} v(xdut.xss.vcs)={vcop} v(xdut.fbn)=0.5
++ v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.0 v(xdut.xss.ss)=0.5 v(xdut.xss.sf)=0.5
++ v(xdut.vmid)={vin/2}
 * step at most 0.1 ns, method gear at reltol 1e-3 ([spice] options): with
 * longer steps Newton fails at the logic edges (timestep too small, design
 * review L8; docs/failures.md); against 50 ps, trap and 1e-4 the function
@@ -61,12 +74,14 @@ irp    vthp 0 7.7u
 .tran 0.1n 3u 0 0.1n
 .control
 set num_threads=1
-save v(out) v(clk) v(xdut.pwm) v(xdut.vmid) v(xdut.run) v(xdut.vc) v(lx) v(xdut.vinok)
+save v(out) v(clk) v(xdut.pwm) v(xdut.vmid) v(xdut.run) v(xdut.vc) v(lx) v(xdut.vinok) v(xdut.ref)
 + v(xdut.gp) v(xdut.gn) v(xdut.gpi) v(xdut.gni) v(vin) v(xdut.xbridge.pi) v(xdut.xbridge.ni)
 + i(vvin) i(vvctl) i(lcoil) v(vin_src) v(vctl_src) v(lxr) v(outc) v(vthn) v(vthp)
 run
 let th_run = vdd_c/2
 meas tran vout_v avg v(out) from=2.5u to=3u
+* VC's mean in the window: the operating point the deck's .ic aims at
+meas tran vc_v avg v(xdut.vc) from=2.5u to=3u
 meas tran vmid_mean_v avg v(xdut.vmid) from=2.5u to=3u
 meas tran vmid_pp pp v(xdut.vmid) from=2.5u to=3u
 let vmid_ripple_mv = vmid_pp*1000

@@ -6,6 +6,9 @@
 vvin   vin_src 0 {vin}
 rvin   vin_src vin_l 0.1
 lvin   vin_l vin 0.5n
+* the package inductance with its losses: damps the 400 MHz ring with the
+* die decoupling, and keeps Newton from failing at its edges
+rlvin  vin_l vin 1
 vvctl  vctl_src 0 {vdd}
 rvctl  vctl_src vctl 1
 vclk   clk_src 0 0

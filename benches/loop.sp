@@ -36,7 +36,7 @@ xbias  en ib_ota ib_cmp ib_ramp bok vctl 0 bias
 xramp  clk ib_ramp ramp rst clkok vctl 0 ramp
 xnet   out fbn vc 0 type3
 xota   vref fbn vc ib_ota hold vctl vin 0 ota
-xcmp   ramp vc trip ib_cmp vctl 0 pwm_comp
+xcmp   ramp vc trip ib_cmp hold vctl 0 pwm_comp
 
 * ---- loop break: DC closed through lb, AC injected through cb ------------------
 lb     vc vcm 1G

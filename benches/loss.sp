@@ -20,12 +20,16 @@
 vvin   vin_src 0 {vin}
 rvin   vin_src vin_l 0.1
 lvin   vin_l vin 0.5n
+* the package inductance with its losses: damps the 400 MHz ring with the
+* die decoupling, and keeps Newton from failing at its edges
+rlvin  vin_l vin 1
 vvss   vss 0 0
 vvctl  vctl_src 0 {vdd}
 rvctl  vctl_src vctl 1
 vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
 rclk   clk_src clk 50
-ven    en_src 0 pulse(0 {vdd} 5n 1n 1n 1 2)
+* EN rises at once: while it is low the soft start presets its held VC
+ven    en_src 0 pulse(0 {vdd} 0 1n 1n 1 2)
 ren    en_src en 50
 vvref  vref_src 0 0.5
 rvref  vref_src vref 1k
@@ -46,8 +50,10 @@ rload  fb 0 33.3
 + i(xdrvp,4) i(xlshn,4) i(xlshn,6) i(xnoln,5) i(xdrvn,3) i(xbridge,1)
 + i(xbridge,2)
 
-.ic v(fb)=1.035 v(outc)=0 v(vc)={7*vdd/12} v(fbn)=0.5
-+ v(xnet.n2)=0.5 v(xnet.n3)=1.035 v(vmid)={vin/2}
+.param vcop={vdd < 1.15 ? 0.630 : (vdd > 1.25 ? 0.740 : 0.683)}
+.ic v(fb)=1.043 v(outc)=0 v(vc)={vcop} v(xss.vcs)={vcop} v(fbn)=0.5
++ v(xnet.n2)=0.5 v(xnet.n3)=1.043 v(xss.ss)=0.5 v(xss.sf)=0.5
++ v(vmid)={vin/2}
 * The probes' 0 V sources stop gear at reltol 1e-3 with a 0.1 ns step
 * (timestep too small at 1.25 us, tt): this deck keeps the settings the
 * function deck had before review L3, trap at 1e-4 with 50 ps steps, which

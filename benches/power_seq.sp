@@ -45,6 +45,9 @@
 vvin   vin_src 0 dc {pcase == 2 ? 0 : vin} pwl(0 0 {tvin} 0 {tvin+10n} {vin})
 rvin   vin_src vin_l 0.1
 lvin   vin_l vin 0.5n
+* the package inductance with its losses: damps the 400 MHz ring with the
+* die decoupling, and keeps Newton from failing at its edges
+rlvin  vin_l vin 1
 vvctl  vctl_src 0 dc {pcase == 1 || pcase == 5 ? 0 : vdd} pwl(0 0 {tvctl} 0 {tvctl+10n} {vdd})
 rvctl  vctl_src vctl 1
 * CLK and EN from the SoC: low, except case 5 (from ten: EN high, CLK running)

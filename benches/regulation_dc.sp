@@ -26,7 +26,7 @@ xbias  en ib_ota ib_cmp ib_ramp bok vctl 0 bias
 xramp  clk ib_ramp ramp rst clkok vctl 0 ramp
 xnet   out fbn vc 0 type3
 xota   vref fbn vc ib_ota hold vctl vin 0 ota
-xcmp   ramp vc trip ib_cmp vctl 0 pwm_comp
+xcmp   ramp vc trip ib_cmp hold vctl 0 pwm_comp
 blx    lxa 0 v = {vin} * min(max((v(vc) - {valley}) / {vm}, 0), 0.9)
 lcoil  lxa lxr 1u
 rdcr   lxr out 0.3

@@ -17,6 +17,9 @@
 vvin   vin_src 0 {vin}
 rvin   vin_src vin_l 0.1
 lvin   vin_l vin 0.5n
+* the package inductance with its losses: damps the 400 MHz ring with the
+* die decoupling, and keeps Newton from failing at its edges
+rlvin  vin_l vin 1
 vvctl  vctl_src 0 {vdd}
 rvctl  vctl_src vctl 1
 vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
@@ -33,8 +36,10 @@ cout   out outc 470n
 resr   outc 0 10m
 rload  out 0 33.3
 * slow states at their operating point, as the function deck
-.ic v(out)=1.035 v(outc)=0 v(xdut.vc)={7*vdd/12} v(xdut.fbn)=0.5
-+ v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.vmid)={vin/2}
+.param vcop={vdd < 1.15 ? 0.630 : (vdd > 1.25 ? 0.740 : 0.683)}
+.ic v(out)=1.035 v(outc)=0 v(xdut.vc)={vcop} v(xdut.xss.vcs)={vcop} v(xdut.fbn)=0.5
++ v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.xss.ss)=0.5 v(xdut.xss.sf)=0.5
++ v(xdut.vmid)={vin/2}
 * the case under test: "on" is A low, B high in lsh_up and Q high in nol
 .ic v(xdut.xlshp.a)={vin-hs*vin/2} v(xdut.xlshp.b)={vin/2+hs*vin/2}
 + v(xdut.xnolp.q)={vin/2+hs*vin/2} v(xdut.xnolp.qb)={vin-hs*vin/2}

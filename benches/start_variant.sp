@@ -1,14 +1,16 @@
 * start_variant: the start proof of design review F7 and case C2, on the
-* control blocks alone (bias, ramp, ota, type3, pwm_comp, controller, mid rail
-* for VINOK), from all off. The switching path and the bridge are left out: no
-* stack is commanded before RUN, and OUT is held at 0 V as after a long
-* disable (FB at 0 V), so VC sits where HOLD pins it and TRIP must toggle
-* against the ramp through the whole proof. Run with mismatch samples (row
-* start_variant): the comparator's and the amplifier's offsets and the HOLD
-* level's error all move VC against the ramp's valley.
+* control blocks alone (bias, ramp, soft start, ota, type3, pwm_comp,
+* controller, mid rail for VINOK), from all off. The switching path and the
+* bridge are left out: no stack is commanded before RUN, and OUT is held at
+* 0 V as after a long disable (FB at 0 V). During HOLD the comparator sees
+* 7/12 VCTL in place of VC, and TRIP must toggle against the ramp through the
+* whole proof. Run with mismatch samples (row start_variant): the
+* comparator's offset and the HOLD level's error move against the ramp's
+* valley.
 * Figures: the time from EN to RUN (start_variant.run_us), how long before RUN the
 * eighth TRIP rise came (start_variant.trip8_before_run_ns), RUN at the end (start_variant.run_end_v: no latch-off), and VC's margin
-* above the ramp's valley while HOLD pins it (start_variant.hold_margin_mv).
+* above the ramp's valley at the comparator's input during HOLD
+* (start_variant.hold_margin_mv).
 * The run starts from the operating point with both supplies up and EN low
 * (as after a long disable), VMID included: an .ic holding VMID at VIN/2
 * during that operating point kept it from converging in one mismatch sample
@@ -40,8 +42,9 @@ xmid   vin vmid vinok vctl 0 midrail
 xbias  en ib_ota ib_cmp ib_ramp bok vctl 0 bias
 xramp  clk ib_ramp ramp rst clkok vctl 0 ramp
 xnet   fb fbn vc 0 type3
-xota   vref fbn vc ib_ota hold vctl vin 0 ota
-xcmp   ramp vc trip ib_cmp vctl 0 pwm_comp
+xss    vref fb ref hold en ib_ota vctl 0 softstart
+xota   ref fbn vc ib_ota hold vctl vin 0 ota
+xcmp   ramp vc trip ib_cmp hold vctl 0 pwm_comp
 xctrl  clk en rst trip bok clkok vinok pwm run hold vctl 0 yuccabuck_ctrl
 * the deadtime cell's PWM input (a minimum gate)
 cpwm   pwm 0 2f
@@ -50,7 +53,7 @@ cpwm   pwm 0 2f
 .tran 0.1n 1.2u 0 0.1n
 .control
 set num_threads=1
-save v(run) v(trip) v(vc) v(ramp) v(hold) v(en)
+save v(run) v(trip) v(vc) v(ramp) v(hold) v(en) v(xcmp.inm)
 run
 let th = vdd_c/2
 meas tran t_en when v(en)=$&th rise=1
@@ -62,9 +65,10 @@ meas tran t_trip8 when v(trip)=$&th rise=8 from=$&t_en
 let trip8_before_run_ns = (t_run - t_trip8)*1e9
 echo "trip8_before_run_ns = $&trip8_before_run_ns"
 meas tran run_end_v find v(run) at=1.19u
-* HOLD's level against the ramp's valley over the last 4 cycles before RUN
+* HOLD's level at the comparator against the ramp's valley, last 4 cycles
+* before RUN
 let t_a = t_run - 200n
-meas tran vc_hold avg v(vc) from=$&t_a to=$&t_run
+meas tran vc_hold avg v(xcmp.inm) from=$&t_a to=$&t_run
 meas tran ramp_valley min v(ramp) from=$&t_a to=$&t_run
 let hold_margin_mv = (vc_hold - ramp_valley)*1000
 echo "hold_margin_mv = $&hold_margin_mv"

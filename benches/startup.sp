@@ -17,6 +17,9 @@
 vvin   vin_src 0 {vin}
 rvin   vin_src vin_l 0.1
 lvin   vin_l vin 0.5n
+* the package inductance with its losses: damps the 400 MHz ring with the
+* die decoupling, and keeps Newton from failing at its edges
+rlvin  vin_l vin 1
 vvctl  vctl_src 0 {vdd}
 rvctl  vctl_src vctl 1
 vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
@@ -43,10 +46,10 @@ rload  out 0 33.3
 .control
 set num_threads=1
 * VINOK and RUN beside OUT: a stop (VINOK or CLKOK dropout, latched off) shows in them
-save v(out) v(xdut.vinok) v(xdut.run) i(lcoil) v(vin) v(lx) v(xdut.gp) v(xdut.gn)
+save v(out) v(xdut.ref) v(xdut.vc) v(xdut.vinok) v(xdut.run) i(lcoil) v(vin) v(lx) v(xdut.gp) v(xdut.gn)
 + v(xdut.vmid) v(xdut.xbridge.pi) v(xdut.xbridge.ni)
 run
-write startup.raw v(out) v(xdut.vinok) v(xdut.run) i(lcoil) v(vin) v(lx) v(xdut.gp) v(xdut.gn)
+write startup.raw v(out) v(xdut.ref) v(xdut.vc) v(xdut.vinok) v(xdut.run) i(lcoil) v(vin) v(lx) v(xdut.gp) v(xdut.gn)
 + v(xdut.vmid) v(xdut.xbridge.pi) v(xdut.xbridge.ni)
 .endc
 .end

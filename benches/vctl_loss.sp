@@ -28,6 +28,9 @@
 vvin   vin_src 0 {vin}
 rvin   vin_src vin_l 0.1
 lvin   vin_l vin 0.5n
+* the package inductance with its losses: damps the 400 MHz ring with the
+* die decoupling, and keeps Newton from failing at its edges
+rlvin  vin_l vin 1
 vvctl  vctl_src 0 pwl(0 {vdd} {tloss} {vdd} {tloss+1n} 0)
 rvctl  vctl_src vctl 1
 * SoC signals, each scaled by VCTL's source (they lose their supply with it)
@@ -52,8 +55,10 @@ resr   outc 0 10m
 rload  out 0 33.3
 
 * slow states only (no latch or logic node), as the function deck
-.ic v(out)=1.035 v(outc)=0 v(xdut.vc)={7*vdd/12} v(xdut.fbn)=0.5
-+ v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.vmid)={vin/2}
+.param vcop={vdd < 1.15 ? 0.630 : (vdd > 1.25 ? 0.740 : 0.683)}
+.ic v(out)=1.035 v(outc)=0 v(xdut.vc)={vcop} v(xdut.xss.vcs)={vcop} v(xdut.fbn)=0.5
++ v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.xss.ss)=0.5 v(xdut.xss.sf)=0.5
++ v(xdut.vmid)={vin/2}
 * step at most 0.1 ns, as the function deck (design review L8, L3)
 .tran 0.1n {tloss+0.26u} 0 0.1n
 .control

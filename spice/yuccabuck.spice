@@ -18,10 +18,15 @@ xmid     VIN VMID VINOK VCTL VSS midrail
 xbias    EN IB_OTA IB_CMP IB_RAMP BOK VCTL VSS bias
 xramp    CLK IB_RAMP RAMP RST CLKOK VCTL VSS ramp
 xnet     FB FBN VC VSS type3
-* the ota compares VREF (non-inverting) with FBN (inverting): FB up -> VC down
-xota     VREF FBN VC IB_OTA HOLD VCTL VIN VSS ota
-* TRIP high while the ramp is above VC: higher VC -> later TRIP -> more duty
-xcmp     RAMP VC TRIP IB_CMP VCTL VSS pwm_comp
+* the soft start makes the ota's reference REF: the held VC during the start
+* proof (the ota follows it, so VC and the network keep their state), then
+* VREF less the gap to the output's level at RUN, until that gap has closed
+xss      VREF FB REF HOLD EN IB_OTA VCTL VSS softstart
+* the ota compares REF (non-inverting) with FBN (inverting): FB up -> VC down
+xota     REF FBN VC IB_OTA HOLD VCTL VIN VSS ota
+* TRIP high while the ramp is above VC: higher VC -> later TRIP -> more duty;
+* during HOLD the comparator sees 7/12 VCTL, mid-ramp, in place of VC
+xcmp     RAMP VC TRIP IB_CMP HOLD VCTL VSS pwm_comp
 
 * ---- controller: synthesised sg13g2 cells on VCTL ---------------------------
 * port order as written by flow/v2spice.py from the synthesised netlist

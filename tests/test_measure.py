@@ -724,9 +724,13 @@ def test_function_settle_on_a_slope(tmp_path):
     assert f["final_slope_mv_per_us"] == pytest.approx(-0.45, abs=1e-3)
 
 
-def test_function_not_settled_fails(tmp_path):
-    failed(function_settle(tmp_path, lambda t: 4e-3 * (t - 2.75e-6) / 1e-6),
-           "not settled", "final slope 4 mV/us")
+def test_function_not_settled_prints_no_time(tmp_path):
+    r = function_settle(tmp_path, lambda t: 4e-3 * (t - 2.75e-6) / 1e-6)
+    assert r.returncode == 0, r.stdout + r.stderr
+    assert "not settled" in r.stderr
+    f = figures(r)
+    assert "settle_0p5mv_us" not in f
+    assert f["final_slope_mv_per_us"] == pytest.approx(4.0, abs=1e-3)
 
 
 def test_function_needs_run(tmp_path):

@@ -13,11 +13,11 @@ C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VCTL}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VIN}
 C {devices/iopin.sym} -400 280 0 0 {name=p8 lab=VSS}
 T {ota: two-stage Miller OTA, PMOS input pair with an hv PMOS tail from VIN (about 1 V of headroom at VIN 2.0 V, VREF 0.5 V), NMOS mirror load, NMOS common-source second stage.} -420 360 0 0 0.3 0.3 {}
-T {Currents from the 5 uA sunk at IB: IB diode 5 (VCTL), turnaround 5 (VCTL), hv leg 5 (VIN), tail 40 (VIN), second stage 90 (VCTL), divider 1 (VCTL): about 146 uA.} -420 390 0 0 0.3 0.3 {}
+T {Currents from the 5 uA sunk at IB: IB diode 5 (VCTL), turnaround 5 (VCTL), hv leg 5 (VIN), tail 40 (VIN), second stage 90 (VCTL), about 145 uA.} -420 390 0 0 0.3 0.3 {}
 T {Polarity: INP on the output side of the mirror (non-inverting), INN on the diode side. OUT rises with INP.} -420 420 0 0 0.3 0.3 {}
-T {HOLD high: switches reconfigure the amplifier as a follower of REFH = 7/12 VCTL (rhigh divider, tracks the ramp: valley 5/12 VCTL, mid-ramp): GP <- REFH, GN <- OUT. HOLD low: GP <- INP, GN <- INN.} -420 450 0 0 0.3 0.3 {}
-T {The follower keeps the second stage and Miller cap biased during HOLD, so the release is a smooth handover with no slewing.} -420 480 0 0 0.3 0.3 {}
 T {Offset (1 sigma): pair W*L = 15 um2 -> 0.57 mV; mirror W*L = 24 um2 -> 0.8 mV x gm_n/gm_p (about 0.5) -> 0.4 mV; total about 0.7 mV.} -420 510 0 0 0.3 0.3 {}
+T {HOLD high: INN is switched to OUT, so the amplifier follows INP (the held VC from the soft start); HOLD low: INN is the network's summing node. INP is never switched.} -420 450 0 0 0.3 0.3 {}
+T {The follower keeps the second stage and Miller cap biased during HOLD, so the release is a smooth handover with no slewing.} -420 480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB0
 l=1u
 w=2u
@@ -162,8 +162,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 780 300 740 300 {lab=GP}
-C {devices/lab_pin.sym} 740 300 0 0 {name=l_MPBB_780_300 lab=GP}
+N 780 300 740 300 {lab=INP}
+C {devices/lab_pin.sym} 740 300 0 0 {name=l_MPBB_780_300 lab=INP}
 N 820 330 820 360 {lab=O1}
 C {devices/lab_pin.sym} 820 360 2 0 {name=l_MPBB_820_330 lab=O1}
 N 820 270 820 240 {lab=CS}
@@ -230,8 +230,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N -20 600 -60 600 {lab=IB}
-C {devices/lab_pin.sym} -60 600 0 0 {name=l_MPL_-20_600 lab=IB}
+N -20 600 -60 600 {lab=IBL}
+C {devices/lab_pin.sym} -60 600 0 0 {name=l_MPL_-20_600 lab=IBL}
 N 20 630 20 660 {lab=OUT}
 C {devices/lab_pin.sym} 20 660 2 0 {name=l_MPL_20_630 lab=OUT}
 N 20 570 20 540 {lab=VCTL}
@@ -265,74 +265,6 @@ C {devices/lab_pin.sym} 800 540 2 0 {name=l_RZ_800_570 lab=ZC}
 N 800 630 800 660 {lab=OUT}
 C {devices/lab_pin.sym} 800 660 2 0 {name=l_RZ_800_630 lab=OUT}
 T {Rz about 1 kohm rsil: moves the right-half-plane zero to the left half plane} 740 695 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MNT1
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 1180 600 1140 600 {lab=HOLDB}
-C {devices/lab_pin.sym} 1140 600 0 0 {name=l_MNT1_1180_600 lab=HOLDB}
-N 1220 570 1220 540 {lab=GP}
-C {devices/lab_pin.sym} 1220 540 2 0 {name=l_MNT1_1220_570 lab=GP}
-N 1220 630 1220 660 {lab=INP}
-C {devices/lab_pin.sym} 1220 660 2 0 {name=l_MNT1_1220_630 lab=INP}
-N 1220 600 1260 600 {lab=VSS}
-C {devices/lab_pin.sym} 1260 600 2 0 {name=l_MNT1_1220_600 lab=VSS}
-T {input switch INP -> GP (on with HOLD low), small for low charge injection} 1140 695 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MPT1
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 1580 600 1540 600 {lab=HOLD}
-C {devices/lab_pin.sym} 1540 600 0 0 {name=l_MPT1_1580_600 lab=HOLD}
-N 1620 630 1620 660 {lab=GP}
-C {devices/lab_pin.sym} 1620 660 2 0 {name=l_MPT1_1620_630 lab=GP}
-N 1620 570 1620 540 {lab=INP}
-C {devices/lab_pin.sym} 1620 540 2 0 {name=l_MPT1_1620_570 lab=INP}
-N 1620 600 1660 600 {lab=VCTL}
-C {devices/lab_pin.sym} 1660 600 2 0 {name=l_MPT1_1620_600 lab=VCTL}
-T {input switch INP -> GP, PMOS half} 1540 695 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MNT2
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 1980 600 1940 600 {lab=HOLD}
-C {devices/lab_pin.sym} 1940 600 0 0 {name=l_MNT2_1980_600 lab=HOLD}
-N 2020 570 2020 540 {lab=GP}
-C {devices/lab_pin.sym} 2020 540 2 0 {name=l_MNT2_2020_570 lab=GP}
-N 2020 630 2020 660 {lab=REFH}
-C {devices/lab_pin.sym} 2020 660 2 0 {name=l_MNT2_2020_630 lab=REFH}
-N 2020 600 2060 600 {lab=VSS}
-C {devices/lab_pin.sym} 2060 600 2 0 {name=l_MNT2_2020_600 lab=VSS}
-T {HOLD: REFH -> GP} 1940 695 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MPT2
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N -20 900 -60 900 {lab=HOLDB}
-C {devices/lab_pin.sym} -60 900 0 0 {name=l_MPT2_-20_900 lab=HOLDB}
-N 20 930 20 960 {lab=GP}
-C {devices/lab_pin.sym} 20 960 2 0 {name=l_MPT2_20_930 lab=GP}
-N 20 870 20 840 {lab=REFH}
-C {devices/lab_pin.sym} 20 840 2 0 {name=l_MPT2_20_870 lab=REFH}
-N 20 900 60 900 {lab=VCTL}
-C {devices/lab_pin.sym} 60 900 2 0 {name=l_MPT2_20_900 lab=VCTL}
-T {HOLD: REFH -> GP, PMOS half} -60 995 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MNT3
 l=0.13u
 w=1u
@@ -435,31 +367,126 @@ C {devices/lab_pin.sym} 20 1260 2 0 {name=l_MNI_20_1230 lab=VSS}
 N 20 1200 60 1200 {lab=VSS}
 C {devices/lab_pin.sym} 60 1200 2 0 {name=l_MNI_20_1200 lab=VSS}
 T {HOLD inverter} -60 1295 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=RDT
+C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=RL
 w=0.5e-6
-l=169e-6
+l=147e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-N 400 1170 400 1140 {lab=VCTL}
-C {devices/lab_pin.sym} 400 1140 2 0 {name=l_RDT_400_1170 lab=VCTL}
-N 400 1230 400 1260 {lab=REFH}
-C {devices/lab_pin.sym} 400 1260 2 0 {name=l_RDT_400_1230 lab=REFH}
-T {600 kohm rhigh, equal to RDB: REFH = VCTL/2, 1 uA} 340 1295 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 1200 0 0 {name=RDB
-w=0.5e-6
-l=237e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
+N 400 1170 400 1140 {lab=IB}
+C {devices/lab_pin.sym} 400 1140 2 0 {name=l_RL_400_1170 lab=IB}
+N 400 1230 400 1260 {lab=IBL}
+C {devices/lab_pin.sym} 400 1260 2 0 {name=l_RL_400_1230 lab=IBL}
+T {400 kohm into MPL's gate (about 0.25 pF): the load current comes up after the input stage at power-up, so VC is not kicked} 340 1295 0 0 0.2 0.2 {}
+
+C {devices/capa.sym} 0 1500 0 0 {name=Cw_CS
+value=2.5f
 m=1
 }
-N 800 1170 800 1140 {lab=REFH}
-C {devices/lab_pin.sym} 800 1140 2 0 {name=l_RDB_800_1170 lab=REFH}
-N 800 1230 800 1260 {lab=VSS}
-C {devices/lab_pin.sym} 800 1260 2 0 {name=l_RDB_800_1230 lab=VSS}
-T {rhigh 237u, same width as RDT: the ratio tracks} 740 1295 0 0 0.2 0.2 {}
+N 0 1470 0 1440 {lab=CS}
+C {devices/lab_pin.sym} 0 1440 2 0 {name=l_Cw_CS_p lab=CS}
+N 0 1530 0 1560 {lab=VSS}
+C {devices/lab_pin.sym} 0 1560 2 0 {name=l_Cw_CS_n lab=VSS}
+T {wire load estimate} -60 1595 0 0 0.2 0.2 {}
+C {devices/capa.sym} 240 1500 0 0 {name=Cw_D1
+value=3f
+m=1
+}
+N 240 1470 240 1440 {lab=D1}
+C {devices/lab_pin.sym} 240 1440 2 0 {name=l_Cw_D1_p lab=D1}
+N 240 1530 240 1560 {lab=VSS}
+C {devices/lab_pin.sym} 240 1560 2 0 {name=l_Cw_D1_n lab=VSS}
+T {wire load estimate} 180 1595 0 0 0.2 0.2 {}
+C {devices/capa.sym} 480 1500 0 0 {name=Cw_GN
+value=3.5f
+m=1
+}
+N 480 1470 480 1440 {lab=GN}
+C {devices/lab_pin.sym} 480 1440 2 0 {name=l_Cw_GN_p lab=GN}
+N 480 1530 480 1560 {lab=VSS}
+C {devices/lab_pin.sym} 480 1560 2 0 {name=l_Cw_GN_n lab=VSS}
+T {wire load estimate} 420 1595 0 0 0.2 0.2 {}
+C {devices/capa.sym} 720 1500 0 0 {name=Cw_HOLDB
+value=3f
+m=1
+}
+N 720 1470 720 1440 {lab=HOLDB}
+C {devices/lab_pin.sym} 720 1440 2 0 {name=l_Cw_HOLDB_p lab=HOLDB}
+N 720 1530 720 1560 {lab=VSS}
+C {devices/lab_pin.sym} 720 1560 2 0 {name=l_Cw_HOLDB_n lab=VSS}
+T {wire load estimate} 660 1595 0 0 0.2 0.2 {}
+C {devices/capa.sym} 960 1500 0 0 {name=Cw_IB
+value=3f
+m=1
+}
+N 960 1470 960 1440 {lab=IB}
+C {devices/lab_pin.sym} 960 1440 2 0 {name=l_Cw_IB_p lab=IB}
+N 960 1530 960 1560 {lab=VSS}
+C {devices/lab_pin.sym} 960 1560 2 0 {name=l_Cw_IB_n lab=VSS}
+T {wire load estimate} 900 1595 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1500 0 0 {name=Cw_IBL
+value=2f
+m=1
+}
+N 1200 1470 1200 1440 {lab=IBL}
+C {devices/lab_pin.sym} 1200 1440 2 0 {name=l_Cw_IBL_p lab=IBL}
+N 1200 1530 1200 1560 {lab=VSS}
+C {devices/lab_pin.sym} 1200 1560 2 0 {name=l_Cw_IBL_n lab=VSS}
+T {wire load estimate} 1140 1595 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1440 1500 0 0 {name=Cw_NB
+value=3f
+m=1
+}
+N 1440 1470 1440 1440 {lab=NB}
+C {devices/lab_pin.sym} 1440 1440 2 0 {name=l_Cw_NB_p lab=NB}
+N 1440 1530 1440 1560 {lab=VSS}
+C {devices/lab_pin.sym} 1440 1560 2 0 {name=l_Cw_NB_n lab=VSS}
+T {wire load estimate} 1380 1595 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1680 1500 0 0 {name=Cw_O1
+value=3f
+m=1
+}
+N 1680 1470 1680 1440 {lab=O1}
+C {devices/lab_pin.sym} 1680 1440 2 0 {name=l_Cw_O1_p lab=O1}
+N 1680 1530 1680 1560 {lab=VSS}
+C {devices/lab_pin.sym} 1680 1560 2 0 {name=l_Cw_O1_n lab=VSS}
+T {wire load estimate} 1620 1595 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1920 1500 0 0 {name=Cw_OUT
+value=3.5f
+m=1
+}
+N 1920 1470 1920 1440 {lab=OUT}
+C {devices/lab_pin.sym} 1920 1440 2 0 {name=l_Cw_OUT_p lab=OUT}
+N 1920 1530 1920 1560 {lab=VSS}
+C {devices/lab_pin.sym} 1920 1560 2 0 {name=l_Cw_OUT_n lab=VSS}
+T {wire load estimate} 1860 1595 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2160 1500 0 0 {name=Cw_PH
+value=3f
+m=1
+}
+N 2160 1470 2160 1440 {lab=PH}
+C {devices/lab_pin.sym} 2160 1440 2 0 {name=l_Cw_PH_p lab=PH}
+N 2160 1530 2160 1560 {lab=VSS}
+C {devices/lab_pin.sym} 2160 1560 2 0 {name=l_Cw_PH_n lab=VSS}
+T {wire load estimate} 2100 1595 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 1500 0 0 {name=Cw_X1
+value=2f
+m=1
+}
+N 2400 1470 2400 1440 {lab=X1}
+C {devices/lab_pin.sym} 2400 1440 2 0 {name=l_Cw_X1_p lab=X1}
+N 2400 1530 2400 1560 {lab=VSS}
+C {devices/lab_pin.sym} 2400 1560 2 0 {name=l_Cw_X1_n lab=VSS}
+T {wire load estimate} 2340 1595 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2640 1500 0 0 {name=Cw_ZC
+value=2f
+m=1
+}
+N 2640 1470 2640 1440 {lab=ZC}
+C {devices/lab_pin.sym} 2640 1440 2 0 {name=l_Cw_ZC_p lab=ZC}
+N 2640 1530 2640 1560 {lab=VSS}
+C {devices/lab_pin.sym} 2640 1560 2 0 {name=l_Cw_ZC_n lab=VSS}
+T {wire load estimate} 2580 1595 0 0 0.2 0.2 {}

@@ -104,8 +104,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1780 0 1740 0 {lab=INN}
-C {devices/lab_pin.sym} 1740 0 0 0 {name=l_M2_1780_0 lab=INN}
+N 1780 0 1740 0 {lab=INM}
+C {devices/lab_pin.sym} 1740 0 0 0 {name=l_M2_1780_0 lab=INM}
 N 1820 -30 1820 -60 {lab=X2}
 C {devices/lab_pin.sym} 1820 -60 2 0 {name=l_M2_1820_-30 lab=X2}
 N 1820 30 1820 60 {lab=T}
@@ -215,3 +215,226 @@ C {devices/lab_pin.sym} 1820 200 2 0 {name=l_MPO_1820_230 lab=VCTL}
 N 1820 260 1860 260 {lab=VCTL}
 C {devices/lab_pin.sym} 1860 260 2 0 {name=l_MPO_1820_260 lab=VCTL}
 T {} 1740 335 0 0 0.2 0.2 {}
+
+C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=HOLD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 560 0 0 {name=MNH1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -20 560 -60 560 {lab=HOLDB}
+C {devices/lab_pin.sym} -60 560 0 0 {name=l_MNH1_g lab=HOLDB}
+N 20 530 20 500 {lab=INM}
+C {devices/lab_pin.sym} 20 500 2 0 {name=l_MNH1_t lab=INM}
+N 20 590 20 620 {lab=INN}
+C {devices/lab_pin.sym} 20 620 2 0 {name=l_MNH1_b lab=INN}
+N 20 560 60 560 {lab=VSS}
+C {devices/lab_pin.sym} 60 560 2 0 {name=l_MNH1_w lab=VSS}
+T {input mux: INN (VC) to the pair while HOLD is low} -60 655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 560 0 0 {name=MPH1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 340 560 300 560 {lab=HOLD}
+C {devices/lab_pin.sym} 300 560 0 0 {name=l_MPH1_g lab=HOLD}
+N 380 530 380 500 {lab=INN}
+C {devices/lab_pin.sym} 380 500 2 0 {name=l_MPH1_t lab=INN}
+N 380 590 380 620 {lab=INM}
+C {devices/lab_pin.sym} 380 620 2 0 {name=l_MPH1_b lab=INM}
+N 380 560 420 560 {lab=VCTL}
+C {devices/lab_pin.sym} 420 560 2 0 {name=l_MPH1_w lab=VCTL}
+T {PMOS half} 300 655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 560 0 0 {name=MNH2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 700 560 660 560 {lab=HOLD}
+C {devices/lab_pin.sym} 660 560 0 0 {name=l_MNH2_g lab=HOLD}
+N 740 530 740 500 {lab=INM}
+C {devices/lab_pin.sym} 740 500 2 0 {name=l_MNH2_t lab=INM}
+N 740 590 740 620 {lab=REFH}
+C {devices/lab_pin.sym} 740 620 2 0 {name=l_MNH2_b lab=REFH}
+N 740 560 780 560 {lab=VSS}
+C {devices/lab_pin.sym} 780 560 2 0 {name=l_MNH2_w lab=VSS}
+T {HOLD: REFH to the pair, so TRIP toggles mid-ramp during the start proof while VC stays where the loop holds it} 660 655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 560 0 0 {name=MPH2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1060 560 1020 560 {lab=HOLDB}
+C {devices/lab_pin.sym} 1020 560 0 0 {name=l_MPH2_g lab=HOLDB}
+N 1100 530 1100 500 {lab=REFH}
+C {devices/lab_pin.sym} 1100 500 2 0 {name=l_MPH2_t lab=REFH}
+N 1100 590 1100 620 {lab=INM}
+C {devices/lab_pin.sym} 1100 620 2 0 {name=l_MPH2_b lab=INM}
+N 1100 560 1140 560 {lab=VCTL}
+C {devices/lab_pin.sym} 1140 560 2 0 {name=l_MPH2_w lab=VCTL}
+T {PMOS half} 1020 655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 560 0 0 {name=MNHI
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1420 560 1380 560 {lab=HOLD}
+C {devices/lab_pin.sym} 1380 560 0 0 {name=l_MNHI_g lab=HOLD}
+N 1460 530 1460 500 {lab=HOLDB}
+C {devices/lab_pin.sym} 1460 500 2 0 {name=l_MNHI_t lab=HOLDB}
+N 1460 590 1460 620 {lab=VSS}
+C {devices/lab_pin.sym} 1460 620 2 0 {name=l_MNHI_b lab=VSS}
+N 1460 560 1500 560 {lab=VSS}
+C {devices/lab_pin.sym} 1500 560 2 0 {name=l_MNHI_w lab=VSS}
+T {HOLD inverter} 1380 655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 560 0 0 {name=MPHI
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1780 560 1740 560 {lab=HOLD}
+C {devices/lab_pin.sym} 1740 560 0 0 {name=l_MPHI_g lab=HOLD}
+N 1820 530 1820 500 {lab=VCTL}
+C {devices/lab_pin.sym} 1820 500 2 0 {name=l_MPHI_t lab=VCTL}
+N 1820 590 1820 620 {lab=HOLDB}
+C {devices/lab_pin.sym} 1820 620 2 0 {name=l_MPHI_b lab=HOLDB}
+N 1820 560 1860 560 {lab=VCTL}
+C {devices/lab_pin.sym} 1860 560 2 0 {name=l_MPHI_w lab=VCTL}
+T {} 1740 655 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 860 0 0 {name=RDT
+w=0.5e-6
+l=169e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 0 830 0 800 {lab=VCTL}
+C {devices/lab_pin.sym} 0 800 2 0 {name=l_RDT_p lab=VCTL}
+N 0 890 0 920 {lab=REFH}
+C {devices/lab_pin.sym} 0 920 2 0 {name=l_RDT_n lab=REFH}
+T {REFH = 7/12 VCTL: the ramp runs from 5/12 VCTL, so REFH sits mid-ramp at every VCTL; 1 uA} -60 955 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 360 860 0 0 {name=RDB
+w=0.5e-6
+l=237e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 360 830 360 800 {lab=REFH}
+C {devices/lab_pin.sym} 360 800 2 0 {name=l_RDB_p lab=REFH}
+N 360 890 360 920 {lab=VSS}
+C {devices/lab_pin.sym} 360 920 2 0 {name=l_RDB_n lab=VSS}
+T {rhigh 237u, same width as RDT: the ratio tracks} 300 955 0 0 0.2 0.2 {}
+
+C {devices/capa.sym} 0 1160 0 0 {name=Cw_HOLDB
+value=3f
+m=1
+}
+N 0 1130 0 1100 {lab=HOLDB}
+C {devices/lab_pin.sym} 0 1100 2 0 {name=l_Cw_HOLDB_p lab=HOLDB}
+N 0 1190 0 1220 {lab=VSS}
+C {devices/lab_pin.sym} 0 1220 2 0 {name=l_Cw_HOLDB_n lab=VSS}
+T {wire load estimate} -60 1255 0 0 0.2 0.2 {}
+C {devices/capa.sym} 240 1160 0 0 {name=Cw_IB
+value=2.5f
+m=1
+}
+N 240 1130 240 1100 {lab=IB}
+C {devices/lab_pin.sym} 240 1100 2 0 {name=l_Cw_IB_p lab=IB}
+N 240 1190 240 1220 {lab=VSS}
+C {devices/lab_pin.sym} 240 1220 2 0 {name=l_Cw_IB_n lab=VSS}
+T {wire load estimate} 180 1255 0 0 0.2 0.2 {}
+C {devices/capa.sym} 480 1160 0 0 {name=Cw_INM
+value=3.5f
+m=1
+}
+N 480 1130 480 1100 {lab=INM}
+C {devices/lab_pin.sym} 480 1100 2 0 {name=l_Cw_INM_p lab=INM}
+N 480 1190 480 1220 {lab=VSS}
+C {devices/lab_pin.sym} 480 1220 2 0 {name=l_Cw_INM_n lab=VSS}
+T {wire load estimate} 420 1255 0 0 0.2 0.2 {}
+C {devices/capa.sym} 720 1160 0 0 {name=Cw_NB
+value=3.5f
+m=1
+}
+N 720 1130 720 1100 {lab=NB}
+C {devices/lab_pin.sym} 720 1100 2 0 {name=l_Cw_NB_p lab=NB}
+N 720 1190 720 1220 {lab=VSS}
+C {devices/lab_pin.sym} 720 1220 2 0 {name=l_Cw_NB_n lab=VSS}
+T {wire load estimate} 660 1255 0 0 0.2 0.2 {}
+C {devices/capa.sym} 960 1160 0 0 {name=Cw_OUT
+value=2f
+m=1
+}
+N 960 1130 960 1100 {lab=OUT}
+C {devices/lab_pin.sym} 960 1100 2 0 {name=l_Cw_OUT_p lab=OUT}
+N 960 1190 960 1220 {lab=VSS}
+C {devices/lab_pin.sym} 960 1220 2 0 {name=l_Cw_OUT_n lab=VSS}
+T {wire load estimate} 900 1255 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 1160 0 0 {name=Cw_REFH
+value=3f
+m=1
+}
+N 1200 1130 1200 1100 {lab=REFH}
+C {devices/lab_pin.sym} 1200 1100 2 0 {name=l_Cw_REFH_p lab=REFH}
+N 1200 1190 1200 1220 {lab=VSS}
+C {devices/lab_pin.sym} 1200 1220 2 0 {name=l_Cw_REFH_n lab=VSS}
+T {wire load estimate} 1140 1255 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1440 1160 0 0 {name=Cw_T
+value=2.5f
+m=1
+}
+N 1440 1130 1440 1100 {lab=T}
+C {devices/lab_pin.sym} 1440 1100 2 0 {name=l_Cw_T_p lab=T}
+N 1440 1190 1440 1220 {lab=VSS}
+C {devices/lab_pin.sym} 1440 1220 2 0 {name=l_Cw_T_n lab=VSS}
+T {wire load estimate} 1380 1255 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1680 1160 0 0 {name=Cw_X1
+value=3f
+m=1
+}
+N 1680 1130 1680 1100 {lab=X1}
+C {devices/lab_pin.sym} 1680 1100 2 0 {name=l_Cw_X1_p lab=X1}
+N 1680 1190 1680 1220 {lab=VSS}
+C {devices/lab_pin.sym} 1680 1220 2 0 {name=l_Cw_X1_n lab=VSS}
+T {wire load estimate} 1620 1255 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1920 1160 0 0 {name=Cw_X2
+value=2.5f
+m=1
+}
+N 1920 1130 1920 1100 {lab=X2}
+C {devices/lab_pin.sym} 1920 1100 2 0 {name=l_Cw_X2_p lab=X2}
+N 1920 1190 1920 1220 {lab=VSS}
+C {devices/lab_pin.sym} 1920 1220 2 0 {name=l_Cw_X2_n lab=VSS}
+T {wire load estimate} 1860 1255 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2160 1160 0 0 {name=Cw_Y
+value=3f
+m=1
+}
+N 2160 1130 2160 1100 {lab=Y}
+C {devices/lab_pin.sym} 2160 1100 2 0 {name=l_Cw_Y_p lab=Y}
+N 2160 1190 2160 1220 {lab=VSS}
+C {devices/lab_pin.sym} 2160 1220 2 0 {name=l_Cw_Y_n lab=VSS}
+T {wire load estimate} 2100 1255 0 0 0.2 0.2 {}

@@ -20,6 +20,9 @@ T {OUT} 75 3 0 1 0.2 0.2 {}
 B 5 97.5 27.5 102.5 32.5 {name=IB dir=inout}
 L 4 100 30 80 30 {}
 T {IB} 75 23 0 1 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=HOLD dir=in}
+L 4 -100 50 -80 50 {}
+T {HOLD} -75 43 0 0 0.2 0.2 {}
 B 5 97.5 47.5 102.5 52.5 {name=VCTL dir=inout}
 L 4 100 50 80 50 {}
 T {VCTL} 75 43 0 1 0.2 0.2 {}

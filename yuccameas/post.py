@@ -127,12 +127,13 @@ def function(v, a):
     if len(last) < 3:
         raise wave.MeasureError("fewer than two whole clock cycles in the final window")
     slope = wave.span_slope(t, out, last)
+    # no row judges the settling time: a run that has not settled says so and
+    # prints no time, and the slope shows how far it had to go
     try:
         t_settle = wave.settle_spans(edges, wave.span_means(t, out, edges), final, SETTLE_BAND)
+        figures["settle_0p5mv_us"] = 1e6 * (t_settle - t_run)
     except wave.MeasureError as e:
-        raise wave.MeasureError(f"v(out) against its final mean: {e} "
-                                f"(final slope {1e-3 * slope:.4g} mV/us)") from None
-    figures["settle_0p5mv_us"] = 1e6 * (t_settle - t_run)
+        print(f"function: v(out) against its final mean: {e}", file=sys.stderr)
     figures["final_slope_mv_per_us"] = 1e-3 * slope
     figures.update(stress(v))
     return figures

@@ -1,4 +1,4 @@
-* ota_tb: open-loop gain, GBW and Miller-loop phase margin with type3 as load; output range; HOLD level and release; supply currents (tt)
+* ota_tb: open-loop gain, GBW and Miller-loop phase margin with type3 as load; output range; HOLD (a follower of INP) and its release into the loop; supply currents (tt)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -32,7 +32,7 @@ VPB inpB 0 0.5
 XB inpB innB OUTB IBB HOLD0 VCTL VIN 0 ota
 XT3B FB FBNB OUTB 0 type3
 CLB OUTB 0 50f
-* C: closed loop as in the converter (FB held at 1.0 V), HOLD high until 3 us, then released (2 ns edge)
+* C: closed loop as in the converter (FB held at 1.0 V), HOLD (OUT follows INP) until 3 us, then released (2 ns edge)
 IIBC IBC 0 5u
 VRC vrefc_s 0 0.5
 RRC vrefc_s VREFC 1k
@@ -77,7 +77,6 @@ echo "gain_db_at_out_045 = $&g45db"
 echo "gain_db_at_out_095 = $&g95db"
 tran 2n 6u
 meas tran hold_level FIND v(outc) AT=2.9u
-meas tran refh_level FIND v(xc.refh) AT=2.9u
 meas tran out_50ns_after_release FIND v(outc) AT=3.05u
 meas tran out_300ns_after_release FIND v(outc) AT=3.3u
 meas tran out_max_release MAX v(outc) FROM=3u TO=3.3u

@@ -9,6 +9,7 @@
 * Corner: the lines below are tt. ss_cold: mos_ss, .temp -20, vctl=1.1;
 * ff_hot: mos_ff, .temp 85, vctl=1.3 (make crossings writes those copies).
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
 .temp 27
 .param vctl=1.2
 .include ../../xschem/pwm_comp.spice
@@ -28,9 +29,9 @@ VINP inpp 0 PWL(0 {lp-0.4} 20n {lp-0.4} 21n {lp+0.05} 26n {lp+0.05} 26.1n {lp-0.
 VNV innv 0 {lv}
 VNH innh 0 {lh}
 VNP innp 0 {lp}
-XCV inpv innv TRIPV IBV VCTL 0 pwm_comp
-XCH inph innh TRIPH IBH VCTL 0 pwm_comp
-XCP inpp innp TRIPP IBP VCTL 0 pwm_comp
+XCV inpv innv TRIPV IBV 0 VCTL 0 pwm_comp
+XCH inph innh TRIPH IBH 0 VCTL 0 pwm_comp
+XCP inpp innp TRIPP IBP 0 VCTL 0 pwm_comp
 * load: the controller's input (a few standard-cell inputs)
 CLV TRIPV 0 10f
 CLH TRIPH 0 10f

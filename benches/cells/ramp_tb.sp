@@ -33,7 +33,7 @@ xramp clk ib_ramp ramp rst clkok vctl_r 0 ramp
 * next stage: the PWM comparator, VC held at the ota's HOLD level VCTL/2
 vvc vc_s 0 {vctl/2}
 rvc vc_s vc 1k
-xcmp ramp vc trip ib_cmp vctl 0 pwm_comp
+xcmp ramp vc trip ib_cmp 0 vctl 0 pwm_comp
 * check copy: the same cell with a linear 25 fF load (the comparator's mean input),
 * so that its slope shows the charging source alone, without the comparator's
 * input-capacitance step at the crossing

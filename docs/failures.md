@@ -303,3 +303,58 @@
   start-up deck at tt (same circuit) reads a coil peak of 291 mA at 1.0 us,
   VIN from 1.91 to 2.54 V, MP2 2.37 V drain to source and MN2 1.92 V gate
   to source: the current kick at RUN (design review R4). Not mended here.
+- Start-up current kick (design review R4, P4): RUN released HOLD with VREF
+  already 66 mV up and OUT near 0, and the HOLD follower had pinned VC at
+  7/12 VCTL, mid-ramp; the coil reached 291 mA and MP2 2.37 V drain to
+  source (2 us copy of the start-up deck, tt, 1f7b59e). Fix: a soft start
+  (spice/softstart.spice) gives the ota its reference. During HOLD the ota
+  follows a held copy of VC (VCS, preset to 0.4 VCTL, just under the ramp's
+  valley, while EN is low) and the comparator sees 7/12 VCTL through a mux
+  in pwm_comp in place of VC. At RUN the reference starts from half of FB
+  and follows VREF less the gap it had at RUN, while the gap closes, until a
+  comparator hands it over to VREF. Figures in the README (long startup).
+- Soft start, design iterations on the averaged start-up deck
+  (benches/cells/softstart_tb.sp and corner copies of it, ota and network on
+  transistors) and on the converter:
+  - INP switched to FBN during HOLD made INP equal INN: the ota had no loop
+    left and VC ran 0.19 V in the 0.6 us proof. Fix: the ota stays a
+    follower during HOLD, of the held VC.
+  - A minimum of VREF and a ramp by a clamp (VREF through a resistor,
+    pulled down by a mirrored difference current) was slow through its
+    resistor (1 Mohm with the ota's input: 2.2 us) and off by up to 17 mV
+    where its output mirror left saturation. Dropped for a comparator and a
+    latch that switch the ramp onto VREF once it gets there.
+  - The ota's output current source (MPL) turned on before its input stage
+    when the bias started, kicking VC up 0.23-0.29 V for 50 ns. Fix: 400
+    kohm into MPL's gate (RL), so the load current comes up after the input
+    stage.
+  - A VC preset while EN is low lost to the leakage of the ota's output
+    NMOS at ff_hot (VC 0.20 V at the operating point against 0.52 V). Fix:
+    the preset acts on the held copy VCS, a capacitor that nothing else
+    loads, and the ota drives VC there once biased.
+  - A linear ramp from a current (one unit of the ramp generator's mirror,
+    through a port ISS, 4.7 pF) ran at 0.108 / 0.085 / 0.132 V/us at tt /
+    ss_cold / ff_hot in the converter (signoff sim startup, extracted
+    bridge): coil 145 / 159 mA at tt / ff_hot, settled 6.67 / 6.18 us, but
+    at ss_cold the ramp reached VREF only at 6.9 us and OUT was still 3.5
+    mV/us off at 10.5 us (settling about 8.3 us). No fixed slope with that
+    spread keeps both the coil at ff_hot under 200 mA and the settling at
+    ss_cold under 7 us. Fix: the reference follows VREF's own ramp through
+    a series capacitor (CG), which carries no spread, and only the closing of
+    the gap comes from a current; ISS left the ramp cell.
+  - A gap closed through a resistor ladder (no current source) lagged VREF
+    by 20-40 mV, because SS's capacitance to ground draws its ramp current
+    through the ladder.
+  - Half of FB for the held level came first from FBN itself: CG's charging
+    current (0.6 uA at 0.1 V/us) would move FBN by 15 mV during the proof.
+    Fix: a divider of its own from FB (2 x 20 kohm, switched on in HOLD).
+- Steady-state decks after the quiet start (design review P3): the function
+  deck at tt (signoff sim, extracted bridge, before the load was switched at
+  RUN) settled to 0.5 mV 1.85 us after RUN, with OUT 13 mV high at 1.2 us.
+  Cause: the load sagged OUT during the proof, and FBN followed through C3
+  and the divider, so the network's charge moved; and the coil current
+  starts from zero at RUN, a 30 mA step to the loop. Fix: the function deck
+  switches its load on with RUN, with OUT and the network at their
+  operating point. The remaining tail is the loop's slow closed-loop pole
+  (the Type-III zeros at 117 and 234 kHz): the averaged deck settles to
+  0.5 mV about 1.9 us after a 30 mA step whatever its shape (listed).
