@@ -7,6 +7,8 @@
 * - static current from VH with IN high and with IN low;
 * - stress: the HS latch node A below VL in the set pulse, and the largest
 *   voltage across the latch PMOS (VH - A);
+* - every lv device's largest gate-source, gate-drain and drain-source
+*   voltage, over the whole run and while steady (lv_max_v, lv_steady_max_v);
 * - VCTL lost (design review L10): VCTL falls to 0 in 1 ns at 130 ns while
 *   IN (from that VCTL) is high and the latches are on; time from VCTL at
 *   half until OUTP says off (below the middle of its domain), for each
@@ -31,7 +33,7 @@ VHH VIN VHH 0
 VHL VMID VHL 0
 XLH IN HOP HON VHH VMID VCTL 0 lsh_up
 XLL IN LOP LON VHL 0 VCTL 0 lsh_up
-* loads: nol inputs (about 3 fF) plus wire
+* loads: nol inputs (the wire is in the cell)
 C1 HOP VMID 4f
 C2 HON VMID 4f
 C3 LOP 0 4f
@@ -116,5 +118,109 @@ let vctl_loss_off_ns = 1e9*(z_hs_t_off + z_ls_t_off + abs(z_hs_t_off - z_ls_t_of
 echo "vctl_loss_off_ns = $&vctl_loss_off_ns"
 let latch_pmos_max_v = (hs_vh_minus_a + hs_vh_minus_b + abs(hs_vh_minus_a - hs_vh_minus_b))/2
 echo "latch_pmos_max_v = $&latch_pmos_max_v"
+* thin-oxide stress of every lv device, both placements and their VCTL-lost
+* copies: largest |gs|, |gd| and |ds| over the whole run, the operating point
+* included, and the largest of the three while steady. Steady means from
+* 40 ns (after the level off state) on, except the 5 ns after each IN edge
+* (set and reset pulses, N's recovery); for the VCTL-lost copies except the
+* 5 ns after IN2 rises (105 ns) and 130-150 ns (VCTL falling, the off force)
+let ground = 0*time
+let wrun = time gt 40n
+foreach e 60 70.1 90 100.1 120 130.1 150 160.1
+  let wrun = wrun * ((time lt {$e}n) + (time gt {$e}n + 5n))
+end
+let wlost = (time gt 40n) * ((time lt 105n) + (time gt 110n)) * ((time lt 130n) + (time gt 150n))
+* placement: instance, VH, VL, IN, VCTL, OUTP, OUTN, steady window
+set placements = ( xlh vhh vmid in vctl hop hon wrun  xzh vhz vmid in2 vctl2 zhop zhon wlost
++ xll vhl ground in vctl lop lon wrun  xzl vlz ground in2 vctl2 zlop zlon wlost )
+* lv devices as drawn: name, drain, gate, source
+set lvdev = ( mni1 inb in vss  mpi1 inb in vctl  mntg int vctl in  mptg int vss in
++ mnd1 g1 inb vss  mpd1 g1 inb vctl  mnd2 g2 g1 vss  mpd2 g2 g1 vctl
++ mnd3 g3 g2 vss  mpd3 g3 g2 vctl  mnd4 g4 g3 vss  mpd4 g4 g3 vctl
++ mps0 s_s0 inb vctl  mns0 setp inb vss  mps1 setp g3 s_s0  mns1 setp g3 vss
++ mpr0 r_s0 int vctl  mnr0 rstp int vss  mpr1 rstp g4 r_s0  mnr1 rstp g4 vss
++ mpa a b vh  mna a b vl  mpb b a vh  mnb b a vl  mca vl vl a  mcb vl vl b
++ mnf b f vl  mnop outp a vl  mpop outp a vh  mnon outn b vl  mpon outn b vh
++ mny f m vl  mpy f m vh  mpp p p vh  mpe m p vh  mpeb b p vh
++ mpq q q vh  mpqa a q vh  mppr p outn vh  mpqr q outp vh )
+let lv_max_v = 0
+let lv_steady_max_v = 0
+set lv_worst = none
+set lv_steady_worst = none
+let k = 0
+foreach t $placements
+  if k = 0
+    set pl = $t
+    foreach nd inb int g1 g2 g3 g4 s_s0 setp r_s0 rstp a b n m f p q
+      let n_{$nd} = {$pl}.{$nd}
+    end
+    let n_vss = ground
+  end
+  if k = 1
+    let n_vh = {$t}
+  end
+  if k = 2
+    let n_vl = {$t}
+  end
+  if k = 3
+    let n_in = {$t}
+  end
+  if k = 4
+    let n_vctl = {$t}
+  end
+  if k = 5
+    let n_outp = {$t}
+  end
+  if k = 6
+    let n_outn = {$t}
+  end
+  if k = 7
+    let wst = {$t}
+    let j = 0
+    foreach u $lvdev
+      if j = 0
+        set dev = $u
+      end
+      if j = 1
+        set nd = $u
+      end
+      if j = 2
+        set ng = $u
+      end
+      if j = 3
+        let vgs = abs(n_{$ng} - n_{$u})
+        let vgd = abs(n_{$ng} - n_{$nd})
+        let vds = abs(n_{$nd} - n_{$u})
+        let mgs = vecmax(vgs)
+        let mgd = vecmax(vgd)
+        let mds = vecmax(vds)
+        let v3 = (vgs + vgd + abs(vgs - vgd))/2
+        let v3 = (v3 + vds + abs(v3 - vds))/2
+        let mall = vecmax(v3)
+        let mst = vecmax(v3*wst)
+        echo "lv {$pl}.{$dev}: gs $&mgs gd $&mgd ds $&mds steady $&mst V"
+        if mall > lv_max_v
+          let lv_max_v = mall
+          set lv_worst = {$pl}.{$dev}
+        end
+        if mst > lv_steady_max_v
+          let lv_steady_max_v = mst
+          set lv_steady_worst = {$pl}.{$dev}
+        end
+      end
+      let j = j + 1
+      if j = 4
+        let j = 0
+      end
+    end
+  end
+  let k = k + 1
+  if k = 8
+    let k = 0
+  end
+end
+echo "lv largest: $lv_worst; steady: $lv_steady_worst"
+echo "lv_max_v = $&lv_max_v"
+echo "lv_steady_max_v = $&lv_steady_max_v"
 .endc
 .end

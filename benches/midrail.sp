@@ -24,6 +24,8 @@
 *                    against VIN/2: no load, at the 80 uA sink, at the 30 uA
 *                    source; vmid_ripple_mv under the sink
 *   i_vin_ua, i_vctl_ua   quiescent currents, no load, VINOK high
+*   lv_max_v, lv_steady_max_v   largest terminal-pair voltage of the VINOK
+*                    detector's lv devices, whole run and VIN dwelling at vin
 .param vin=2.2
 .param t1={0.5e-6 + (vin-0.8)*10e-6}
 .param tl0={t1 + 2e-6}
@@ -57,7 +59,7 @@ CL VINOK 0 10f
 .tran 2n {t3+1e-6} 0 20n
 .control
 set num_threads=1
-save v(VIN) v(VMID) v(VINOK) v(XM.NS) i(VS) i(VC)
+save v(VIN) v(VMID) v(VINOK) v(VCTL) v(XM.NS) v(XM.N1) v(XM.N2) v(XM.NSH) i(VS) i(VC)
 run
 let th = vdd_c/2
 * rising trip: VINOK and the comparator node NS (falls as VIN rises)
@@ -112,5 +114,56 @@ meas tran t_cross when v(VIN)=$&thf fall=1 from=$&t3_c
 meas tran t_ok_drop when v(VINOK)=$&th fall=1 from=$&t3_c
 let fall_filter_ns = (t_ok_drop - t_cross)*1e9
 echo "fall_filter_ns = $&fall_filter_ns"
+* thin-oxide stress of the detector's lv devices: largest |gs|, |gd| and |ds|
+* over the whole run, and while VIN dwells at vin (0.2 us after t1 to ts1, and
+* from 0.5 us after VIN is back at vin to t3)
+let ground = 0*time
+let xm.vss = ground
+let xm.vctl = vctl
+let xm.vinok = vinok
+let tw0 = t1_c + 0.2e-6
+let tw1 = t2_c + 1.5e-6
+let wsteady = ((time gt tw0) * (time lt ts1_c)) + ((time gt tw1) * (time lt t3_c))
+set lvmid = ( mpu ns vss vctl  mni1 n1 ns vss  mpi1 n1 ns vctl  mni2 n2 n1 vss  mpi2 n2 n1 vctl
++ mni3 vinok n2 vss  mpi3 vinok n2 vctl  mnh nsh n1 vss )
+let lv_max_v = 0
+let lv_steady_max_v = 0
+let j = 0
+foreach u $lvmid
+  if j = 0
+    set dev = $u
+  end
+  if j = 1
+    set nd = $u
+  end
+  if j = 2
+    set ng = $u
+  end
+  if j = 3
+    let vgs = abs(xm.{$ng} - xm.{$u})
+    let vgd = abs(xm.{$ng} - xm.{$nd})
+    let vds = abs(xm.{$nd} - xm.{$u})
+    let v3 = (vgs + vgd + abs(vgs - vgd))/2
+    let v3 = (v3 + vds + abs(v3 - vds))/2
+    let mgs = vecmax(vgs)
+    let mgd = vecmax(vgd)
+    let mds = vecmax(vds)
+    let mall = vecmax(v3)
+    let mst = vecmax(v3*wsteady)
+    echo "lv xm.{$dev}: gs $&mgs gd $&mgd ds $&mds steady $&mst V"
+    if mall gt lv_max_v
+      let lv_max_v = mall
+    end
+    if mst gt lv_steady_max_v
+      let lv_steady_max_v = mst
+    end
+  end
+  let j = j + 1
+  if j = 4
+    let j = 0
+  end
+end
+echo "lv_max_v = $&lv_max_v"
+echo "lv_steady_max_v = $&lv_steady_max_v"
 .endc
 .end

@@ -34,6 +34,11 @@
 *   vthn_v, vthp_v    the replicas' thresholds (V)
 *   tpd_*             PWM (VCTL/2) to the bridge gates' thresholds and to LX
 *                     (VIN/2), nominal copy, 45 % pulse: the modulator delay
+*   lv_<cell>_max_v, lv_<cell>_steady_v   largest terminal-pair voltage of the
+*                     cell's lv devices over the copies, whole run and steady
+*                     (V); cells xdt, xlshp, xlshn, xnolp, xnoln, xdrvp, xdrvn,
+*                     xbr (last stages and keepers) and stack (MP1, MP2, MN2, MN1)
+*   lv_path_max_v, lv_path_steady_v   the same over every cell but the stacks
 .param vin=2.2
 .csparam vin_c={vin}
 .csparam vdd_c={vdd}
@@ -89,11 +94,15 @@ bph oph 0 v = v(vthph) - v(gph)
 * both on (measurement only), summed over the copies, in ns per ns
 bov ov 0 v = ((v(onn) > 0) && (v(opn) > 0) ? 1 : 0) + ((v(onl) > 0) && (v(opl) > 0) ? 1 : 0) + ((v(onh) > 0) && (v(oph) > 0) ? 1 : 0)
 
+* 1 Tohm from every node (2 pA at 2 V) and more DC iterations: at ss_cold the
+* stacks' inner nodes, held only by leakage, left the operating point
+* without a solution
+.option rshunt=1e12 itl1=500 itl2=500
 .tran 20p 195n 0 20p
 .control
 set num_threads=1
-save v(onn) v(opn) v(onl) v(opl) v(onh) v(oph) v(ov) v(pwm_s) v(lxn) v(vinn) v(vinl) v(vinh)
-+ v(gpn) v(gnn) v(gpl) v(gnl) v(gph) v(gnh) v(vthnn) v(vthpn)
+* every node: the stress figures read each cell's inner nodes
+save all
 run
 * thresholds found by the replicas (nominal copy, before RUN)
 meas tran vthn_v find v(vthnn) at=19n
@@ -227,5 +236,198 @@ echo "tpd_gp_off_ns = $&tpd_gp_off_ns"
 echo "tpd_gn_on_ns = $&tpd_gn_on_ns"
 echo "tpd_lx_rise_ns = $&tpd_lx_rise_ns"
 echo "tpd_lx_fall_ns = $&tpd_lx_fall_ns"
+* thin-oxide stress of every lv device in the path and the bridge, all three
+* copies: largest |gs|, |gd| and |ds| over the whole run, the operating point
+* included, and the largest of the three while steady. Steady means from RUN
+* on, except the 5 ns after RUN rises and after each PWM edge: before RUN both
+* stacks are off while the ideal 30 mA load pulls LX below VSS, a state the
+* converter does not have. Each cell port is given an alias vector on its net, and
+* pathcopy's own ports one on the deck's nets, so that every device reads
+* x<copy>.<instance>.<node>
+let ground = 0*time
+let wsteady = time gt 20n
+foreach e 20 25 30 75 97.5 125 170 175 177
+  let wsteady = wsteady * ((time lt {$e}n) + (time gt {$e}n + 5n))
+end
+* instance, port, pathcopy net
+set portmap = ( xdt pwm pwm  xdt run run  xdt hson hson  xdt lson lson  xdt vctl vctl  xdt vss ground
++ xlshp in hson  xlshp outp houtp  xlshp outn houtn  xlshp vh vin  xlshp vl vmid  xlshp vctl vctl  xlshp vss ground
++ xnolp set houtp  xnolp reset houtn  xnolp out hon  xnolp outb honb  xnolp vh vin  xnolp vl vmid
++ xdrvp in hon  xdrvp out gpi  xdrvp vh vin  xdrvp vl vmid
++ xlshn in lson  xlshn outp loutp  xlshn outn loutn  xlshn vh vmid  xlshn vl ground  xlshn vctl vctl  xlshn vss ground
++ xnoln set loutp  xnoln reset loutn  xnoln out lon  xnoln outb lonb  xnoln vh vmid  xnoln vl ground
++ xdrvn in lonb  xdrvn out gni  xdrvn vh vmid  xdrvn vl ground
++ xbr vin vin  xbr vmid vmid  xbr vss ground  xbr lx lx  xbr gpi gpi  xbr gni gni  xbr gp gp  xbr gn gn  xbr hsk hson )
+* nol's series nodes 1_s0 and 2_s0 get aliases stack1 and stack2: a list
+* variable reads a word with a leading digit as a number
+foreach c n l h
+  let x{$c}.vin = vin{$c}
+  let x{$c}.vctl = vctl{$c}
+  let x{$c}.gp = gp{$c}
+  let x{$c}.gn = gn{$c}
+  let x{$c}.lx = lx{$c}
+  let x{$c}.ground = ground
+  foreach i xnolp xnoln
+    let x{$c}.{$i}.stack1 = v(x{$c}.{$i}.1_s0)
+    let x{$c}.{$i}.stack2 = v(x{$c}.{$i}.2_s0)
+  end
+  let k = 0
+  foreach t $portmap
+    if k = 0
+      set inst = $t
+    end
+    if k = 1
+      set port = $t
+    end
+    if k = 2
+      let x{$c}.{$inst}.{$port} = v(x{$c}.{$t})
+    end
+    let k = k + 1
+    if k = 3
+      let k = 0
+    end
+  end
+end
+* lv devices of each cell as drawn: name, drain, gate, source
+set lvdeadtime = ( mp1 c1 pwm vctl  mn1 c1 pwm vss  mp2 c2 c1 vctl  mn2 c2 c1 vss  mp3 c3 c2 vctl
++ mn3 c3 c2 vss  mpdr dr c1 vctl  mndr xr c1 vss  mcr vss xr vss  mps1r xrb xr vctl  mns1r xrb xr vss
++ mps2r xrs xrb vctl  mns2r xrs xrb vss  mpdf df pwm vctl  mndf xf pwm vss  mcf vss xf vss
++ mps1f xfb xf vctl  mns1f xfb xf vss  mps2f xfs xfb vctl  mns2f xfs xfb vss  mph0 hsb xrs vctl
++ mph1 hsb run vctl  mph2 hsb c2 vctl  mnh2 hsb xrs h_s1  mnh1 h_s1 run h_s0  mnh0 h_s0 c2 vss
++ mpho hson hsb vctl  mnho hson hsb vss  mpl0 lsb xfs vctl  mpl1 lsb run vctl  mpl2 lsb c3 vctl
++ mnl2 lsb xfs l_s1  mnl1 l_s1 run l_s0  mnl0 l_s0 c3 vss  mplo lson lsb vctl  mnlo lson lsb vss )
+set lvlsh = ( mni1 inb in vss  mpi1 inb in vctl  mntg int vctl in  mptg int vss in
++ mnd1 g1 inb vss  mpd1 g1 inb vctl  mnd2 g2 g1 vss  mpd2 g2 g1 vctl
++ mnd3 g3 g2 vss  mpd3 g3 g2 vctl  mnd4 g4 g3 vss  mpd4 g4 g3 vctl
++ mps0 s_s0 inb vctl  mns0 setp inb vss  mps1 setp g3 s_s0  mns1 setp g3 vss
++ mpr0 r_s0 int vctl  mnr0 rstp int vss  mpr1 rstp g4 r_s0  mnr1 rstp g4 vss
++ mpa a b vh  mna a b vl  mpb b a vh  mnb b a vl  mca vl vl a  mcb vl vl b
++ mnf b f vl  mnop outp a vl  mpop outp a vh  mnon outn b vl  mpon outn b vh
++ mny f m vl  mpy f m vh  mpp p p vh  mpe m p vh  mpeb b p vh
++ mpq q q vh  mpqa a q vh  mppr p outn vh  mpqr q outp vh )
+set lvnol = ( mp10 stack1 reset vh  mn10 q reset vl  mp11 q qb stack1  mn11 q qb vl
++ mp20 stack2 set vh  mn20 qb set vl  mp21 qb q stack2  mn21 qb q vl  mn1 q1 q vl  mp1 q1 q vh
++ mn2 out q1 vl  mp2 out q1 vh  mntg qt vh q  mptg qt vl q  mn3 outb qt vl  mp3 outb qt vh )
+set lvdrv = ( mn1 s1 in vl  mp1 s1 in vh  mn2 s2 s1 vl  mp2 s2 s1 vh  mn3 s3 s2 vl  mp3 s3 s2 vh
++ mn4 out s3 vl  mp4 out s3 vh )
+* the bridge: last stages and keepers, then the stacks on their own
+set lvlast = ( mpdh gp gpi vin  mndh gp gpi vmid  mpdl gn gni vmid  mndl gn gni vss  mkp pi gp vmid
++ mkn1 km gn vmid  mkn2 ni kn km  mk1n k1 hsk vss  mk1p k1 hsk vmid  mk2n k2 k1 vss  mk2p k2 k1 vmid
++ mk3n kn k2 vss  mk3p kn k2 vmid  mlk ni vmid vss )
+set lvstack = ( mp1 pi gp vin  mp2 lx vmid pi  mn2 lx vmid ni  mn1 ni gn vss )
+* one list of instance-qualified devices; end_<group> counts its words
+set lvall = ( )
+foreach t $lvdeadtime
+  set lvall = ( $lvall xdt.{$t} )
+end
+let end_xdt = $#lvall
+foreach t $lvlsh
+  set lvall = ( $lvall xlshp.{$t} )
+end
+let end_xlshp = $#lvall
+foreach t $lvlsh
+  set lvall = ( $lvall xlshn.{$t} )
+end
+let end_xlshn = $#lvall
+foreach t $lvnol
+  set lvall = ( $lvall xnolp.{$t} )
+end
+let end_xnolp = $#lvall
+foreach t $lvnol
+  set lvall = ( $lvall xnoln.{$t} )
+end
+let end_xnoln = $#lvall
+foreach t $lvdrv
+  set lvall = ( $lvall xdrvp.{$t} )
+end
+let end_xdrvp = $#lvall
+foreach t $lvdrv
+  set lvall = ( $lvall xdrvn.{$t} )
+end
+let end_xdrvn = $#lvall
+foreach t $lvlast
+  set lvall = ( $lvall xbr.{$t} )
+end
+let end_xbr = $#lvall
+foreach t $lvstack
+  set lvall = ( $lvall xbr.{$t} )
+end
+let end_stack = $#lvall
+set groups = ( xdt xlshp xlshn xnolp xnoln xdrvp xdrvn xbr stack )
+foreach g $groups
+  let gmax_{$g} = 0
+  let gsteady_{$g} = 0
+end
+let ntok = 0
+let j = 0
+foreach u $lvall
+  if j = 0
+    set dev = $u
+  end
+  if j = 1
+    set nd = $u
+  end
+  if j = 2
+    set ng = $u
+  end
+  if j = 3
+    let mgs = 0
+    let mgd = 0
+    let mds = 0
+    let mst = 0
+    foreach c n l h
+      let vgs = abs(v(x{$c}.{$ng}) - v(x{$c}.{$u}))
+      let vgd = abs(v(x{$c}.{$ng}) - v(x{$c}.{$nd}))
+      let vds = abs(v(x{$c}.{$nd}) - v(x{$c}.{$u}))
+      let v3 = (vgs + vgd + abs(vgs - vgd))/2
+      let v3 = (v3 + vds + abs(v3 - vds))/2
+      let mgs = (mgs + vecmax(vgs) + abs(mgs - vecmax(vgs)))/2
+      let mgd = (mgd + vecmax(vgd) + abs(mgd - vecmax(vgd)))/2
+      let mds = (mds + vecmax(vds) + abs(mds - vecmax(vds)))/2
+      let mst = (mst + vecmax(v3*wsteady) + abs(mst - vecmax(v3*wsteady)))/2
+    end
+    echo "lv {$dev}: gs $&mgs gd $&mgd ds $&mds steady $&mst V"
+    let mall = (mgs + mgd + abs(mgs - mgd))/2
+    let mall = (mall + mds + abs(mall - mds))/2
+    foreach g stack xbr xdrvn xdrvp xnoln xnolp xlshn xlshp xdt
+      let endg = end_{$g}
+      if ntok lt endg
+        set grp = $g
+      end
+    end
+    let gm = gmax_{$grp}
+    let gs = gsteady_{$grp}
+    if mall gt gm
+      let gmax_{$grp} = mall
+    end
+    if mst gt gs
+      let gsteady_{$grp} = mst
+    end
+  end
+  let j = j + 1
+  let ntok = ntok + 1
+  if j = 4
+    let j = 0
+  end
+end
+* per cell: largest over the whole run and while steady (V)
+let lv_path_max_v = 0
+let lv_path_steady_v = 0
+foreach g $groups
+  let gm = gmax_{$g}
+  let gs = gsteady_{$g}
+  echo "lv_{$g}_max_v = $&gm"
+  echo "lv_{$g}_steady_v = $&gs"
+end
+* the path's cells with the last stages and keepers, the stacks left to the
+* converter's function deck
+foreach g xdt xlshp xlshn xnolp xnoln xdrvp xdrvn xbr
+  let gm = gmax_{$g}
+  let gs = gsteady_{$g}
+  let lv_path_max_v = (lv_path_max_v + gm + abs(lv_path_max_v - gm))/2
+  let lv_path_steady_v = (lv_path_steady_v + gs + abs(lv_path_steady_v - gs))/2
+end
+echo "lv_path_max_v = $&lv_path_max_v"
+echo "lv_path_steady_v = $&lv_path_steady_v"
 .endc
 .end

@@ -13,7 +13,7 @@ C {devices/iopin.sym} -600 200 0 0 {name=p6 lab=VSS}
 T {deadtime: the two bridge commands from PWM in the VCTL domain, never both high.} -620 -420 0 0 0.35 0.35 {}
 T {HSON = PWM and PWM-delayed-rise and RUN; LSON = not PWM and PWM-delayed-fall and RUN. Each command turns off from a short tap (c2, c3)} -620 -370 0 0 0.25 0.25 {}
 T {and turns on only after an RC delay (rppd into an NMOS gate), so the dead time added here moves little over corners (design review F3).} -620 -340 0 0 0.25 0.25 {}
-T {Cell dead times (HSON/LSON at VCTL/2, unit runs): LS off -> HS on 0.29 / 0.40 / 0.24 ns, HS off -> LS on 0.25 / 0.35 / 0.21 ns at tt / ss_cold / ff_hot.} -620 -310 0 0 0.25 0.25 {}
+T {Cell dead times (HSON/LSON at VCTL/2, unit runs with the wire loads): LS off -> HS on 0.41 / 0.56 / 0.33 ns, HS off -> LS on 0.33 / 0.46 / 0.27 ns at tt / ss_cold / ff_hot.} -620 -310 0 0 0.25 0.25 {}
 T {Both low while RUN is low. The bridge gates' dead times add the paths' own skew: benches/path.sp.} -620 -280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=MP1
 l=0.13u
@@ -513,7 +513,7 @@ N 660 1630 660 1650 {lab=VSS}
 C {devices/lab_pin.sym} 660 1650 1 0 {name=l83 sig_type=std_logic lab=VSS}
 N 660 1600 680 1600 {lab=VSS}
 C {devices/lab_pin.sym} 680 1600 2 0 {name=l84 sig_type=std_logic lab=VSS}
-T {1u/2u: drives lsh_up's input and the bridge's HSK inverter (about 8 fF)} 560 1670 0 0 0.2 0.2 {}
+T {1u/2u: drives lsh_up's input and the bridge's HSK inverter (about 26 fF, INT behind lsh_up's TG included)} 560 1670 0 0 0.2 0.2 {}
 N 480 1540 600 1540 {lab=hsb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1980 0 0 {name=MPL0
 l=0.13u
@@ -641,3 +641,160 @@ N 660 2100 680 2100 {lab=VSS}
 C {devices/lab_pin.sym} 680 2100 2 0 {name=l106 sig_type=std_logic lab=VSS}
 T {1u/2u: same as HSON, matched} 560 2170 0 0 0.2 0.2 {}
 N 480 2040 600 2040 {lab=lsb}
+C {devices/lab_pin.sym} 380 1650 2 0 {name=l_h_s1 sig_type=std_logic lab=h_s1}
+C {devices/lab_pin.sym} 380 1730 2 0 {name=l_h_s0 sig_type=std_logic lab=h_s0}
+C {devices/lab_pin.sym} 380 2150 2 0 {name=l_l_s1 sig_type=std_logic lab=l_s1}
+C {devices/lab_pin.sym} 380 2230 2 0 {name=l_l_s0 sig_type=std_logic lab=l_s0}
+C {devices/capa.sym} 820 0 0 0 {name=Cw_c1
+value=4f
+m=1
+}
+C {devices/lab_pin.sym} 820 -30 2 0 {name=l_Cw_c1_t lab=c1}
+C {devices/lab_pin.sym} 820 30 2 0 {name=l_Cw_c1_b lab=VSS}
+T {wire load
+estimate} 835 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 920 0 0 0 {name=Cw_c2
+value=4f
+m=1
+}
+C {devices/lab_pin.sym} 920 -30 2 0 {name=l_Cw_c2_t lab=c2}
+C {devices/lab_pin.sym} 920 30 2 0 {name=l_Cw_c2_b lab=VSS}
+T {wire load
+estimate} 935 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1020 0 0 0 {name=Cw_c3
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 1020 -30 2 0 {name=l_Cw_c3_t lab=c3}
+C {devices/lab_pin.sym} 1020 30 2 0 {name=l_Cw_c3_b lab=VSS}
+T {wire load
+estimate} 1035 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 820 470 0 0 {name=Cw_dr
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 820 440 2 0 {name=l_Cw_dr_t lab=dr}
+C {devices/lab_pin.sym} 820 500 2 0 {name=l_Cw_dr_b lab=VSS}
+T {wire load
+estimate} 835 450 0 0 0.12 0.12 {}
+C {devices/capa.sym} 920 470 0 0 {name=Cw_xr
+value=3.5f
+m=1
+}
+C {devices/lab_pin.sym} 920 440 2 0 {name=l_Cw_xr_t lab=xr}
+C {devices/lab_pin.sym} 920 500 2 0 {name=l_Cw_xr_b lab=VSS}
+T {wire load
+estimate} 935 450 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1020 470 0 0 {name=Cw_xrb
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 1020 440 2 0 {name=l_Cw_xrb_t lab=xrb}
+C {devices/lab_pin.sym} 1020 500 2 0 {name=l_Cw_xrb_b lab=VSS}
+T {wire load
+estimate} 1035 450 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1120 470 0 0 {name=Cw_xrs
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 1120 440 2 0 {name=l_Cw_xrs_t lab=xrs}
+C {devices/lab_pin.sym} 1120 500 2 0 {name=l_Cw_xrs_b lab=VSS}
+T {wire load
+estimate} 1135 450 0 0 0.12 0.12 {}
+C {devices/capa.sym} 820 970 0 0 {name=Cw_df
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 820 940 2 0 {name=l_Cw_df_t lab=df}
+C {devices/lab_pin.sym} 820 1000 2 0 {name=l_Cw_df_b lab=VSS}
+T {wire load
+estimate} 835 950 0 0 0.12 0.12 {}
+C {devices/capa.sym} 920 970 0 0 {name=Cw_xf
+value=3.5f
+m=1
+}
+C {devices/lab_pin.sym} 920 940 2 0 {name=l_Cw_xf_t lab=xf}
+C {devices/lab_pin.sym} 920 1000 2 0 {name=l_Cw_xf_b lab=VSS}
+T {wire load
+estimate} 935 950 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1020 970 0 0 {name=Cw_xfb
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 1020 940 2 0 {name=l_Cw_xfb_t lab=xfb}
+C {devices/lab_pin.sym} 1020 1000 2 0 {name=l_Cw_xfb_b lab=VSS}
+T {wire load
+estimate} 1035 950 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1120 970 0 0 {name=Cw_xfs
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 1120 940 2 0 {name=l_Cw_xfs_t lab=xfs}
+C {devices/lab_pin.sym} 1120 1000 2 0 {name=l_Cw_xfs_b lab=VSS}
+T {wire load
+estimate} 1135 950 0 0 0.12 0.12 {}
+C {devices/capa.sym} 820 1600 0 0 {name=Cw_h_s1
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 820 1570 2 0 {name=l_Cw_h_s1_t lab=h_s1}
+C {devices/lab_pin.sym} 820 1630 2 0 {name=l_Cw_h_s1_b lab=VSS}
+T {wire load
+estimate} 835 1580 0 0 0.12 0.12 {}
+C {devices/capa.sym} 920 1600 0 0 {name=Cw_h_s0
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 920 1570 2 0 {name=l_Cw_h_s0_t lab=h_s0}
+C {devices/lab_pin.sym} 920 1630 2 0 {name=l_Cw_h_s0_b lab=VSS}
+T {wire load
+estimate} 935 1580 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1020 1600 0 0 {name=Cw_hsb
+value=4f
+m=1
+}
+C {devices/lab_pin.sym} 1020 1570 2 0 {name=l_Cw_hsb_t lab=hsb}
+C {devices/lab_pin.sym} 1020 1630 2 0 {name=l_Cw_hsb_b lab=VSS}
+T {wire load
+estimate} 1035 1580 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1120 1600 0 0 {name=Cw_HSON
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 1120 1570 2 0 {name=l_Cw_HSON_t lab=HSON}
+C {devices/lab_pin.sym} 1120 1630 2 0 {name=l_Cw_HSON_b lab=VSS}
+T {wire load
+estimate} 1135 1580 0 0 0.12 0.12 {}
+C {devices/capa.sym} 820 2100 0 0 {name=Cw_l_s1
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 820 2070 2 0 {name=l_Cw_l_s1_t lab=l_s1}
+C {devices/lab_pin.sym} 820 2130 2 0 {name=l_Cw_l_s1_b lab=VSS}
+T {wire load
+estimate} 835 2080 0 0 0.12 0.12 {}
+C {devices/capa.sym} 920 2100 0 0 {name=Cw_l_s0
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 920 2070 2 0 {name=l_Cw_l_s0_t lab=l_s0}
+C {devices/lab_pin.sym} 920 2130 2 0 {name=l_Cw_l_s0_b lab=VSS}
+T {wire load
+estimate} 935 2080 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1020 2100 0 0 {name=Cw_lsb
+value=4f
+m=1
+}
+C {devices/lab_pin.sym} 1020 2070 2 0 {name=l_Cw_lsb_t lab=lsb}
+C {devices/lab_pin.sym} 1020 2130 2 0 {name=l_Cw_lsb_b lab=VSS}
+T {wire load
+estimate} 1035 2080 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1120 2100 0 0 {name=Cw_LSON
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 1120 2070 2 0 {name=l_Cw_LSON_t lab=LSON}
+C {devices/lab_pin.sym} 1120 2130 2 0 {name=l_Cw_LSON_b lab=VSS}
+T {wire load
+estimate} 1135 2080 0 0 0.12 0.12 {}
+T {Wire load estimates (Cw_NET): 1 fF a net plus 0.5 fF a device pin on it, to VSS.} -620 -250 0 0 0.25 0.25 {}

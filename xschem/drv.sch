@@ -145,3 +145,36 @@ C {devices/lab_pin.sym} 380 200 2 0 {name=l_MP4_380_230 lab=VH}
 N 380 260 420 260 {lab=VH}
 C {devices/lab_pin.sym} 420 260 2 0 {name=l_MP4_380_260 lab=VH}
 T {} 300 335 0 0 0.2 0.2 {}
+C {devices/capa.sym} 220 0 0 0 {name=Cw_s1
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 220 -30 2 0 {name=l_Cw_s1_t lab=s1}
+C {devices/lab_pin.sym} 220 30 2 0 {name=l_Cw_s1_b lab=VL}
+T {wire load
+estimate} 235 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 940 0 0 0 {name=Cw_s2
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 940 -30 2 0 {name=l_Cw_s2_t lab=s2}
+C {devices/lab_pin.sym} 940 30 2 0 {name=l_Cw_s2_b lab=VL}
+T {wire load
+estimate} 955 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1660 0 0 0 {name=Cw_s3
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 1660 -30 2 0 {name=l_Cw_s3_t lab=s3}
+C {devices/lab_pin.sym} 1660 30 2 0 {name=l_Cw_s3_b lab=VL}
+T {wire load
+estimate} 1675 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 220 260 0 0 {name=Cw_OUT
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 220 230 2 0 {name=l_Cw_OUT_t lab=OUT}
+C {devices/lab_pin.sym} 220 290 2 0 {name=l_Cw_OUT_b lab=VL}
+T {wire load
+estimate} 235 240 0 0 0.12 0.12 {}
+T {Wire load estimates (Cw_NET): 1 fF a net plus 0.5 fF a device pin on it, to VL (the cell has no VSS pin).} -420 230 0 0 0.25 0.25 {}

@@ -11,10 +11,10 @@ C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VH}
 C {devices/iopin.sym} -400 160 0 0 {name=p5 lab=VL}
 C {devices/iopin.sym} -400 200 0 0 {name=p6 lab=VCTL}
 C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=VSS}
-T {lsh_up: pulsed hv level shifter into a VL..VH latch. Set and reset pulses from IN edges flip latch A/B fast; outputs OUTP = IN, OUTN = NOT IN. Off state by level (L1, F6): while IN is low (also with VCTL absent) MND is off, MPU raises N to VH, MNX and MNY/MPY turn F high and MNF holds B at VL (off, resets the nol) from either latch state, edges or none; while IN is high MND holds N at VH - VGS(MNC), drawing MPU's few uA. N, M and F stay within VL..VH except N's 1 V swing, so the force is a thin-oxide NMOS (L10).} -420 320 0 0 0.3 0.3 {}
+T {lsh_up: pulsed hv level shifter into a VL..VH latch. Set and reset pulses from IN edges flip latch A/B fast; outputs OUTP = IN, OUTN = NOT IN. Off state by level (L1, F6): while IN is low (also with VCTL absent) MND is off, MPU raises N to VH, MNX and MNY/MPY turn F high and MNF holds B at VL (off, resets the nol) from either latch state, edges or none; while IN is high MND pulls N to VSS, drawing MPU's few uA. N swings VSS..VH and gates only hv devices. The set and reset pulses also pull the diode nodes P and Q down, whose mirrors raise B (and M, releasing the force) and A, so each flip is driven from both sides. Every thin-oxide gate stays within VL..VH.} -420 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI1
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -28,10 +28,10 @@ N 20 30 20 60 {lab=VSS}
 C {devices/lab_pin.sym} 20 60 2 0 {name=l_MNI1_20_30 lab=VSS}
 N 20 0 60 0 {lab=VSS}
 C {devices/lab_pin.sym} 60 0 2 0 {name=l_MNI1_20_0 lab=VSS}
-T {input inverter, about 3 fF on IN} -60 75 0 0 0.2 0.2 {}
+T {input inverter 1u/2u: INB carries the pulse chain and both NOR inputs (about 12 fF)} -60 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=MPI1
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 420 0 2 0 {name=l_MPI1_380_0 lab=VCTL}
 T {} 300 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNTG
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -62,10 +62,10 @@ N 740 30 740 60 {lab=IN}
 C {devices/lab_pin.sym} 740 60 2 0 {name=l_MNTG_740_30 lab=IN}
 N 740 0 780 0 {lab=VSS}
 C {devices/lab_pin.sym} 780 0 2 0 {name=l_MNTG_740_0 lab=VSS}
-T {always-on TG: IN delayed by one inverter, matches INB} 660 75 0 0 0.2 0.2 {}
+T {always-on TG 1u/2u: IN delayed by one inverter, matches INB} 660 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 0 0 0 {name=MPTG
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -81,7 +81,7 @@ N 1100 0 1140 0 {lab=VCTL}
 C {devices/lab_pin.sym} 1140 0 2 0 {name=l_MPTG_1100_0 lab=VCTL}
 T {} 1020 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MND1
-l=0.8u
+l=0.65u
 w=0.3u
 ng=1
 m=1
@@ -96,9 +96,9 @@ N 1460 30 1460 60 {lab=VSS}
 C {devices/lab_pin.sym} 1460 60 2 0 {name=l_MND1_1460_30 lab=VSS}
 N 1460 0 1500 0 {lab=VSS}
 C {devices/lab_pin.sym} 1500 0 2 0 {name=l_MND1_1460_0 lab=VSS}
-T {pulse-width chain, L=0.8u} 1380 75 0 0 0.2 0.2 {}
+T {pulse-width chain, L=0.65u: IN to g3 1.24-1.27 ns with the wire loads, under the shortest IN pulse (1.55 ns at tt, VCTL 1.1 V), so a short pulse is still reset at its fall} 1380 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPD1
-l=0.8u
+l=0.65u
 w=0.6u
 ng=1
 m=1
@@ -115,7 +115,7 @@ N 1820 0 1860 0 {lab=VCTL}
 C {devices/lab_pin.sym} 1860 0 2 0 {name=l_MPD1_1820_0 lab=VCTL}
 T {} 1740 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MND2
-l=0.8u
+l=0.65u
 w=0.3u
 ng=1
 m=1
@@ -132,7 +132,7 @@ N 20 260 60 260 {lab=VSS}
 C {devices/lab_pin.sym} 60 260 2 0 {name=l_MND2_20_260 lab=VSS}
 T {} -60 335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 260 0 0 {name=MPD2
-l=0.8u
+l=0.65u
 w=0.6u
 ng=1
 m=1
@@ -149,7 +149,7 @@ N 380 260 420 260 {lab=VCTL}
 C {devices/lab_pin.sym} 420 260 2 0 {name=l_MPD2_380_260 lab=VCTL}
 T {} 300 335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=MND3
-l=0.8u
+l=0.65u
 w=0.3u
 ng=1
 m=1
@@ -166,7 +166,7 @@ N 740 260 780 260 {lab=VSS}
 C {devices/lab_pin.sym} 780 260 2 0 {name=l_MND3_740_260 lab=VSS}
 T {g3 = IN delayed} 660 335 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 260 0 0 {name=MPD3
-l=0.8u
+l=0.65u
 w=0.6u
 ng=1
 m=1
@@ -368,7 +368,7 @@ N 740 810 740 840 {lab=VSS}
 C {devices/lab_pin.sym} 740 840 2 0 {name=l_MHS_740_810 lab=VSS}
 N 740 780 780 780 {lab=VSS}
 C {devices/lab_pin.sym} 780 780 2 0 {name=l_MHS_740_780 lab=VSS}
-T {hv 5u: pulls A through VL against MPA (about 3:1 at ss_cold); 5u, not 6u, so A dips at most 0.29 V (ff_hot) below VL in the pulse: VH - A 1.52 V at VIN 2.4 V (lsh_up_stress, under 1.65 V)} 660 855 0 0 0.2 0.2 {}
+T {hv 5u: pulls A through VL against MPA (about 3:1 at ss_cold); 5u, not 6u, so A dips at most 0.28 V (ff_hot) below VL in the pulse: VH - A up to 1.49 V at VIN 2.4 V over 8 samples (lsh_up_stress, under 1.65 V)} 660 855 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 780 0 0 {name=MHR
 l=0.45u
 w=5u
@@ -402,7 +402,7 @@ N 1460 750 1460 720 {lab=VH}
 C {devices/lab_pin.sym} 1460 720 2 0 {name=l_MPA_1460_750 lab=VH}
 N 1460 780 1500 780 {lab=VH}
 C {devices/lab_pin.sym} 1500 780 2 0 {name=l_MPA_1460_780 lab=VH}
-T {latch PMOS 0.8u: with 5u pulls the set and reset flips complete as fast as the former 0.6u/6u pair (worst delay 0.80 ns at ss_cold)} 1380 855 0 0 0.2 0.2 {}
+T {latch PMOS 0.8u: with 5u pulls the set and reset flips complete as fast as the former 0.6u/6u pair (worst delay 0.74 ns at ss_cold with the mirrors and the wire loads)} 1380 855 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 780 0 0 {name=MNA
 l=0.13u
 w=1u
@@ -504,7 +504,7 @@ N 1460 1010 1460 980 {lab=VH}
 C {devices/lab_pin.sym} 1460 980 2 0 {name=l_MPU_1460_1010 lab=VH}
 N 1460 1040 1500 1040 {lab=VH}
 C {devices/lab_pin.sym} 1500 1040 2 0 {name=l_MPU_1460_1040 lab=VH}
-T {off-level pull-up, hv 0.6u/0.5u, gate VL: 2 uA ss_cold, 5 uA tt, 10 uA ff_hot; flows only while IN is high; raises N by about 1 V (from VH - VGS(MNC)) into about 5 fF: F high 6 ns after VCTL is lost at ss_cold (L10)} 1380 1115 0 0 0.2 0.2 {}
+T {off-level pull-up, hv 0.6u/0.5u, gate VL: 2 uA ss_cold, 5 uA tt, 10 uA ff_hot; flows only while IN is high; raises N from VSS to VH: F high 7 ns after VCTL is lost at ss_cold (L10)} 1380 1115 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MND
 l=0.45u
 w=1u
@@ -515,13 +515,13 @@ spiceprefix=X
 }
 N -20 1300 -60 1300 {lab=IN}
 C {devices/lab_pin.sym} -60 1300 0 0 {name=l_MND_-20_1300 lab=IN}
-N 20 1270 20 1240 {lab=NC}
-C {devices/lab_pin.sym} 20 1240 2 0 {name=l_MND_20_1270 lab=NC}
+N 20 1270 20 1240 {lab=N}
+C {devices/lab_pin.sym} 20 1240 2 0 {name=l_MND_20_1270 lab=N}
 N 20 1330 20 1360 {lab=VSS}
 C {devices/lab_pin.sym} 20 1360 2 0 {name=l_MND_20_1330 lab=VSS}
 N 20 1300 60 1300 {lab=VSS}
 C {devices/lab_pin.sym} 60 1300 2 0 {name=l_MND_20_1300 lab=VSS}
-T {off level (L1, F6): hv 1u/0.45u, gate IN: IN high pulls N down through MNC in about 0.2 ns (F low, force off); IN low or VCTL absent lets MPU raise N} -60 1375 0 0 0.2 0.2 {}
+T {off level (L1, F6): hv 1u/0.45u, gate IN: IN high pulls N to VSS in about 0.2 ns; IN low or VCTL absent lets MPU raise N. N reaches VSS, so only hv gates sit on it (MNX, MPX)} -60 1375 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 1300 0 0 {name=MNF
 l=0.13u
 w=1.5u
@@ -607,23 +607,6 @@ C {devices/lab_pin.sym} 1820 1240 2 0 {name=l_MPON_1820_1270 lab=VH}
 N 1820 1300 1860 1300 {lab=VH}
 C {devices/lab_pin.sym} 1860 1300 2 0 {name=l_MPON_1820_1300 lab=VH}
 T {} 1740 1375 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1560 0 0 {name=MNC
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-N -20 1560 -60 1560 {lab=VH}
-C {devices/lab_pin.sym} -60 1560 0 0 {name=l_MNC_g lab=VH}
-N 20 1530 20 1500 {lab=N}
-C {devices/lab_pin.sym} 20 1500 2 0 {name=l_MNC_t lab=N}
-N 20 1590 20 1620 {lab=NC}
-C {devices/lab_pin.sym} 20 1620 2 0 {name=l_MNC_b lab=NC}
-N 20 1560 60 1560 {lab=VSS}
-C {devices/lab_pin.sym} 60 1560 2 0 {name=l_MNC_w lab=VSS}
-T {cascode, hv 1u, gate VH: N falls only to VH - VGS (0.9-1.1 V below VH), so N gates thin-oxide MPX and swings about 1 V, not VH} -60 1635 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 1560 0 0 {name=MNX
 l=0.45u
 w=0.5u
@@ -640,13 +623,13 @@ N 380 1590 380 1620 {lab=VL}
 C {devices/lab_pin.sym} 380 1620 2 0 {name=l_MNX_b lab=VL}
 N 380 1560 420 1560 {lab=VL}
 C {devices/lab_pin.sym} 420 1560 2 0 {name=l_MNX_w lab=VL}
-T {N to M, hv 0.5u: its threshold keeps it off at N = VH - VGS(MNC) (ff_hot: VGS 0.4 V)} 300 1635 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1560 0 0 {name=MPX
-l=0.13u
-w=1u
+T {N to M, hv 0.5u: on once N is VT above VL, off while N is at VSS} 300 1635 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1560 0 0 {name=MPX
+l=0.4u
+w=0.3u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_hv_pmos
 spiceprefix=X
 }
 N 700 1560 660 1560 {lab=N}
@@ -657,10 +640,10 @@ N 740 1590 740 1620 {lab=M}
 C {devices/lab_pin.sym} 740 1620 2 0 {name=l_MPX_b lab=M}
 N 740 1560 780 1560 {lab=VH}
 C {devices/lab_pin.sym} 780 1560 2 0 {name=l_MPX_w lab=VH}
-T {lv 1u, VSG 0.7-1.1 V when N is down: M high 0.1 ns after IN rises, so the force lets go before B rises (VH..VL domain)} 660 1635 0 0 0.2 0.2 {}
+T {keeper, hv 0.3u/0.4u: holds M high while IN is high (VSG up to VIN, beyond a thin oxide); MPE gives the fast edge} 660 1635 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1560 0 0 {name=MNY
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -674,7 +657,7 @@ N 1100 1590 1100 1620 {lab=VL}
 C {devices/lab_pin.sym} 1100 1620 2 0 {name=l_MNY_b lab=VL}
 N 1100 1560 1140 1560 {lab=VL}
 C {devices/lab_pin.sym} 1140 1560 2 0 {name=l_MNY_w lab=VL}
-T {F = NOT M} 1020 1635 0 0 0.2 0.2 {}
+T {F = NOT M; 1u, so the force lets go within 0.1 ns of M rising} 1020 1635 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1560 0 0 {name=MPY
 l=0.13u
 w=1u
@@ -692,3 +675,309 @@ C {devices/lab_pin.sym} 1460 1620 2 0 {name=l_MPY_b lab=F}
 N 1460 1560 1500 1560 {lab=VH}
 C {devices/lab_pin.sym} 1500 1560 2 0 {name=l_MPY_w lab=VH}
 T {} 1380 1635 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -20 1820 -60 1820 {lab=P}
+C {devices/lab_pin.sym} -60 1820 0 0 {name=l_MPP_g lab=P}
+N 20 1790 20 1760 {lab=VH}
+C {devices/lab_pin.sym} 20 1760 2 0 {name=l_MPP_t lab=VH}
+N 20 1850 20 1880 {lab=P}
+C {devices/lab_pin.sym} 20 1880 2 0 {name=l_MPP_b lab=P}
+N 20 1820 60 1820 {lab=VH}
+C {devices/lab_pin.sym} 60 1820 2 0 {name=l_MPP_w lab=VH}
+T {set diode, lv 1u: P falls one VSG below VH while SETP pulls (about 0.9 V), never further} -60 1895 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1820 0 0 {name=MNE
+l=0.45u
+w=3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 340 1820 300 1820 {lab=SETP}
+C {devices/lab_pin.sym} 300 1820 0 0 {name=l_MNE_g lab=SETP}
+N 380 1790 380 1760 {lab=P}
+C {devices/lab_pin.sym} 380 1760 2 0 {name=l_MNE_t lab=P}
+N 380 1850 380 1880 {lab=VSS}
+C {devices/lab_pin.sym} 380 1880 2 0 {name=l_MNE_b lab=VSS}
+N 380 1820 420 1820 {lab=VSS}
+C {devices/lab_pin.sym} 420 1820 2 0 {name=l_MNE_w lab=VSS}
+T {hv 3u, gate SETP: current into MPP only for the set pulse, none while IN rests} 300 1895 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1820 0 0 {name=MPE
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 700 1820 660 1820 {lab=P}
+C {devices/lab_pin.sym} 660 1820 0 0 {name=l_MPE_g lab=P}
+N 740 1790 740 1760 {lab=VH}
+C {devices/lab_pin.sym} 740 1760 2 0 {name=l_MPE_t lab=VH}
+N 740 1850 740 1880 {lab=M}
+C {devices/lab_pin.sym} 740 1880 2 0 {name=l_MPE_b lab=M}
+N 740 1820 780 1820 {lab=VH}
+C {devices/lab_pin.sym} 780 1820 2 0 {name=l_MPE_w lab=VH}
+T {mirror 3u: M up within 0.2 ns of SETP (ss_cold), so F releases B while A falls} 660 1895 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1820 0 0 {name=MPEB
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1060 1820 1020 1820 {lab=P}
+C {devices/lab_pin.sym} 1020 1820 0 0 {name=l_MPEB_g lab=P}
+N 1100 1790 1100 1760 {lab=VH}
+C {devices/lab_pin.sym} 1100 1760 2 0 {name=l_MPEB_t lab=VH}
+N 1100 1850 1100 1880 {lab=B}
+C {devices/lab_pin.sym} 1100 1880 2 0 {name=l_MPEB_b lab=B}
+N 1100 1820 1140 1820 {lab=VH}
+C {devices/lab_pin.sym} 1140 1820 2 0 {name=l_MPEB_w lab=VH}
+T {mirror 2u: raises B while MHS pulls A, so the flip is driven from both sides} 1020 1895 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1820 0 0 {name=MPQ
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1420 1820 1380 1820 {lab=Q}
+C {devices/lab_pin.sym} 1380 1820 0 0 {name=l_MPQ_g lab=Q}
+N 1460 1790 1460 1760 {lab=VH}
+C {devices/lab_pin.sym} 1460 1760 2 0 {name=l_MPQ_t lab=VH}
+N 1460 1850 1460 1880 {lab=Q}
+C {devices/lab_pin.sym} 1460 1880 2 0 {name=l_MPQ_b lab=Q}
+N 1460 1820 1500 1820 {lab=VH}
+C {devices/lab_pin.sym} 1500 1820 2 0 {name=l_MPQ_w lab=VH}
+T {reset diode, lv 1u, as MPP} 1380 1895 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1820 0 0 {name=MNQ
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 1780 1820 1740 1820 {lab=RSTP}
+C {devices/lab_pin.sym} 1740 1820 0 0 {name=l_MNQ_g lab=RSTP}
+N 1820 1790 1820 1760 {lab=Q}
+C {devices/lab_pin.sym} 1820 1760 2 0 {name=l_MNQ_t lab=Q}
+N 1820 1850 1820 1880 {lab=VSS}
+C {devices/lab_pin.sym} 1820 1880 2 0 {name=l_MNQ_b lab=VSS}
+N 1820 1820 1860 1820 {lab=VSS}
+C {devices/lab_pin.sym} 1860 1820 2 0 {name=l_MNQ_w lab=VSS}
+T {hv 2u, gate RSTP: current into MPQ only for the reset pulse} 1740 1895 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2080 0 0 {name=MPQA
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N -20 2080 -60 2080 {lab=Q}
+C {devices/lab_pin.sym} -60 2080 0 0 {name=l_MPQA_g lab=Q}
+N 20 2050 20 2020 {lab=VH}
+C {devices/lab_pin.sym} 20 2020 2 0 {name=l_MPQA_t lab=VH}
+N 20 2110 20 2140 {lab=A}
+C {devices/lab_pin.sym} 20 2140 2 0 {name=l_MPQA_b lab=A}
+N 20 2080 60 2080 {lab=VH}
+C {devices/lab_pin.sym} 60 2080 2 0 {name=l_MPQA_w lab=VH}
+T {mirror 2u: raises A while MHR pulls B} -60 2155 0 0 0.2 0.2 {}
+C {devices/capa.sym} 220 0 0 0 {name=Cw_INB
+value=4f
+m=1
+}
+C {devices/lab_pin.sym} 220 -30 2 0 {name=l_Cw_INB_t lab=INB}
+C {devices/lab_pin.sym} 220 30 2 0 {name=l_Cw_INB_b lab=VSS}
+T {wire load
+estimate} 235 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 940 0 0 0 {name=Cw_INT
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 940 -30 2 0 {name=l_Cw_INT_t lab=INT}
+C {devices/lab_pin.sym} 940 30 2 0 {name=l_Cw_INT_b lab=VSS}
+T {wire load
+estimate} 955 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1660 0 0 0 {name=Cw_g1
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 1660 -30 2 0 {name=l_Cw_g1_t lab=g1}
+C {devices/lab_pin.sym} 1660 30 2 0 {name=l_Cw_g1_b lab=VSS}
+T {wire load
+estimate} 1675 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 220 260 0 0 {name=Cw_g2
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 220 230 2 0 {name=l_Cw_g2_t lab=g2}
+C {devices/lab_pin.sym} 220 290 2 0 {name=l_Cw_g2_b lab=VSS}
+T {wire load
+estimate} 235 240 0 0 0.12 0.12 {}
+C {devices/capa.sym} 940 260 0 0 {name=Cw_g3
+value=4f
+m=1
+}
+C {devices/lab_pin.sym} 940 230 2 0 {name=l_Cw_g3_t lab=g3}
+C {devices/lab_pin.sym} 940 290 2 0 {name=l_Cw_g3_b lab=VSS}
+T {wire load
+estimate} 955 240 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1660 260 0 0 {name=Cw_g4
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 1660 230 2 0 {name=l_Cw_g4_t lab=g4}
+C {devices/lab_pin.sym} 1660 290 2 0 {name=l_Cw_g4_b lab=VSS}
+T {wire load
+estimate} 1675 240 0 0 0.12 0.12 {}
+C {devices/capa.sym} 220 520 0 0 {name=Cw_s_s0
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 220 490 2 0 {name=l_Cw_s_s0_t lab=s_s0}
+C {devices/lab_pin.sym} 220 550 2 0 {name=l_Cw_s_s0_b lab=VSS}
+T {wire load
+estimate} 235 500 0 0 0.12 0.12 {}
+C {devices/capa.sym} 580 520 0 0 {name=Cw_SETP
+value=3.5f
+m=1
+}
+C {devices/lab_pin.sym} 580 490 2 0 {name=l_Cw_SETP_t lab=SETP}
+C {devices/lab_pin.sym} 580 550 2 0 {name=l_Cw_SETP_b lab=VSS}
+T {wire load
+estimate} 595 500 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1660 520 0 0 {name=Cw_r_s0
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 1660 490 2 0 {name=l_Cw_r_s0_t lab=r_s0}
+C {devices/lab_pin.sym} 1660 550 2 0 {name=l_Cw_r_s0_b lab=VSS}
+T {wire load
+estimate} 1675 500 0 0 0.12 0.12 {}
+C {devices/capa.sym} 2020 520 0 0 {name=Cw_RSTP
+value=3.5f
+m=1
+}
+C {devices/lab_pin.sym} 2020 490 2 0 {name=l_Cw_RSTP_t lab=RSTP}
+C {devices/lab_pin.sym} 2020 550 2 0 {name=l_Cw_RSTP_b lab=VSS}
+T {wire load
+estimate} 2035 500 0 0 0.12 0.12 {}
+C {devices/capa.sym} 940 780 0 0 {name=Cw_A
+value=5.5f
+m=1
+}
+C {devices/lab_pin.sym} 940 750 2 0 {name=l_Cw_A_t lab=A}
+C {devices/lab_pin.sym} 940 810 2 0 {name=l_Cw_A_b lab=VSS}
+T {wire load
+estimate} 955 760 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1300 780 0 0 {name=Cw_B
+value=6f
+m=1
+}
+C {devices/lab_pin.sym} 1300 750 2 0 {name=l_Cw_B_t lab=B}
+C {devices/lab_pin.sym} 1300 810 2 0 {name=l_Cw_B_b lab=VSS}
+T {wire load
+estimate} 1315 760 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1660 1040 0 0 {name=Cw_N
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 1660 1010 2 0 {name=l_Cw_N_t lab=N}
+C {devices/lab_pin.sym} 1660 1070 2 0 {name=l_Cw_N_b lab=VSS}
+T {wire load
+estimate} 1675 1020 0 0 0.12 0.12 {}
+C {devices/capa.sym} 580 1560 0 0 {name=Cw_M
+value=3.5f
+m=1
+}
+C {devices/lab_pin.sym} 580 1530 2 0 {name=l_Cw_M_t lab=M}
+C {devices/lab_pin.sym} 580 1590 2 0 {name=l_Cw_M_b lab=VSS}
+T {wire load
+estimate} 595 1540 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1300 1560 0 0 {name=Cw_F
+value=2.5f
+m=1
+}
+C {devices/lab_pin.sym} 1300 1530 2 0 {name=l_Cw_F_t lab=F}
+C {devices/lab_pin.sym} 1300 1590 2 0 {name=l_Cw_F_b lab=VSS}
+T {wire load
+estimate} 1315 1540 0 0 0.12 0.12 {}
+C {devices/capa.sym} 220 1820 0 0 {name=Cw_P
+value=4f
+m=1
+}
+C {devices/lab_pin.sym} 220 1790 2 0 {name=l_Cw_P_t lab=P}
+C {devices/lab_pin.sym} 220 1850 2 0 {name=l_Cw_P_b lab=VSS}
+T {wire load
+estimate} 235 1800 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1660 1820 0 0 {name=Cw_Q
+value=3.5f
+m=1
+}
+C {devices/lab_pin.sym} 1660 1790 2 0 {name=l_Cw_Q_t lab=Q}
+C {devices/lab_pin.sym} 1660 1850 2 0 {name=l_Cw_Q_b lab=VSS}
+T {wire load
+estimate} 1675 1800 0 0 0.12 0.12 {}
+C {devices/capa.sym} 940 1300 0 0 {name=Cw_OUTP
+value=2.5f
+m=1
+}
+C {devices/lab_pin.sym} 940 1270 2 0 {name=l_Cw_OUTP_t lab=OUTP}
+C {devices/lab_pin.sym} 940 1330 2 0 {name=l_Cw_OUTP_b lab=VSS}
+T {wire load
+estimate} 955 1280 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1660 1300 0 0 {name=Cw_OUTN
+value=2.5f
+m=1
+}
+C {devices/lab_pin.sym} 1660 1270 2 0 {name=l_Cw_OUTN_t lab=OUTN}
+C {devices/lab_pin.sym} 1660 1330 2 0 {name=l_Cw_OUTN_b lab=VSS}
+T {wire load
+estimate} 1675 1280 0 0 0.12 0.12 {}
+T {Wire load estimates (Cw_NET): 1 fF a net plus 0.5 fF a device pin on it, to VSS.} -420 360 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2080 0 0 {name=MPPR
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 340 2080 300 2080 {lab=OUTN}
+C {devices/lab_pin.sym} 300 2080 0 0 {name=l_MPPR_g lab=OUTN}
+N 380 2050 380 2020 {lab=VH}
+C {devices/lab_pin.sym} 380 2020 2 0 {name=l_MPPR_t lab=VH}
+N 380 2110 380 2140 {lab=P}
+C {devices/lab_pin.sym} 380 2140 2 0 {name=l_MPPR_b lab=P}
+N 380 2080 420 2080 {lab=VH}
+C {devices/lab_pin.sym} 420 2080 2 0 {name=l_MPPR_w lab=VH}
+T {restore 0.3u, gate OUTN: P back at VH once the set is done; a diode alone leaves it near VH - VT for tens of ns, the mirrors half on} 300 2155 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 2080 0 0 {name=MPQR
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 700 2080 660 2080 {lab=OUTP}
+C {devices/lab_pin.sym} 660 2080 0 0 {name=l_MPQR_g lab=OUTP}
+N 740 2050 740 2020 {lab=VH}
+C {devices/lab_pin.sym} 740 2020 2 0 {name=l_MPQR_t lab=VH}
+N 740 2110 740 2140 {lab=Q}
+C {devices/lab_pin.sym} 740 2140 2 0 {name=l_MPQR_b lab=Q}
+N 740 2080 780 2080 {lab=VH}
+C {devices/lab_pin.sym} 780 2080 2 0 {name=l_MPQR_w lab=VH}
+T {restore 0.3u, gate OUTP: Q back at VH once the reset is done} 660 2155 0 0 0.2 0.2 {}

@@ -283,3 +283,68 @@ C {devices/lab_pin.sym} 1100 460 2 0 {name=l_MP3_1100_490 lab=VH}
 N 1100 520 1140 520 {lab=VH}
 C {devices/lab_pin.sym} 1140 520 2 0 {name=l_MP3_1100_520 lab=VH}
 T {} 1020 595 0 0 0.2 0.2 {}
+C {devices/capa.sym} 220 0 0 0 {name=Cw_1_s0
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 220 -30 2 0 {name=l_Cw_1_s0_t lab=1_s0}
+C {devices/lab_pin.sym} 220 30 2 0 {name=l_Cw_1_s0_b lab=VL}
+T {wire load
+estimate} 235 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 580 0 0 0 {name=Cw_Q
+value=5.5f
+m=1
+}
+C {devices/lab_pin.sym} 580 -30 2 0 {name=l_Cw_Q_t lab=Q}
+C {devices/lab_pin.sym} 580 30 2 0 {name=l_Cw_Q_b lab=VL}
+T {wire load
+estimate} 595 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1660 0 0 0 {name=Cw_2_s0
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 1660 -30 2 0 {name=l_Cw_2_s0_t lab=2_s0}
+C {devices/lab_pin.sym} 1660 30 2 0 {name=l_Cw_2_s0_b lab=VL}
+T {wire load
+estimate} 1675 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 2020 0 0 0 {name=Cw_QB
+value=3.5f
+m=1
+}
+C {devices/lab_pin.sym} 2020 -30 2 0 {name=l_Cw_QB_t lab=QB}
+C {devices/lab_pin.sym} 2020 30 2 0 {name=l_Cw_QB_b lab=VL}
+T {wire load
+estimate} 2035 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 940 260 0 0 {name=Cw_q1
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 940 230 2 0 {name=l_Cw_q1_t lab=q1}
+C {devices/lab_pin.sym} 940 290 2 0 {name=l_Cw_q1_b lab=VL}
+T {wire load
+estimate} 955 240 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1660 260 0 0 {name=Cw_OUT
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 1660 230 2 0 {name=l_Cw_OUT_t lab=OUT}
+C {devices/lab_pin.sym} 1660 290 2 0 {name=l_Cw_OUT_b lab=VL}
+T {wire load
+estimate} 1675 240 0 0 0.12 0.12 {}
+C {devices/capa.sym} 220 520 0 0 {name=Cw_qt
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 220 490 2 0 {name=l_Cw_qt_t lab=qt}
+C {devices/lab_pin.sym} 220 550 2 0 {name=l_Cw_qt_b lab=VL}
+T {wire load
+estimate} 235 500 0 0 0.12 0.12 {}
+C {devices/capa.sym} 940 520 0 0 {name=Cw_OUTB
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 940 490 2 0 {name=l_Cw_OUTB_t lab=OUTB}
+C {devices/lab_pin.sym} 940 550 2 0 {name=l_Cw_OUTB_b lab=VL}
+T {wire load
+estimate} 955 500 0 0 0.12 0.12 {}
+T {Wire load estimates (Cw_NET): 1 fF a net plus 0.5 fF a device pin on it, to VL (the cell has no VSS pin).} -420 310 0 0 0.25 0.25 {}

@@ -105,3 +105,28 @@ C {devices/lab_pin.sym} 0 240 2 0 {name=l_C2_0_270 lab=FBN}
 N 0 330 0 360 {lab=VC}
 C {devices/lab_pin.sym} 0 360 2 0 {name=l_C2_0_330 lab=VC}
 T {C2 = 0.44 pF: pole R2*C2 at 10 MHz (with the ota input and wire C)} -60 395 0 0 0.2 0.2 {}
+C {devices/capa.sym} 620 0 0 0 {name=Cw_FBN
+value=3.5f
+m=1
+}
+C {devices/lab_pin.sym} 620 -30 2 0 {name=l_Cw_FBN_t lab=FBN}
+C {devices/lab_pin.sym} 620 30 2 0 {name=l_Cw_FBN_b lab=VSS}
+T {wire load
+estimate} 635 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1020 0 0 0 {name=Cw_N3
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 1020 -30 2 0 {name=l_Cw_N3_t lab=N3}
+C {devices/lab_pin.sym} 1020 30 2 0 {name=l_Cw_N3_b lab=VSS}
+T {wire load
+estimate} 1035 -20 0 0 0.12 0.12 {}
+C {devices/capa.sym} 1820 0 0 0 {name=Cw_N2
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 1820 -30 2 0 {name=l_Cw_N2_t lab=N2}
+C {devices/lab_pin.sym} 1820 30 2 0 {name=l_Cw_N2_b lab=VSS}
+T {wire load
+estimate} 1835 -20 0 0 0.12 0.12 {}
+T {Wire load estimates (Cw_NET) on the network's own nodes: 1 fF a net plus 0.5 fF a device pin on it, to VSS.} -420 350 0 0 0.25 0.25 {}

@@ -12,9 +12,10 @@ VPWM pwm_s 0 PULSE(0 {vctl} 5n 0.2n 0.2n 10n 20n)
 RPWM pwm_s PWM 50
 VRUN RUN 0 PWL(0 0 2n 0 2.2n {vctl} 40n {vctl} 40.2n 0)
 XDT PWM RUN HSON LSON VCTL 0 deadtime
-* loads: lsh_up input (about 4 fF) plus the bridge keeper inverter (2 fF) on HSON
-CH HSON 0 6f
-CL LSON 0 4f
+* loads: lsh_up input (24 fF, with INT behind its always-on TG) plus the
+* bridge keeper inverter (2 fF) on HSON
+CH HSON 0 26f
+CL LSON 0 24f
 .tran 5p 60n
 .param thc={vctl/2}
 .meas tran dt_hsoff_lson TRIG v(HSON) VAL={thc} FALL=1 TD=10n TARG v(LSON) VAL={thc} RISE=1 TD=10n

@@ -25,7 +25,7 @@ VHH VIN VHH 0
 VHL VMID VHL 0
 XLH IN HOP HON VHH VMID VCTL 0 lsh_up
 XLL IN LOP LON VHL 0 VCTL 0 lsh_up
-* loads: nol inputs (about 3 fF) plus wire
+* loads: nol inputs (the wire is in the cell)
 C1 HOP VMID 4f
 C2 HON VMID 4f
 C3 LOP 0 4f

@@ -20,11 +20,11 @@ RHS hs_s HS 1k
 RHR hr_s HR 1k
 XNL LS LR LOUT LOUTB VMID 0 nol
 XNH HS HR HOUT HOUTB VIN VMID nol
-* loads: drv inputs (about 3 fF) plus wire
-CL1 LOUT 0 4f
-CL2 LOUTB 0 4f
-CH1 HOUT VMID 4f
-CH2 HOUTB VMID 4f
+* loads: drv inputs (about 3 fF; the wire is in the cell)
+CL1 LOUT 0 3f
+CL2 LOUTB 0 3f
+CH1 HOUT VMID 3f
+CH2 HOUTB VMID 3f
 .tran 5p 36n
 .param thl={vmid/2} thh={(vin+vmid)/2}
 .meas tran ls_out_after_reset FIND v(LOUT) AT=5n

@@ -255,3 +255,78 @@
   0.87 us (27 C); 85 C ran (90.67 %). Not mended yet: a rerun of the 27 C
   deck with trap at 1e-4 and 50 ps (the regulation bench's fallback) was
   started by hand and stopped for time; listed under the efficiency row.
+- Thin-oxide gate on N in lsh_up (design review R2): MPX, an lv PMOS with
+  source and well at VH, had its gate on N, which MND pulls to VSS while IN
+  is high. The note beside MNC said the cascode kept N near VH - VGS, but a
+  cascode limits its source, not its drain. Runs (`signoff sim
+  signoff/yuccabuck.toml lsh_up`, schematic, nominal, the bench's new
+  stress prints on the circuit before the change): MPX at 2.03 / 2.38 V
+  over the whole run and 1.98 / 2.35 V steady at VIN 2.0 / 2.4 V (tt; the
+  same within 20 mV at ss_cold and ff_hot). First attempt, MPX as an hv
+  PMOS 1u/0.4u: no lv device above 1.32 V steady, but in the low-side
+  placement (VH = VMID, 1.0 V at ss_cold) an hv PMOS at VSG 1.0 V carries
+  4 uA/um against 77 uA/um for the lv device, so M rose 0.76 ns after N and
+  ls_tpd_outn_fall reached 1.55 ns at ss_cold (row lsh_up_delay, 0.8 ns).
+  Clamping N at VL was not taken: with MND pulling, a clamp carries MND's
+  whole saturation current (tens of uA while IN is high) unless a bias below
+  VL is made, and in the low-side placement (VL = VSS) a PMOS clamp stops N
+  a threshold above VSS. Fix: N gates only hv devices (MNX, and MPX as a
+  0.3u/0.4u keeper); the fast edge of M comes from a set mirror: SETP pulls
+  the lv diode MPP (hv MNE, 3u), whose mirrors MPE and MPEB raise M and B
+  while MHS pulls A; RSTP does the same for A (MPQ, MNQ, MPQA). P and Q swing
+  one VSG below VH, never further. MNC (a cascode on an hv device) went.
+- lsh_up with the wire loads (design review R5): with 1 fF a net and 0.5 fF
+  a pin the cell as it stood gave ls_tpd_outn_fall 1.26 ns and VCTL loss to
+  off 10.6 ns at ss_cold (nominal, schematic; was 0.795 and 6.0 ns). The
+  mirrors above, the input inverter and TG at 1u/2u and MNY at 1u bring
+  them to 0.744 ns and 7.0 ns (6.6-7.5 ns over 8 samples).
+- Diode-mirror tail in lsh_up: with the diode alone, P and Q stayed near
+  VH - VT (P at 1.57 V with VH 2.0 V, 10 ns after the set at ss_cold), so
+  the mirrors conducted between edges and the next set started from a
+  biased P. Fix: restore PMOS (0.3u) on P gated by OUTN and on Q gated by
+  OUTP, on only once the flip is done; P within 0.08 V of VH 2 ns after
+  the set.
+- Short pulse reset late in lsh_up: the wire loads on INB, g1, g2 and g3
+  stretched the pulse chain from 1.27 to 1.61 ns (IN to g3, tt, VCTL 1.1 V),
+  longer than the 1.55 ns IN pulse that a 2 ns PWM pulse leaves, so the reset
+  pulse came only when g3 rose, 0.3 ns late; the path bench read 0.25 ns of
+  overlap in the copy with VMID 5 % high (path_overlap_vctl at tt, 8 of 16
+  samples, met before). Fix: chain devices at L = 0.65u (1.22-1.27 ns at
+  every corner, VCTL 1.1 V).
+- Path bench at ss_cold stopped at its operating point with the new lsh_up
+  (7 of 8 and 15 of 16 samples, and the nominal run: "Transient op failed",
+  every node NaN). The same deck converged with rshunt, and with the old
+  lsh_up; gmin, source steps and itl1/itl2 = 500 did not help. Cause: the
+  stacks' inner nodes (series PMOS in lsh_up and nol, the NAND stacks of
+  deadtime) held only by leakage at -20 C. Fix: `.option rshunt=1e12` in
+  benches/path.sp (2 pA at 2 V); at tt the dead times moved by under 1 ps.
+- Dead times after the wire loads (design review R5; path bench, 8 samples
+  a corner, schematic path with the extracted bridge, `signoff sim
+  signoff/yuccabuck.toml path --corner C`). The deadtime cell's own dead
+  times grew from 0.29 / 0.40 / 0.24 to 0.41 / 0.56 / 0.33 ns (LS off to HS
+  on) and from 0.25 / 0.35 / 0.21 to 0.33 / 0.46 / 0.27 ns (HS off to LS on)
+  at tt / ss_cold / ff_hot (unit deck and its corner copies). In the copy
+  with VMID 5 % high at ss_cold (high side swinging 0.95 V) the high side's
+  turn-off slowed more than the low side's turn-on: lsh_up's reset edge to
+  OUTN by 0.11 ns (0.348 to 0.462 ns, lsh_up bench at VMID 1.05 V), nol and
+  drv by the rest, so HS off to LS on fell from 0.23-0.26 ns (nominal) to
+  -0.05-0.07 ns (sample 3).
+  Rows met before and missed now: path_overlap at ss_cold (0 before, up to
+  0.31 ns, 7 of 8), path_overlap_vctl at tt (0.009 ns, 2 of 16) and at
+  ss_cold (0.46 ns, 15 of 16; 0.037 ns before), path_dead_time_max at tt
+  (0.502 ns, 1 of 8), path_dead_time_vmid_min at ss_cold (down to -0.05 ns,
+  8 of 8). The dead-time path was not retuned: the balance it lost is the
+  ratio of the high side's turn-off to the low side's turn-on under a
+  mid-rail error, which the earlier attempts above did not reach either.
+- Floating stack nodes in deadtime: while PWM is high, the LS NAND3's inner
+  nodes (MNL0 and MNL2 off, MNL1 on by RUN) are pulled about 0.12 V below
+  VSS by the falling gates of MNL0 and MNL2 and stay there, so MNL1's
+  gate-source and MNL2's drain-source voltage reach VCTL + 0.12 V for the
+  whole high time: 1.32-1.34 V at tt, 1.37-1.38 V at ff_hot, 1.44-1.46 V at
+  VCTL 1.3 V (path bench, row path_lv_steady). Not mended yet (untried:
+  RUN's device at the output end of the stack, holding the upper node at
+  lsb).
+- The path bench's steady windows (from RUN, outside 5 ns after each edge)
+  still hold VIN's ringing on its 0.5 nH (up to 2.469 V at ff_hot, VIN
+  2.4 V), so with VMID 5 % low the high-side cells read 1.328 V steady at
+  ff_hot (VIN - VMID in that copy).
