@@ -438,3 +438,16 @@ C {devices/lab_pin.sym} 2160 1100 2 0 {name=l_Cw_Y_p lab=Y}
 N 2160 1190 2160 1220 {lab=VSS}
 C {devices/lab_pin.sym} 2160 1220 2 0 {name=l_Cw_Y_n lab=VSS}
 T {wire load estimate} 2100 1255 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 720 860 0 0 {name=CREFH
+model=cap_cmim
+w=36.5e-6
+l=36.5e-6
+m=1
+spiceprefix=X
+}
+N 720 830 720 800 {lab=REFH}
+C {devices/lab_pin.sym} 720 800 2 0 {name=l_CREFH_p lab=REFH}
+N 720 890 720 920 {lab=VSS}
+C {devices/lab_pin.sym} 720 920 2 0 {name=l_CREFH_n lab=VSS}
+T {2 pF: REFH is a 240 kohm node; the comparator's kickback would move it and delay TRIP in the start proof} 660 955 0 0 0.2 0.2 {}

@@ -348,6 +348,14 @@
   - Half of FB for the held level came first from FBN itself: CG's charging
     current (0.6 uA at 0.1 V/us) would move FBN by 15 mV during the proof.
     Fix: a divider of its own from FB (2 x 20 kohm, switched on in HOLD).
+- Start proof after the comparator's HOLD mux (start_variant, CI on
+  937353c, 8 samples at ss_cold): RUN 0.715-1.065 us after EN, sample 5 over
+  the 1 us row. Cause: in HOLD the comparator's INN sits on REFH, the
+  240 kohm tap of its own divider, and each TRIP edge kicked it through the
+  input pair's gate capacitance, so some proof cycles missed a toggle. Fix:
+  2 pF (CREFH) on REFH. Rerun (`signoff sim signoff/yuccabuck.toml
+  start_variant --corner ss_cold --samples 8`): RUN 0.665-0.865 us, HOLD
+  179-242 mV above the ramp's valley, met.
 - Steady-state decks after the quiet start (design review P3): the function
   deck at tt (signoff sim, extracted bridge, before the load was switched at
   RUN) settled to 0.5 mV 1.85 us after RUN, with OUT 13 mV high at 1.2 us.
