@@ -71,11 +71,12 @@ long-%: all
 
 # ---- loss table (review L11): the function run with each block probed ----
 # ngspice's .probe reaches only deck-level instances: the deck reads the top's
-# body without its .subckt and .ends lines
+# body without its .subckt and .ends lines, with FB named OUT, the output node
+# of benches/converter.inc
 .PHONY: loss
 build/loss/yuccabuck_flat.spice: spice/yuccabuck.spice
 	@mkdir -p build/loss
-	sed -e '/^\.subckt yuccabuck /d' -e '/^\.ends yuccabuck/d' $< > $@
+	sed -e '/^\.subckt yuccabuck /d' -e '/^\.ends yuccabuck/d' -e '/^\*/!s/\<FB\>/OUT/g' $< > $@
 long-loss: build/loss/yuccabuck_flat.spice
 loss: long-loss
 

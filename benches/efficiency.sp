@@ -11,28 +11,10 @@
 .param vin=2.2
 .csparam vdd_c={vdd}
 .csparam vin_c={vin}
-vvin   vin_src 0 {vin}
-rvin   vin_src vin_l 0.1
-lvin   vin_l vin 0.5n
-* the package inductance with its losses: damps the 400 MHz ring with the
-* die decoupling, and keeps Newton from failing at its edges
-rlvin  vin_l vin 1
-vvctl  vctl_src 0 {vdd}
-rvctl  vctl_src vctl 1
-vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
-rclk   clk_src clk 50
-* EN rises at once: while it is low the soft start presets its held VC
-ven    en_src 0 pulse(0 {vdd} 0 1n 1n 1 2)
-ren    en_src en 50
-vvref  vref_src 0 0.5
-rvref  vref_src vref 1k
-xdut   vin 0 vctl lx out vref clk en yuccabuck
-lcoil  lx lxr 1u
-rdcr   lxr out 0.3
-rq     lx lxr 2.5k
-cout   out outc 470n
-resr   outc 0 10m
-rload  out 0 33.3
+* converter on its board, 33.3 ohm load (benches/converter.inc); EN rises
+* at once: while it is low the soft start presets its held VC
+.param flat=0 en_rise=0 rload=33.3 own_vin=0 own_vctl=0 own_clk=0 own_en=0 own_vref=0
+.include $ROOT/benches/converter.inc
 .param vcop={vdd < 1.15 ? 0.630 : (vdd > 1.25 ? 0.740 : 0.683)}
 .ic v(out)=1.043 v(outc)=0 v(xdut.vc)={vcop} v(xdut.xss.vcs)={vcop} v(xdut.fbn)=0.5
 + v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.043 v(xdut.xss.ss)=0.5 v(xdut.xss.sf)=0.5

@@ -32,33 +32,13 @@
 .csparam vdd_c={vdd}
 .csparam tarm_c={tarm}
 
-* ---- sources with their real impedances (architecture pin table) -----------
-vvin   vin_src 0 {vin}
-rvin   vin_src vin_l 0.1
-lvin   vin_l vin 0.5n
-* the package inductance with its losses: damps the 400 MHz ring with the
-* die decoupling, and keeps Newton from failing at its edges
-rlvin  vin_l vin 1
-vvctl  vctl_src 0 {vdd}
-rvctl  vctl_src vctl 1
-vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
-rclk   clk_src clk 50
+* converter on its board, load rl (benches/converter.inc), EN of its own
+.param flat=0 en_rise=5n rload={rl} own_vin=0 own_vctl=0 own_clk=0 own_en=1 own_vref=0
+.include $ROOT/benches/converter.inc
 * EN rises at 5 ns (1 ns edge); from tarm it follows PWM's level (peak) or
 * its complement (valley), so it falls at the chosen PWM edge
 venr   en_raw 0 pwl(0 0 5n 0 6n {vdd})
 ben    en_src 0 v = time < {tarm} ? v(en_raw) : ({pk} > 0.5 ? (v(xdut.pwm) > {vdd/2} ? {vdd} : 0) : (v(xdut.pwm) < {vdd/2} ? {vdd} : 0))
-ren    en_src en 50
-vvref  vref_src 0 0.5
-rvref  vref_src vref 1k
-
-* ---- the converter and its off-die parts ------------------------------------
-xdut   vin 0 vctl lx out vref clk en yuccabuck
-lcoil  lx lxr 1u
-rdcr   lxr out 0.3
-rq     lx lxr 2.5k
-cout   out outc 470n
-resr   outc 0 10m
-rload  out 0 {rl}
 
 * slow states only (no latch or logic node), as the function deck
 .param vcop={vdd < 1.15 ? 0.630 : (vdd > 1.25 ? 0.740 : 0.683)}

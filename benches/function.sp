@@ -19,34 +19,12 @@
 .csparam vdd_c={vdd}
 .csparam vin_c={vin}
 
-* ---- sources with their real impedances (architecture pin table) -----------
-vvin   vin_src 0 {vin}
-rvin   vin_src vin_l 0.1
-lvin   vin_l vin 0.5n
-* the package inductance with its losses: damps the 400 MHz ring with the
-* die decoupling, and keeps Newton from failing at its edges
-rlvin  vin_l vin 1
-vvctl  vctl_src 0 {vdd}
-rvctl  vctl_src vctl 1
-vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
-rclk   clk_src clk 50
-* EN low would preset VCS to the ramp's valley (a disabled converter's
-* state): it rises at once so that VCS keeps its operating point
-ven    en_src 0 pulse(0 {vdd} 0 1n 1n 1 2)
-ren    en_src en 50
-vvref  vref_src 0 0.5
-rvref  vref_src vref 1k
-
-* ---- the converter ------------------------------------------------------------
-xdut   vin 0 vctl lx out vref clk en yuccabuck
-
-* ---- off-die coil and capacitor, load 30 mA -----------------------------------
-lcoil  lx lxr 1u
-rdcr   lxr out 0.3
-rq     lx lxr 2.5k
-cout   out outc 470n
-resr   outc 0 10m
-* the load comes on with RUN: the proof then leaves OUT and the network's
+* converter on its board (benches/converter.inc). EN low would preset VCS
+* to the ramp's valley (a disabled converter's state): it rises at once so
+* that VCS keeps its operating point
+.param flat=0 en_rise=0 rload=0 own_vin=0 own_vctl=0 own_clk=0 own_en=0 own_vref=0
+.include $ROOT/benches/converter.inc
+* load 30 mA, on with RUN: the proof then leaves OUT and the network's
 * charges where the .ic put them (a sagging OUT drags FBN through C3 and
 * rewrites the integrator's charge)
 bload  out 0 i = v(out)/33.3*0.5*(1 + tanh((v(xdut.run) - {vdd/2})/0.03))

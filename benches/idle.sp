@@ -3,27 +3,10 @@
 .include $ROOT/spice/yuccabuck.spice
 .include $ROOT/build/ctrl/yuccabuck_ctrl.spice
 .param vin=2.2
-vvin   vin_src 0 {vin}
-rvin   vin_src vin_l 0.1
-lvin   vin_l vin 0.5n
-* the package inductance with its losses: damps the 400 MHz ring with the
-* die decoupling, and keeps Newton from failing at its edges
-rlvin  vin_l vin 1
-vvctl  vctl_src 0 {vdd}
-rvctl  vctl_src vctl 1
+* converter on its board, 33.3 ohm load (benches/converter.inc), CLK low
+.param flat=0 en_rise=5n rload=33.3 own_vin=0 own_vctl=0 own_clk=1 own_en=0 own_vref=0
+.include $ROOT/benches/converter.inc
 vclk   clk_src 0 0
-rclk   clk_src clk 50
-ven    en_src 0 pulse(0 {vdd} 5n 1n 1n 1 2)
-ren    en_src en 50
-vvref  vref_src 0 0.5
-rvref  vref_src vref 1k
-xdut   vin 0 vctl lx out vref clk en yuccabuck
-lcoil  lx lxr 1u
-rdcr   lxr out 0.3
-rq     lx lxr 2.5k
-cout   out outc 470n
-resr   outc 0 10m
-rload  out 0 33.3
 * step at most 0.1 ns, method gear at reltol 1e-3 ([spice] options): with
 * longer steps Newton fails at the logic edges (timestep too small, design
 * review L8; docs/failures.md); against 50 ps, trap and 1e-4 the function

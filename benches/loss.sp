@@ -10,36 +10,22 @@
 * while its gate is on (GP below VIN - 0.5 V, GN above 0.5 V), the bridge's
 * rest (its last driver stages' gate charge, LX and inner-node charge, the
 * edges and dead times) and the coil's DCR and 2.5 kohm.
-* The converter's sense pin FB is the output node here (the function deck's OUT).
+* The flat copy names the top's sense pin FB as OUT, the output node of the
+* include's coil and load.
 .include $ROOT/build/loss/yuccabuck_flat.spice
 .include $ROOT/build/ctrl/yuccabuck_ctrl.spice
+* the top's .subckt too, never placed: ngspice looks up the subcircuit of
+* converter.inc's xdut although flat=1 leaves it out
+.include $ROOT/spice/yuccabuck.spice
 .param vin=2.2
 .csparam vdd_c={vdd}
 .csparam vin_c={vin}
 
-vvin   vin_src 0 {vin}
-rvin   vin_src vin_l 0.1
-lvin   vin_l vin 0.5n
-* the package inductance with its losses: damps the 400 MHz ring with the
-* die decoupling, and keeps Newton from failing at its edges
-rlvin  vin_l vin 1
+* the board of benches/converter.inc, 33.3 ohm load; EN rises at once:
+* while it is low the soft start presets its held VC
+.param flat=1 en_rise=0 rload=33.3 own_vin=0 own_vctl=0 own_clk=0 own_en=0 own_vref=0
+.include $ROOT/benches/converter.inc
 vvss   vss 0 0
-vvctl  vctl_src 0 {vdd}
-rvctl  vctl_src vctl 1
-vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
-rclk   clk_src clk 50
-* EN rises at once: while it is low the soft start presets its held VC
-ven    en_src 0 pulse(0 {vdd} 0 1n 1n 1 2)
-ren    en_src en 50
-vvref  vref_src 0 0.5
-rvref  vref_src vref 1k
-
-lcoil  lx lxr 1u
-rdcr   lxr fb 0.3
-rq     lx lxr 2.5k
-cout   fb outc 470n
-resr   outc 0 10m
-rload  fb 0 33.3
 
 * supply pins of each block (pin numbers as in the top's instance lines)
 .probe p(xdecap) p(xmid) p(xbias) p(xramp) p(xnet) p(xota) p(xcmp) p(xctrl)
@@ -51,7 +37,7 @@ rload  fb 0 33.3
 + i(xbridge,2)
 
 .param vcop={vdd < 1.15 ? 0.630 : (vdd > 1.25 ? 0.740 : 0.683)}
-.ic v(fb)=1.043 v(outc)=0 v(vc)={vcop} v(xss.vcs)={vcop} v(fbn)=0.5
+.ic v(out)=1.043 v(outc)=0 v(vc)={vcop} v(xss.vcs)={vcop} v(fbn)=0.5
 + v(xnet.n2)=0.5 v(xnet.n3)=1.043 v(xss.ss)=0.5 v(xss.sf)=0.5
 + v(vmid)={vin/2}
 * The probes' 0 V sources stop gear at reltol 1e-3 with a 0.1 ns step
@@ -63,7 +49,7 @@ rload  fb 0 33.3
 .control
 set num_threads=1
 run
-meas tran vout_v avg v(fb) from=2.5u to=3u
+meas tran vout_v avg v(out) from=2.5u to=3u
 * block by block: power from VIN, VMID and VCTL, and dissipation, mW
 foreach blk xdecap xmid xbias xramp xnet xota xcmp xctrl xdt xlshp xnolp xdrvp xlshn xnoln xdrvn xbridge
   let pdis = {$blk}:power
@@ -120,7 +106,7 @@ let p_dcr = i(lcoil)*i(lcoil)*0.3
 let p_rq = (v(lx)-v(lxr))*(v(lx)-v(lxr))/2500
 let p_vin = -v(vin_src)*i(vvin)
 let p_vctl = -v(vctl_src)*i(vvctl)
-let p_out = v(fb)*v(fb)/33.3
+let p_out = v(out)*v(out)/33.3
 meas tran m_pst avg p_pst from=2.5u to=3u
 meas tran m_nst avg p_nst from=2.5u to=3u
 let p_br = xbridge:power

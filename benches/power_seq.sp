@@ -41,32 +41,16 @@
 .csparam vdd_c={vdd}
 .csparam tw0_c={tw0}
 
-* ---- sources with their real impedances (architecture pin table) -----------
+* converter on its board, no load (benches/converter.inc); the sequences
+* drive every source
+.param flat=0 en_rise=0 rload=0 own_vin=1 own_vctl=1 own_clk=1 own_en=1 own_vref=1
+.include $ROOT/benches/converter.inc
 vvin   vin_src 0 dc {pcase == 2 ? 0 : vin} pwl(0 0 {tvin} 0 {tvin+10n} {vin})
-rvin   vin_src vin_l 0.1
-lvin   vin_l vin 0.5n
-* the package inductance with its losses: damps the 400 MHz ring with the
-* die decoupling, and keeps Newton from failing at its edges
-rlvin  vin_l vin 1
 vvctl  vctl_src 0 dc {pcase == 1 || pcase == 5 ? 0 : vdd} pwl(0 0 {tvctl} 0 {tvctl+10n} {vdd})
-rvctl  vctl_src vctl 1
 * CLK and EN from the SoC: low, except case 5 (from ten: EN high, CLK running)
 vclk   clk_src 0 pulse(0 {vdd} {ten+20n} 0.2n 0.2n 24.8n 50n)
-rclk   clk_src clk 50
 ven    en_src 0 dc {pcase == 5 ? vdd : 0} pwl(0 0 {ten} 0 {ten+1n} {vdd})
-ren    en_src en 50
 vvref  vref_src 0 0
-rvref  vref_src vref 1k
-
-* ---- the converter ------------------------------------------------------------
-xdut   vin 0 vctl lx out vref clk en yuccabuck
-
-* ---- off-die coil and capacitor, no load ----------------------------------------
-lcoil  lx lxr 1u
-rdcr   lxr out 0.3
-rq     lx lxr 2.5k
-cout   out outc 470n
-resr   outc 0 10m
 
 * 0.2 ns at most: the 10 ns supply edges ring in the 0.5 nH and the decoupling
 .tran 0.1n 2.4u 0 0.2n

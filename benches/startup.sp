@@ -14,27 +14,11 @@
 .param vin=2.2
 .csparam vdd_c={vdd}
 .csparam vin_c={vin}
-vvin   vin_src 0 {vin}
-rvin   vin_src vin_l 0.1
-lvin   vin_l vin 0.5n
-* the package inductance with its losses: damps the 400 MHz ring with the
-* die decoupling, and keeps Newton from failing at its edges
-rlvin  vin_l vin 1
-vvctl  vctl_src 0 {vdd}
-rvctl  vctl_src vctl 1
-vclk   clk_src 0 pulse(0 {vdd} 20n 0.2n 0.2n 24.8n 50n)
-rclk   clk_src clk 50
-ven    en_src 0 pulse(0 {vdd} 5n 1n 1n 1 2)
-ren    en_src en 50
+* converter on its board, 33.3 ohm load (benches/converter.inc); the SoC
+* ramps VREF from 0 to 0.5 V over 5 us from EN (specification)
+.param flat=0 en_rise=5n rload=33.3 own_vin=0 own_vctl=0 own_clk=0 own_en=0 own_vref=1
+.include $ROOT/benches/converter.inc
 vvref  vref_src 0 pwl(0 0 5n 0 5.005u 0.5)
-rvref  vref_src vref 1k
-xdut   vin 0 vctl lx out vref clk en yuccabuck
-lcoil  lx lxr 1u
-rdcr   lxr out 0.3
-rq     lx lxr 2.5k
-cout   out outc 470n
-resr   outc 0 10m
-rload  out 0 33.3
 * slow states: OUT at 0 V as after a long disable; VMID at VIN/2, where the
 * mid rail holds it whenever VIN is present (the operating point at ss_cold
 * did not converge without it: docs/failures.md)

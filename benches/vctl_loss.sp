@@ -24,35 +24,17 @@
 .csparam vin_c={vin}
 .csparam tloss_c={tloss}
 
-* ---- sources with their real impedances (architecture pin table) -----------
-vvin   vin_src 0 {vin}
-rvin   vin_src vin_l 0.1
-lvin   vin_l vin 0.5n
-* the package inductance with its losses: damps the 400 MHz ring with the
-* die decoupling, and keeps Newton from failing at its edges
-rlvin  vin_l vin 1
+* converter on its board, 33.3 ohm load (benches/converter.inc); VCTL and
+* the SoC's signals of their own
+.param flat=0 en_rise=0 rload=33.3 own_vin=0 own_vctl=1 own_clk=1 own_en=1 own_vref=1
+.include $ROOT/benches/converter.inc
 vvctl  vctl_src 0 pwl(0 {vdd} {tloss} {vdd} {tloss+1n} 0)
-rvctl  vctl_src vctl 1
 * SoC signals, each scaled by VCTL's source (they lose their supply with it)
 vclkr  clk_raw 0 pulse(0 1 20n 0.2n 0.2n 24.8n 50n)
 bclk   clk_src 0 v = v(clk_raw)*v(vctl_src)
-rclk   clk_src clk 50
 venr   en_raw 0 pulse(0 1 5n 1n 1n 1 2)
 ben    en_src 0 v = v(en_raw)*v(vctl_src)
-ren    en_src en 50
 bvref  vref_src 0 v = 0.5*v(vctl_src)/{vdd}
-rvref  vref_src vref 1k
-
-* ---- the converter ------------------------------------------------------------
-xdut   vin 0 vctl lx out vref clk en yuccabuck
-
-* ---- off-die coil and capacitor, load 30 mA -----------------------------------
-lcoil  lx lxr 1u
-rdcr   lxr out 0.3
-rq     lx lxr 2.5k
-cout   out outc 470n
-resr   outc 0 10m
-rload  out 0 33.3
 
 * slow states only (no latch or logic node), as the function deck
 .param vcop={vdd < 1.15 ? 0.630 : (vdd > 1.25 ? 0.740 : 0.683)}
