@@ -40,6 +40,7 @@ circuit, run on 2026-12-23; "extracted" means the drawn bridge:
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
 | OUT mean, 30 mA, 2.5-3 us (rows function_tt / function: 0.95-1.05 V) | 1.0028 V | 1.0031 V | 1.0026 V | CI, function, extracted |
+| OUT mean at VIN 2.0 V, 30 mA, 2.5-3 us (row function_vin_low: 0.95-1.05 V) | no value: timestep too small at 1.521 us, node vin_l; 0.9933 V with trap at 1e-4 and 50 ps (docs/failures.md) | | | signoff sim, function_vin_low, extracted |
 | PWM pulses per us once running (F1) / output ripple 2-3 us | 20 / 8.7 mV p-p | 20 / 6.7 mV p-p | 20 / 8.7 mV p-p | CI, function (post), extracted |
 | RUN after EN (bias, EN synchroniser, 8-cycle proof) | 0.671 us | 0.671 us | 0.670 us | CI, function |
 | dead time GN off to GP on / GP off to GN on at the bridge gates (F3; target 0.2-0.5 ns) | 0.223 / 0.557 ns | 0.351 / 0.682 ns | 0.217 / 0.407 ns | CI, function, extracted |

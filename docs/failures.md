@@ -441,3 +441,16 @@
   still hold VIN's ringing on its 0.5 nH (up to 2.469 V at ff_hot, VIN
   2.4 V), so with VMID 5 % low the high-side cells read 1.328 V steady at
   ff_hot (VIN - VMID in that copy).
+- Function deck at VIN 2.0 V, tt (row function_vin_low; `signoff sim
+  signoff/yuccabuck.toml function_vin_low --corner tt`, e32b4ba's circuit,
+  8.3 minutes): "timestep too small" on node vin_l at 1.521 us, 1.5 ns after
+  a CLK rise, with gear at 1e-3 and the 0.1 ns cap. The circuit was
+  regulating there (RUN at 0.671 us, OUT 0.993 V, duty 0.527, coil 26.5 mA,
+  VMID 0.958 V mean against VIN/2 = 1.0 V): a Newton failure at a logic edge
+  as in L8, not a circuit event; vin_l is the first node of the netlist. The
+  1 ohm across VIN's 0.5 nH moved the stop from about 0.72 us to 1.52 us.
+  Tried: the same run.sp with trap at 1e-4 and a 50 ps cap (the loss deck's
+  settings; plain ngspice on a copy, 29.9 minutes) ran to 3 us: OUT 0.9933 V
+  over 2.5-3 us, VC 0.706 V, VMID 0.962 V and 34.0 mV p-p, power balance
+  90.86 %, still rising 3.9 mV/us at the end. The row stays on the function
+  deck and its configuration settings; not mended yet.
