@@ -33,7 +33,7 @@ rhold  hold_s hold 50
 
 * ---- the control blocks as in spice/yuccabuck.spice --------------------------
 xbias  en ib_ota ib_cmp ib_ramp bok vctl 0 bias
-xramp  clk ib_ramp ramp rst clkok vctl 0 ramp
+xramp  clk ib_ramp ramp rst clkok 0 vctl 0 ramp
 xnet   out fbn vc 0 type3
 xota   vref fbn vc ib_ota hold vctl vin 0 ota
 xcmp   ramp vc trip ib_cmp hold vctl 0 pwm_comp

@@ -28,10 +28,10 @@
 vvss   vss 0 0
 
 * supply pins of each block (pin numbers as in the top's instance lines)
-.probe p(xdecap) p(xmid) p(xbias) p(xramp) p(xnet) p(xota) p(xcmp) p(xctrl)
+.probe p(xdecap) p(xmid) p(xbias) p(xramp) p(xss) p(xnet) p(xota) p(xcmp) p(xctrl)
 + p(xdt) p(xlshp) p(xnolp) p(xdrvp) p(xlshn) p(xnoln) p(xdrvn) p(xbridge)
 .probe i(xdecap,1) i(xdecap,3) i(xmid,1) i(xmid,2) i(xmid,4) i(xbias,6)
-+ i(xramp,6) i(xota,6) i(xota,7) i(xcmp,5) i(xctrl,11) i(xdt,5)
++ i(xramp,7) i(xss,8) i(xota,6) i(xota,7) i(xcmp,6) i(xctrl,11) i(xdt,5)
 + i(xlshp,4) i(xlshp,5) i(xlshp,6) i(xnolp,5) i(xnolp,6) i(xdrvp,3)
 + i(xdrvp,4) i(xlshn,4) i(xlshn,6) i(xnoln,5) i(xdrvn,3) i(xbridge,1)
 + i(xbridge,2)
@@ -51,14 +51,14 @@ set num_threads=1
 run
 meas tran vout_v avg v(out) from=2.5u to=3u
 * block by block: power from VIN, VMID and VCTL, and dissipation, mW
-foreach blk xdecap xmid xbias xramp xnet xota xcmp xctrl xdt xlshp xnolp xdrvp xlshn xnoln xdrvn xbridge
+foreach blk xdecap xmid xbias xramp xss xnet xota xcmp xctrl xdt xlshp xnolp xdrvp xlshn xnoln xdrvn xbridge
   let pdis = {$blk}:power
   meas tran m_dis avg pdis from=2.5u to=3u
   let pd = m_dis*1000
   echo "loss.{$blk}.diss_mw = $&pd"
 end
 * power from each supply at each block's pins (pin names of the cells)
-foreach blk xdecap xmid xbias xramp xota xcmp xdt xlshp xlshn
+foreach blk xdecap xmid xbias xramp xss xota xcmp xdt xlshp xlshn
   let p_x = v(vctl)*{$blk}:vctl#branch
   meas tran m avg p_x from=2.5u to=3u
   let pm = m*1000

@@ -40,9 +40,9 @@ vfb    fb 0 0
 xdecap vin 0 vctl decap
 xmid   vin vmid vinok vctl 0 midrail
 xbias  en ib_ota ib_cmp ib_ramp bok vctl 0 bias
-xramp  clk ib_ramp ramp rst clkok vctl 0 ramp
+xramp  clk ib_ramp ramp rst clkok iss vctl 0 ramp
 xnet   fb fbn vc 0 type3
-xss    vref fb ref hold en ib_ota vctl 0 softstart
+xss    vref fb ref hold en ib_ota iss vctl 0 softstart
 xota   ref fbn vc ib_ota hold vctl vin 0 ota
 xcmp   ramp vc trip ib_cmp hold vctl 0 pwm_comp
 xctrl  clk en rst trip bok clkok vinok pwm run hold vctl 0 yuccabuck_ctrl

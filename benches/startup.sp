@@ -23,10 +23,10 @@ vvref  vref_src 0 pwl(0 0 5n 0 5.005u 0.5)
 * mid rail holds it whenever VIN is present (the operating point at ss_cold
 * did not converge without it: docs/failures.md)
 .ic v(out)=0 v(outc)=0 v(xdut.vmid)={vin/2}
-* step at most 0.1 ns, method gear at reltol 1e-3 ([spice] options), as the
-* other converter decks (design review L3). One run stopped with timestep too
-* small (ff_hot, 2.84 us, before the bridge was drawn): docs/failures.md
-.tran 0.1n 10.5u 0 0.1n
+* method gear at reltol 1e-3 ([spice] options) with a 50 ps step cap: at
+* 0.1 ns the deck stopped with timestep too small at TRIP edges before RUN
+* (0.32 us at tt, 1.12 us at ff_hot; docs/failures.md)
+.tran 0.05n 10.5u 0 0.05n
 .control
 set num_threads=1
 * VINOK and RUN beside OUT: a stop (VINOK or CLKOK dropout, latched off) shows in them

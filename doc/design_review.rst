@@ -37,15 +37,15 @@ Findings of the plan's review
    * - F3 dead time through cross-domain sensing
      - major
      - deadtime cell in the VCTL domain, identical lsh_up, nol, drv paths
-     - function deck (CI, extracted); path bench with 8 samples at each corner (CI at tt, sim at ss_cold and ff_hot): converter: GN off to GP on / GP off to GN on 0.223 / 0.557, 0.351 / 0.682, 0.217 / 0.407 ns, never overlapping; path bench: the four dead-time rows miss at some corner (0.126-1.133 ns over corners, VMID +/-5 % and samples) and an overlap of up to 0.103 ns at ff_hot (the LS gate lifted past its threshold as LX rises); three attempts of a branch in docs/failures.md, none merged; listed
+     - function deck (CI, extracted); path bench with 8 samples at each corner (CI at tt, sim at ss_cold and ff_hot): converter at the path bench's replica thresholds (R6): GN off to GP on / GP off to GN on 0.210 / 0.515, 0.392 / 0.687, 0.172 / 0.323 ns, so the pair misses 0.2-0.5 ns at every corner (listed, dead_time); path bench: the four dead-time rows miss at some corner (0.126-1.133 ns over corners, VMID +/-5 % and samples) and an overlap of up to 0.103 ns at ff_hot (the LS gate lifted past its threshold as LX rises); three attempts of a branch in docs/failures.md, none merged; listed
    * - F4 cascode devices over-stressed
      - severe
      - keepers on both inner nodes, decap >= 300 pF
-     - function deck (CI, extracted): largest terminal-pair voltages, steady voltages 3 ns before each turn-on, time over 1.32 V a cycle; en_fall (long): steady at most 1.27 V (MP1 at ff_hot): under 1.32 V at every corner; transients: MP2 VDS 1.88 / 1.97 / 1.81 V, over 1.65 V, above 1.32 V for 0.11 / 0.56 / 0.08 ns a cycle; MN2 up to 1.40 V; listed (bridge_stress); EN falling: see F9
+     - function deck (CI, extracted): largest terminal-pair voltages, steady voltages 3 ns before each turn-on, time over 1.32 V a cycle; en_fall (long): steady at most 1.27 V (MP1 at ff_hot): under 1.32 V at every corner; over the whole run from t = 0: MP2 drain-source 1.98 / 2.02 / 1.88 V, over 1.65 V, above 1.32 V for 0.16 / 0.68 / 0.12 ns a cycle; MN2 gate-source up to 1.66 V; listed (bridge_stress); EN falling: see F9
    * - F5 mid-rail budgets
      - major
      - N and P stacks equal in the schematic, VMID decoupling split; the shunt's onset set by a replica of the divider current
-     - function deck (CI, extracted); midrail bench, 8 samples a corner: VMID mean -4.7 / -2.0 / -4.7 %, ripple 61.3 / 51.2 / 75.4 mV (over 60 mV at tt and ff_hot; extracted gate charges 5.35 / 7.05 pC unbalance it; listed, vmid_ripple); midrail rows met at every corner; 16.96-17.79 uA from VIN at tt (budget 20), 35.4-36.4 uA at ff_hot
+     - function deck (CI, extracted); midrail bench, 8 samples a corner: VMID mean -4.6 / -2.1 / -5.0 % (at ff_hot on the 5 % limit; extracted gate charges 5.35 / 7.05 pC unbalance it; listed, vmid_mean), ripple 38.8 / 33.0 / 46.8 mV (met since VIN's package inductance got its 1 ohm, R7); midrail rows met at every corner; 16.96-17.79 uA from VIN at tt (budget 20), 35.4-36.4 uA at ff_hot
    * - F6 VIN before VCTL
      - severe
      - lsh_up holds "off" while VCTL is absent and while IN is low
@@ -150,3 +150,74 @@ Findings of the review of the first landing
      - major
      - HOLD level mid-ramp, C1 halved; loss deck
      - loadstep (long, extracted); loss deck (schematic, earlier circuit): 3 to 30 mA step: 11.43 / 12.39 / 11.54 mV undershoot, 0 us recovery: met; loss table in the README (1.93 mW on the die at tt)
+Findings of the review of the corners landing
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 44
+
+   * - case
+     - severity
+     - fix
+     - run and result
+   * - R1 the binding rows cannot run in CI
+     - severe
+     - not yet: efficiency, regulation, load step and start-up still run outside CI (long); the controller's cost per microsecond is unchanged
+     - open; listed under the rows' pending entries
+   * - R2 a thin-oxide gate sees VIN in lsh_up (MPX)
+     - severe
+     - N drives only hv gates (MNX, and MPX as a small hv keeper); the fast edges come from pulsed diode mirrors with restores; MNC removed. An hv MPX alone failed the low-side delay (1.55 ns at ss_cold)
+     - lsh_up bench, 8 samples a corner at VIN 2.0 and 2.4 V (sim, 954a21b): every lv device's largest pair 1.100-1.300 V steady (row lsh_up_lv_steady, 1.32 V) and 1.27-1.49 V over the whole run (lsh_up_lv_stress, 1.65 V): met at every corner; the other cells read from the path bench: deadtime's low-side NAND3 at 1.32-1.38 V steady (row path_lv_steady, listed)
+   * - R4 a current kick when RUN rises
+     - severe
+     - soft start (spice/softstart.spice): the ota follows a held VC during the proof, its reference then starts from half of FB and follows VREF less the gap it had at RUN while a current from the ramp's mirror (ISS) closes the gap; HOLD acts at the comparator's input (P3, P4)
+     - start-up (long, present circuit, extracted): coil peak 149.6 / 137.2 / 178.3 mA (row startup_coil_peak, 200 mA: met), against 291 mA before; settling 6.42 / 7.37 / 6.11 us (ss_cold over 7 us: listed, startup_settle), peak 1.032 / 1.042 / 1.034 V; MP2 up to 2.18 V drain to source during the start (listed, bridge_stress)
+   * - R5 seven cells simulated without wire loads
+     - major
+     - fan-out wire loads (1 fF a net plus 0.5 fF a device pin) on every internal net and output of deadtime, lsh_up, nol, drv, ota, pwm_comp, type3 and the soft start
+     - path bench, 8 samples a corner (sim, 954a21b) and CI: the dead times moved by 0.03-0.3 ns; path_overlap at ss_cold (up to 0.312 ns), path_overlap_vctl at tt (0.009 ns), path_dead_time_max at tt (0.502 ns) and path_dead_time_vmid_min at ss_cold (-0.048 ns) were met before and are missed now: listed, not retuned
+   * - R6 the function deck counts a conducting switch as off
+     - major
+     - the path bench's replica thresholds (one bridge finger at 0.1 uA times W/L) in the function deck
+     - CI, function (extracted): thresholds 0.373 / 0.461 / 0.277 V (N) and 0.412 / 0.515 / 0.298 V (P); GN off to GP on / GP off to GN on 0.210 / 0.515, 0.392 / 0.687, 0.172 / 0.323 ns: the converter's dead times miss 0.2-0.5 ns at every corner (listed, dead_time); F3's "never overlapping" is not claimed
+   * - R3 the regulation bench measures settling
+     - severe
+     - not yet
+     - open; listed under regulation
+   * - R7 the converter deck fails off the corners
+     - severe
+     - in part: the VIN source's 0.5 nH gets 1 ohm of loss in parallel (the package's loss), which damps its 400 MHz ring with the die decoupling; the start-up deck steps at most 50 ps. The cause of the stops at logic edges is not found
+     - function deck (CI, every corner) runs to its end with the 1 ohm (it stopped on node vin_l at 0.52 and 2.92 us at tt without it); the start-up deck with the 0.1 ns cap stopped at a TRIP edge before RUN (0.32 us at tt, 1.12 us at ff_hot; itl4 = 100 stopped at the same point, 50 ps ran past it); function_vin_low (VIN 2.0 V) not yet a row: open
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 44
+
+   * - case
+     - severity
+     - fix
+     - run and result
+   * - P1 a gate-level controller in the binding rows
+     - major
+     - not yet: every converter row runs the whole controller on transistors
+     - open (R1)
+   * - P2 regulation needs 24 converter runs
+     - major
+     - not yet
+     - open; listed under regulation
+   * - P3 HOLD rewrites the loop's slow states
+     - major
+     - HOLD acts at pwm_comp's input (7/12 VCTL in place of VC); the ota stays in its loop as a follower of the held VC; the function deck switches its load on with RUN, with OUT and the network at their operating point
+     - function deck (CI on 937353c, extracted): OUT settles to 0.5 mV 1.75 / 1.80 / 1.75 us after RUN against about 0.5 us; the tail is the loop's slow closed-loop pole near the Type-III zeros, excited by the coil starting from zero at RUN (a 30 mA step): listed (function_settle)
+   * - P4 a step-free release alone cannot keep the coil within 200 mA
+     - severe
+     - soft start with a bounded rate: REF follows VREF's ramp through a capacitor and closes its gap with ISS (about 0.02 V/us)
+     - start-up (long, present circuit, extracted): coil peak 149.6 / 137.2 / 178.3 mA (row startup_coil_peak, 200 mA: met), against 291 mA before; settling 6.42 / 7.37 / 6.11 us (ss_cold over 7 us: listed, startup_settle), peak 1.032 / 1.042 / 1.034 V; MP2 up to 2.18 V drain to source during the start (listed, bridge_stress)
+   * - P5 start-up and load-step runs too short to judge their limits
+     - major
+     - the start-up deck lasts 10.5 us and its post script fails when the final window's slope times 0.7 us exceeds 1 mV; the load-step post applies the same test (its deck still ends 3 us after the step, not rerun since); the function post prints its final slope
+     - startup (long): final slopes -0.52 / -1.50 / -0.28 mV/us (ss_cold fails the test); function (CI): -0.84 / -2.16 / -1.19 mV/us over 2.5-3 us, printed without failing (the steady-state rows use their window's mean)

@@ -1,5 +1,5 @@
 * softstart: the error amplifier's reference
-.subckt softstart VREF FB REF HOLD EN IB VCTL VSS
+.subckt softstart VREF FB REF HOLD EN IB ISS VCTL VSS
 
 * control inverters
 XMHN HOLDB HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -32,13 +32,13 @@ XMT3N TM HOLDB VREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMT3P TM HOLD VREF VCTL sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * SS = VREF less the gap held on CG at RUN: it follows VREF's 0.1 V/us
-* exactly, while MG (about 0.25 uA) closes the gap at about 0.02 V/us more
-* and feeds CSF. Only the gap's closing depends on the bias current
+* exactly, while ISS (half a unit of the ramp's mirror, VCTL over rsil, so
+* with the ramp's spread and not IB's) closes the gap at about 0.02 V/us
+* more. Only the gap's closing depends on a current
 XCG VREF SS cap_cmim w=63.2e-6 l=63.2e-6 m=1
-XMG GA IB VCTL VCTL sg13_lv_pmos w=0.4u l=6u ng=1 m=1
-XMGW1 GB HOLD GA VCTL sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-* MG's drain to VSS in hold: it has a DC level while disabled
-XMGD GA HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMGW1 GB HOLD ISS VCTL sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* ISS to VSS in hold: it has a DC level while disabled
+XMGD ISS HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMGW2 SS DONE GB VCTL sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * comparator: UP high once SS is above VREF
@@ -92,7 +92,7 @@ CW_DONE DONE VSS 5.5f
 CW_DONEB DONEB VSS 2.5f
 CW_DONEX DONEX VSS 3.5f
 CW_ENB ENB VSS 2.5f
-CW_GA GA VSS 2.5f
+CW_ISS ISS VSS 3f
 CW_GB GB VSS 2f
 CW_HOLDB HOLDB VSS 5.5f
 CW_L1 L1 VSS 2f

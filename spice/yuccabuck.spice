@@ -16,12 +16,12 @@ xmid     VIN VMID VINOK VCTL VSS midrail
 
 * ---- bias, ramp, error amplifier, network, comparator (VCTL domain) ---------
 xbias    EN IB_OTA IB_CMP IB_RAMP BOK VCTL VSS bias
-xramp    CLK IB_RAMP RAMP RST CLKOK VCTL VSS ramp
+xramp    CLK IB_RAMP RAMP RST CLKOK ISS VCTL VSS ramp
 xnet     FB FBN VC VSS type3
 * the soft start makes the ota's reference REF: the held VC during the start
 * proof (the ota follows it, so VC and the network keep their state), then
 * VREF less the gap to the output's level at RUN, until that gap has closed
-xss      VREF FB REF HOLD EN IB_OTA VCTL VSS softstart
+xss      VREF FB REF HOLD EN IB_OTA ISS VCTL VSS softstart
 * the ota compares REF (non-inverting) with FBN (inverting): FB up -> VC down
 xota     REF FBN VC IB_OTA HOLD VCTL VIN VSS ota
 * TRIP high while the ramp is above VC: higher VC -> later TRIP -> more duty;

@@ -1094,3 +1094,20 @@ N 3380 1480 3520 1480 {lab=VSS}
 N 3520 1480 3660 1480 {lab=VSS}
 N 3660 1480 3900 1480 {lab=VSS}
 C {devices/lab_pin.sym} -560 1480 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -330 0 0 {name=MPSS
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2900 -330 2900 -360 {lab=}
+N 2900 -360 2900 -460 {lab=VCTL}
+C {devices/lab_pin.sym} 2860 -330 0 0 {name=l_mpss_g sig_type=std_logic lab=PM}
+N 2900 -300 2900 -200 {lab=ISS}
+N 2900 -200 3000 -200 {lab=ISS}
+C {devices/opin.sym} 3000 -200 2 0 {name=p_iss lab=ISS}
+T {MPSS half a unit: the soft start's
+gap current, with the ramp's spread
+(VCTL over rsil) rather than IB's} 2930 -420 0 0 0.20 0.20 {}

@@ -29,7 +29,7 @@ vgl gl 0 pwl(0 1 2.0u 1 2.0002u 0 2.5u 0 2.5002u 1)
 vgh gh 0 pwl(0 0 2.975u 0 2.9752u 1 3.5u 1 3.5002u 0)
 bclk clk_g 0 v = max(v(clk_s)*v(gl), {vctl}*v(gh))
 rclk clk_g clk 50
-xramp clk ib_ramp ramp rst clkok vctl_r 0 ramp
+xramp clk ib_ramp ramp rst clkok 0 vctl_r 0 ramp
 * next stage: the PWM comparator, VC held at the ota's HOLD level VCTL/2
 vvc vc_s 0 {vctl/2}
 rvc vc_s vc 1k
@@ -37,7 +37,7 @@ xcmp ramp vc trip ib_cmp 0 vctl 0 pwm_comp
 * check copy: the same cell with a linear 25 fF load (the comparator's mean input),
 * so that its slope shows the charging source alone, without the comparator's
 * input-capacitance step at the crossing
-xramp2 clk ib_ota ramp2 rst2 clkok2 vctl 0 ramp
+xramp2 clk ib_ota ramp2 rst2 clkok2 0 vctl 0 ramp
 cl2 ramp2 0 25f
 crst2 rst2 0 10f
 cok2 clkok2 0 10f

@@ -30,8 +30,8 @@ vvref vref_s 0 pwl(0 0 5n 0 5.005u 0.5)
 rvref vref_s vref 1k
 
 xbias en ib_ota ib_cmp ib_ramp bok vctl 0 bias
-xramp clk ib_ramp ramp rst clkok vctl 0 ramp
-xss vref out ref hold en ib_ota vctl 0 softstart
+xramp clk ib_ramp ramp rst clkok iss vctl 0 ramp
+xss vref out ref hold en ib_ota iss vctl 0 softstart
 xnet out fbn vc 0 type3
 xota ref fbn vc ib_ota hold vctl vin 0 ota
 * the comparator's input and the ramp's load
@@ -49,6 +49,7 @@ rload out 0 33.3
 .ic v(out)=0 v(outc)=0
 
 .tran 0.1n 10.5u 0 0.1n
+.meas tran vc_run find v(vc) at={trun}
 .control
 set num_threads=1
 save v(out) i(lcoil) v(vc) v(ref) v(vref) v(xss.ss)
@@ -71,6 +72,5 @@ meas tran ref_a find v(ref) at=1u
 meas tran ref_b find v(ref) at=2u
 let ref_slope_v_per_us = (ref_b - ref_a)/1
 echo "ref_slope_v_per_us = $&ref_slope_v_per_us"
-meas tran vc_run find v(vc) at={trun}
 .endc
 .end

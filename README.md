@@ -6,8 +6,8 @@ yuccabuck is a 20 MHz synchronous step-down converter IP in IHP SG13G2 for the
 of thin-oxide sg13_lv devices whose inner gates sit on a mid rail VMID = VIN/2,
 so that no device blocks much more than half the input while each gate swings
 only VIN/2. Control is voltage-mode PWM in forced continuous conduction with a
-Type-III compensated error amplifier. The coil (1 uH) and output capacitor
-(470 nF) are off the die.
+Type-III compensated error amplifier, whose reference comes through a soft
+start. The coil (1 uH) and output capacitor (470 nF) are off the die.
 
 ```
  VIN ──┬── decap
@@ -15,8 +15,8 @@ Type-III compensated error amplifier. The coil (1 uH) and output capacitor
        └── bridge (power)
  CLK ──> ramp ── RAMP ──> pwm_comp ── TRIP ──> ctrl ── PWM ──> deadtime ─┬─ HSON ─> lsh_up ─> nol ─> drv ─ GPI ─┐
            └── RST, CLKOK ───────────────────> ctrl                      └─ LSON ─> lsh_up ─> nol ─> drv ─ GNI ─┴─> bridge ─ LX ─> coil ─ OUT
- VREF ──> ota <── type3 <── FB (= OUT);  ota ── VC ──> pwm_comp
- bias ── IB ──> ota, pwm_comp, ramp;  BOK ──> ctrl;   ctrl ── RUN ──> deadtime, HOLD ──> ota
+ VREF ──> softstart ── REF ──> ota <── type3 <── FB (= OUT);  ota ── VC ──> pwm_comp
+ bias ── IB ──> ota, softstart, pwm_comp, ramp;  ramp ── ISS ──> softstart;  BOK ──> ctrl;   ctrl ── RUN ──> deadtime, HOLD ──> ota, softstart, pwm_comp
 ```
 
 ## State and results
@@ -25,42 +25,52 @@ The whole converter runs on transistors and regulates at 30 mA at every
 corner. The bridge is drawn (below, "The drawn bridge"), DRC and LVS clean,
 and every converter row simulates its extraction (capacitance only,
 layout/merge_extracted.py; `make check-bridge` agrees with Magic's flat
-netlist to 0.000 %). The other cells are schematic (the xschem cells with
-their estimated wire loads, the controller as synthesised sg13g2 cells with
-a wire load on every net). The real-number model, the controller's own
-bench and flow, and the datasheet are not built yet. Every row of the
-specification, and every cell, fault and finding not yet built or met, is
-listed in signoff/pending, which CI prints.
+netlist to 0.000 %). The other cells are schematic: the xschem cells, the
+hand-written soft start (spice/softstart.spice) and the controller as
+synthesised sg13g2 cells. Every cell carries estimated wire loads by fan-out,
+1 fF a net plus 0.5 fF for each device pin on it, on its internal nets and
+its outputs (the controller's are written by flow/v2spice.py, the others are
+capacitors drawn in the schematics), except ramp and midrail, whose wire
+loads were estimated by hand before, and the bridge, whose extraction
+carries its own. The controller goes through the kit's stock OpenROAD flow
+and passes a reset test in Icarus (rows flow_slack_slow, flow_slack_fast,
+flow_violations and logic_reset in CI). The real-number model, the
+controller's self-checking bench around it and the datasheet are not built
+yet. Every row of the specification, and every cell, fault and finding not
+yet built or met, is listed in signoff/pending, which CI prints.
 
 Figures of the present circuit. "CI" is `.ci/run` on a clean clone of
-5cd781a (`signoff run signoff/yuccabuck.toml`); "long" is `make
-long-BENCH CORNER=C` (`signoff sim benches/long.toml BENCH`) on the same
-circuit, run on 2026-12-23; "extracted" means the drawn bridge:
+937353c (`signoff run signoff/yuccabuck.toml`, 2026-12-24), which differs
+from the present circuit by REFH's 2 pF in pwm_comp and the soft start's
+gap current from the ramp (ISS); "sim" is `signoff sim
+signoff/yuccabuck.toml BENCH` and "long" is `make long-BENCH CORNER=C`
+(`signoff sim benches/long.toml BENCH`), each on the commit or circuit its
+row names; "extracted" means the drawn bridge:
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| OUT mean, 30 mA, 2.5-3 us (rows function_tt / function: 0.95-1.05 V) | 1.0028 V | 1.0031 V | 1.0026 V | CI, function, extracted |
+| OUT mean, 30 mA, 2.5-3 us (rows function_tt / function: 0.95-1.05 V) | 0.9984 V | 0.9994 V | 0.9992 V | CI, function, extracted |
 | OUT mean at VIN 2.0 V, 30 mA, 2.5-3 us (row function_vin_low: 0.95-1.05 V) | no value: timestep too small at 1.521 us, node vin_l; 0.9933 V with trap at 1e-4 and 50 ps (docs/failures.md) | | | signoff sim, function_vin_low, extracted |
-| PWM pulses per us once running (F1) / output ripple 2-3 us | 20 / 8.7 mV p-p | 20 / 6.7 mV p-p | 20 / 8.7 mV p-p | CI, function (post), extracted |
-| RUN after EN (bias, EN synchroniser, 8-cycle proof) | 0.671 us | 0.671 us | 0.670 us | CI, function |
-| dead time GN off to GP on / GP off to GN on at the bridge gates (F3; target 0.2-0.5 ns) | 0.223 / 0.557 ns | 0.351 / 0.682 ns | 0.217 / 0.407 ns | CI, function, extracted |
-| VMID mean (against VIN/2) and ripple (F5: +/-5 %, 60 mV p-p) | 1.049 V (-4.7 %), 61.3 mV | 0.980 V (-2.0 %), 51.2 mV | 1.143 V (-4.7 %), 75.4 mV | CI, function, extracted |
-| VINOK / VMID at their lowest from RUN to 3 us (L9) | 1.199 / 1.021 V | 1.099 / 0.954 V | 1.298 / 1.104 V | CI, function |
-| power balance: efficiency with the output filter's stored energy counted, 2.5-3 us | 90.80 % | 90.47 % | 89.97 % | CI, function, extracted |
-| largest terminal-pair voltage MP1 / MP2 / MN2 / MN1, last us, edges included (F4: 1.65 V in transients) | 1.29 / 1.88 / 1.34 / 1.06 V | 1.20 / 1.97 / 1.26 / 0.99 V | 1.37 / 1.81 / 1.40 / 1.17 V | CI, function, extracted |
-| steady voltages MP1 / MP2 / MN2 / MN1, 3 ns before each half turns on (F4: 1.32 V steady) | 1.16 / 1.04 / 1.08 / 1.06 V | 1.03 / 0.98 / 0.94 / 0.99 V | 1.27 / 1.13 / 1.20 / 1.17 V | CI, function, extracted |
-| time above 1.32 V per cycle, MP2 / MN2 / MP1 | 0.11 / 0.43 / 0 ns | 0.56 / 0 / 0 ns | 0.08 / 1.29 / 0.04 ns | CI, function, extracted |
+| PWM pulses per us once running (F1) / output ripple, 2-3 us / coil's peak over the whole run | 20 / 3.0 mV p-p / 58.8 mA | 20 / 3.8 mV p-p / 53.4 mA | 20 / 2.6 mV p-p / 50.9 mA | CI, function (post), extracted |
+| RUN after EN (bias, EN synchroniser, 8-cycle proof) / OUT settled to 0.5 mV after RUN (P3, about 0.5 us wanted; listed, function_settle) | 0.671 us / 1.75 us | 0.721 us / 1.80 us | 0.670 us / 1.75 us | CI, function |
+| dead time GN off to GP on / GP off to GN on at the path bench's replica thresholds (F3, R6; target 0.2-0.5 ns) | 0.210 / 0.515 ns | 0.392 / 0.687 ns | 0.172 / 0.323 ns | CI, function, extracted |
+| VMID mean (against VIN/2) and ripple (F5: +/-5 %, 60 mV p-p) | 1.049 V (-4.6 %), 38.8 mV | 0.979 V (-2.1 %), 33.0 mV | 1.140 V (-5.0 %), 46.8 mV | CI, function, extracted |
+| VINOK / VMID at their lowest from RUN to 3 us (L9); VIN's highest / lowest over the whole run | 1.199 / 1.029 V; 2.228 / 2.165 V | 1.099 / 0.961 V; 2.026 / 1.971 V | 1.298 / 1.118 V; 2.425 / 2.362 V | CI, function |
+| power balance: efficiency with the output filter's stored energy counted, 2.5-3 us | 90.76 % | 90.38 % | 89.99 % | CI, function, extracted |
+| largest terminal-pair voltage MP1 / MP2 / MN2 / MN1 over the whole run from t = 0 (F4: 1.65 V in transients) | 1.30 / 1.98 / 1.57 / 1.10 V | 1.21 / 2.02 / 1.66 / 1.00 V | 1.42 / 1.88 / 1.48 / 1.19 V | CI, function (post), extracted |
+| steady voltages MP1 / MP2 / MN2 / MN1, 3 ns before each half turns on (F4: 1.32 V steady) | 1.16 / 1.04 / 1.08 / 1.06 V | 1.03 / 0.98 / 0.94 / 0.99 V | 1.28 / 1.13 / 1.20 / 1.16 V | CI, function, extracted |
+| time above 1.32 V per cycle in the last us, MP2 / MN2 / MP1 | 0.16 / 0.60 / 0 ns | 0.68 / 0 / 0 ns | 0.12 / 1.00 / 0.06 ns | CI, function, extracted |
 | efficiency at 30 mA, VIN 2.2 V, -20 / 27 / 85 C, 2-3 us, stored energy counted (row efficiency, at least 80 %) | 90.92 / 90.67 / 90.44 % (circuit of 7d9dff6, before the mid rail's shunt change) | 90.44 / 90.28 / 90.25 % | no value / no value / 90.67 % (-20 and 27 C stopped: timestep too small at 2.35 and 0.87 us, node vin_l; listed) | long, efficiency, extracted |
 | 3 to 30 mA step at 3 us: undershoot / recovery into +/-20 mV (rows loadstep_undershoot, at most 30 mV; loadstep_recovery, at most 4 us) | 11.43 mV / 0 us | 12.39 mV / 0 us | 11.54 mV / 0 us | long, loadstep, extracted |
-| start-up from EN, VREF ramped 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT (rows startup_settle, at most 7 us; startup_peak, at most 1.05 V) | 6.27 us / 1.041 V | 6.92 us / 1.049 V | 6.02 us / 1.039 V | long, startup, extracted, circuit of fd24fd8 (before the mid rail's shunt change; not rerun: about 130 minutes a corner) |
+| start-up from EN, VREF ramped 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT / coil's peak (rows startup_settle, at most 7 us; startup_peak, at most 1.05 V; startup_coil_peak, at most 200 mA) | 6.42 us / 1.032 V / 149.6 mA | 7.37 us / 1.042 V / 137.2 mA (read from the raw: the post failed on its final slope; settling missed, listed) | 6.11 us / 1.034 V / 178.3 mA | long, startup, extracted, present circuit (see "The start") |
 | DC output, worst of the converter at 30 and 3 mA plus the DC bench's FB error, 8 mismatch samples (row regulation, 0.97-1.03 V) | not rerun on the present circuit: its 24 runs were started beside CI and stopped for time; earlier circuit (schematic bridge, before the VINOK and C1 changes): 1.0252-1.0378 V | 0.942-1.031 V (earlier circuit) | 1.0261-1.0389 V (earlier circuit) | long, regulation; the DC part alone on the present circuit: FB 0.9953-1.0022 V over 24 samples (rows ea_fb_dc, CI) |
-| error amplifier's own loop, phase margin at its unity gain (row ea_stability, at least 45 deg) | 71.7 deg, 4.93 MHz | 65.0 deg, 4.26 MHz | 72.6 deg, 5.63 MHz | CI, ea |
-| loop phase margin, crossover, modulator gain from the measured ramp (row loop_pm, at least 45 deg) | 47.9 deg, 0.90 MHz, 4.83 | 48.0 deg, 0.99 MHz, 5.02 | 45.9 deg, 0.81 MHz, 4.55 | CI, loop |
+| error amplifier's own loop, phase margin at its unity gain (row ea_stability, at least 45 deg) | 71.4 deg, 4.76 MHz | 66.9 deg, 4.15 MHz | 72.1 deg, 5.41 MHz | CI, ea |
+| loop phase margin, crossover, modulator gain from the measured ramp (row loop_pm, at least 45 deg) | 47.8 deg, 0.90 MHz, 4.83 | 47.7 deg, 0.99 MHz, 5.03 | 45.8 deg, 0.81 MHz, 4.55 | CI, loop |
 | ramp valley / peak | 0.494 / 0.904 V | 0.454 / 0.805 V | 0.538 / 1.015 V | CI, loop |
-| bias start from the start of VCTL's 1 us ramp (row bias_startup, at most 2 us); BOK after EN | 0.84 us; 143 ns | 0.90 us; 146 ns | 0.81 us; 143 ns | CI, bias |
-| latches started on: worst GP/GN error from 50 ns to RUN over the start states (row start_states, at most 0.1 V) | 12.5 mV | 24.4 mV | 8.9 mV | CI, start_states |
-| control-supply current, switching stopped (row idle_current, at most 0.7 mA) | 0.190 mA | | | CI, idle |
-| start proof from all off, 8 mismatch samples: EN to RUN / RUN at the end / HOLD above the ramp's valley (rows start_variant, at most 1 us; start_variant_latch, at least 0.55 V; F7, C2) | | 0.665-0.865 us / 1.0999 V / 180-241 mV | | CI, start_variant |
+| bias start from the start of VCTL's 1 us ramp (row bias_startup, at most 2 us) | 0.84 us | 0.90 us | 0.81 us | CI, bias |
+| latches started on: worst GP/GN error from 50 ns to RUN over the start states (row start_states, at most 0.1 V) | 6.3 mV | 24.4 mV | 2.1 mV | CI, start_states |
+| control-supply current, switching stopped (row idle_current, at most 0.7 mA) | 0.195 mA | | | CI, idle |
+| start proof from all off, 8 mismatch samples: EN to RUN / RUN at the end / HOLD above the ramp's valley (rows start_variant, at most 1 us; start_variant_latch, at least 0.55 V; F7, C2) | | 0.665-0.865 us / 1.0998 V / 179-242 mV | | sim, start_variant, on 6d94387 (CI on 937353c, before REFH's 2 pF: 0.715-1.065 us, one sample over) |
 | switching path with the bridge, 8 samples: overlap / overlap at VIN 2.0 V, VCTL 1.1 and 1.3 V (rows path_overlap, path_overlap_vctl, at most 0; C4) | 0 / 0 | 0 / up to 0.037 ns (3 of 16) | up to 0.103 ns (8 of 8) / 0 | CI (tt), signoff sim (ss_cold, ff_hot), extracted bridge |
 | the same: shortest / longest dead time, VMID at VIN/2 (rows path_dead_time_min, _max: 0.2-0.5 ns) | 0.313 / 0.455 ns | met / up to 0.778 ns | 0.197 ns / met | as above |
 | the same with VMID 5 % either side (rows path_dead_time_vmid_min, _max) | 0.168 / 0.622 ns | met / up to 1.133 ns | 0.126 ns / met | as above |
@@ -76,6 +86,36 @@ few millivolts past its threshold for about 20 ps as LX rises, not a dead
 time, and is not yet attempted. Efficiency, regulation, loadstep and
 start-up run outside CI for their time (README, "Wall times"); they stay in
 signoff/pending with these figures.
+
+### The start
+
+During the start proof (HOLD high) pwm_comp compares the ramp with 7/12 VCTL
+in place of VC, so TRIP toggles whatever VC is, while the ota follows a held
+copy of VC (VCS, preset to 0.4 VCTL while EN is low, just under the ramp's
+valley). VC and the Type-III network therefore keep their state through the
+proof. When RUN rises, the soft start (spice/softstart.spice) hands the ota
+a reference REF that starts from half of FB and follows VREF less the gap
+it had at RUN. A current from the ramp generator's mirror (ISS, VCTL over
+an rsil resistor, so with the ramp's spread) closes the gap at about
+0.02 V/us, and a comparator with a latch then puts REF onto VREF. REF
+rises at about 0.12 V/us at most, so the coil carries the output's
+charging current and the load without a kick at RUN. Ports beyond the
+architecture's table: HOLD on pwm_comp, ISS on ramp, and the soft start
+cell (VREF FB REF HOLD EN IB ISS VCTL VSS).
+
+Start-up from all off at 30 mA (`signoff sim benches/long.toml startup`,
+2026-12-24, present circuit, extracted bridge, gear with a 50 ps cap):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| settling into 20 mV (row startup_settle, at most 7 us) | 6.42 us | 7.37 us (read from the raw; the post failed on its final slope, -1.50 mV/us) | 6.11 us |
+| highest OUT (row startup_peak, at most 1.05 V) | 1.032 V | 1.042 V (raw) | 1.034 V |
+| coil's peak (row startup_coil_peak, at most 200 mA) | 149.6 mA | 137.2 mA (raw) | 178.3 mA |
+| VIN's highest / lowest at the die | 2.277 / 2.111 V | 2.069 / 1.923 V | 2.494 / 2.290 V |
+| largest MP2 drain-source / MN2 gate-source | 2.18 / 1.79 V | - | 2.14 / 1.83 V |
+
+The averaged start-up deck (`make unit-softstart`, tt) gives a coil peak of
+152.8 mA, settling in 5.98 us and a peak of 1.027 V.
 
 ### Loss table (schematic bridge, circuit before C1 was halved)
 

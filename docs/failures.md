@@ -356,6 +356,35 @@
   2 pF (CREFH) on REFH. Rerun (`signoff sim signoff/yuccabuck.toml
   start_variant --corner ss_cold --samples 8`): RUN 0.665-0.865 us, HOLD
   179-242 mV above the ramp's valley, met.
+- Soft start at ss_cold in the converter (`signoff sim benches/long.toml
+  startup --corner ss_cold`, 2f68860's circuit, before the merges): REF
+  still 50-70 mV under VREF at 5 us and OUT at 1.034 V at 6.5-7 us, still
+  falling 2.1 mV/us at 10.5 us (settling about 7.8 us, over the 7 us row).
+  Cause: the gap current came from IB_OTA through MG (0.4u/6u against the
+  ota's 2u/1u diode), and closed the gap at 0.016 / 0.007 / 0.025 V/us at
+  tt / ss_cold / ff_hot (averaged deck): a spread of 3.5 between the slow
+  and the fast corner, so the gap closed (within 2 mV) at 3.9 / 6.1 /
+  2.7 us. Tried on
+  the averaged deck (coil peak, settling into 20 mV, time the gap closed,
+  at tt / ss_cold / ff_hot): MG twice as wide, 162 / 138 / 206 mA, 6.0 /
+  5.3 / 5.9 us, 1.9 / 2.6 / 1.6 us (ff_hot over 200 mA); MG as six
+  0.4u/1u devices in series, matched in length to the diode, 134 / 125 /
+  161 mA and slower gaps (4.8 / 7.0 / 2.9 us). Fix: the gap current is
+  half a unit of the ramp generator's PMOS mirror (MPSS, a new ramp port
+  ISS), whose current is VCTL over an rsil resistor: 147 / 141 / 180 mA,
+  6.0 / 5.2 / 5.9 us, gap closed at 3.2 / 3.6 / 2.2 us (averaged deck;
+  0.3 of a unit closed it only at 5.2 / 6.0 / 3.4 us). Converter
+  figures in the README.
+- Start-up deck stopped with "timestep too small" (node vin_l named) at
+  0.32 us at tt and 1.12 us at ff_hot, before RUN (`signoff sim
+  benches/long.toml startup`, circuit with ISS, gear at 1e-3 and the 0.1 ns
+  cap); 2f68860's circuit had run to the end at ss_cold. Every node saved
+  over the last steps at tt: TRIP falling 1.05 V and the controller flop
+  that samples it (x_111_) switching in the same 0.4 ns, the L8 pattern at
+  a logic edge; nothing moved in the power path. itl4 = 100 stopped at the
+  same time point; a 50 ps cap with gear ran past it (to 0.45 us), and so
+  did trap at 1e-4 with 50 ps. Fix for now: the start-up deck steps at most
+  50 ps. The cause at the edge is not found (design review R7, listed).
 - Steady-state decks after the quiet start (design review P3): the function
   deck at tt (signoff sim, extracted bridge, before the load was switched at
   RUN) settled to 0.5 mV 1.85 us after RUN, with OUT 13 mV high at 1.2 us.
