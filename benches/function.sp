@@ -45,11 +45,12 @@ irp    vthp 0 7.7u
 .ic v(out)=1.0 v(outc)=0 v(xdut.vc)={vcop} v(xdut.xss.vcs)={vcop} v(xdut.fbn)=0.5
 + v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.0 v(xdut.xss.ss)=0.5 v(xdut.xss.sf)=0.5
 + v(xdut.vmid)={vin/2}
-* step at most 0.1 ns, method gear at reltol 1e-3 ([spice] options): with
-* longer steps Newton fails at the logic edges (timestep too small, design
-* review L8; docs/failures.md); against 50 ps, trap and 1e-4 the function
-* figures moved by under 0.4 mV and 0.02 points at half the cost (L3, README)
-.tran 0.1n 3u 0 0.1n
+* step at most 50 ps, method gear at reltol 1e-3 ([spice] options), as the
+* start-up deck: with the 0.1 ns cap the integrator took two full steps
+* across a TRIP edge (TRIP 0.17 to 0.89 V, the PWM flop's reset with it) and
+* Newton then failed at every step down to 1e-22 s (design review R7,
+* docs/failures.md); 50 ps puts points on such an edge
+.tran 0.05n 3u 0 0.05n
 .control
 set num_threads=1
 save v(out) v(clk) v(xdut.pwm) v(xdut.vmid) v(xdut.run) v(xdut.vc) v(lx) v(xdut.vinok) v(xdut.ref)

@@ -187,8 +187,8 @@ Findings of the review of the corners landing
      - open; listed under regulation
    * - R7 the converter deck fails off the corners
      - severe
-     - in part: the VIN source's 0.5 nH gets 1 ohm of loss in parallel (the package's loss), which damps its 400 MHz ring with the die decoupling; the start-up deck steps at most 50 ps. The cause of the stops at logic edges is not found
-     - function deck (CI, every corner) runs to its end with the 1 ohm (it stopped on node vin_l at 0.52 and 2.92 us at tt without it); the start-up deck with the 0.1 ns cap stopped at a TRIP edge before RUN (0.32 us at tt, 1.12 us at ff_hot; itl4 = 100 stopped at the same point, 50 ps ran past it); function_vin_low (VIN 2.0 V) not yet a row: open
+     - in part: the VIN source's 0.5 nH gets 1 ohm of loss in parallel (the package's loss), which damps its 400 MHz ring with the die decoupling; the function and start-up decks step at most 50 ps, so that no edge of the controller's logic falls inside one step (at 0.1 ns the PWM flop's clear fell 0.6 V within one step and Newton failed from there down to 1e-22 s). Why Newton fails after such a step, with no state of the circuit to explain it, is not found; the other converter decks keep 0.1 ns until they are rerun
+     - function deck at tt stopped at 1.549 us in CI's run on 37d9599 (0.1 ns), while function_vin_low ran there (0.99317 V); with 50 ps: tt to its end (plain ngspice on that run.sp), function_vin_low 0.9933 V, ss_cold 0.99925 V, ff_hot 0.99936 V (signoff sim); start-up at 50 ps ran to 10.5 us at all three corners; efficiency at ff_hot, -20 and 27 C (0.1 ns) stopped and is not rerun: open
 
 Findings of the review of the revised plan
 ------------------------------------------

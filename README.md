@@ -50,7 +50,7 @@ row names; "extracted" means the drawn bridge:
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
 | OUT mean, 30 mA, 2.5-3 us (rows function_tt / function: 0.95-1.05 V) | 0.9984 V | 0.9994 V | 0.9992 V | CI, function, extracted |
-| OUT mean at VIN 2.0 V, 30 mA, 2.5-3 us (row function_vin_low: 0.95-1.05 V) | no value: timestep too small at 1.521 us, node vin_l; 0.9933 V with trap at 1e-4 and 50 ps (docs/failures.md) | | | signoff sim, function_vin_low, extracted |
+| OUT mean at VIN 2.0 V, 30 mA, 2.5-3 us (row function_vin_low: 0.95-1.05 V) | 0.9933 V (50 ps cap; 0.99317 V in CI on 37d9599 with 0.1 ns) | | | signoff sim, function_vin_low, extracted |
 | PWM pulses per us once running (F1) / output ripple, 2-3 us / coil's peak over the whole run | 20 / 3.0 mV p-p / 58.8 mA | 20 / 3.8 mV p-p / 53.4 mA | 20 / 2.6 mV p-p / 50.9 mA | CI, function (post), extracted |
 | RUN after EN (bias, EN synchroniser, 8-cycle proof) / OUT settled to 0.5 mV after RUN (P3, about 0.5 us wanted; listed, function_settle) | 0.671 us / 1.75 us | 0.721 us / 1.80 us | 0.670 us / 1.75 us | CI, function |
 | dead time GN off to GP on / GP off to GN on at the path bench's replica thresholds (F3, R6; target 0.2-0.5 ns) | 0.210 / 0.515 ns | 0.392 / 0.687 ns | 0.172 / 0.323 ns | CI, function, extracted |
@@ -243,7 +243,15 @@ estimated wire loads):
 Each converter deck steps at most 0.1 ns with method gear at reltol 1e-3
 (design review L3; before, trap at 1e-4 with 50 ps steps), about 5 minutes
 per simulated microsecond on one core, switching or not: the step cap, not
-the circuit, sets most of the time points (at least 10,000 per us).
+the circuit, sets most of the time points (at least 10,000 per us). The
+function and start-up decks step at most 50 ps (design review R7): at
+0.1 ns the function deck stopped at a TRIP edge in CI's run on 37d9599.
+The function deck at 50 ps took 28.7 minutes at tt (plain ngspice on
+CI's run.sp, beside five other runs; 18-21 minutes for the 0.1 ns
+variants beside it) and 31 / 38 / 38 minutes for function_vin_low,
+ss_cold and ff_hot (`signoff sim`, eight runs on eight cores), with OUT
+0.99331 / 0.99925 / 0.99936 V against 0.99317 / 0.9994 / 0.9992 V at
+0.1 ns in CI.
 
 The tolerance study of L3 (the function deck at each corner, schematic, the
 same circuit; `signoff sim` with the configuration's [spice] options and

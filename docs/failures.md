@@ -483,3 +483,22 @@
   over 2.5-3 us, VC 0.706 V, VMID 0.962 V and 34.0 mV p-p, power balance
   90.86 %, still rising 3.9 mV/us at the end. The row stays on the function
   deck and its configuration settings; not mended yet.
+- Function deck at tt (rows function_tt and function) stopped in CI's run
+  on 37d9599 (clean clone, 2026-12-24) with "timestep too small" on node
+  vin_l at 1.549 us, gear at 1e-3 with the 0.1 ns cap; the same run gave
+  function_vin_low (VIN 2.0 V) 0.99317 V, met, so the stop had only moved
+  with the soft start's change. CI failed on it. Every node saved over
+  1.535-1.56 us (plain ngspice on the run's run.sp, the same stop): the
+  step stayed at its 0.1 ns cap up to the last accepted point; TRIP rose
+  from 0.004 to 0.894 V over 0.6 ns, and the PWM flop's clear (_003_, the
+  gate after TRIP) fell from 1.11 to 0.50 V within one step, an internal
+  node of the flop going to -0.11 V; the next step failed, and Newton
+  failed at every step down to 1e-22 s. The same run.sp to 3 us (plain
+  ngspice, one core each, side by side): a 50 ps cap ran to its end (28.7 min); so did trap at 1e-3 with
+  0.1 ns (18 min), 10 pF on vin_l (20.5 min) and the 1 ohm across VIN's
+  0.5 nH left out (21 min); gear at 1e-4 with 0.1 ns was stopped at
+  1.66 us for time. The last three change the circuit's or the solver's
+  state only a little, so each may merely move where the steps fall on an
+  edge; the smaller cap halves the longest step on every edge. Fix: the
+  function deck steps at most 50 ps under the configuration's gear at
+  1e-3, as the start-up deck, about 1.4 times the time.
