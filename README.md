@@ -40,26 +40,25 @@ yet. Every row of the specification, and every cell, fault and finding not
 yet built or met, is listed in signoff/pending, which CI prints.
 
 Figures of the present circuit. "CI" is `.ci/run` on a clean clone of
-937353c (`signoff run signoff/yuccabuck.toml`, 2026-12-24), which differs
-from the present circuit by REFH's 2 pF in pwm_comp and the soft start's
-gap current from the ramp (ISS); "sim" is `signoff sim
+ab1e2dc (`signoff run signoff/yuccabuck.toml`, 2026-12-24, 64.7 minutes
+beside two other runs; the function deck at a 50 ps cap); "sim" is `signoff sim
 signoff/yuccabuck.toml BENCH` and "long" is `make long-BENCH CORNER=C`
 (`signoff sim benches/long.toml BENCH`), each on the commit or circuit its
 row names; "extracted" means the drawn bridge:
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| OUT mean, 30 mA, 2.5-3 us (rows function_tt / function: 0.95-1.05 V) | 0.9984 V | 0.9994 V | 0.9992 V | CI, function, extracted |
-| OUT mean at VIN 2.0 V, 30 mA, 2.5-3 us (row function_vin_low: 0.95-1.05 V) | 0.9933 V (50 ps cap; 0.99317 V in CI on 37d9599 with 0.1 ns) | | | signoff sim, function_vin_low, extracted |
-| PWM pulses per us once running (F1) / output ripple, 2-3 us / coil's peak over the whole run | 20 / 3.0 mV p-p / 58.8 mA | 20 / 3.8 mV p-p / 53.4 mA | 20 / 2.6 mV p-p / 50.9 mA | CI, function (post), extracted |
-| RUN after EN (bias, EN synchroniser, 8-cycle proof) / OUT settled to 0.5 mV after RUN (P3, about 0.5 us wanted; listed, function_settle) | 0.671 us / 1.75 us | 0.721 us / 1.80 us | 0.670 us / 1.75 us | CI, function |
-| dead time GN off to GP on / GP off to GN on at the path bench's replica thresholds (F3, R6; target 0.2-0.5 ns) | 0.210 / 0.515 ns | 0.392 / 0.687 ns | 0.172 / 0.323 ns | CI, function, extracted |
-| VMID mean (against VIN/2) and ripple (F5: +/-5 %, 60 mV p-p) | 1.049 V (-4.6 %), 38.8 mV | 0.979 V (-2.1 %), 33.0 mV | 1.140 V (-5.0 %), 46.8 mV | CI, function, extracted |
-| VINOK / VMID at their lowest from RUN to 3 us (L9); VIN's highest / lowest over the whole run | 1.199 / 1.029 V; 2.228 / 2.165 V | 1.099 / 0.961 V; 2.026 / 1.971 V | 1.298 / 1.118 V; 2.425 / 2.362 V | CI, function |
-| power balance: efficiency with the output filter's stored energy counted, 2.5-3 us | 90.76 % | 90.38 % | 89.99 % | CI, function, extracted |
-| largest terminal-pair voltage MP1 / MP2 / MN2 / MN1 over the whole run from t = 0 (F4: 1.65 V in transients) | 1.30 / 1.98 / 1.57 / 1.10 V | 1.21 / 2.02 / 1.66 / 1.00 V | 1.42 / 1.88 / 1.48 / 1.19 V | CI, function (post), extracted |
+| OUT mean, 30 mA, 2.5-3 us (rows function_tt / function: 0.95-1.05 V) | 0.9984 V | 0.9992 V | 0.9994 V | CI, function, extracted |
+| OUT mean at VIN 2.0 V, 30 mA, 2.5-3 us (row function_vin_low: 0.95-1.05 V) | 0.9933 V (0.99317 V in CI on 37d9599 with the 0.1 ns cap) | | | CI, function_vin_low, extracted |
+| PWM pulses per us once running (F1) / output ripple, 2-3 us / coil's peak over the whole run | 20 / 3.1 mV p-p / 59.5 mA | 20 / 3.9 mV p-p / 53.8 mA | 20 / 2.7 mV p-p / 51.9 mA | CI, function (post), extracted |
+| RUN after EN (bias, EN synchroniser, 8-cycle proof) / OUT settled to 0.5 mV after RUN (P3, about 0.5 us wanted; listed, function_settle) | 0.671 us / 1.75 us | 0.671 us / 1.85 us | 0.670 us / 1.75 us | CI, function |
+| dead time GN off to GP on / GP off to GN on at the path bench's replica thresholds (F3, R6; target 0.2-0.5 ns) | 0.213 / 0.520 ns | 0.387 / 0.680 ns | 0.173 / 0.323 ns | CI, function, extracted |
+| VMID mean (against VIN/2) and ripple (F5: +/-5 %, 60 mV p-p) | 1.049 V (-4.6 %), 38.8 mV | 0.979 V (-2.1 %), 32.6 mV | 1.140 V (-5.0 %), 46.7 mV | CI, function, extracted |
+| VINOK / VMID at their lowest from RUN to 3 us (L9); VIN's highest / lowest over the whole run | 1.199 / 1.029 V; 2.229 / 2.165 V | 1.099 / 0.960 V; 2.026 / 1.971 V | 1.298 / 1.118 V; 2.425 / 2.362 V | CI, function |
+| power balance: efficiency with the output filter's stored energy counted, 2.5-3 us | 90.74 % | 90.39 % | 90.00 % | CI, function, extracted |
+| largest terminal-pair voltage MP1 / MP2 / MN2 / MN1 over the whole run from t = 0 (F4: 1.65 V in transients) | 1.31 / 1.98 / 1.59 / 1.10 V | 1.21 / 2.02 / 1.66 / 1.00 V | 1.42 / 1.88 / 1.49 / 1.19 V | CI, function (post), extracted |
 | steady voltages MP1 / MP2 / MN2 / MN1, 3 ns before each half turns on (F4: 1.32 V steady) | 1.16 / 1.04 / 1.08 / 1.06 V | 1.03 / 0.98 / 0.94 / 0.99 V | 1.28 / 1.13 / 1.20 / 1.16 V | CI, function, extracted |
-| time above 1.32 V per cycle in the last us, MP2 / MN2 / MP1 | 0.16 / 0.60 / 0 ns | 0.68 / 0 / 0 ns | 0.12 / 1.00 / 0.06 ns | CI, function, extracted |
+| time above 1.32 V per cycle in the last us, MP2 / MN2 / MP1 | 0.16 / 0.61 / 0 ns | 0.68 / 0 / 0 ns | 0.12 / 1.00 / 0.06 ns | CI, function, extracted |
 | efficiency at 30 mA, VIN 2.2 V, -20 / 27 / 85 C, 2-3 us, stored energy counted (row efficiency, at least 80 %) | 90.92 / 90.67 / 90.44 % (circuit of 7d9dff6, before the mid rail's shunt change) | 90.44 / 90.28 / 90.25 % | no value / no value / 90.67 % (-20 and 27 C stopped: timestep too small at 2.35 and 0.87 us, node vin_l; listed) | long, efficiency, extracted |
 | 3 to 30 mA step at 3 us: undershoot / recovery into +/-20 mV (rows loadstep_undershoot, at most 30 mV; loadstep_recovery, at most 4 us) | 11.43 mV / 0 us | 12.39 mV / 0 us | 11.54 mV / 0 us | long, loadstep, extracted |
 | start-up from EN, VREF ramped 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT / coil's peak (rows startup_settle, at most 7 us; startup_peak, at most 1.05 V; startup_coil_peak, at most 200 mA) | 6.42 us / 1.032 V / 149.6 mA | 7.37 us / 1.042 V / 137.2 mA (read from the raw: the post failed on its final slope; settling missed, listed) | 6.11 us / 1.034 V / 178.3 mA | long, startup, extracted, present circuit (see "The start") |
@@ -165,8 +164,9 @@ while off and 5.4 uA while on (`make unit-lsh_up`); dead times at the drv
 outputs 0.37 and 0.27 ns with no overlap (`make unit-path`); ramp valley 0.494
 / 0.454 / 0.539 V and peak 0.898 / 0.799 / 1.006 V at tt / ss_cold / ff_hot,
 17 uA from VCTL at tt (`make unit-ramp`, the other corners by copies of the
-deck); the Type-III network's zeros at 117 and 234 kHz and poles at 5.07 and
-10.3 MHz (`make unit-type3`).
+deck); the Type-III network's zeros at 233 and 234 kHz and poles at 5.07 and
+10.4 MHz (`make unit-type3` on ab1e2dc; the 117 kHz this line gave before
+was the first zero before c8888eb halved C1).
 
 Bridge widths (design review L5): `make sweep-bridge` sweeps the stacks at
 30 mA, VIN 2.2 V, tt (42 transients, about 3 minutes on 3 cores). With the
@@ -235,7 +235,7 @@ estimated wire loads):
 | gate charge Q_GP / Q_GN, tt | 6.29 / 6.51 pC | 5.35 / 7.05 pC | function deck's gate currents, corners work (docs/failures.md) |
 | LX / GP / GN capacitance | 300 / 150 / 150 fF (estimates) | 1207 / 376 / 367 fF | signoff extract |
 | function deck's power balance at 30 mA, tt / ss_cold / ff_hot, same circuit (before C1 was halved) | 90.91 / 90.68 / 89.74 % | 91.03 / 90.76 / 89.74 % | signoff sim function, 2026-12-23 |
-| the same on the present circuit | - | 90.80 / 90.47 / 89.97 % | CI, function |
+| the same on the present circuit | - | 90.74 / 90.39 / 90.00 % | CI, function |
 | efficiency row at tt, -20 / 27 / 85 C | 91.05 / 90.84 / 90.85 % (earlier circuit, trap at 1e-4) | 90.92 / 90.67 / 90.44 % | make long-efficiency |
 
 ## Wall times
@@ -276,7 +276,7 @@ corner unless named:
 
 | bench | simulated | tt | ss_cold | ff_hot | where |
 |---|---|---|---|---|---|
-| function | 3 us | 15.7 min | 15.5 min | 17.3 min (18.6 min for the three side by side beside five other runs) | CI |
+| function | 3 us | 15.7 min | 15.5 min | 17.3 min (18.6 min for the three side by side beside five other runs; at the 50 ps cap 28.7 / 38 / 38 min beside seven other runs, R7) | CI |
 | start_states and idle | 1.1 us + 3 x 0.25 us; 3 us | 11.1 min for both side by side | - | - | CI (tt) |
 | ea, loop, bias | AC, 3 us ramp, 4 us | under 1 min each | under 1 min | under 1 min | CI |
 | efficiency | 3 us at each of 3 temperatures | 45 min for the three side by side (trap, 1e-4) | 36 min (trap, 1e-4) | 43 min (trap, 1e-4) | make long-efficiency |
@@ -295,6 +295,11 @@ side; the function runs on the extracted bridge set the time, about 28
 minutes for the three side by side): `.ci/run` on a clean clone took 33.3
 minutes on f96cdfe (its path, midrail and lsh_up rows at tt only) and
 53.8 minutes (beside long runs; 42.9 minutes on a6c5e68) on 5cd781a, each beside long runs at the lowest priority.
+On ab1e2dc (function and function_vin_low at the 50 ps cap) it took 64.7
+minutes beside a start-up run and a helper's two runs: SIGNOFF PASS for
+signoff/bridge.toml, SIGNOFF OPEN for signoff/yuccabuck.toml with 28 of 43
+spec items passed and every failed row in signoff/pending; 49.9 minutes on
+37d9599 (0.1 ns), whose function deck stopped at tt (SIGNOFF FAIL).
 Verdicts on 5cd781a: SIGNOFF PASS for signoff/bridge.toml (its fault caught) and SIGNOFF OPEN for signoff/yuccabuck.toml, 20 of 38 spec items passed, every other one in signoff/pending, its fault caught; exit 0. The locked rows not in CI need 9
 runs of 3 us (efficiency), 24 of 2 us (regulation), 3 of 6 us (loadstep) and
 3 of 9 us (startup): about 120 simulated us, some 10 core-hours, which is

@@ -393,7 +393,7 @@
   starts from zero at RUN, a 30 mA step to the loop. Fix: the function deck
   switches its load on with RUN, with OUT and the network at their
   operating point. The remaining tail is the loop's slow closed-loop pole
-  (the Type-III zeros at 117 and 234 kHz): the averaged deck settles to
+  (near the Type-III zeros, 233 and 234 kHz): the averaged deck settles to
   0.5 mV about 1.9 us after a 30 mA step whatever its shape (listed).
 - Thin-oxide gate on N in lsh_up (design review R2): MPX, an lv PMOS with
   source and well at VH, had its gate on N, which MND pulls to VSS while IN
