@@ -27,6 +27,25 @@ build/ctrl/yuccabuck_ctrl.v: rtl/yuccabuck_ctrl.sv flow/synth_ctrl.ys
 build/ctrl/yuccabuck_ctrl.spice: build/ctrl/yuccabuck_ctrl.v flow/v2spice.py
 	$(PYTHON) flow/v2spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
+# ---- the controller's gate-level view: Icarus in d_cosim, kit cells at the pins ----
+# build/ctrl/yuccabuck_ctrl_gl.spice has the transistor view's name and ports:
+# a deck switches view by the file it includes (flow/v2gl.py)
+CELLV    := $(STDCELL)/verilog
+.PHONY: ctrl-gl
+ctrl-gl: build/ctrl/yuccabuck_ctrl_gl.spice build/ctrl/yuccabuck_ctrl_gl.vvp
+
+build/ctrl/yuccabuck_ctrl_gl.v build/ctrl/yuccabuck_ctrl_gl.spice &: build/ctrl/yuccabuck_ctrl.v flow/v2gl.py flow/v2spice.py
+	$(PYTHON) flow/v2gl.py $< $(STDCELL)/spice/sg13g2_stdcell.spice \
+	  $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib build/ctrl/yuccabuck_ctrl_gl
+
+# the kit's models stop at specify paths Icarus cannot take ("sorry: ifnone
+# with an edge-sensitive path"); any other message fails the build
+build/ctrl/yuccabuck_ctrl_gl.vvp: build/ctrl/yuccabuck_ctrl_gl.v build/ctrl/yuccabuck_ctrl.v
+	iverilog -g2012 -s yuccabuck_ctrl_gl -o $@ $^ $(CELLV)/sg13g2_stdcell.v $(CELLV)/sg13g2_udp.v \
+	  2> build/ctrl/iverilog_gl.log || { cat build/ctrl/iverilog_gl.log >&2; rm -f $@; exit 1; }
+	@if grep -v 'sorry: ifnone' build/ctrl/iverilog_gl.log | grep -q .; then \
+	  grep -v 'sorry: ifnone' build/ctrl/iverilog_gl.log >&2; rm -f $@; exit 1; fi
+
 # ---- the tests: build everything, then the project's own tests ----
 test: all
 	$(PYTHON) -m pytest -q tests
