@@ -11,19 +11,22 @@ declaration order, then VDD VSS). `make ctrl-gl` compiles OUT.vvp, which
 OUT.spice names by its absolute path.
 
 At the pins, from the netlist and the cells' Liberty functions:
-- input pin: every cell pin that the netlist puts on the net is there once,
-  each in a copy of its cell whose other inputs sit at constants (those that
-  pass the pin to the output where there are such). One of them, a
-  combinational one where there is one, with the largest pin capacitance,
-  passes the pin to an adc_bridge: the logic's copy of the pin.
+- input pin: one cell pin on it, in a copy of its cell whose other inputs sit
+  at constants that pass the pin to the output (the fewest such inputs first:
+  an inverter is exact), gives the logic its value through an adc_bridge.
 - output pin: its driving cell. A combinational one is the netlist's cell
   itself, its inputs on pins taken from those nets and the others from a
-  dac_bridge at the logic's values. A flip-flop is clocked again from the
-  dac_bridge STROBE_NS after its value has settled; a latch is held
-  transparent; a clock gate is held open.
-- internal readers of an output pin's net are copies as at the input pins.
-The bridges' levels and thresholds follow VDD-VSS (threshold half way). Wire
-loads as in flow/v2spice.py on the pins' nets and the copies' outputs.
+  dac_bridge at the logic's values. A flip-flop is cleared (or preset) from
+  the dac_bridge as the logic's value goes to that state, and clocked, its
+  data at a constant, by an edge that rises over LATE_EDGE as it leaves it;
+  a latch is held transparent; a clock gate is held open.
+- every other cell pin on a pin's net is there once: its cell, its inputs on
+  pins' nets on them, the others (and a pin sensed by a copy) from the
+  dac_bridge at the logic's values, its outputs on nets of their own.
+So each pin's net carries the cells the netlist hangs on it, switching as in
+the netlist, but for the one copy at each input pin. The bridges' levels and
+thresholds follow VDD-VSS (threshold half way). Wire loads as in
+flow/v2spice.py on the pins' nets and the cells' own outputs.
 Anything else (a bus, an escaped name, a pin with no cell to sense or drive
 it, a cell the Liberty file does not describe) is an error.
 """
@@ -35,7 +38,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import v2spice  # noqa: E402
 
-STROBE_NS = 0.2      # a re-clocked flip-flop's setup time from the logic
+LATE_EDGE = 0.4e-9   # s, rise of a re-clocked flip-flop's clock: its recovery
+                     # from the clear, about half of it, with margin at ss_cold
 DAC_EDGE = 50e-12    # s, the dac_bridge's ramps (a kit cell's input edge)
 BRIDGE_DELAY = 1e-12 # s, adc_bridge and d_cosim (the least d_cosim takes)
 
@@ -279,32 +283,44 @@ def passes(cell, pin):
 
 
 def reclock(cell, out):
-    """A flip-flop driving a pin, clocked again from the logic:
-    (data pin, clock pin, consts, inverted, rising)."""
+    """A flip-flop driving a pin, set and cleared as the logic's value moves:
+    its clear (or preset) pin forces the state the value leaves, and its clock
+    pin, rising late, loads the other (its data at a constant). Returns
+    (async pin, its active level, forced state, clock pin, consts, pol)."""
     ff = cell["ff"]
     pol = state_polarity(cell, "ff", out)
     if pol is None or "clocked_on" not in ff or "next_state" not in ff:
         return None
     clk_e, nxt = expression(ff["clocked_on"]), expression(ff["next_state"])
     ins = inputs_of(cell)
-    for clk in sorted(names_in(clk_e) & set(ins)):
-        for data in [p for p in ins if p != clk]:
-            free = [p for p in ins if p not in (clk, data)]
+    for kind, forced in (("clear", 0), ("preset", 1)):
+        if kind not in ff:
+            continue
+        a_e = expression(ff[kind])
+        other = expression(ff["preset" if kind == "clear" else "clear"]) \
+            if ("preset" if kind == "clear" else "clear") in ff else ("const", 0)
+        for apin in sorted(names_in(a_e) & set(ins)):
+            for clk in sorted(names_in(clk_e) & set(ins) - {apin}):
+                free = [q for q in ins if q not in (apin, clk)]
 
-            def test(vals):
-                a = {**vals, clk: 0, data: 0}
-                b = {**vals, clk: 1, data: 1}
-                if not inactive(cell, "ff", a) or not inactive(cell, "ff", b):
-                    return None
-                edge = value(clk_e, {**a, clk: 1}) - value(clk_e, a)
-                if edge == 0:
-                    return None
-                lo, hi = value(nxt, a), value(nxt, {**a, data: 1})
-                return None if lo == hi else (hi == 0, edge > 0)
-            found = search(free, test)
-            if found:
-                inv, rising = found[1]
-                return data, clk, found[0], inv ^ (pol == 0), rising
+                def test(vals):
+                    act = [x for x in (0, 1) if value(a_e, {**vals, apin: x})]
+                    if len(act) != 1:
+                        return None
+                    idle = {**vals, apin: 1 - act[0]}
+                    for x in (0, 1):
+                        if value(other, {**vals, apin: x, clk: 0}) or \
+                                value(other, {**vals, apin: x, clk: 1}):
+                            return None
+                    # a rising clock edge loads the state the value moves to
+                    if value(clk_e, {**idle, clk: 0}) or not value(clk_e, {**idle, clk: 1}):
+                        return None
+                    if value(nxt, {**idle, clk: 0}) != 1 - forced:
+                        return None
+                    return act[0]
+                found = search(free, test)
+                if found:
+                    return apin, found[1], forced, clk, found[0], pol
     return None
 
 
@@ -392,8 +408,8 @@ def main(argv):
             how = reclock(c, opin)
             if how is None:
                 fail(f"flip-flop {cell} driving {p} cannot be clocked from the logic")
-            data, clk, consts, inv, rising = how
-            replay[name] = ("ff", p, data, clk, consts, inv, rising)
+            apin, act, forced, clk, consts, pol = how
+            replay[name] = ("ff", p, apin, clk, consts, (act, forced, pol), None)
         else:
             inp = [q for q in inputs_of(c) if c["pins"][q]["cg_clock"]] if c["cg"] \
                 else [q for q in inputs_of(c)]
@@ -406,26 +422,43 @@ def main(argv):
             else:
                 fail(f"cell {cell} driving {p} cannot be held open")
 
-    # ---- copies of every other cell pin on a pin's net ----
-    copies = []   # (inst, pin, net, consts, out, inverted or None)
-    for n in ports:
-        for name, pin in readers.get(n, []):
-            if name in mirror:
-                continue
-            cell, _ = cells[name]
-            how = passes(lib[cell], pin)
-            if how:
-                copies.append((name, pin, n, how[1], how[0], how[2]))
-            else:
-                copies.append((name, pin, n, None, None, None))
+    # ---- one sense cell an input pin: a copy that passes it to the logic ----
+    def comb(cell):
+        return cell["ff"] is None and cell["latch"] is None and not cell["statetable"]
 
-    # ---- which inputs the logic needs: the fan-in of what the dac drives ----
+    sense = {}    # input pin -> (inst, pin, consts, out, inverted)
+    for p in inputs:
+        cand = []
+        for k, (name, pin) in enumerate(readers.get(p, [])):
+            c = lib[cells[name][0]]
+            how = passes(c, pin) if name not in mirror else None
+            if how:
+                # fewest inputs held at constants first: an inverter is exact
+                cand.append(((not comb(c), len(inputs_of(c)), -c["pins"][pin]["cap"], k),
+                             (name, pin, how[1], how[0], how[2])))
+        if cand:
+            sense[p] = min(cand)[1]
+    sensed = {(v[0], v[1]) for v in sense.values()}
+
+    # ---- every other cell on a pin's net: itself, with the logic's values ----
+    # its pins on pins' nets are on them (but those sensed by a copy), its other
+    # inputs come from the dac_bridge at the logic's values of their nets
+    loads = []
+    for name, (cell, pins) in cells.items():
+        if name in mirror:
+            continue
+        c = lib[cell]
+        on = [q for q in inputs_of(c) if pins[q] in ports and (name, q) not in sensed]
+        if on:
+            loads.append(name)
+
+    # ---- what the dac drives, and which inputs the logic needs for it ----
     wanted = set()
-    for name in mirror:
+    for name in list(mirror) + loads:
         cell, pins = cells[name]
-        for pin, n in pins.items():
-            if lib[cell]["pins"][pin]["dir"] == "input" and n not in ports:
-                wanted.add(n)
+        for q in inputs_of(lib[cell]):
+            if pins[q] not in ports or (name, q) in sensed:
+                wanted.add(pins[q])
     needed, seen = set(), set()
     todo = list(wanted) + [r[1] for r in replay.values()]
     while todo:
@@ -439,21 +472,9 @@ def main(argv):
         for name, _ in drivers.get(n, []):
             cell, pins = cells[name]
             todo += [m for q, m in pins.items() if lib[cell]["pins"][q]["dir"] == "input"]
-
-    sense = {}
-    for p in inputs:
-        if p not in needed:
-            continue
-        cand = [k for k, c in enumerate(copies) if c[2] == p and c[4] is not None]
-        if not cand:
-            fail(f"input {p}: only cells that drive output pins read it, "
-                 "and no other cell could pass it to the logic")
-
-        def rank(k):
-            cell = lib[cells[copies[k][0]][0]]
-            comb = cell["ff"] is None and cell["latch"] is None and not cell["statetable"]
-            return (not comb, -cell["pins"][copies[k][1]]["cap"], k)
-        sense[p] = min(cand, key=rank)
+    for p in sorted(needed - set(sense), key=inputs.index):
+        fail(f"input {p}: only cells that drive output pins read it, "
+             "and no other cell could pass it to the logic")
 
     # every node this view adds, by what it stands for: a name two of them
     # would share (or a port's) is an error, not a short
@@ -467,28 +488,31 @@ def main(argv):
 
     # ---- the wrapper for d_cosim ----
     wrap = f"{top}_gl"
-    din = [p for p in inputs if p in sense]
+    din = [p for p in inputs if p in needed]
     vlines = []
     for n in sorted(wanted):
         dac.append((f"u.{n}", node("gl_n_", n)))
-    for name, (kind, p, data, clk, consts, inv, rising) in replay.items():
-        val = f"~u.{p}" if inv else f"u.{p}"
+    late = []   # dac bits with a late rise: the re-clocked flip-flops' clocks
+    for name, (kind, p, data, clk, consts, how, _) in replay.items():
         if kind == "ff":
-            vlines += [f"  // {p}: {name} ({cells[name][0]}) clocked again "
-                       f"{STROBE_NS} ns after its value settles",
-                       f"  reg [31:0] n_{p} = 0;", f"  wire [31:0] m_{p};",
-                       f"  always @(u.{p}) n_{p} = n_{p} + 1;",
-                       f"  assign #{STROBE_NS} m_{p} = n_{p};"]
-            dac.append((val, node("gl_f_", name, data)))
-            dac.append((f"n_{p} {'==' if rising else '!='} m_{p}", node("gl_f_", name, clk)))
+            act, forced, pol = how
+            t = f"u.{p}" if pol else f"~u.{p}"   # the state the flop must hold
+            n = f"~{t}" if t.startswith("u") else t[1:]
+            # the async pin is active while the state is the forced one; the
+            # clock rises (late) as the state leaves it
+            at_forced = t if forced else n
+            vlines.append(f"  // {p}: {name} ({cells[name][0]}) set and cleared from the logic")
+            dac.append((at_forced if act else (n if forced else t), node("gl_f_", name, data)))
+            late.append((n if forced else t, node("gl_f_", name, clk)))
         else:
-            dac.append((val, node("gl_f_", name, data)))
+            dac.append((f"~u.{p}" if how else f"u.{p}", node("gl_f_", name, data)))
+    dac += late
     if bool(din) != bool(dac):
         fail("the logic would have inputs but no outputs, or outputs but no inputs")
     conns = []
     for p in ports:
-        if p in sense:
-            inv = copies[sense[p]][5]
+        if p in needed:
+            inv = sense[p][4]
             conns.append(f".{p}({'~' if inv else ''}din[{din.index(p)}])")
         elif p in inputs:
             conns.append(f".{p}(1'b0)")
@@ -502,7 +526,7 @@ def main(argv):
     if not din:
         v += ["// the pins need no logic: every cell is on transistors", f"module {wrap};"]
     else:
-        v += [f"module {wrap}(din, dout);",f"  input [0:{len(din) - 1}] din;  // {' '.join(din)}",
+        v += [f"module {wrap}(din, dout);", f"  input [0:{len(din) - 1}] din;  // {' '.join(din)}",
               f"  output [0:{len(dac) - 1}] dout;",
               f"  {top} u ({', '.join(conns)});"]
         v += vlines
@@ -519,25 +543,41 @@ def main(argv):
          f".subckt {top} {' '.join(ports)} VDD VSS"]
 
     priv = {}
-    s.append("* cells on the pins' nets; each other input at a constant")
-    for k, (name, pin, n, consts, outp, inv) in enumerate(copies):
+    s.append("* input pins: a copy of a cell on each, its other inputs at constants, "
+             "passes it to the logic")
+    for p in inputs:
+        if p not in sense:
+            continue
+        name, pin, consts, outp, _ = sense[p]
         cell, pins = cells[name]
-        consts = consts if consts is not None else \
-            {q: 0 for q in inputs_of(lib[cell]) if q != pin}
         nodes = []
         for q in orders[cell]:
             if q in ("VDD", "VSS"):
                 nodes.append(q)
             elif q == pin:
-                nodes.append(n)
+                nodes.append(p)
             elif q in consts:
                 nodes.append("VDD" if consts[q] else "VSS")
             else:
                 nodes.append(node("gl_c_", name, pin, q))
                 priv[nodes[-1]] = load.get(pins[q], v2spice.WIRE_C0)
-        if sense.get(n) == k:
-            s.append(f"* {n} to the logic through {name}'s {pin}")
         s.append(f"X{name}_{pin} {' '.join(nodes)} {cell}")
+    s.append("* the other cells on the pins' nets, other inputs at the logic's values")
+    for name in loads:
+        cell, pins = cells[name]
+        nodes = []
+        for q in orders[cell]:
+            if q in ("VDD", "VSS"):
+                nodes.append(q)
+            elif lib[cell]["pins"][q]["dir"] == "output":
+                nodes.append(node("gl_l_", name, q))
+                priv[nodes[-1]] = load.get(pins[q], v2spice.WIRE_C0)
+            elif pins[q] in ports and (name, q) not in sensed:
+                nodes.append(pins[q])
+            else:
+                nodes.append(node("gl_n_", pins[q]))
+        s.append(f"X{name}{'_load' if name in mirror or name in replay else ''} "
+                 f"{' '.join(nodes)} {cell}")
     s.append("* cells driving the output pins")
     for name in list(mirror) + list(replay):
         cell, pins = cells[name]
@@ -570,15 +610,20 @@ def main(argv):
     if din:
         s.append("* the logic: bridges at half VDD-VSS, levels VSS and VDD")
         for p in din:
-            name, pin, _, _, outp, _ = copies[sense[p]]
+            name, pin, _, outp, _ = sense[p]
             s.append(f"Bgl_in_{p} {node('gl_a_', p)} 0 "
                      f"v=v({node('gl_c_', name, pin, outp)},VSS)-0.5*v(VDD,VSS)")
         ain = " ".join(node("gl_a_", p) for p in din)
         din_ = " ".join(node("gl_d_", p) for p in din)
         dout = " ".join(node("gl_q", str(k)) for k in range(len(dac)))
-        aout = " ".join(node("gl_u", str(k)) for k in range(len(dac)))
-        s += [f"Agl_adc [{ain}] [{din_}] gl_adc", f"Agl_logic [{din_}] [{dout}] gl_logic",
-              f"Agl_dac [{dout}] [{aout}] gl_dac"]
+        s += [f"Agl_adc [{ain}] [{din_}] gl_adc", f"Agl_logic [{din_}] [{dout}] gl_logic"]
+        ks = range(len(dac) - len(late))
+        s.append(f"Agl_dac [{' '.join(node('gl_q', str(k)) for k in ks)}] "
+                 f"[{' '.join(node('gl_u', str(k)) for k in ks)}] gl_dac")
+        if late:
+            ks = range(len(dac) - len(late), len(dac))
+            s.append(f"Agl_dac_late [{' '.join(node('gl_q', str(k)) for k in ks)}] "
+                     f"[{' '.join(node('gl_u', str(k)) for k in ks)}] gl_dac_late")
         for k, (_, nd) in enumerate(dac):
             s.append(f"Bgl_out{k} {nd} VSS v=v({node('gl_u', str(k))})*v(VDD,VSS)")
         s.append(f".model gl_adc adc_bridge in_low=0 in_high=0 "
@@ -587,6 +632,9 @@ def main(argv):
                  f"delay={BRIDGE_DELAY:g}")
         s.append(f".model gl_dac dac_bridge out_low=0 out_high=1 out_undef=0.5 "
                  f"t_rise={DAC_EDGE:g} t_fall={DAC_EDGE:g}")
+        if late:
+            s.append(f".model gl_dac_late dac_bridge out_low=0 out_high=1 out_undef=0.5 "
+                     f"t_rise={LATE_EDGE:g} t_fall={DAC_EDGE:g}")
     s.append("* estimated wire loads as flow/v2spice.py: the pins' nets, the cells' outputs")
     for n in ports:
         if n in count:
@@ -594,6 +642,9 @@ def main(argv):
     for n in sorted(priv):
         s.append(f"Cw_{n} {n} VSS {spice_num(priv[n])}")
     s.append(f".ends {top}")
+    elements = [l.split()[0].lower() for l in s if l[:1].isalpha()]
+    if len(set(elements)) != len(elements):
+        fail("two elements of the subcircuit would share a name")
     with open(out + ".v", "w") as f:
         f.write("\n".join(v) + "\n")
     with open(out + ".spice", "w") as f:

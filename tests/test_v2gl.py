@@ -47,21 +47,28 @@ def test_pins_flop_gate_and_clock_gate(tmp_path):
     # QB's inverter reads Q's net itself; Y's gate reads D's net and q1 from the logic
     assert "Xi QB Q VDD VSS sg13g2_inv_1" in lines
     assert "Xn Y D gl_n_q1 VDD VSS sg13g2_nor2b_1" in lines
-    # Q's flop is clocked again from the logic, its clear held off
-    assert "Xf2 Q gl_f_f2_CLK gl_f_f2_D VDD VDD VSS sg13g2_dfrbpq_1" in lines
-    # every other pin on a pin's net, in a copy of its cell: the clock gate held
-    # open passes CLK, the and gate passes EN (B high) and D (A high)
+    # Q's flop is cleared from the logic and clocked, its data high, by a late edge
+    assert "Xf2 Q gl_f_f2_CLK VDD gl_f_f2_RESET_B VDD VSS sg13g2_dfrbpq_1" in lines
+    assert "Agl_dac_late [gl_q5] [gl_u5] gl_dac_late" in lines
+    # each input pin passes to the logic through a copy of a cell: the clock gate held open
+    # passes CLK, the and gate passes EN (B high) and D (A high)
     assert "Xg_CLK gl_c_g_CLK_GCLK CLK VDD VDD VSS sg13g2_lgcp_1" in lines
     assert "Xa_A gl_c_a_A_X EN VDD VDD VSS sg13g2_and2_1" in lines
     assert "Xa_B gl_c_a_B_X VDD D VDD VSS sg13g2_and2_1" in lines
-    assert "Xf1_RESET_B gl_c_f1_RESET_B_Q VSS VSS EN VDD VSS sg13g2_dfrbpq_1" in lines
     assert "Bgl_in_EN gl_a_EN 0 v=v(gl_c_a_A_X,VSS)-0.5*v(VDD,VSS)" in lines
+    # the other cells on pins' nets as in the netlist, with the logic's values
+    # (and CLK, which the copy passes to the logic) at their other inputs
+    assert "Xg gl_l_g_GCLK gl_n_CLK EN VDD VSS sg13g2_lgcp_1" in lines
+    assert "Xf1 gl_l_f1_Q gl_n_gclk gl_n_ok EN VDD VSS sg13g2_dfrbpq_1" in lines
+    assert "Xf2_load gl_l_f2_Q gl_n_gclk gl_n_q1 EN VDD VSS sg13g2_dfrbpq_1" in lines
     # the logic's file by its absolute path
     vvp = re.search(r'sim_args=\["([^"]+)"\]', sp).group(1)
     assert vvp == str((tmp_path / "gl.vvp").resolve())
     v = (tmp_path / "gl.v").read_text()
     assert "gl u (.CLK(din[0]), .EN(din[1]), .D(din[2]), .Q(), .QB(), .Y());" in v
-    assert "assign dout[0] = u.q1;" in v and "assign dout[1] = u.Q;" in v
+    assert "assign dout[3] = u.q1;  // gl_n_q1" in v
+    assert "assign dout[4] = u.Q;  // gl_f_f2_RESET_B" in v
+    assert "assign dout[5] = u.Q;  // gl_f_f2_CLK" in v
 
 
 def test_pin_wire_loads_match_the_transistor_view(tmp_path):
