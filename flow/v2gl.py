@@ -201,6 +201,10 @@ def value(e, vals):
 
 # ---- how a cell passes one input to an output --------------------------------
 
+def comb(cell):
+    return cell["ff"] is None and cell["latch"] is None and not cell["statetable"]
+
+
 def inputs_of(cell):
     return [p for p, d in cell["pins"].items() if d["dir"] == "input"]
 
@@ -239,7 +243,7 @@ def passes(cell, pin):
     Combinational outputs, a latch held transparent, a clock gate held open."""
     ins = inputs_of(cell)
     free = [p for p in ins if p != pin]
-    if cell["ff"] is None and cell["latch"] is None and not cell["statetable"]:
+    if comb(cell):
         for out, d in cell["pins"].items():
             if d["dir"] != "output" or not d["function"]:
                 continue
@@ -399,7 +403,7 @@ def main(argv):
         name, opin = drivers[p][0]
         cell, pins = cells[name]
         c = lib[cell]
-        if c["ff"] is None and c["latch"] is None and not c["statetable"]:
+        if comb(c):
             mirror[name] = p
             continue
         if name in replay:
@@ -423,9 +427,6 @@ def main(argv):
                 fail(f"cell {cell} driving {p} cannot be held open")
 
     # ---- one sense cell an input pin: a copy that passes it to the logic ----
-    def comb(cell):
-        return cell["ff"] is None and cell["latch"] is None and not cell["statetable"]
-
     sense = {}    # input pin -> (inst, pin, consts, out, inverted)
     for p in inputs:
         cand = []
