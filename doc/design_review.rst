@@ -163,8 +163,8 @@ Findings of the review of the corners landing
      - run and result
    * - R1 the binding rows cannot run in CI
      - severe
-     - not yet: efficiency, regulation, load step and start-up still run outside CI (long); the controller's cost per microsecond is unchanged
-     - open; listed under the rows' pending entries
+     - in part: a gate-level view of the controller (flow/v2gl.py, `make ctrl-gl`): the synthesised logic in Icarus inside d_cosim, every pin a kit cell on transistors, the same subckt name and ports as the transistor view, for the regulation, load-step and start-up benches (P1); no bench uses it yet, and efficiency, regulation, load step and start-up still run outside CI
+     - function deck at tt to 1.5 us (signoff's run.sp of ab1e2dc, 50 ps, both views side by side, plain ngspice): transistor / gate-level RUN 670.647 / 670.702 ns, PWM 6 / 6 pulses in 1.2-1.5 us, duty 47.17 / 47.23 %, OUT 1.00618 / 1.00564 V, 11.0 / 5.6 minutes per simulated us (ratio 0.51); start_variant at tt: RUN 0.66512 / 0.66519 us, 292 / 99 s: open until the benches use it
    * - R2 a thin-oxide gate sees VIN in lsh_up (MPX)
      - severe
      - N drives only hv gates (MNX, and MPX as a small hv keeper); the fast edges come from pulsed diode mirrors with restores; MNC removed. An hv MPX alone failed the low-side delay (1.55 ns at ss_cold)

@@ -307,6 +307,29 @@ why they run as make targets; on 2026-12-23 the three loadstep runs took
 under an hour side by side beside CI, and the start-up runs 120-135 minutes
 each.
 
+The controller's gate-level view (design review R1, P1; `make ctrl-gl`,
+flow/v2gl.py): the synthesised logic runs in Icarus inside d_cosim with
+zero delay, and every pin of the controller is a kit cell on transistors
+(the netlist's own readers and drivers at each pin, with the transistor
+view's wire loads), so the comparator, ramp, bias and deadtime see real
+loads and drivers. Both views of the function deck at tt to 1.5 us
+(signoff's run.sp of ab1e2dc at 50 ps, plain ngspice, side by side, load
+about 10 on 8 cores):
+
+| | transistor view | gate-level view |
+|---|---|---|
+| RUN's rise | 670.647 ns | 670.702 ns |
+| PWM pulses, 1.2-1.5 us / duty | 6 / 47.17 % | 6 / 47.23 % |
+| OUT at 1.5 us | 1.00618 V | 1.00564 V |
+| VCTL current, 1.2-1.5 us / in the start proof, 0.2-0.6 us | 206.0 / 189.7 uA | 204.7 / 178.5 uA |
+| minutes per simulated us (wall) | 11.0 | 5.6 (ratio 0.51; 0.48 in CPU time) |
+
+PWM rises 0.17 ns early in the gate-level view (no clock-to-Q in its
+logic) and its internal logic draws no VCTL current, which is why the rows
+that count the controller's power keep the transistor view. The start
+variant deck at tt gave RUN at 0.66512 / 0.66519 us in 292 / 99 s. No bench
+uses the gate-level view yet.
+
 ## Commands
 
 The main job (build everything from source, then sign-off of every
