@@ -502,3 +502,18 @@
   edge; the smaller cap halves the longest step on every edge. Fix: the
   function deck steps at most 50 ps under the configuration's gear at
   1e-3, as the start-up deck, about 1.4 times the time.
+- Start-up at ss_cold, fourth attempt (`signoff sim benches/long.toml
+  startup --corner ss_cold` on a copy of ab1e2dc with the soft start's CSF
+  at 2 pF in place of 1 pF, so that REF's end is rounded over 0.3 us in
+  place of 0.15 us; extracted bridge, 50 ps, 2.8 hours beside CI): the post
+  failed on the final slope again (-2.04 mV/us, 1.43 mV over 0.7 us); read
+  by hand, OUT peaks lower (1.0287 V against 1.0418 V) but later, at
+  6.5-7 us, and stays over the 20 mV band until 7.42 us (7.37 us with
+  1 pF); coil 131.1 mA. The averaged deck had promised 5.9 us. Not taken;
+  the tt and ff_hot runs of the copy were stopped. Read from both raws: the
+  tail after the ramp's end decays by 0.70 every 0.5 us (a time constant
+  of about 1.4 us at ss_cold, twice the 0.7 us of tt), while VC moves by
+  only about 1 mV/us: OUT sits 13-32 mV above twice REF at 7-8 us with the
+  integrator nearly still, which the averaged deck does not show. A run
+  with FBN, SS, SF, ISS and the network's nodes saved (gate-level
+  controller) was started to find where that error goes.
