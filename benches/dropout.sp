@@ -36,7 +36,7 @@ vfb    fb 0 0
 xdecap vin 0 vctl decap
 xmid   vin vmid vinok vctl 0 midrail
 xbias  en ib_ota ib_cmp ib_ramp bok vctl 0 bias
-xramp  clk ib_ramp ramp rst clkok iss vctl 0 ramp
+xramp  clk ib_ramp ramp rst clkok iss vmid vctl 0 ramp
 xnet   fb fbn vc 0 type3
 xss    vref fb ref hold en ib_ota iss vctl 0 softstart
 xota   ref fbn vc ib_ota hold vctl vin 0 ota

@@ -5,9 +5,9 @@
 * The loop is probed at the ota output by a series voltage and a shunt current
 * injection (Middlebrook/Tian): the network keeps its load on the ota, and the
 * two runs combine to the exact loop gain. Prints ugf_hz and pm_deg.
-* nominal ramp, 0.5 to 0.9 V (gain VIN/0.4 = 5.5 at 2.2 V); here it only sets
+* nominal ramp, 0.5 to 0.83 V (gain VIN/0.33 = 6.7 at 2.2 V); here it only sets
 * the DC point (benches/loop.sp measures the ramp)
-.param valley=0.5 vm=0.4
+.param valley=0.5 vm=0.33
 
 * ---- sources with their real impedances --------------------------------------
 vvctl  vctl_s 0 {vdd}
@@ -27,7 +27,8 @@ rhold  hold_s hold 50
 
 * ---- the control blocks as in spice/yuccabuck.spice --------------------------
 xbias  en ib_ota ib_cmp ib_ramp bok vctl 0 bias
-xramp  clk ib_ramp ramp rst clkok 0 vctl 0 ramp
+xmid   vin vmid vinok vctl 0 midrail
+xramp  clk ib_ramp ramp rst clkok 0 vmid vctl 0 ramp
 xnet   out fbn vc 0 type3
 xota   vref fbn eo ib_ota hold vctl vin 0 ota
 xcmp   ramp vc trip ib_cmp hold vctl 0 pwm_comp

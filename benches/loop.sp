@@ -33,14 +33,17 @@ rhold  hold_s hold 50
 
 * ---- the control blocks as in spice/yuccabuck.spice --------------------------
 xbias  en ib_ota ib_cmp ib_ramp bok vctl 0 bias
-xramp  clk ib_ramp ramp rst clkok 0 vctl 0 ramp
+xmid   vin vmid vinok vctl 0 midrail
+xramp  clk ib_ramp ramp rst clkok 0 vmid vctl 0 ramp
 xnet   out fbn vc 0 type3
 xota   vref fbn vc ib_ota hold vctl vin 0 ota
 xcmp   ramp vc trip ib_cmp hold vctl 0 pwm_comp
 
 * ---- loop break: DC closed through lb, AC injected through cb ------------------
-lb     vc vcm 1G
-cb     vcm inj 1
+* 10 H and 10 uF, with the sweep from 1 kHz: 1 GH and 1 F left the AC matrix so
+* ill-conditioned that some crossings gave garbage above 10 MHz
+lb     vc vcm 10
+cb     vcm inj 10u
 vac    inj 0 dc 0 ac 1
 
 * ---- averaged modulator and bridge, duty limited to 0-90 % ----------------------
@@ -83,7 +86,7 @@ save v(vc) v(vcm)
 op
 let vc_v = v(vc)
 echo "vc_v = $&vc_v"
-ac dec 50 1 100Meg
+ac dec 50 1k 100Meg
 let t = -v(vc)/v(vcm)
 let mag = db(t)
 let ph = 180/pi*cph(t)

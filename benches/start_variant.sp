@@ -3,7 +3,7 @@
 * controller, mid rail for VINOK), from all off. The switching path and the
 * bridge are left out: no stack is commanded before RUN, and OUT is held at
 * 0 V as after a long disable (FB at 0 V). During HOLD the comparator sees
-* 7/12 VCTL in place of VC, and TRIP must toggle against the ramp through the
+* VCTL/2 in place of VC, and TRIP must toggle against the ramp through the
 * whole proof. Run with mismatch samples (row start_variant): the
 * comparator's offset and the HOLD level's error move against the ramp's
 * valley.
@@ -40,7 +40,7 @@ vfb    fb 0 0
 xdecap vin 0 vctl decap
 xmid   vin vmid vinok vctl 0 midrail
 xbias  en ib_ota ib_cmp ib_ramp bok vctl 0 bias
-xramp  clk ib_ramp ramp rst clkok iss vctl 0 ramp
+xramp  clk ib_ramp ramp rst clkok iss vmid vctl 0 ramp
 xnet   fb fbn vc 0 type3
 xss    vref fb ref hold en ib_ota iss vctl 0 softstart
 xota   ref fbn vc ib_ota hold vctl vin 0 ota

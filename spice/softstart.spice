@@ -32,8 +32,8 @@ XMT3N TM HOLDB VREF VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMT3P TM HOLD VREF VCTL sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 
 * SS = VREF less the gap held on CG at RUN: it follows VREF's 0.1 V/us
-* exactly, while ISS (half a unit of the ramp's mirror, VCTL over rsil, so
-* with the ramp's spread and not IB's) closes the gap at about 0.02 V/us
+* exactly, while ISS (half a unit of the ramp's mirror, so with the ramp's
+* spread and not IB's) closes the gap at about 0.02 V/us
 * more. Only the gap's closing depends on a current
 XCG VREF SS cap_cmim w=63.2e-6 l=63.2e-6 m=1
 XMGW1 GB HOLD ISS VCTL sg13_lv_pmos w=1u l=0.13u ng=1 m=1

@@ -16,7 +16,8 @@ xmid     VIN VMID VINOK VCTL VSS midrail
 
 * ---- bias, ramp, error amplifier, network, comparator (VCTL domain) ---------
 xbias    EN IB_OTA IB_CMP IB_RAMP BOK VCTL VSS bias
-xramp    CLK IB_RAMP RAMP RST CLKOK ISS VCTL VSS ramp
+* the ramp takes VMID: its swing follows VIN
+xramp    CLK IB_RAMP RAMP RST CLKOK ISS VMID VCTL VSS ramp
 xnet     FB FBN VC VSS type3
 * the soft start makes the ota's reference REF: the held VC during the start
 * proof (the ota follows it, so VC and the network keep their state), then
@@ -25,7 +26,7 @@ xss      VREF FB REF HOLD EN IB_OTA ISS VCTL VSS softstart
 * the ota compares REF (non-inverting) with FBN (inverting): FB up -> VC down
 xota     REF FBN VC IB_OTA HOLD VCTL VIN VSS ota
 * TRIP high while the ramp is above VC: higher VC -> later TRIP -> more duty;
-* during HOLD the comparator sees 7/12 VCTL, mid-ramp, in place of VC
+* during HOLD the comparator sees VCTL/2, just above the ramp's valley, in place of VC
 xcmp     RAMP VC TRIP IB_CMP HOLD VCTL VSS pwm_comp
 
 * ---- controller: synthesised sg13g2 cells on VCTL ---------------------------

@@ -321,7 +321,7 @@ C {devices/lab_pin.sym} 1860 560 2 0 {name=l_MPHI_w lab=VCTL}
 T {} 1740 655 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 860 0 0 {name=RDT
 w=0.5e-6
-l=169e-6
+l=203e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -332,10 +332,10 @@ N 0 830 0 800 {lab=VCTL}
 C {devices/lab_pin.sym} 0 800 2 0 {name=l_RDT_p lab=VCTL}
 N 0 890 0 920 {lab=REFH}
 C {devices/lab_pin.sym} 0 920 2 0 {name=l_RDT_n lab=REFH}
-T {REFH = 7/12 VCTL: the ramp runs from 5/12 VCTL, so REFH sits mid-ramp at every VCTL; 1 uA} -60 955 0 0 0.2 0.2 {}
+T {REFH = VCTL/2, VCTL/12 above the ramp's valley: under the smallest swing's peak (0.2 V at ff, -20 C, VIN 2.0 V) at every VCTL; 1 uA} -60 955 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 360 860 0 0 {name=RDB
 w=0.5e-6
-l=237e-6
+l=203e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -346,7 +346,7 @@ N 360 830 360 800 {lab=REFH}
 C {devices/lab_pin.sym} 360 800 2 0 {name=l_RDB_p lab=REFH}
 N 360 890 360 920 {lab=VSS}
 C {devices/lab_pin.sym} 360 920 2 0 {name=l_RDB_n lab=VSS}
-T {rhigh 237u, same width as RDT: the ratio tracks} 300 955 0 0 0.2 0.2 {}
+T {rhigh 203u, the same unit as RDT: the ratio tracks} 300 955 0 0 0.2 0.2 {}
 
 C {devices/capa.sym} 0 1160 0 0 {name=Cw_HOLDB
 value=3f

@@ -4,15 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {ramp: 20 MHz sawtooth for the PWM comparator. RAMP rises with a constant current I = VI/RI (VI = VCTL/12, RI rsil, 2.5 uA) from the valley VV = 5/12 VCTL to about 3/4 VCTL; RST, about 5 ns from each CLK rise, returns it to VV.} -560 -860 0 0 0.30 0.30 {}
-T {Slope = (VCTL/12)/(RI*CR): rsil (+3100 ppm/K) offsets the cold-slow and hot-fast pairing of the corners, so p-p is 0.40 V at tt, 0.35 V at ss_cold and 0.47 V at ff_hot, straight to the peak.} -560 -825 0 0 0.30 0.30 {}
-T {All of I returns to VV (through CR at each reset, or through MSW while held); MNS sinks a matched copy, so VV carries no net current whether CLK runs or not. The buffer MB1-MB4 only trims the mismatch: the valley is at its level from the first cycle.} -560 -790 0 0 0.30 0.30 {}
-T {No RST for about 110 ns (T2): MSW stays on and RAMP waits at VV. No RST for about 200 ns (T): CLKOK low. About 17 uA from VCTL at 1.2 V, the 4.4 uA of IB included.} -560 -755 0 0 0.30 0.30 {}
+T {ramp: 20 MHz sawtooth for the PWM comparator. RAMP rises with a constant current I from the valley VV = 5/12 VCTL; RST, about 5 ns from each CLK rise, returns it to VV.} -560 -960 0 0 0.30 0.30 {}
+T {Swing = I*T/CR with I = 2*CS2*f*VA (MPC takes twice MPV's current) and VA = VMID*k/(1+k), k = RA*CS1*f: the swing follows VIN through VMID
+and about the 0.8th power of rsil times cap_cmim, as the Type-III network's time constants do, so the loop's crossover stays near 1.1 MHz over corners
+and temperature. About 0.33 V at tt, 0.21 V at ff, -20 C, VIN 2.0 V and 0.48 V at ss, 85 C, VIN 2.4 V.} -560 -925 0 0 0.30 0.30 {}
+T {All of I returns to VV (through CR at each reset, or through MSW while held); MNS sinks a matched copy, so VV carries no net current whether CLK runs or not. The buffer MB1-MB4 only trims the mismatch: the valley is at its level from the first cycle.} -560 -855 0 0 0.30 0.30 {}
+T {No RST for about 110 ns (T2): MSW stays on, RAMP waits at VV, and VS sees RH in place of CS2. No RST for about 200 ns (T): CLKOK low.
+The timers run on IB through A2, so they keep time with CLK stopped. About 21 uA from VCTL at 1.2 V, the 4.4 uA of IB included.} -560 -820 0 0 0.30 0.30 {}
 C {devices/iopin.sym} -560 -460 0 0 {name=p1 lab=VCTL}
 C {devices/iopin.sym} -560 460 0 0 {name=p2 lab=VSS}
 T {valley reference VV} -520 -445 0 0 0.30 0.30 {}
-T {ramp current I = VI/RI} 950 -445 0 0 0.30 0.30 {}
-T {ramp and matched sink} 1850 -445 0 0 0.30 0.30 {}
+T {ramp current from VMID, CS1 and CS2} 900 -445 0 0 0.30 0.30 {}
+T {ramp and matched sink} 3650 -445 0 0 0.30 0.30 {}
 C {sg13g2_pr/rhigh.sym} -300 -270 0 0 {name=RD1
 w=0.5e-6
 l=236.6e-6
@@ -22,34 +25,22 @@ spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rhigh.sym} -300 -80 0 0 {name=RD2
+C {sg13g2_pr/rhigh.sym} -300 100 0 0 {name=RD2
 w=0.5e-6
-l=135.2e-6
+l=169e-6
 model=rhigh
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/rhigh.sym} -300 180 0 0 {name=RD3
-w=0.5e-6
-l=33.8e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-}
-T {RD1-RD3 rhigh 0.5u wide, 7:4:1
-units of 33.8u (100 kohm): 1 uA,
-VV0 = 5/12 VCTL, VI = 1/12 VCTL} -540 -400 0 0 0.20 0.20 {}
+T {RD1, RD2 rhigh 0.5u, 7:5 units
+of 33.8u: 1 uA, VV0 = 5/12 VCTL} -540 -400 0 0 0.20 0.20 {}
 N -300 -300 -300 -460 {lab=VCTL}
-N -300 210 -300 460 {lab=VSS}
 N -300 -240 -300 -170 {lab=}
-N -300 -170 -300 -110 {lab=}
-N -300 -50 -300 60 {lab=}
-N -300 60 -300 150 {lab=}
-C {sg13g2_pr/cap_cmim.sym} -160 -280 0 0 {name=CV0T
+N -300 -170 -300 70 {lab=}
+N -300 130 -300 460 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} -60 -280 0 0 {name=CV0T
 model=cap_cmim
 w=10.5e-6
 l=10.5e-6
@@ -64,29 +55,15 @@ m=7
 spiceprefix=X
 }
 T {CV0T 5 and CV0B 7 x 10.5u^2: 2 pF split
-5:7 like the divider, VV0 follows VCTL} -170 -380 0 0 0.20 0.20 {}
-N -160 -310 -160 -460 {lab=VCTL}
-N -160 -250 -160 -170 {lab=}
+5:7 like the divider, VV0 follows VCTL} -45 -425 0 0 0.20 0.20 {}
+N -60 -310 -60 -460 {lab=VCTL}
+N -60 -250 -60 -170 {lab=}
 N -60 -130 -60 -170 {lab=}
 N -60 -70 -60 460 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -160 130 0 0 {name=CVI
-model=cap_cmim
-w=18.3e-6
-l=18.3e-6
-m=2
-spiceprefix=X
-}
-T {CVI 2 x 18.3u^2 = 1 pF:
-filters VI (92 kohm)} -140 200 0 0 0.20 0.20 {}
-N -160 100 -160 60 {lab=}
-N -160 160 -160 460 {lab=VSS}
 N -300 -170 -160 -170 {lab=VV0}
 N -160 -170 -60 -170 {lab=VV0}
 N -60 -170 40 -170 {lab=VV0}
 C {devices/lab_wire.sym} -300 -170 0 0 {name=l3 sig_type=std_logic lab=VV0}
-N -300 60 -160 60 {lab=VI}
-N -160 60 -100 60 {lab=VI}
-C {devices/lab_pin.sym} -100 60 2 0 {name=l4 sig_type=std_logic lab=VI}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -270 0 1 {name=MB3
 l=8u
 w=4u
@@ -176,122 +153,192 @@ N 520 -170 620 -170 {lab=VV}
 N 620 -170 720 -170 {lab=VV}
 N 720 -170 820 -170 {lab=VV}
 C {devices/lab_pin.sym} 820 -170 2 0 {name=l9 sig_type=std_logic lab=VV}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -330 0 0 {name=MA0
-l=8u
-w=1u
+C {devices/iopin.sym} 920 -400 0 0 {name=p_vmid lab=VMID}
+N 920 -400 1000 -400 {lab=VMID}
+N 1000 -400 1000 -380 {lab=VMID}
+C {sg13g2_pr/sg13_lv_pmos.sym} 980 -350 0 0 {name=MSA
+l=0.13u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1180 -330 1180 -360 {lab=}
-T {MA0 1u/8u: tail, IB/8 from MB3} 1210 -420 0 0 0.20 0.20 {}
-N 1180 -360 1180 -460 {lab=VCTL}
-C {devices/lab_pin.sym} 1140 -330 0 0 {name=l10 sig_type=std_logic lab=A2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -190 0 0 {name=MA1
-l=4u
-w=8u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1080 -190 2 0 {name=l11 sig_type=std_logic lab=VCTL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -190 0 1 {name=MA2
-l=4u
-w=8u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1280 -190 0 0 {name=l12 sig_type=std_logic lab=VCTL}
-T {MA1/MA2 8u/4u: gates at 0.1 V;
-with MA3/MA4, offset sigma
-about 1 mV = 1 % of VI} 900 -300 0 0 0.20 0.20 {}
-N 1180 -300 1180 -250 {lab=TL}
-N 1080 -220 1080 -250 {lab=TL}
-N 1080 -250 1180 -250 {lab=TL}
-N 1180 -250 1280 -250 {lab=TL}
-N 1280 -250 1280 -220 {lab=TL}
-C {devices/lab_wire.sym} 1180 -250 2 0 {name=l13 sig_type=std_logic lab=TL}
-C {devices/lab_pin.sym} 1040 -190 0 0 {name=l14 sig_type=std_logic lab=VI}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 90 0 1 {name=MA3
-l=8u
-w=3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 1080 90 1080 120 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 90 0 0 {name=MA4
-l=8u
-w=3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 1280 90 1280 120 {lab=}
-T {MA3/MA4 3u/8u: mirror load,
-A1 near GI: small systematic offset} 960 200 0 0 0.20 0.20 {}
-N 1080 120 1080 460 {lab=VSS}
-N 1280 120 1280 460 {lab=VSS}
-N 1080 -160 1080 20 {lab=A1}
-N 1080 20 1080 60 {lab=A1}
-N 1120 90 1180 90 {lab=A1}
-N 1180 90 1240 90 {lab=A1}
-N 1080 20 1180 20 {lab=A1}
-N 1180 20 1180 90 {lab=A1}
-C {devices/lab_wire.sym} 1180 20 2 0 {name=l15 sig_type=std_logic lab=A1}
-N 1280 -160 1280 -60 {lab=GI}
-N 1280 -60 1280 60 {lab=GI}
-C {sg13g2_pr/cap_cmim.sym} 1400 30 0 0 {name=CC
+N 1000 -350 1000 -380 {lab=VMID}
+C {devices/lab_pin.sym} 960 -350 0 0 {name=l103 sig_type=std_logic lab=RSTB}
+T {MSA 4u: charges CS1 to VMID
+during RST in 0.5 ns; its well at
+VMID keeps VMID off VCTL when
+VCTL is absent} 1080 -425 0 0 0.20 0.20 {}
+N 1000 -320 1000 -280 {lab=P}
+N 1000 -280 1000 -180 {lab=P}
+N 1000 -280 1070 -280 {lab=P}
+N 1070 -280 1140 -280 {lab=P}
+N 1140 -280 1140 -260 {lab=P}
+C {devices/lab_wire.sym} 1070 -280 0 0 {name=l104 sig_type=std_logic lab=P}
+C {sg13g2_pr/cap_cmim.sym} 1000 -150 0 0 {name=CS1
 model=cap_cmim
-w=18.3e-6
-l=18.3e-6
+w=11.5e-6
+l=11.5e-6
 m=1
 spiceprefix=X
 }
-T {CC 0.5 pF: dominant
-pole, loop 2 MHz} 1420 80 0 0 0.20 0.20 {}
-N 1400 60 1400 460 {lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -60 0 0 {name=MNI
-l=1u
-w=10u
+N 1000 -120 1000 460 {lab=VSS}
+T {CS1 11.5u^2 = 0.2 pF:
+3.6 uA from VMID} 1015 -100 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -230 0 0 {name=MSB
+l=0.13u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1580 -60 2 0 {name=l16 sig_type=std_logic lab=VSS}
-T {MNI 10u/1u: follower, gate
-0.2-0.4 V keeps MA2 saturated} 1600 20 0 0 0.20 0.20 {}
-N 1280 -60 1400 -60 {lab=GI}
-N 1400 -60 1540 -60 {lab=GI}
-N 1400 0 1400 -60 {lab=GI}
-C {devices/lab_wire.sym} 1400 -60 2 0 {name=l17 sig_type=std_logic lab=GI}
-C {sg13g2_pr/rsil.sym} 1580 230 0 0 {name=RI
+C {devices/lab_pin.sym} 1100 -230 0 0 {name=l105 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 1140 -230 2 0 {name=l106 sig_type=std_logic lab=VSS}
+T {MSB 2u: shares CS1
+onto VA while CLK is low} 1215 -275 0 0 0.20 0.20 {}
+N 1140 -200 1140 -190 {lab=VA}
+N 1140 -190 1220 -190 {lab=VA}
+N 1220 -190 1310 -190 {lab=VA}
+N 1310 -190 1400 -190 {lab=VA}
+N 1400 -190 1500 -190 {lab=VA}
+C {devices/lab_wire.sym} 1310 -190 0 0 {name=l107 sig_type=std_logic lab=VA}
+N 1220 -190 1220 -30 {lab=VA}
+C {sg13g2_pr/cap_cmim.sym} 1220 0 0 0 {name=CA
+model=cap_cmim
+w=44.7e-6
+l=44.7e-6
+m=1
+spiceprefix=X
+}
+N 1220 30 1220 460 {lab=VSS}
+T {CA 44.7u^2 = 3 pF: 55 mV
+ripple, settles in 0.2 us} 1235 45 0 0 0.20 0.20 {}
+N 1400 -190 1400 350 {lab=VA}
+C {sg13g2_pr/rsil.sym} 1400 380 0 0 {name=RA
 w=0.5e-6
-l=2880e-6
+l=4042e-6
 model=rsil
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-T {RI rsil 0.5u x 2880u = 39.5 kohm: I = 2.5 uA;
-its tempco keeps RI*CR within +/-10 %
-over the corners} 1600 310 0 0 0.20 0.20 {}
-N 1580 260 1580 460 {lab=VSS}
-N 1580 -30 1580 120 {lab=VS}
-N 1580 120 1580 200 {lab=VS}
-N 1580 120 1460 120 {lab=VS}
-N 1460 120 1460 -190 {lab=VS}
-N 1460 -190 1320 -190 {lab=VS}
-C {devices/lab_wire.sym} 1580 120 2 0 {name=l18 sig_type=std_logic lab=VS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -330 0 1 {name=MPM
+N 1400 410 1400 460 {lab=VSS}
+T {RA rsil 0.5u x 4042u =
+55.5 kohm: k = 0.22,
+VA = 0.21 V at tt} 1245 250 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -330 0 0 {name=MA0
+l=8u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1640 -330 1640 -360 {lab=}
+T {MA0 4u/8u: tail IB/2 from MB3} 1670 -420 0 0 0.20 0.20 {}
+N 1640 -360 1640 -460 {lab=VCTL}
+C {devices/lab_pin.sym} 1600 -330 0 0 {name=l10 sig_type=std_logic lab=A2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -190 0 0 {name=MA1
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1540 -190 2 0 {name=l11 sig_type=std_logic lab=VCTL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 -190 0 1 {name=MA2
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1740 -190 0 0 {name=l12 sig_type=std_logic lab=VCTL}
+N 1640 -300 1640 -250 {lab=TL}
+N 1540 -220 1540 -250 {lab=TL}
+N 1540 -250 1640 -250 {lab=TL}
+N 1640 -250 1740 -250 {lab=TL}
+N 1740 -250 1740 -220 {lab=TL}
+C {devices/lab_wire.sym} 1640 -250 2 0 {name=l13 sig_type=std_logic lab=TL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 90 0 1 {name=MA3
+l=8u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1540 90 1540 120 {lab=}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 90 0 0 {name=MA4
+l=8u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1740 90 1740 120 {lab=}
+T {MA3/MA4 3u/8u: mirror load,
+A1 near GI: small systematic offset} 1560 170 0 0 0.20 0.20 {}
+N 1540 120 1540 460 {lab=VSS}
+N 1740 120 1740 460 {lab=VSS}
+N 1540 -160 1540 20 {lab=A1}
+N 1540 20 1540 60 {lab=A1}
+N 1580 90 1640 90 {lab=A1}
+N 1640 90 1700 90 {lab=A1}
+N 1540 20 1640 20 {lab=A1}
+N 1640 20 1640 90 {lab=A1}
+C {devices/lab_wire.sym} 1640 20 2 0 {name=l15 sig_type=std_logic lab=A1}
+N 1740 -160 1740 -60 {lab=GI}
+N 1740 -60 1740 60 {lab=GI}
+T {MA1/MA2 8u/4u: VA against VS
+at 0.13-0.30 V} 1300 -355 0 0 0.20 0.20 {}
+N 1740 -60 1800 -60 {lab=GI}
+N 1800 -60 1880 -60 {lab=GI}
+N 1880 -60 2080 -60 {lab=GI}
+C {devices/lab_wire.sym} 1800 -60 0 0 {name=l108 sig_type=std_logic lab=GI}
+N 1880 -60 1880 200 {lab=GI}
+C {sg13g2_pr/rppd.sym} 1880 230 0 0 {name=RC
+w=0.5e-6
+l=385e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 1880 260 1880 290 {lab=GC}
+N 1880 290 1880 320 {lab=GC}
+C {devices/lab_wire.sym} 1880 290 0 0 {name=l109 sig_type=std_logic lab=GC}
+C {sg13g2_pr/cap_cmim.sym} 1880 350 0 0 {name=CC
+model=cap_cmim
+w=28.2e-6
+l=28.2e-6
+m=1
+spiceprefix=X
+}
+N 1880 380 1880 460 {lab=VSS}
+T {RC rppd 200 kohm, CC 1.2 pF:
+zero at 0.7 MHz; rppd holds
+it over corners} 1895 80 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -60 0 0 {name=MNI
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2120 -60 2120 -30 {lab=VSS}
+N 2120 -30 2120 460 {lab=VSS}
+T {MNI 2u/2u: GI 0.2-0.4 V
+keeps MA2 saturated} 2135 0 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2140 -330 0 1 {name=MPM
 l=4u
 w=2u
 ng=1
@@ -299,18 +346,151 @@ m=4
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1580 -330 1580 -360 {lab=}
-T {MPM 4 x 2u/4u: diode; the unit
-of the PMOS mirror (0.64 uA)} 1640 -420 0 0 0.20 0.20 {}
-N 1580 -360 1580 -460 {lab=VCTL}
-N 1580 -300 1580 -200 {lab=PM}
-N 1580 -200 1580 -90 {lab=PM}
-N 1580 -200 1700 -200 {lab=PM}
-N 1700 -200 1700 -330 {lab=PM}
-N 1620 -330 1700 -330 {lab=PM}
-N 1700 -330 1880 -330 {lab=PM}
-C {devices/lab_wire.sym} 1700 -200 2 0 {name=l19 sig_type=std_logic lab=PM}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -330 0 0 {name=MPC
+N 2120 -330 2120 -360 {lab=VCTL}
+N 2120 -360 2120 -460 {lab=VCTL}
+T {MPM 4 x 2u/4u: diode,
+unit of the PMOS mirror} 1960 -425 0 0 0.20 0.20 {}
+N 2120 -300 2120 -220 {lab=PM}
+N 2120 -220 2120 -90 {lab=PM}
+N 2120 -220 2170 -220 {lab=PM}
+N 2170 -220 2220 -220 {lab=PM}
+N 2220 -220 2220 -250 {lab=PM}
+N 2220 -250 2220 -330 {lab=PM}
+N 2160 -330 2220 -330 {lab=PM}
+N 2220 -330 2340 -330 {lab=PM}
+C {devices/lab_wire.sym} 2170 -220 0 0 {name=l110 sig_type=std_logic lab=PM}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -330 0 0 {name=MPV
+l=4u
+w=2u
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2380 -330 2380 -360 {lab=VCTL}
+N 2380 -360 2380 -460 {lab=VCTL}
+T {MPV 2 x 2u/4u: I/2 into VS} 2395 -425 0 0 0.20 0.20 {}
+N 2380 -300 2380 -190 {lab=VS}
+N 2380 -190 2380 60 {lab=VS}
+N 1780 -190 1900 -190 {lab=VS}
+N 1900 -190 2380 -190 {lab=VS}
+C {devices/lab_wire.sym} 1900 -190 0 0 {name=l111 sig_type=std_logic lab=VS}
+N 2380 60 2480 60 {lab=VS}
+N 2480 60 2700 60 {lab=VS}
+N 2700 60 2840 60 {lab=VS}
+N 2480 60 2480 120 {lab=VS}
+C {sg13g2_pr/cap_cmim.sym} 2480 150 0 0 {name=CH
+model=cap_cmim
+w=57.6e-6
+l=57.6e-6
+m=1
+spiceprefix=X
+}
+N 2480 180 2480 460 {lab=VSS}
+T {CH 57.6u^2 = 5 pF:
+VS ripple 22 mV} 2495 190 0 0 0.20 0.20 {}
+N 2700 60 2700 120 {lab=VS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 150 0 0 {name=MVR
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2660 150 0 0 {name=l112 sig_type=std_logic lab=T2Q}
+C {devices/lab_pin.sym} 2700 150 2 0 {name=l113 sig_type=std_logic lab=VSS}
+N 2700 180 2700 205 {lab=RH}
+N 2700 205 2700 230 {lab=RH}
+C {devices/lab_wire.sym} 2700 205 0 0 {name=l114 sig_type=std_logic lab=RH}
+C {sg13g2_pr/rhigh.sym} 2700 260 0 0 {name=RH
+w=0.5e-6
+l=59e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 2700 290 2700 460 {lab=VSS}
+T {MVR, RH rhigh 80 kohm:
+DC path for VS at power-up
+and while CLK stops} 2715 320 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -10 0 0 {name=MSD
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2800 -10 0 0 {name=l115 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 2840 -10 2 0 {name=l116 sig_type=std_logic lab=VSS}
+N 2840 20 2840 60 {lab=VS}
+T {MSD 4u: settles CS2 within
+the 4.2 ns RST at ff} 2600 -75 0 0 0.20 0.20 {}
+N 2840 -40 2840 -120 {lab=Q}
+N 2840 -120 2900 -120 {lab=Q}
+N 2900 -120 2980 -120 {lab=Q}
+N 2980 -120 3140 -120 {lab=Q}
+C {devices/lab_wire.sym} 2900 -120 0 0 {name=l117 sig_type=std_logic lab=Q}
+N 2980 -120 2980 -80 {lab=Q}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 -50 0 0 {name=MSC
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2940 -50 0 0 {name=l118 sig_type=std_logic lab=CLKB}
+N 2980 -50 2980 -20 {lab=VSS}
+N 2980 -20 2980 460 {lab=VSS}
+N 3140 -120 3140 -80 {lab=Q}
+C {sg13g2_pr/cap_cmim.sym} 3140 -50 0 0 {name=CS2
+model=cap_cmim
+w=14.4e-6
+l=14.4e-6
+m=1
+spiceprefix=X
+}
+N 3140 -20 3140 460 {lab=VSS}
+T {CS2 14.4u^2 = 0.31 pF:
+discharged while CLK is low,
+shared with VS during RST:
+VS sinks CS2*f*VS} 3155 0 0 0 0.20 0.20 {}
+N 2220 -250 3280 -250 {lab=PM}
+N 3280 -250 3280 -220 {lab=PM}
+C {sg13g2_pr/rhigh.sym} 3280 -190 0 1 {name=RF
+w=0.5e-6
+l=36.8e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+N 3280 -160 3280 -100 {lab=PMF}
+C {sg13g2_pr/cap_cmim.sym} 3400 -330 0 0 {name=CF
+model=cap_cmim
+w=18.3e-6
+l=18.3e-6
+m=1
+spiceprefix=X
+}
+N 3400 -360 3400 -460 {lab=VCTL}
+N 3400 -300 3400 -100 {lab=PMF}
+N 3280 -100 3400 -100 {lab=PMF}
+N 3400 -100 3460 -100 {lab=PMF}
+N 3460 -100 3540 -100 {lab=PMF}
+N 3540 -100 3540 -330 {lab=PMF}
+N 3540 -330 3580 -330 {lab=PMF}
+C {devices/lab_wire.sym} 3460 -100 0 0 {name=l119 sig_type=std_logic lab=PMF}
+T {RF rhigh 100 kohm, CF 0.5 pF:
+PMF filtered (80 ns), so CS2's
+ripple on PM stays out of
+the ramp's slope} 3080 -345 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -330 0 0 {name=MPC
 l=4u
 w=2u
 ng=1
@@ -318,12 +498,12 @@ m=4
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1920 -330 1920 -360 {lab=}
-T {MPC 4 x 2u/4u: I into RAMP; L=4u,
-weak inversion: saturated up to 1.0 V
-at VCTL 1.3 V (slope within 2.5 %)} 1950 -420 0 0 0.20 0.20 {}
-N 1920 -360 1920 -460 {lab=VCTL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 60 0 0 {name=MSW
+N 3620 -330 3620 -360 {lab=}
+T {MPC 4 x 2u/4u from PMF: I into RAMP;
+L=4u, weak inversion: saturated up to
+1.0 V at VCTL 1.3 V (slope within 2.5 %)} 3650 -420 0 0 0.20 0.20 {}
+N 3620 -360 3620 -460 {lab=VCTL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 60 0 0 {name=MSW
 l=0.13u
 w=8u
 ng=1
@@ -331,40 +511,38 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 60 2 0 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3620 60 2 0 {name=l20 sig_type=std_logic lab=VSS}
 T {MSW 8u: reset switch, 2 kohm at
 ss_cold, settles in 3 ns; RSTH falls
-slowly, its charge goes to VV} 1700 150 0 0 0.20 0.20 {}
-C {devices/lab_pin.sym} 1880 60 0 0 {name=l21 sig_type=std_logic lab=RSTH}
-N 1920 -300 1920 -150 {lab=RAMP}
-N 1920 -150 1920 30 {lab=RAMP}
-C {devices/lab_pin.sym} 1920 90 2 0 {name=l22 sig_type=std_logic lab=VV}
-C {sg13g2_pr/cap_cmim.sym} 2040 -60 0 0 {name=CR
+slowly, its charge goes to VV} 3400 150 0 0 0.20 0.20 {}
+C {devices/lab_pin.sym} 3580 60 0 0 {name=l21 sig_type=std_logic lab=RSTH}
+N 3620 -300 3620 -150 {lab=RAMP}
+N 3620 -150 3620 30 {lab=RAMP}
+C {devices/lab_pin.sym} 3620 90 2 0 {name=l22 sig_type=std_logic lab=VV}
+C {sg13g2_pr/cap_cmim.sym} 3740 -60 0 0 {name=CR
 model=cap_cmim
-w=12.25e-6
-l=12.25e-6
+w=14.75e-6
+l=14.75e-6
 m=1
 spiceprefix=X
 }
-T {CR 12.25u^2 = 0.225 pF: with
-the comparator (25 fF) and
-wire, 2.5 uA gives 0.4 V
-in 45 ns} 2000 30 0 0 0.20 0.20 {}
-N 2040 -30 2040 460 {lab=VSS}
-C {devices/capa.sym} 2160 -60 0 0 {name=Cw_RAMP
+T {CR 14.75u^2 = 0.33 pF: 0.38 pF
+with the comparator and wire} 3700 30 0 0 0.20 0.20 {}
+N 3740 -30 3740 460 {lab=VSS}
+C {devices/capa.sym} 3860 -60 0 0 {name=Cw_RAMP
 value=20f
 m=1
 }
 T {wire load
-estimate} 2180 -130 0 0 0.20 0.20 {}
-N 2160 -30 2160 460 {lab=VSS}
-N 1920 -150 2040 -150 {lab=RAMP}
-N 2040 -150 2160 -150 {lab=RAMP}
-N 2160 -150 2280 -150 {lab=RAMP}
-N 2040 -90 2040 -150 {lab=RAMP}
-N 2160 -90 2160 -150 {lab=RAMP}
-C {devices/opin.sym} 2280 -150 2 0 {name=p23 lab=RAMP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -330 0 0 {name=MPS
+estimate} 3880 -130 0 0 0.20 0.20 {}
+N 3860 -30 3860 460 {lab=VSS}
+N 3620 -150 3740 -150 {lab=RAMP}
+N 3740 -150 3860 -150 {lab=RAMP}
+N 3860 -150 3980 -150 {lab=RAMP}
+N 3740 -90 3740 -150 {lab=RAMP}
+N 3860 -90 3860 -150 {lab=RAMP}
+C {devices/opin.sym} 3980 -150 2 0 {name=p23 lab=RAMP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4180 -330 0 0 {name=MPS
 l=4u
 w=2u
 ng=1
@@ -372,11 +550,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 2500 -330 2500 -360 {lab=}
-T {MPS 1 unit: I/4 to MNSD} 2530 -420 0 0 0.20 0.20 {}
-N 2500 -360 2500 -460 {lab=VCTL}
-C {devices/lab_pin.sym} 2460 -330 0 0 {name=l24 sig_type=std_logic lab=PM}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 120 0 1 {name=MNSD
+N 4200 -330 4200 -360 {lab=}
+T {MPS 1 unit: I/4 to MNSD} 4230 -420 0 0 0.20 0.20 {}
+N 4200 -360 4200 -460 {lab=VCTL}
+C {devices/lab_pin.sym} 4160 -330 0 0 {name=l24 sig_type=std_logic lab=PMF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4220 120 0 1 {name=MNSD
 l=16u
 w=1u
 ng=1
@@ -384,8 +562,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2500 120 2500 150 {lab=}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 120 0 0 {name=MNS
+N 4200 120 4200 150 {lab=}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4380 120 0 0 {name=MNS
 l=16u
 w=1u
 ng=1
@@ -393,20 +571,103 @@ m=4
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 2700 120 2700 150 {lab=}
+N 4400 120 4400 150 {lab=}
 T {MNSD 1u/16u, MNS 4 x: MNS sinks I from VV,
-the charge each reset brings (1.4 % sigma)} 2440 240 0 0 0.20 0.20 {}
-N 2500 150 2500 460 {lab=VSS}
-N 2700 150 2700 460 {lab=VSS}
-N 2500 -300 2500 40 {lab=NSD}
-N 2500 40 2500 90 {lab=NSD}
-N 2500 40 2600 40 {lab=NSD}
-N 2600 40 2600 120 {lab=NSD}
-N 2540 120 2600 120 {lab=NSD}
-N 2600 120 2660 120 {lab=NSD}
-C {devices/lab_wire.sym} 2600 40 2 0 {name=l25 sig_type=std_logic lab=NSD}
-N 2700 90 2700 -20 {lab=VV}
-C {devices/lab_pin.sym} 2700 -20 2 0 {name=l26 sig_type=std_logic lab=VV}
+the charge each reset brings (1.4 % sigma)} 4140 240 0 0 0.20 0.20 {}
+N 4200 150 4200 460 {lab=VSS}
+N 4400 150 4400 460 {lab=VSS}
+N 4200 -300 4200 40 {lab=NSD}
+N 4200 40 4200 90 {lab=NSD}
+N 4200 40 4300 40 {lab=NSD}
+N 4300 40 4300 120 {lab=NSD}
+N 4240 120 4300 120 {lab=NSD}
+N 4300 120 4360 120 {lab=NSD}
+C {devices/lab_wire.sym} 4300 40 2 0 {name=l25 sig_type=std_logic lab=NSD}
+N 4400 90 4400 -20 {lab=VV}
+C {devices/lab_pin.sym} 4400 -20 2 0 {name=l26 sig_type=std_logic lab=VV}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4580 -330 0 0 {name=MPSS
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 4600 -330 4600 -360 {lab=}
+N 4600 -360 4600 -460 {lab=VCTL}
+C {devices/lab_pin.sym} 4560 -330 0 0 {name=l_mpss_g sig_type=std_logic lab=PMF}
+N 4600 -300 4600 -200 {lab=ISS}
+N 4600 -200 4700 -200 {lab=ISS}
+C {devices/opin.sym} 4700 -200 2 0 {name=p_iss lab=ISS}
+T {MPSS half a unit of PMF: the soft
+start's gap current follows the
+ramp's current} 4630 -420 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4880 -330 0 0 {name=MPS2
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 4900 -330 4900 -360 {lab=VCTL}
+N 4900 -360 4900 -460 {lab=VCTL}
+C {devices/lab_pin.sym} 4860 -330 0 0 {name=l120 sig_type=std_logic lab=A2}
+T {MPS2, MTP 1u/8u on A2:
+IB/8 each} 4930 -425 0 0 0.20 0.20 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4920 120 0 1 {name=MNSD2
+l=16u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 4900 120 4900 150 {lab=VSS}
+N 4900 150 4900 460 {lab=VSS}
+N 4900 -300 4900 40 {lab=NSD2}
+N 4900 40 4900 90 {lab=NSD2}
+N 4900 40 5000 40 {lab=NSD2}
+N 5000 40 5000 120 {lab=NSD2}
+N 4940 120 5000 120 {lab=NSD2}
+N 5000 40 5060 40 {lab=NSD2}
+C {devices/lab_pin.sym} 5060 40 2 0 {name=l121 sig_type=std_logic lab=NSD2}
+T {MNSD2 1u/16u: NSD2
+biases MXN and MHN} 4915 200 0 0 0.20 0.20 {}
+N -560 -460 -300 -460 {lab=VCTL}
+N -300 -460 -60 -460 {lab=VCTL}
+N -60 -460 160 -460 {lab=VCTL}
+N 160 -460 440 -460 {lab=VCTL}
+N 440 -460 620 -460 {lab=VCTL}
+N 620 -460 1640 -460 {lab=VCTL}
+N 1640 -460 2120 -460 {lab=VCTL}
+N 2120 -460 2380 -460 {lab=VCTL}
+N 2380 -460 3400 -460 {lab=VCTL}
+N 3400 -460 3620 -460 {lab=VCTL}
+N 3620 -460 4200 -460 {lab=VCTL}
+N 4200 -460 4600 -460 {lab=VCTL}
+N 4600 -460 4900 -460 {lab=VCTL}
+N 4900 -460 5100 -460 {lab=VCTL}
+N -560 460 -300 460 {lab=VSS}
+N -300 460 -60 460 {lab=VSS}
+N -60 460 720 460 {lab=VSS}
+N 720 460 1000 460 {lab=VSS}
+N 1000 460 1220 460 {lab=VSS}
+N 1220 460 1400 460 {lab=VSS}
+N 1400 460 1540 460 {lab=VSS}
+N 1540 460 1740 460 {lab=VSS}
+N 1740 460 1880 460 {lab=VSS}
+N 1880 460 2120 460 {lab=VSS}
+N 2120 460 2480 460 {lab=VSS}
+N 2480 460 2700 460 {lab=VSS}
+N 2700 460 2980 460 {lab=VSS}
+N 2980 460 3140 460 {lab=VSS}
+N 3140 460 3740 460 {lab=VSS}
+N 3740 460 3860 460 {lab=VSS}
+N 3860 460 4200 460 {lab=VSS}
+N 4200 460 4400 460 {lab=VSS}
+N 4400 460 4900 460 {lab=VSS}
+N 4900 460 5100 460 {lab=VSS}
 T {RST: CLK and not (X discharged below VCTL/2)} -520 775 0 0 0.30 0.30 {}
 T {hold and CLKOK} 1850 775 0 0 0.30 0.30 {}
 C {devices/ipin.sym} -460 1120 0 0 {name=p27 lab=CLK}
@@ -479,11 +740,11 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 1210 2 0 {name=l31 sig_type=std_logic lab=VSS}
-T {MXN 2 x 1u/16u: I/2 = 1.3 uA; MXS/MXV 0.5u steer it
+T {MXN 2 x 1u/16u: 1.1 uA; MXS/MXV 0.5u steer it
 into X during RST, else to VCTL: MXN stays saturated} -250 1390 0 0 0.20 0.20 {}
 N 60 1400 60 1480 {lab=VSS}
 C {devices/lab_pin.sym} 20 1210 0 0 {name=l32 sig_type=std_logic lab=RSTI}
-C {devices/lab_pin.sym} 20 1370 0 0 {name=l33 sig_type=std_logic lab=NSD}
+C {devices/lab_pin.sym} 20 1370 0 0 {name=l33 sig_type=std_logic lab=NSD2}
 C {devices/lab_pin.sym} 220 1210 0 0 {name=l34 sig_type=std_logic lab=RSTB}
 C {devices/lab_pin.sym} 260 1180 2 0 {name=l35 sig_type=std_logic lab=VCTL}
 N 60 1240 60 1280 {lab=DN}
@@ -677,13 +938,13 @@ spiceprefix=X
 }
 N 1920 1210 1920 1240 {lab=}
 T {MHP 1u precharges T2 during RST;
-MHN 1 unit (0.64 uA) and CT2 90 fF:
+MHN 1u/16u (0.55 uA) and CT2 90 fF:
 T2 falls to VCTL/2 110 ns after
 the last RST} 1780 1330 0 0 0.20 0.20 {}
 N 1920 1000 1920 760 {lab=VCTL}
 N 1920 1240 1920 1480 {lab=VSS}
 C {devices/lab_pin.sym} 1880 1030 0 0 {name=l49 sig_type=std_logic lab=RSTB}
-C {devices/lab_pin.sym} 1880 1210 0 0 {name=l50 sig_type=std_logic lab=NSD}
+C {devices/lab_pin.sym} 1880 1210 0 0 {name=l50 sig_type=std_logic lab=NSD2}
 N 1920 1060 1920 1120 {lab=T2}
 N 1920 1120 1920 1180 {lab=T2}
 C {sg13g2_pr/cap_cmim.sym} 2040 1160 0 0 {name=CT2
@@ -809,8 +1070,8 @@ N 2800 1120 2800 1060 {lab=RSTH}
 N 2800 1120 2880 1120 {lab=RSTH}
 C {devices/lab_pin.sym} 2880 1120 2 0 {name=l60 sig_type=std_logic lab=RSTH}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3080 1030 0 0 {name=MTP
-l=4u
-w=2u
+l=8u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -826,12 +1087,12 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 N 3100 1210 3100 1240 {lab=}
-T {MTP 1 unit (0.64 uA)
+T {MTP 1u/8u (0.55 uA)
 charges T; MTN 1u
 resets it at each RST} 2980 830 0 0 0.20 0.20 {}
 N 3100 1000 3100 760 {lab=VCTL}
 N 3100 1240 3100 1480 {lab=VSS}
-C {devices/lab_pin.sym} 3060 1030 0 0 {name=l61 sig_type=std_logic lab=PM}
+C {devices/lab_pin.sym} 3060 1030 0 0 {name=l61 sig_type=std_logic lab=A2}
 C {devices/lab_pin.sym} 3060 1210 0 0 {name=l62 sig_type=std_logic lab=RST}
 N 3100 1060 3100 1120 {lab=T}
 N 3100 1120 3100 1180 {lab=T}
@@ -930,7 +1191,7 @@ T {CLKOK = not T: 0.6u/0.3u L=1u,
 then 1u/0.5u twice} 3360 1330 0 0 0.20 0.20 {}
 N 3660 1120 3780 1120 {lab=CLKOK}
 C {devices/opin.sym} 3780 1120 2 0 {name=p66 lab=CLKOK}
-T {wire-load estimates: 2 fF on each logic net, 10 fF on RST (to ctrl)} -560 1530 0 0 0.25 0.25 {}
+T {wire-load estimates: 2 fF on each logic net, 10 fF on RST (to ctrl), 2-3.5 fF on the analog nodes} -560 1530 0 0 0.25 0.25 {}
 C {devices/capa.sym} -500 1620 0 0 {name=Cw_CLKB
 value=2f
 m=1
@@ -1033,29 +1294,60 @@ m=1
 }
 C {devices/lab_pin.sym} 1900 1590 2 0 {name=l99 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 1900 1650 2 0 {name=l100 sig_type=std_logic lab=VSS}
-N -560 -460 -300 -460 {lab=VCTL}
-N -300 -460 -160 -460 {lab=VCTL}
-N -160 -460 160 -460 {lab=VCTL}
-N 160 -460 440 -460 {lab=VCTL}
-N 440 -460 620 -460 {lab=VCTL}
-N 620 -460 1180 -460 {lab=VCTL}
-N 1180 -460 1580 -460 {lab=VCTL}
-N 1580 -460 1920 -460 {lab=VCTL}
-N 1920 -460 2500 -460 {lab=VCTL}
-N 2500 -460 2900 -460 {lab=VCTL}
-N -560 460 -300 460 {lab=VSS}
-N -300 460 -160 460 {lab=VSS}
-N -160 460 -60 460 {lab=VSS}
-N -60 460 720 460 {lab=VSS}
-N 720 460 1080 460 {lab=VSS}
-N 1080 460 1280 460 {lab=VSS}
-N 1280 460 1400 460 {lab=VSS}
-N 1400 460 1580 460 {lab=VSS}
-N 1580 460 2040 460 {lab=VSS}
-N 2040 460 2160 460 {lab=VSS}
-N 2160 460 2500 460 {lab=VSS}
-N 2500 460 2700 460 {lab=VSS}
-N 2700 460 2900 460 {lab=VSS}
+C {devices/capa.sym} 2050 1620 0 0 {name=Cw_P
+value=2.5f
+m=1
+}
+C {devices/lab_pin.sym} 2050 1590 2 0 {name=l122 sig_type=std_logic lab=P}
+C {devices/lab_pin.sym} 2050 1650 2 0 {name=l123 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2200 1620 0 0 {name=Cw_VA
+value=3f
+m=1
+}
+C {devices/lab_pin.sym} 2200 1590 2 0 {name=l124 sig_type=std_logic lab=VA}
+C {devices/lab_pin.sym} 2200 1650 2 0 {name=l125 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2350 1620 0 0 {name=Cw_GI
+value=2.5f
+m=1
+}
+C {devices/lab_pin.sym} 2350 1590 2 0 {name=l126 sig_type=std_logic lab=GI}
+C {devices/lab_pin.sym} 2350 1650 2 0 {name=l127 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2500 1620 0 0 {name=Cw_GC
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 2500 1590 2 0 {name=l128 sig_type=std_logic lab=GC}
+C {devices/lab_pin.sym} 2500 1650 2 0 {name=l129 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2650 1620 0 0 {name=Cw_VS
+value=3.5f
+m=1
+}
+C {devices/lab_pin.sym} 2650 1590 2 0 {name=l130 sig_type=std_logic lab=VS}
+C {devices/lab_pin.sym} 2650 1650 2 0 {name=l131 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2800 1620 0 0 {name=Cw_Q
+value=2.5f
+m=1
+}
+C {devices/lab_pin.sym} 2800 1590 2 0 {name=l132 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 2800 1650 2 0 {name=l133 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2950 1620 0 0 {name=Cw_RH
+value=2f
+m=1
+}
+C {devices/lab_pin.sym} 2950 1590 2 0 {name=l134 sig_type=std_logic lab=RH}
+C {devices/lab_pin.sym} 2950 1650 2 0 {name=l135 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3100 1620 0 0 {name=Cw_PMF
+value=3.5f
+m=1
+}
+C {devices/lab_pin.sym} 3100 1590 2 0 {name=l136 sig_type=std_logic lab=PMF}
+C {devices/lab_pin.sym} 3100 1650 2 0 {name=l137 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3250 1620 0 0 {name=Cw_NSD2
+value=3.5f
+m=1
+}
+C {devices/lab_pin.sym} 3250 1590 2 0 {name=l138 sig_type=std_logic lab=NSD2}
+C {devices/lab_pin.sym} 3250 1650 2 0 {name=l139 sig_type=std_logic lab=VSS}
 N -560 760 -240 760 {lab=VCTL}
 N -240 760 60 760 {lab=VCTL}
 N 60 760 680 760 {lab=VCTL}
@@ -1094,20 +1386,3 @@ N 3380 1480 3520 1480 {lab=VSS}
 N 3520 1480 3660 1480 {lab=VSS}
 N 3660 1480 3900 1480 {lab=VSS}
 C {devices/lab_pin.sym} -560 1480 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -330 0 0 {name=MPSS
-l=4u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 2900 -330 2900 -360 {lab=}
-N 2900 -360 2900 -460 {lab=VCTL}
-C {devices/lab_pin.sym} 2860 -330 0 0 {name=l_mpss_g sig_type=std_logic lab=PM}
-N 2900 -300 2900 -200 {lab=ISS}
-N 2900 -200 3000 -200 {lab=ISS}
-C {devices/opin.sym} 3000 -200 2 0 {name=p_iss lab=ISS}
-T {MPSS half a unit: the soft start's
-gap current, with the ramp's spread
-(VCTL over rsil) rather than IB's} 2930 -420 0 0 0.20 0.20 {}

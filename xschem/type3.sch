@@ -9,9 +9,9 @@ C {devices/iopin.sym} -400 40 0 0 {name=p2 lab=FBN}
 C {devices/iopin.sym} -400 80 0 0 {name=p3 lab=VC}
 C {devices/iopin.sym} -400 120 0 0 {name=p4 lab=VSS}
 T {type3: Type-III compensation network (rsil, cap_cmim). FB -> R1 || (R3+C3) -> FBN -> ota INN; feedback C2 || (R2+C1) from FBN to VC.} -420 200 0 0 0.3 0.3 {}
-T {Values: R1 = Rbottom = 50 kohm (100 kohm divider, 10 uA at 1.0 V), R3 = 2.42 kohm, C3 = 13.2 pF, R2 = 36 kohm, C1 = 19.2 pF, C2 = 0.44 pF.} -420 230 0 0 0.3 0.3 {}
-T {Zeros: R2*C1 = 230 kHz, (R1+R3)*C3 = 230 kHz (both at the filter's 232 kHz). Poles: R3*C3 = 5 MHz, R2*C2 = 10 MHz. C1 was 38.4 pF (zero at 115 kHz, 55 deg): the slow closed-loop pole near that zero gave a 2 us tail and a 1.11 V start-up peak; at 230 kHz the loop bench gives 46-48 deg (docs/failures.md).} -420 260 0 0 0.3 0.3 {}
-T {Mid-band: |VC/FB| = R2*2*pi*f*C3 about 3.0 at 1 MHz; high-frequency gain R2/R3 = 15 (ota closed-loop pole GBW/15). Crossover about 1.0 MHz at modulator gain 5.5.} -420 290 0 0 0.3 0.3 {}
+T {Values: R1 = Rbottom = 50 kohm (100 kohm divider, 10 uA at 1.0 V), R3 = 1.34 kohm, C3 = 18.3 pF, R2 = 24.3 kohm, C1 = 21.9 pF, C2 = 0.41 pF.} -420 230 0 0 0.3 0.3 {}
+T {Zeros: R2*C1 = 300 kHz, (R1+R3)*C3 = 170 kHz; poles: R3*C3 = 6.5 MHz, R2*C2 = 16 MHz. The ramp's swing tracks rsil times cap_cmim, so the crossover stays near 1.1 MHz while these move about 2.2:1 over corners and temperature. The integrator's zero sits high because the start-up's end of ramp leaves a tail at R2*C1; the C3 zero sits low for phase.} -420 260 0 0 0.3 0.3 {}
+T {Mid-band: |VC/FB| = R2*2*pi*f*C3 about 2.8 at 1 MHz; high-frequency gain R2/R3 = 18. Poles higher than 6.5 MHz cost the ota's own loop its margin (ea bench).} -420 290 0 0 0.3 0.3 {}
 T {R1 and Rbottom are equal separate unit resistors drawn side by side (ratio match). rsil w=0.5u: 7 ohm/sq, l = (R - 18 ohm)*0.51u/7.} -420 320 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1
 w=0.5e-6
@@ -43,7 +43,7 @@ C {devices/lab_pin.sym} 400 60 2 0 {name=l_RBOT_400_30 lab=VSS}
 T {Rbottom = 50 kohm rsil, same unit as R1: FBN = FB/2 = 0.5 V at FB 1.0 V} 340 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=R3
 w=0.5e-6
-l=175e-6
+l=96.5e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -54,11 +54,11 @@ N 800 -30 800 -60 {lab=FB}
 C {devices/lab_pin.sym} 800 -60 2 0 {name=l_R3_800_-30 lab=FB}
 N 800 30 800 60 {lab=N3}
 C {devices/lab_pin.sym} 800 60 2 0 {name=l_R3_800_30 lab=N3}
-T {R3 = 2.42 kohm = R1/20.7: pole R3*C3 at 5 MHz} 740 95 0 0 0.2 0.2 {}
+T {R3 = 1.34 kohm: pole R3*C3 at 6.5 MHz} 740 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C3
 model=cap_cmim
-w=66.3e-6
-l=66.3e-6
+w=78e-6
+l=78e-6
 m=2
 spiceprefix=X
 }
@@ -66,10 +66,10 @@ N 1200 -30 1200 -60 {lab=N3}
 C {devices/lab_pin.sym} 1200 -60 2 0 {name=l_C3_1200_-30 lab=N3}
 N 1200 30 1200 60 {lab=FBN}
 C {devices/lab_pin.sym} 1200 60 2 0 {name=l_C3_1200_30 lab=FBN}
-T {C3 = 13.2 pF (2 x 66.3 um square): zero (R1+R3)*C3 at 230 kHz} 1140 95 0 0 0.2 0.2 {}
+T {C3 = 18.3 pF (2 x 78 um square): zero (R1+R3)*C3 at 170 kHz} 1140 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=R2
 w=0.5e-6
-l=2621e-6
+l=1766e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -80,11 +80,11 @@ N 1600 -30 1600 -60 {lab=FBN}
 C {devices/lab_pin.sym} 1600 -60 2 0 {name=l_R2_1600_-30 lab=FBN}
 N 1600 30 1600 60 {lab=N2}
 C {devices/lab_pin.sym} 1600 60 2 0 {name=l_R2_1600_30 lab=N2}
-T {R2 = 36 kohm: sets mid-band gain, crossover about 1 MHz at Kmod 5.5} 1540 95 0 0 0.2 0.2 {}
+T {R2 = 24.3 kohm: mid-band gain, crossover about 1.1 MHz at modulator gain 6.7} 1540 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 0 0 0 {name=C1
 model=cap_cmim
-w=80e-6
-l=80e-6
+w=85.3e-6
+l=85.3e-6
 m=2
 spiceprefix=X
 }
@@ -92,11 +92,11 @@ N 2000 -30 2000 -60 {lab=N2}
 C {devices/lab_pin.sym} 2000 -60 2 0 {name=l_C1_2000_-30 lab=N2}
 N 2000 30 2000 60 {lab=VC}
 C {devices/lab_pin.sym} 2000 60 2 0 {name=l_C1_2000_30 lab=VC}
-T {C1 = 19.2 pF (2 x 80 um square): zero R2*C1 at 230 kHz, integrator fast enough for the start-up ramp's end} 1940 95 0 0 0.2 0.2 {}
+T {C1 = 21.9 pF (2 x 85.3 um square): zero R2*C1 at 300 kHz} 1940 95 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C2
 model=cap_cmim
-w=17.1e-6
-l=17.1e-6
+w=16.5e-6
+l=16.5e-6
 m=1
 spiceprefix=X
 }
@@ -104,7 +104,7 @@ N 0 270 0 240 {lab=FBN}
 C {devices/lab_pin.sym} 0 240 2 0 {name=l_C2_0_270 lab=FBN}
 N 0 330 0 360 {lab=VC}
 C {devices/lab_pin.sym} 0 360 2 0 {name=l_C2_0_330 lab=VC}
-T {C2 = 0.44 pF: pole R2*C2 at 10 MHz (with the ota input and wire C)} -60 395 0 0 0.2 0.2 {}
+T {C2 = 0.41 pF: pole R2*C2 at 16 MHz} -60 395 0 0 0.2 0.2 {}
 C {devices/capa.sym} 620 0 0 0 {name=Cw_FBN
 value=3.5f
 m=1

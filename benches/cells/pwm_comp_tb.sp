@@ -2,7 +2,7 @@
 * ramp overdrive, then 10 mV either way (design review L6, open item
 * pwm_comp_delay). INN (VC) sits at:
 *   v: the ramp valley, 5/12 VCTL (0.458 V at VCTL 1.1 V)
-*   h: HOLD's level, 7/12 VCTL, where the start proof needs TRIP every cycle
+*   h: HOLD's level, VCTL/2, where the start proof needs TRIP every cycle
 *   p: the ramp peak, valley + 0.4 V
 * INP: 0.4 V past INN for 20 ns (the ramp's far end), a 1 ns swing to 50 mV
 * on the other side (ramp reset or crossing), then 10 mV over and 10 mV under.
@@ -10,11 +10,12 @@
 * ff_hot: mos_ff, .temp 85, vctl=1.3 (make crossings writes those copies).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .temp 27
 .param vctl=1.2
 .include ../../xschem/pwm_comp.spice
 .option method=gear reltol=1e-4
-.param lv={5*vctl/12} lh={7*vctl/12} lp={5*vctl/12+0.4}
+.param lv={5*vctl/12} lh={vctl/2} lp={5*vctl/12+0.4}
 VC vctl_s 0 {vctl}
 RC vctl_s VCTL 1
 * the bias cell's 5 uA, sunk from each IB

@@ -1,17 +1,20 @@
 * ramp_tb: valley, peak, slope, RST width, hold and CLKOK of the ramp cell, loaded
-* by its next stage (pwm_comp with VC at the HOLD level VCTL/2) and biased by the
-* bias cell. CLK (20 MHz, 0.2 ns edges, 50 ohm) runs from 20 ns, stops low from
+* by its next stage (pwm_comp with VC at VCTL/2) and biased by the bias cell, with
+* VMID from the mid rail cell. CLK (20 MHz, 0.2 ns edges, 50 ohm) runs from 20 ns, stops low from
 * 2.0 to 2.5 us and stops high from 2.97 (last rise) to 3.5 us.
 * Corner: the five lines below are tt. ss_cold: mos_ss, res_wcs, cap_wcs, .temp -20,
 * vctl=1.1. ff_hot: mos_ff, res_bcs, cap_bcs, .temp 85, vctl=1.3.
 .lib cornerMOSlv.lib mos_tt
+.lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vctl=1.2
+.param vin=2.2
 .include ../../xschem/ramp.spice
 .include ../../xschem/bias.spice
 .include ../../xschem/pwm_comp.spice
+.include ../../xschem/midrail.spice
 .csparam vdd={vctl}
 .option method=gear reltol=1e-4
 
@@ -19,6 +22,10 @@
 vvctl vctl_s 0 {vctl}
 rvctl vctl_s vctl 1
 vmr vctl vctl_r 0
+* VIN through 0.1 ohm and the mid rail that makes VMID
+vvin vin_s 0 {vin}
+rvin vin_s vin 0.1
+xmid vin vmid vinok vctl 0 midrail
 * bias cell, enabled; IB3 feeds the ramp, IB2 the comparator, IB1 the check copy below
 xbias vctl ib_ota ib_cmp ib_ramp bok vctl 0 bias
 cbok bok 0 5f
@@ -29,7 +36,7 @@ vgl gl 0 pwl(0 1 2.0u 1 2.0002u 0 2.5u 0 2.5002u 1)
 vgh gh 0 pwl(0 0 2.975u 0 2.9752u 1 3.5u 1 3.5002u 0)
 bclk clk_g 0 v = max(v(clk_s)*v(gl), {vctl}*v(gh))
 rclk clk_g clk 50
-xramp clk ib_ramp ramp rst clkok 0 vctl_r 0 ramp
+xramp clk ib_ramp ramp rst clkok 0 vmid vctl_r 0 ramp
 * next stage: the PWM comparator, VC held at the ota's HOLD level VCTL/2
 vvc vc_s 0 {vctl/2}
 rvc vc_s vc 1k
@@ -37,7 +44,7 @@ xcmp ramp vc trip ib_cmp 0 vctl 0 pwm_comp
 * check copy: the same cell with a linear 25 fF load (the comparator's mean input),
 * so that its slope shows the charging source alone, without the comparator's
 * input-capacitance step at the crossing
-xramp2 clk ib_ota ramp2 rst2 clkok2 0 vctl 0 ramp
+xramp2 clk ib_ota ramp2 rst2 clkok2 0 vmid vctl 0 ramp
 cl2 ramp2 0 25f
 crst2 rst2 0 10f
 cok2 clkok2 0 10f
@@ -49,7 +56,7 @@ ctrip trip 0 10f
 
 .control
 set num_threads=1
-save v(ramp) v(rst) v(clkok) v(trip) v(clk) v(xramp.rsth) i(vmr) v(ramp2)
+save v(xramp.va) v(xramp.vs) v(ramp) v(rst) v(clkok) v(trip) v(clk) v(xramp.rsth) i(vmr) v(ramp2)
 run
 * steady state: ten cycles from 1.52 us (CLK rises at 20 ns + k 50 ns)
 meas tran valley min v(ramp) from=1.52u to=2.02u
@@ -110,8 +117,17 @@ let clkok_drop_high = clkok_fall2 - 2.97u
 meas tran valley_s1 min v(ramp) from=3.52u to=3.57u
 meas tran valley_s5 min v(ramp) from=3.72u to=3.77u
 meas tran valley_end min v(ramp) from=3.92u to=3.97u
+* VA and VS (the switched-capacitor loop holds VS on VA), and the swing a
+* whole period at the mean slope, as the loop bench reads the modulator
+meas tran va_v avg v(xramp.va) from=1.52u to=2.02u
+meas tran vs_v avg v(xramp.vs) from=1.52u to=2.02u
+let swing_v = slope*50e-3
+* start: the swing 0.6 us and 1.2 us after CLK starts (the start proof needs it
+* above HOLD's level, VCTL/12 over the valley)
+meas tran pp_06 pp v(ramp) from=0.6u to=0.65u
+meas tran pp_12 pp v(ramp) from=1.2u to=1.25u
 * the ramp's current from VCTL, its share of IB included
 meas tran ivctl avg i(vmr) from=1.52u to=2.02u
-print vpp slope slope_lo slope_hi vpp_lin slope_lin_lo slope_lin_hi hold_margin trip_period hold_after_stop clkok_drop_low clkok_up_low clkok_drop_high
+print swing_v vpp slope slope_lo slope_hi vpp_lin slope_lin_lo slope_lin_hi hold_margin trip_period hold_after_stop clkok_drop_low clkok_up_low clkok_drop_high
 .endc
 .end

@@ -5,13 +5,14 @@
 .lib cornerCAP.lib cap_typ
 .include ../../xschem/bias.spice
 .include ../../xschem/ramp.spice
+.include ../../xschem/midrail.spice
 .include ../../xschem/ota.spice
 .include ../../xschem/type3.spice
 .include ../../../spice/softstart.spice
 .temp 27
 .param vdd=1.2 vin=2.2
 * the modulator from the loop bench's ramp at tt: valley and slope-equivalent swing
-.param valley=0.494 vm=0.4555
+.param valley=0.496 vm=0.326
 * RUN as the controller grants it 0.67 us after EN
 .param trun=0.67u
 .option method=gear reltol=1e-3
@@ -30,7 +31,8 @@ vvref vref_s 0 pwl(0 0 5n 0 5.005u 0.5)
 rvref vref_s vref 1k
 
 xbias en ib_ota ib_cmp ib_ramp bok vctl 0 bias
-xramp clk ib_ramp ramp rst clkok iss vctl 0 ramp
+xmid vin vmid vinok vctl 0 midrail
+xramp clk ib_ramp ramp rst clkok iss vmid vctl 0 ramp
 xss vref out ref hold en ib_ota iss vctl 0 softstart
 xnet out fbn vc 0 type3
 xota ref fbn vc ib_ota hold vctl vin 0 ota
@@ -59,11 +61,10 @@ let coil_peak_ma = coil_peak_ma_a*1000
 echo "coil_peak_ma = $&coil_peak_ma"
 meas tran out_peak_v max v(out)
 meas tran out_final_v avg v(out) from=10u to=10.5u
-let hi = out_final_v + 0.02
-let lo = out_final_v - 0.02
-meas tran t_hi when v(out)=hi cross=last
-meas tran t_lo when v(out)=lo cross=last
-let settle_us = max(t_hi, t_lo)*1e6
+* the last time OUT is outside 20 mV of its final value
+let outside = time*(abs(v(out) - out_final_v) gt 0.02)
+meas tran t_out max outside
+let settle_us = t_out*1e6
 echo "settle_us = $&settle_us"
 meas tran ref_5us find v(ref) at=5u
 let ref_gap_5us_mv = (0.5 - ref_5us)*1000
