@@ -3,8 +3,8 @@ Design review
 
 The table keeps every finding of the design reviews: the plan's review (F1-F10),
 the second review of the plan (C1-C4), the review of the first landing (L1-L11),
-the review of the corners landing (R1-R7) and the review of the revised plan
-(P1-P5). Each row gives the failing case, its severity, the fix or the reason
+the review of the corners landing (R1-R7), the review of the revised plan
+(P1-P5) and the findings on the landed circuit (S1-S2). Each row gives the failing case, its severity, the fix or the reason
 for none, and the bench or run that covers it with its result.
 
 Runs are named as follows. "CI" is ``.ci/run`` on a clean clone of the commit
@@ -221,3 +221,19 @@ Findings of the review of the revised plan
      - major
      - the start-up deck lasts 10.5 us and its post script fails when the final window's slope times 0.7 us exceeds 1 mV; the load-step post applies the same test (its deck still ends 3 us after the step, not rerun since); the function post prints its final slope
      - startup (long): final slopes -0.52 / -1.50 / -0.28 mV/us (ss_cold fails the test); function (CI): -0.84 / -2.16 / -1.19 mV/us over 2.5-3 us, printed without failing (the steady-state rows use their window's mean)
+
+Findings on the landed circuit
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 30 44
+
+   * - case
+     - severity
+     - fix
+     - run and result
+   * - S2 start-up claims beyond the bench's sequence
+     - minor
+     - README names the supported start: output discharged, VIN and VCTL settled before EN
+     - none: documents only

@@ -98,7 +98,10 @@ it had at RUN. A current from the ramp generator's mirror (ISS, VCTL over
 an rsil resistor, so with the ramp's spread) closes the gap at about
 0.02 V/us, and a comparator with a latch then puts REF onto VREF. REF
 rises at about 0.12 V/us at most, so the coil carries the output's
-charging current and the load without a kick at RUN. Ports beyond the
+charging current and the load without a kick at RUN. This holds from a
+discharged output. A start with the output still charged is not supported:
+the first cycles run at zero duty, so the low side pulls the output down and
+the coil current goes negative before the loop takes over. Ports beyond the
 architecture's table: HOLD on pwm_comp, ISS on ramp, and the soft start
 cell (VREF FB REF HOLD EN IB ISS VCTL VSS).
 
@@ -112,6 +115,11 @@ Start-up from all off at 30 mA (`signoff sim benches/long.toml startup`,
 | coil's peak (row startup_coil_peak, at most 200 mA) | 149.6 mA | 137.2 mA (raw) | 178.3 mA |
 | VIN's highest / lowest at the die | 2.277 / 2.111 V | 2.069 / 1.923 V | 2.494 / 2.290 V |
 | largest MP2 drain-source / MN2 gate-source | 2.18 / 1.79 V | - | 2.14 / 1.83 V |
+
+These figures are for VIN and VCTL settled before EN rises, as the start-up
+bench begins at the operating point with EN low. A start with EN raised
+shortly after the supplies come up is not supported: RUN comes later, and at
+ss_cold the output then overshoots 1.05 V.
 
 The averaged start-up deck (`make unit-softstart`, tt) gives a coil peak of
 152.8 mA, settling in 5.98 us and a peak of 1.027 V.
