@@ -39,9 +39,8 @@ xrp    vthp vthp rep rep sg13_lv_pmos w=10u l=0.13u ng=1 m=1 mm_ok=0
 irp    vthp 0 7.7u
 
 * slow states only (no latch or logic node)
-* VC at 30 mA: tt and ss_cold (VCTL 1.1 V) from function runs, ff_hot
-* (1.3 V) from the loop bench less the 20 mV the tt run showed
-.param vcop={vdd < 1.15 ? 0.630 : (vdd > 1.25 ? 0.740 : 0.683)}
+* VC at 30 mA from the function runs at tt, ss_cold and ff_hot
+.param vcop={vdd < 1.15 ? 0.586 : (vdd > 1.25 ? 0.650 : 0.621)}
 .ic v(out)=1.0 v(outc)=0 v(xdut.vc)={vcop} v(xdut.xss.vcs)={vcop} v(xdut.fbn)=0.5
 + v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.0 v(xdut.xss.ss)=0.5 v(xdut.xss.sf)=0.5
 + v(xdut.vmid)={vin/2}

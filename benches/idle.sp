@@ -7,6 +7,12 @@
 .param flat=0 en_rise=5n rload=33.3 own_vin=0 own_vctl=0 own_clk=1 own_en=0 own_vref=0
 .include $ROOT/benches/converter.inc
 vclk   clk_src 0 0
+* slow states at their operating point, as the function deck (without them
+* no operating point is found at tt)
+.param vcop={vdd < 1.15 ? 0.586 : (vdd > 1.25 ? 0.650 : 0.621)}
+.ic v(out)=1.0 v(outc)=0 v(xdut.vc)={vcop} v(xdut.xss.vcs)={vcop} v(xdut.fbn)=0.5
++ v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.0 v(xdut.xss.ss)=0.5 v(xdut.xss.sf)=0.5
++ v(xdut.vmid)={vin/2}
 * step at most 0.1 ns, method gear at reltol 1e-3 ([spice] options): with
 * longer steps Newton fails at the logic edges (timestep too small, design
 * review L8; docs/failures.md); against 50 ps, trap and 1e-4 the function

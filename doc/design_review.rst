@@ -233,6 +233,10 @@ Findings on the landed circuit
      - severity
      - fix
      - run and result
+   * - S1 loop margin at slow-hot and fast-cold crossings
+     - severe
+     - ramp current from cap_cmim switched capacitors and rsil: swing follows VIN and the network's time constant
+     - sim loop, 24 crossings: 46.7-53.5 deg (loop_pm_crossings, met)
    * - S2 start-up claims beyond the bench's sequence
      - minor
      - README names the supported start: output discharged, VIN and VCTL settled before EN

@@ -10,7 +10,7 @@ and about the 0.8th power of rsil times cap_cmim, as the Type-III network's time
 and temperature. About 0.33 V at tt, 0.21 V at ff, -20 C, VIN 2.0 V and 0.48 V at ss, 85 C, VIN 2.4 V.} -560 -925 0 0 0.30 0.30 {}
 T {All of I returns to VV (through CR at each reset, or through MSW while held); MNS sinks a matched copy, so VV carries no net current whether CLK runs or not. The buffer MB1-MB4 only trims the mismatch: the valley is at its level from the first cycle.} -560 -855 0 0 0.30 0.30 {}
 T {No RST for about 110 ns (T2): MSW stays on, RAMP waits at VV, and VS sees RH in place of CS2. No RST for about 200 ns (T): CLKOK low.
-The timers run on IB through A2, so they keep time with CLK stopped. About 21 uA from VCTL at 1.2 V, the 4.4 uA of IB included.} -560 -820 0 0 0.30 0.30 {}
+The timers run on IB through A2, so they keep time with CLK stopped. About 37 uA from VCTL at 1.2 V, the 4.4 uA of IB included.} -560 -820 0 0 0.30 0.30 {}
 C {devices/iopin.sym} -560 -460 0 0 {name=p1 lab=VCTL}
 C {devices/iopin.sym} -560 460 0 0 {name=p2 lab=VSS}
 T {valley reference VV} -520 -445 0 0 0.30 0.30 {}
@@ -101,10 +101,10 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 440 -60 0 0 {name=l6 sig_type=std_logic lab=VSS}
 T {MB3/MB4 4u/8u: mirror,
-IB/2 each; MB3 biases MA0} 230 -390 0 0 0.20 0.20 {}
+IB/2 each} 230 -390 0 0 0.20 0.20 {}
 T {MB1/MB2 32u/4u: weak inversion and long L
-(low Vth): the IB node keeps 0.2 V at ss_cold;
-gm 60 uS: 1 % mismatch of MNS = 0.4 mV} 120 60 0 0 0.20 0.20 {}
+(low Vth): TN keeps 0.2 V at ss_cold;
+gm 60 uS: 1 % mismatch of MNS = 0.4 mV} 330 160 0 0 0.20 0.20 {}
 N 160 -300 160 -460 {lab=VCTL}
 N 440 -300 440 -460 {lab=VCTL}
 N 200 -270 300 -270 {lab=A2}
@@ -121,13 +121,11 @@ N 440 -170 440 -90 {lab=VV}
 N 440 -170 520 -170 {lab=VV}
 N 520 -170 520 -60 {lab=VV}
 N 520 -60 480 -60 {lab=VV}
-N 160 -30 160 10 {lab=IB}
-N 160 10 300 10 {lab=IB}
-N 300 10 440 10 {lab=IB}
-N 440 10 440 -30 {lab=IB}
-N 300 10 300 40 {lab=IB}
-C {devices/iopin.sym} 300 40 2 0 {name=p8 lab=IB}
-T {IB: 4.4 uA sunk by the bias cell} 320 30 0 0 0.20 0.20 {}
+N 160 -30 160 10 {lab=TN}
+N 160 10 300 10 {lab=TN}
+N 300 10 440 10 {lab=TN}
+N 440 10 440 -30 {lab=TN}
+N 300 10 300 330 {lab=TN}
 C {sg13g2_pr/cap_cmim.sym} 620 -270 0 0 {name=CVT
 model=cap_cmim
 w=33.3e-6
@@ -233,14 +231,16 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1620 -330 0 0 {name=MA0
 l=8u
 w=4u
 ng=1
-m=1
+m=2
 model=sg13_lv_pmos
 spiceprefix=X
 }
 N 1640 -330 1640 -360 {lab=}
-T {MA0 4u/8u: tail IB/2 from MB3} 1670 -420 0 0 0.20 0.20 {}
+T {MA0 2 x 4u/8u: tail 2 IB from MBI, there as
+soon as IB is: GI reaches its level within
+50 ns of the bias, and the ramp with it} 1670 -440 0 0 0.20 0.20 {}
 N 1640 -360 1640 -460 {lab=VCTL}
-C {devices/lab_pin.sym} 1600 -330 0 0 {name=l10 sig_type=std_logic lab=A2}
+C {devices/lab_pin.sym} 1600 -330 0 0 {name=l10 sig_type=std_logic lab=IB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -190 0 0 {name=MA1
 l=4u
 w=8u
@@ -1386,3 +1386,63 @@ N 3380 1480 3520 1480 {lab=VSS}
 N 3520 1480 3660 1480 {lab=VSS}
 N 3660 1480 3900 1480 {lab=VSS}
 C {devices/lab_pin.sym} -560 1480 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 260 0 1 {name=MBI
+l=8u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 260 0 0 {name=MBPC
+l=8u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 360 0 1 {name=MBND
+l=8u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 360 0 0 {name=MBT
+l=8u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 210 0 0 {name=l_bi1 sig_type=std_logic lab=VCTL}
+N 60 210 180 210 {lab=VCTL}
+N 60 210 60 230 {lab=VCTL}
+N 180 210 180 230 {lab=VCTL}
+C {devices/lab_pin.sym} 60 260 0 0 {name=l_bi3 sig_type=std_logic lab=VCTL}
+C {devices/lab_pin.sym} 180 260 2 0 {name=l_bi4 sig_type=std_logic lab=VCTL}
+C {devices/lab_pin.sym} 180 360 0 0 {name=l_bi5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 300 360 2 0 {name=l_bi6 sig_type=std_logic lab=VSS}
+N 100 260 120 260 {lab=IB}
+N 120 260 140 260 {lab=IB}
+N 60 290 60 310 {lab=IB}
+N 60 310 120 310 {lab=IB}
+N 120 310 120 260 {lab=IB}
+N 60 310 60 380 {lab=IB}
+C {devices/iopin.sym} 60 380 1 0 {name=p8 lab=IB}
+T {IB: 4.4 uA sunk by the bias cell} 80 400 0 0 0.20 0.20 {}
+N 180 290 180 310 {lab=NB}
+N 180 310 180 330 {lab=NB}
+N 180 310 220 310 {lab=NB}
+N 220 310 220 360 {lab=NB}
+N 220 360 260 360 {lab=NB}
+N 180 390 180 460 {lab=VSS}
+N 300 390 300 460 {lab=VSS}
+C {devices/lab_wire.sym} 300 150 0 0 {name=l_tn sig_type=std_logic lab=TN}
+C {devices/lab_wire.sym} 240 360 0 0 {name=l_nb sig_type=std_logic lab=NB}
+T {MBI, MBPC, MBND, MBT 4u/8u: IB into
+the pair's tail TN and, through MBI,
+to MA0} 330 230 0 0 0.20 0.20 {}

@@ -16,7 +16,7 @@ start. The coil (1 uH) and output capacitor (470 nF) are off the die.
  CLK ──> ramp ── RAMP ──> pwm_comp ── TRIP ──> ctrl ── PWM ──> deadtime ─┬─ HSON ─> lsh_up ─> nol ─> drv ─ GPI ─┐
            └── RST, CLKOK ───────────────────> ctrl                      └─ LSON ─> lsh_up ─> nol ─> drv ─ GNI ─┴─> bridge ─ LX ─> coil ─ OUT
  VREF ──> softstart ── REF ──> ota <── type3 <── FB (= OUT);  ota ── VC ──> pwm_comp
- bias ── IB ──> ota, softstart, pwm_comp, ramp;  ramp ── ISS ──> softstart;  BOK ──> ctrl;   ctrl ── RUN ──> deadtime, HOLD ──> ota, softstart, pwm_comp
+ bias ── IB ──> ota, softstart, pwm_comp, ramp;  VMID ──> ramp ── ISS ──> softstart;  BOK ──> ctrl;   ctrl ── RUN ──> deadtime, HOLD ──> ota, softstart, pwm_comp
 ```
 
 ## State and results
@@ -44,32 +44,35 @@ ab1e2dc (`signoff run signoff/yuccabuck.toml`, 2026-12-24, 64.7 minutes
 beside two other runs; the function deck at a 50 ps cap); "sim" is `signoff sim
 signoff/yuccabuck.toml BENCH` and "long" is `make long-BENCH CORNER=C`
 (`signoff sim benches/long.toml BENCH`), each on the commit or circuit its
-row names; "extracted" means the drawn bridge:
+row names; "extracted" means the drawn bridge. "Present circuit" is the
+switched-capacitor ramp with its ota's tail from IB; the CI rows on ab1e2dc
+are of benches without the ramp (bias, path, mid rail, level shifter):
 
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| OUT mean, 30 mA, 2.5-3 us (rows function_tt / function: 0.95-1.05 V) | 0.9984 V | 0.9992 V | 0.9994 V | CI, function, extracted |
+| OUT mean, 30 mA, 2.5-3 us (rows function_tt / function: 0.95-1.05 V) | 0.9991 V | 1.0031 V | 0.9950 V | sim, function, present circuit, extracted |
 | OUT mean at VIN 2.0 V, 30 mA, 2.5-3 us (row function_vin_low: 0.95-1.05 V) | 0.9933 V (0.99317 V in CI on 37d9599 with the 0.1 ns cap) | | | CI, function_vin_low, extracted |
-| PWM pulses per us once running (F1) / output ripple, 2-3 us / coil's peak over the whole run | 20 / 3.1 mV p-p / 59.5 mA | 20 / 3.9 mV p-p / 53.8 mA | 20 / 2.7 mV p-p / 51.9 mA | CI, function (post), extracted |
-| RUN after EN (bias, EN synchroniser, 8-cycle proof) / OUT settled to 0.5 mV after RUN (P3, about 0.5 us wanted; listed, function_settle) | 0.671 us / 1.75 us | 0.671 us / 1.85 us | 0.670 us / 1.75 us | CI, function |
-| dead time GN off to GP on / GP off to GN on at the path bench's replica thresholds (F3, R6; target 0.2-0.5 ns) | 0.213 / 0.520 ns | 0.387 / 0.680 ns | 0.173 / 0.323 ns | CI, function, extracted |
-| VMID mean (against VIN/2) and ripple (F5: +/-5 %, 60 mV p-p) | 1.049 V (-4.6 %), 38.8 mV | 0.979 V (-2.1 %), 32.6 mV | 1.140 V (-5.0 %), 46.7 mV | CI, function, extracted |
-| VINOK / VMID at their lowest from RUN to 3 us (L9); VIN's highest / lowest over the whole run | 1.199 / 1.029 V; 2.229 / 2.165 V | 1.099 / 0.960 V; 2.026 / 1.971 V | 1.298 / 1.118 V; 2.425 / 2.362 V | CI, function |
-| power balance: efficiency with the output filter's stored energy counted, 2.5-3 us | 90.74 % | 90.39 % | 90.00 % | CI, function, extracted |
-| largest terminal-pair voltage MP1 / MP2 / MN2 / MN1 over the whole run from t = 0 (F4: 1.65 V in transients) | 1.31 / 1.98 / 1.59 / 1.10 V | 1.21 / 2.02 / 1.66 / 1.00 V | 1.42 / 1.88 / 1.49 / 1.19 V | CI, function (post), extracted |
-| steady voltages MP1 / MP2 / MN2 / MN1, 3 ns before each half turns on (F4: 1.32 V steady) | 1.16 / 1.04 / 1.08 / 1.06 V | 1.03 / 0.98 / 0.94 / 0.99 V | 1.28 / 1.13 / 1.20 / 1.16 V | CI, function, extracted |
-| time above 1.32 V per cycle in the last us, MP2 / MN2 / MP1 | 0.16 / 0.61 / 0 ns | 0.68 / 0 / 0 ns | 0.12 / 1.00 / 0.06 ns | CI, function, extracted |
+| PWM pulses per us once running (F1) / output ripple, 2-3 us / coil's peak over the whole run | 20 / 3.7 mV p-p / 57.2 mA | 20 / 1.4 mV p-p / 58.3 mA | 20 / 2.6 mV p-p / 53.1 mA | sim, function, present circuit, extracted (post) |
+| RUN after EN (bias, EN synchroniser, 8-cycle proof) / OUT settled to 0.5 mV after RUN (P3, about 0.5 us wanted; listed, function_settle) | 0.671 us / 1.90 us | 0.721 us / not within the run (final slope -2.18 mV/us) | 0.670 us / 1.70 us | sim, function, present circuit, extracted |
+| dead time GN off to GP on / GP off to GN on at the path bench's replica thresholds (F3, R6; target 0.2-0.5 ns) | 0.205 / 0.529 ns | 0.378 / 0.691 ns | 0.170 / 0.326 ns | sim, function, present circuit, extracted |
+| VMID mean (against VIN/2) and ripple (F5: +/-5 %, 60 mV p-p) | 1.047 V (-4.8 %), 38.2 mV | 0.979 V (-2.1 %), 33.0 mV | 1.138 V (-5.2 %), 46.7 mV | sim, function, present circuit, extracted |
+| VINOK / VMID at their lowest from RUN to 3 us (L9); VIN's highest / lowest over the whole run | 1.199 / 1.028 V; 2.227 / 2.166 V | 1.099 / 0.960 V; 2.029 / 1.969 V | 1.298 / 1.116 V; 2.426 / 2.362 V | sim, function, present circuit, extracted |
+| power balance: efficiency with the output filter's stored energy counted, 2.5-3 us | 90.62 % | 90.32 % | 90.07 % | sim, function, present circuit, extracted |
+| largest terminal-pair voltage MP1 / MP2 / MN2 / MN1 over the whole run from t = 0 (F4: 1.65 V in transients) | 1.31 / 1.96 / 1.60 / 1.10 V | 1.21 / 2.03 / 1.65 / 1.00 V | 1.42 / 1.89 / 1.49 / 1.19 V | sim, function, present circuit, extracted (post) |
+| steady voltages MP1 / MP2 / MN2 / MN1, 3 ns before each half turns on (F4: 1.32 V steady) | 1.17 / 1.04 / 1.09 / 1.06 V | 1.03 / 0.98 / 0.94 / 0.98 V | 1.28 / 1.13 / 1.20 / 1.16 V | sim, function, present circuit, extracted |
+| time above 1.32 V per cycle in the last us, MP2 / MN2 / MP1 | 0.16 / 0.67 / 0 ns | 0.73 / 0 / 0 ns | 0.15 / 1.01 / 0.06 ns | sim, function, present circuit, extracted |
 | efficiency at 30 mA, VIN 2.2 V, -20 / 27 / 85 C, 2-3 us, stored energy counted (row efficiency, at least 80 %) | 90.92 / 90.67 / 90.44 % (circuit of 7d9dff6, before the mid rail's shunt change) | 90.44 / 90.28 / 90.25 % | no value / no value / 90.67 % (-20 and 27 C stopped: timestep too small at 2.35 and 0.87 us, node vin_l; listed) | long, efficiency, extracted |
 | 3 to 30 mA step at 3 us: undershoot / recovery into +/-20 mV (rows loadstep_undershoot, at most 30 mV; loadstep_recovery, at most 4 us) | 11.43 mV / 0 us | 12.39 mV / 0 us | 11.54 mV / 0 us | long, loadstep, extracted |
-| start-up from EN, VREF ramped 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT / coil's peak (rows startup_settle, at most 7 us; startup_peak, at most 1.05 V; startup_coil_peak, at most 200 mA) | 6.42 us / 1.032 V / 149.6 mA | 7.37 us / 1.042 V / 137.2 mA (read from the raw: the post failed on its final slope; settling missed, listed) | 6.11 us / 1.034 V / 178.3 mA | long, startup, extracted, present circuit (see "The start") |
-| DC output, worst of the converter at 30 and 3 mA plus the DC bench's FB error, 8 mismatch samples (row regulation, 0.97-1.03 V) | not rerun on the present circuit: its 24 runs were started beside CI and stopped for time; earlier circuit (schematic bridge, before the VINOK and C1 changes): 1.0252-1.0378 V | 0.942-1.031 V (earlier circuit) | 1.0261-1.0389 V (earlier circuit) | long, regulation; the DC part alone on the present circuit: FB 0.9953-1.0022 V over 24 samples (rows ea_fb_dc, CI) |
-| error amplifier's own loop, phase margin at its unity gain (row ea_stability, at least 45 deg) | 71.4 deg, 4.76 MHz | 66.9 deg, 4.15 MHz | 72.1 deg, 5.41 MHz | CI, ea |
-| loop phase margin, crossover, modulator gain from the measured ramp (row loop_pm, at least 45 deg) | 47.8 deg, 0.90 MHz, 4.83 | 47.7 deg, 0.99 MHz, 5.03 | 45.8 deg, 0.81 MHz, 4.55 | CI, loop |
-| ramp valley / peak | 0.494 / 0.904 V | 0.454 / 0.805 V | 0.538 / 1.015 V | CI, loop |
+| start-up from EN, VREF ramped 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT / coil's peak (rows startup_settle, at most 7 us; startup_peak, at most 1.05 V; startup_coil_peak, at most 200 mA) | 6.42 us / 1.032 V / 149.6 mA | 7.37 us / 1.042 V / 137.2 mA (read from the raw: the post failed on its final slope; settling missed, listed) | 6.11 us / 1.034 V / 178.3 mA | long, startup, extracted, ab1e2dc's circuit (see "The start") |
+| DC output, worst of the converter at 30 and 3 mA plus the DC bench's FB error, 8 mismatch samples (row regulation, 0.97-1.03 V) | not rerun on the present circuit: its 24 runs were started beside CI and stopped for time; earlier circuit (schematic bridge, before the VINOK and C1 changes): 1.0252-1.0378 V | 0.942-1.031 V (earlier circuit) | 1.0261-1.0389 V (earlier circuit) | long, regulation; the DC part alone on the present circuit: FB 0.9924-1.0035 V over 24 samples (row ea_fb_dc, sim, ea) |
+| error amplifier's own loop, phase margin at its unity gain (row ea_stability, at least 45 deg; ea_stability_samples, 8 mismatch samples) | 56.6 deg, 4.61 MHz; 55.8-57.5 deg | 52.7 deg, 4.06 MHz; 51.4-54.1 deg | 57.0 deg, 5.21 MHz; 56.3-57.7 deg | sim, ea, present circuit |
+| loop phase margin, crossover, modulator gain from the measured ramp (row loop_pm, at least 45 deg) | 53.0 deg, 1.09 MHz, 6.46 | 52.8 deg, 1.10 MHz, 6.09 | 52.4 deg, 1.06 MHz, 6.83 | sim, loop, present circuit |
+| the same at -20 and 85 C, VIN 2.0 and 2.4 V, VCTL 1.1 and 1.3 V, each process with its own passives (row loop_pm_crossings, the project's own, at least 45 deg): phase margin / crossover | 51.3-53.4 deg / 1.07-1.14 MHz | 47.9-53.5 deg / 1.10-1.23 MHz | 46.7-52.4 deg / 1.02-1.07 MHz | sim, loop, present circuit (24 runs) |
+| ramp valley / peak | 0.496 / 0.800 V | 0.457 / 0.738 V | 0.539 / 0.862 V | sim, loop, present circuit |
 | bias start from the start of VCTL's 1 us ramp (row bias_startup, at most 2 us) | 0.84 us | 0.90 us | 0.81 us | CI, bias |
-| latches started on: worst GP/GN error from 50 ns to RUN over the start states (row start_states, at most 0.1 V) | 6.3 mV | 24.4 mV | 2.1 mV | CI, start_states |
-| control-supply current, switching stopped (row idle_current, at most 0.7 mA) | 0.195 mA | | | CI, idle |
-| start proof from all off, 8 mismatch samples: EN to RUN / RUN at the end / HOLD above the ramp's valley (rows start_variant, at most 1 us; start_variant_latch, at least 0.55 V; F7, C2) | | 0.665-0.865 us / 1.0998 V / 179-242 mV | | sim, start_variant, on 6d94387 (CI on 937353c, before REFH's 2 pF: 0.715-1.065 us, one sample over) |
+| latches started on: worst GP/GN error from 50 ns to RUN over the start states (row start_states, at most 0.1 V) | 12.5 mV | 24.3 mV | 8.8 mV | sim, start_states, present circuit |
+| control-supply current, switching stopped (row idle_current, at most 0.7 mA) | 0.207 mA | | | sim, idle, present circuit |
+| start proof from all off, 8 mismatch samples: EN to RUN / RUN at the end / HOLD above the ramp's valley (rows start_variant, at most 1 us; start_variant_latch, at least 0.55 V; F7, C2) | | 0.715 us in every sample / 1.0998-1.0999 V / 64-80 mV | | sim, start_variant, present circuit (CI on e80d562, before the ramp's ota took its tail from IB: 1.015-1.115 us, every sample over) |
 | switching path with the bridge, 8 samples: overlap / overlap at VIN 2.0 V, VCTL 1.1 and 1.3 V (rows path_overlap, path_overlap_vctl, at most 0; C4) | 0 / 0 | 0 / up to 0.037 ns (3 of 16) | up to 0.103 ns (8 of 8) / 0 | CI (tt), signoff sim (ss_cold, ff_hot), extracted bridge |
 | the same: shortest / longest dead time, VMID at VIN/2 (rows path_dead_time_min, _max: 0.2-0.5 ns) | 0.313 / 0.455 ns | met / up to 0.778 ns | 0.197 ns / met | as above |
 | the same with VMID 5 % either side (rows path_dead_time_vmid_min, _max) | 0.168 / 0.622 ns | met / up to 1.133 ns | 0.126 ns / met | as above |
@@ -86,27 +89,45 @@ time, and is not yet attempted. Efficiency, regulation, loadstep and
 start-up run outside CI for their time (README, "Wall times"); they stay in
 signoff/pending with these figures.
 
+### The ramp and the loop
+
+The ramp (xschem/ramp.sch) charges CR from its valley VV = 5/12 VCTL with
+I = 2 CS2 f VA. VA = VMID k/(1+k), k = RA CS1 f, is the mid rail sampled
+onto a cap_cmim capacitor (CS1) at each reset and shared onto RA (rsil) and
+CA; a small loop (an ota on GI, the PMOS mirror MPM-MPC) sets I so that the
+charge a copy of it puts on VS each cycle matches CS2's at VA. The swing
+therefore follows VIN, which keeps the modulator's gain VIN/vm, and about the
+0.8th power of rsil times cap_cmim, as the Type-III network's zeros (305 and
+173 kHz at tt) and poles (6.6 and 16.5 MHz) do: the crossover stays between
+1.02 and 1.23 MHz over process, temperature, VIN and VCTL (table above; loop
+bench: schematic ota and network driving an averaged modulator, bridge and
+filter whose gain comes from the ramp the deck measures). The ramp loop's
+ota takes its tail from IB through MBI, so the ramp has its swing about
+0.2 us after EN, in time for the start proof.
+
 ### The start
 
-During the start proof (HOLD high) pwm_comp compares the ramp with 7/12 VCTL
+During the start proof (HOLD high) pwm_comp compares the ramp with VCTL/2
 in place of VC, so TRIP toggles whatever VC is, while the ota follows a held
 copy of VC (VCS, preset to 0.4 VCTL while EN is low, just under the ramp's
 valley). VC and the Type-III network therefore keep their state through the
 proof. When RUN rises, the soft start (spice/softstart.spice) hands the ota
 a reference REF that starts from half of FB and follows VREF less the gap
-it had at RUN. A current from the ramp generator's mirror (ISS, VCTL over
-an rsil resistor, so with the ramp's spread) closes the gap at about
-0.02 V/us, and a comparator with a latch then puts REF onto VREF. REF
-rises at about 0.12 V/us at most, so the coil carries the output's
-charging current and the load without a kick at RUN. This holds from a
-discharged output. A start with the output still charged is not supported:
-the first cycles run at zero duty, so the low side pulls the output down and
-the coil current goes negative before the loop takes over. Ports beyond the
-architecture's table: HOLD on pwm_comp, ISS on ramp, and the soft start
-cell (VREF FB REF HOLD EN IB ISS VCTL VSS).
+it had at RUN. A current from the ramp generator's mirror (ISS, so with the ramp's
+spread) closes the gap at about 0.02 V/us, and a comparator with a latch
+then puts REF onto VREF. REF rises at about 0.12 V/us at most, so the coil
+carries the output's charging current and the load without a kick at RUN.
+This holds from a discharged output. A start with the output still charged
+is not supported: the first cycles run at zero duty, so the low side pulls
+the output down and the coil current goes negative before the loop takes
+over. Ports beyond the
+architecture's table: HOLD on pwm_comp, ISS and VMID on ramp, and the soft
+start cell (VREF FB REF HOLD EN IB ISS VCTL VSS).
 
 Start-up from all off at 30 mA (`signoff sim benches/long.toml startup`,
-2026-12-24, present circuit, extracted bridge, gear with a 50 ps cap):
+2026-12-24, on ab1e2dc's circuit, before the switched-capacitor ramp;
+extracted bridge, gear with a 50 ps cap; the runs on the present circuit are
+under way):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -121,8 +142,8 @@ bench begins at the operating point with EN low. A start with EN raised
 shortly after the supplies come up is not supported: RUN comes later, and at
 ss_cold the output then overshoots 1.05 V.
 
-The averaged start-up deck (`make unit-softstart`, tt) gives a coil peak of
-152.8 mA, settling in 5.98 us and a peak of 1.027 V.
+The averaged start-up deck (`make unit-softstart`, tt, present circuit)
+gives a coil peak of 146.1 mA, settling in 5.15 us and a peak of 1.019 V.
 
 ### Loss table (schematic bridge, circuit before C1 was halved)
 
@@ -169,12 +190,10 @@ Unit decks at tt (schematic): midrail's VINOK rises at VIN 1.38 V (was
 the mid rail's shunt got its tracking onset) (`make unit-midrail`); lsh_up off by level from its own operating
 point in under 20 ns, off 4.4 ns (HS) and 2.2 ns (LS) after VCTL falls, 0.2 nA
 while off and 5.4 uA while on (`make unit-lsh_up`); dead times at the drv
-outputs 0.37 and 0.27 ns with no overlap (`make unit-path`); ramp valley 0.494
-/ 0.454 / 0.539 V and peak 0.898 / 0.799 / 1.006 V at tt / ss_cold / ff_hot,
-17 uA from VCTL at tt (`make unit-ramp`, the other corners by copies of the
-deck); the Type-III network's zeros at 233 and 234 kHz and poles at 5.07 and
-10.4 MHz (`make unit-type3` on ab1e2dc; the 117 kHz this line gave before
-was the first zero before c8888eb halved C1).
+outputs 0.37 and 0.27 ns with no overlap (`make unit-path`); ramp swing 0.332 V,
+slope 6.64 V/us, 37 uA from VCTL with the 4.4 uA of IB (`make unit-ramp`, present circuit); the Type-III network's
+zeros at 305 and 173 kHz and poles at 6.61 and 16.5 MHz (`make unit-type3`,
+present circuit).
 
 Bridge widths (design review L5): `make sweep-bridge` sweeps the stacks at
 30 mA, VIN 2.2 V, tt (42 transients, about 3 minutes on 3 cores). With the
@@ -243,7 +262,7 @@ estimated wire loads):
 | gate charge Q_GP / Q_GN, tt | 6.29 / 6.51 pC | 5.35 / 7.05 pC | function deck's gate currents, corners work (docs/failures.md) |
 | LX / GP / GN capacitance | 300 / 150 / 150 fF (estimates) | 1207 / 376 / 367 fF | signoff extract |
 | function deck's power balance at 30 mA, tt / ss_cold / ff_hot, same circuit (before C1 was halved) | 90.91 / 90.68 / 89.74 % | 91.03 / 90.76 / 89.74 % | signoff sim function, 2026-12-23 |
-| the same on the present circuit | - | 90.74 / 90.39 / 90.00 % | CI, function |
+| the same on the present circuit | - | 90.62 / 90.32 / 90.07 % | sim, function |
 | efficiency row at tt, -20 / 27 / 85 C | 91.05 / 90.84 / 90.85 % (earlier circuit, trap at 1e-4) | 90.92 / 90.67 / 90.44 % | make long-efficiency |
 
 ## Wall times
@@ -287,6 +306,8 @@ corner unless named:
 | function | 3 us | 15.7 min | 15.5 min | 17.3 min (18.6 min for the three side by side beside five other runs; at the 50 ps cap 28.7 / 38 / 38 min beside seven other runs, R7) | CI |
 | start_states and idle | 1.1 us + 3 x 0.25 us; 3 us | 11.1 min for both side by side | - | - | CI (tt) |
 | ea, loop, bias | AC, 3 us ramp, 4 us | under 1 min each | under 1 min | under 1 min | CI |
+| loop at the 24 crossings and the 3 corners | 27 AC runs, each after a 3 us ramp | 21 min for the 27 on two workers beside six other runs | | | CI |
+| start_variant | 1.2 us, 8 samples | - | 16 min on four workers beside three other runs | - | CI |
 | efficiency | 3 us at each of 3 temperatures | 45 min for the three side by side (trap, 1e-4) | 36 min (trap, 1e-4) | 43 min (trap, 1e-4) | make long-efficiency |
 | loadstep | 6 us | 77 min (trap, 1e-4) | 44.5 min (46 min with the L9 detector) | 44.5 min | make long-loadstep |
 | startup | 9 us | 106 min (trap, 1e-4) | 62 min with the L9 detector (38 min before it, not starting) | 100 min (trap, 1e-4) | make long-startup |
@@ -367,6 +388,7 @@ alone) and `make layout-png` (docs/bridge_layout.png).
 Planted faults (tests/faults/, each a patch whose first lines say it is a
 deliberate test bug; `signoff run` applies each to a copy and requires its
 row to fail): type3_c1_multiplier.patch (the Type-III network's C1 with m=1
-for m=4: loop_pm falls to 33-36 deg, signoff/yuccabuck.toml) and
+for m=2: loop_pm falls to 38.9-39.5 deg on e80d562's circuit,
+signoff/yuccabuck.toml) and
 bridge_contact_space.patch (the bridge's source/drain strips 0.1 um short:
 86,122 Cnt.f errors in the kit's DRC, signoff/bridge.toml).

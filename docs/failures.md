@@ -517,3 +517,58 @@
   integrator nearly still, which the averaged deck does not show. A run
   with FBN, SS, SF, ISS and the network's nodes saved (gate-level
   controller) was started to find where that error goes.
+- Loop phase margin at the temperature crossings (row loop_pm_crossings:
+  benches/loop.sp at -20 and 85 C, VIN 2.0 and 2.4 V, VCTL 1.1 and 1.3 V,
+  each process with its own passives; `signoff sim signoff/yuccabuck.toml
+  loop`, 24 runs on c5485fe): 10.86 deg at ss, 85 C, VCTL 1.1 V, VIN 2.4 V;
+  14 of 24 under 45 deg. Cause: the ramp's slope was (VCTL/12)/(RI CR) with
+  RI in rsil, whose +3100 ppm/K offset the process spread only where cold
+  goes with slow and hot with fast, the pairing of the three named corners;
+  at slow-hot and fast-cold it added to it, so vm ran from 0.291 to 0.711 V,
+  the modulator gain from 3.4 to 8.2 and the crossover from 0.53 to
+  1.97 MHz, outside the Type-III network's phase boost. Fix (first
+  attempt, e80d562): the ramp's current comes from two cap_cmim switched
+  capacitors, I = 2 CS2 f VA with VA = VMID k/(1+k), k = RA CS1 f (RA in
+  rsil), held by a small loop on VS; the swing follows VIN and about the
+  0.8th power of rsil times cap_cmim, as the network's zeros do (300 and
+  170 kHz, poles 6.5 and 16 MHz). Loop bench: 47.1-53.5 deg at the 24
+  crossings (worst ff, -20 C, VCTL 1.1 V, VIN 2.0 V), 52.7-53.1 deg at the
+  named corners, crossover 1.08-1.30 MHz.
+- Start proof late after the switched-capacitor ramp (CI on e80d562):
+  start_variant gave RUN 1.015-1.115 us after EN at ss_cold over 8 samples
+  (at most 1 us), the function deck 0.82 / 1.02 / 0.72 us at tt / ss_cold /
+  ff_hot against 0.67 us before, and start_states at ss_cold found no fifth
+  LX rise in its 1.1 us. Cause: the ramp loop's ota (MA0-MA4, output GI)
+  took its tail from A2, the valley buffer's mirror, which reaches its level
+  only as the buffer settles VV's 20 pF (A2 still falling 0.4 us after EN);
+  GI climbed from 0 V at about 1.5 mV/ns, the ramp first crossed VCTL/2
+  about 0.55 us after EN, and then overshot to VCTL, where in one sample two
+  resets left TRIP high. Tried on a control-only copy of the start deck
+  (bias, mid rail, ramp and pwm_comp with HOLD high; tt, ss_cold, ff_hot and
+  8 seeds at ss_cold; the start of the first run of nine good cycles, EN at
+  5 ns): before, no such run within 0.87 us at ss_cold (first good cycle
+  at 0.57 us); the ota's tail 3 times larger, still from A2: 0.42 us at
+  ss_cold, 0.27 us to none over the seeds; 5 times: 0.37 us, 0.32-0.42 us;
+  3 times with MNI 8u/2u: the ramp rang and lost cycles at every seed; 3
+  times with the PMOS mirror at 1u/2u in place of 2u/4u: 0.37 us,
+  0.22-0.42 us. Fix: IB enters a diode (MBI) whose mirrors feed the valley
+  buffer's tail (MBPC, MBND, MBT) and the ota's tail (MA0, 2 IB), so GI
+  moves as soon as the bias is up: 0.22 us at ss_cold and at every seed,
+  the ramp settling without overshoot; 16 uA more from VCTL
+  (37 uA, `make unit-ramp`). `signoff sim signoff/yuccabuck.toml
+  start_variant --corner ss_cold --samples 8`: RUN 0.715 us after EN in
+  every sample (now set by the bias and the synchroniser), HOLD 64-80 mV
+  above the ramp's valley. With it (signoff sim): loop_pm 52.4-53.0 deg,
+  loop_pm_crossings 46.7-53.5 deg (worst ff, -20 C, VCTL 1.1 V, VIN 2.0 V),
+  ea_stability 52.7-57.0 deg, the function deck's OUT 0.9991 / 1.0031 /
+  0.9950 V with RUN 0.671 / 0.721 / 0.670 us after EN, start_states 12.5 /
+  24.3 / 8.8 mV.
+- Idle deck without an operating point after the ota's tail moved to IB
+  (`signoff sim signoff/yuccabuck.toml idle --corner tt`): gmin and source
+  stepping failed and the transient's own operating point stopped with
+  every node at NaN; the deck was the only converter deck with no .ic on
+  the slow states. A copy with the DC iteration limits raised (itl1, itl2
+  500) found one by source stepping; a copy with the function deck's .ic on
+  OUT, VC, VCS, FBN, the network's and the soft start's nodes and VMID found
+  one by gmin stepping, and gave 0.2066 mA. Fix: the idle deck sets those
+  slow states as the other converter decks do.
