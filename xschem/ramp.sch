@@ -236,9 +236,9 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 N 1640 -330 1640 -360 {lab=}
-T {MA0 2 x 4u/8u: tail 2 IB from MBI, there as
-soon as IB is: GI reaches its level within
-50 ns of the bias, and the ramp with it} 1670 -440 0 0 0.20 0.20 {}
+T {MA0 2 x 4u/8u: tail 2 IB from MBI (6.8 uA
+at ss_cold, TL 0.84 V), there as soon as IB is:
+the ramp has its swing about 0.2 us after EN} 1670 -440 0 0 0.20 0.20 {}
 N 1640 -360 1640 -460 {lab=VCTL}
 C {devices/lab_pin.sym} 1600 -330 0 0 {name=l10 sig_type=std_logic lab=IB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -190 0 0 {name=MA1
