@@ -51,7 +51,7 @@ are of benches without the ramp (bias, path, mid rail, level shifter):
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
 | OUT mean, 30 mA, 2.5-3 us (rows function_tt / function: 0.95-1.05 V) | 0.9991 V | 1.0031 V | 0.9950 V | sim, function, present circuit, extracted |
-| OUT mean at VIN 2.0 V, 30 mA, 2.5-3 us (row function_vin_low: 0.95-1.05 V) | 0.9933 V (0.99317 V in CI on 37d9599 with the 0.1 ns cap) | | | CI, function_vin_low, extracted |
+| OUT mean at VIN 2.0 V, 30 mA, 2.5-3 us (row function_vin_low: 0.95-1.05 V) | 0.9984 V | | | sim, function_vin_low, present circuit, extracted |
 | PWM pulses per us once running (F1) / output ripple, 2-3 us / coil's peak over the whole run | 20 / 3.7 mV p-p / 57.2 mA | 20 / 1.4 mV p-p / 58.3 mA | 20 / 2.6 mV p-p / 53.1 mA | sim, function, present circuit, extracted (post) |
 | RUN after EN (bias, EN synchroniser, 8-cycle proof) / OUT settled to 0.5 mV after RUN (P3, about 0.5 us wanted; listed, function_settle) | 0.671 us / 1.90 us | 0.721 us / not within the run (final slope -2.18 mV/us) | 0.670 us / 1.70 us | sim, function, present circuit, extracted |
 | dead time GN off to GP on / GP off to GN on at the path bench's replica thresholds (F3, R6; target 0.2-0.5 ns) | 0.205 / 0.529 ns | 0.378 / 0.691 ns | 0.170 / 0.326 ns | sim, function, present circuit, extracted |
@@ -329,6 +329,12 @@ minutes beside a start-up run and a helper's two runs: SIGNOFF PASS for
 signoff/bridge.toml, SIGNOFF OPEN for signoff/yuccabuck.toml with 28 of 43
 spec items passed and every failed row in signoff/pending; 49.9 minutes on
 37d9599 (0.1 ns), whose function deck stopped at tt (SIGNOFF FAIL).
+On 65b6984 (the present circuit) it took 57.2 minutes beside the three
+start-up runs and a function run: SIGNOFF PASS for signoff/bridge.toml,
+SIGNOFF OPEN for signoff/yuccabuck.toml with 29 of 44 spec items passed,
+every failed row in signoff/pending and its fault caught; its figures are
+those the table gives from `signoff sim` (the same runs, to the digit). The
+lock check read N/A there (the clone had no ../shared/lock beside it).
 Verdicts on 5cd781a: SIGNOFF PASS for signoff/bridge.toml (its fault caught) and SIGNOFF OPEN for signoff/yuccabuck.toml, 20 of 38 spec items passed, every other one in signoff/pending, its fault caught; exit 0. The locked rows not in CI need 9
 runs of 3 us (efficiency), 24 of 2 us (regulation), 3 of 6 us (loadstep) and
 3 of 9 us (startup): about 120 simulated us, some 10 core-hours, which is
