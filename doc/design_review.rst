@@ -172,7 +172,7 @@ Findings of the review of the corners landing
    * - R4 a current kick when RUN rises
      - severe
      - soft start (spice/softstart.spice): the ota follows a held VC during the proof, its reference then starts from half of FB and follows VREF less the gap it had at RUN while a current from the ramp's mirror (ISS) closes the gap; HOLD acts at the comparator's input (P3, P4)
-     - start-up (long, present circuit, extracted): coil peak 149.6 / 137.2 / 178.3 mA (row startup_coil_peak, 200 mA: met), against 291 mA before; settling 6.42 / 7.37 / 6.11 us (ss_cold over 7 us: listed, startup_settle), peak 1.032 / 1.042 / 1.034 V; MP2 up to 2.18 V drain to source during the start (listed, bridge_stress)
+     - start-up (long, present circuit, extracted): coil peak 149.2 / 141.4 / 155.7 mA (row startup_coil_peak, 200 mA: met), against 291 mA before; settling 6.53 / 7.33 / 6.12 us (ss_cold over 7 us: listed, startup_settle), peak 1.026 / 1.031 / 1.027 V; MP2 up to 2.23 V drain to source during the start (listed, bridge_stress)
    * - R5 seven cells simulated without wire loads
      - major
      - fan-out wire loads (1 fF a net plus 0.5 fF a device pin) on every internal net and output of deadtime, lsh_up, nol, drv, ota, pwm_comp, type3 and the soft start
@@ -216,11 +216,11 @@ Findings of the review of the revised plan
    * - P4 a step-free release alone cannot keep the coil within 200 mA
      - severe
      - soft start with a bounded rate: REF follows VREF's ramp through a capacitor and closes its gap with ISS (about 0.02 V/us)
-     - start-up (long, present circuit, extracted): coil peak 149.6 / 137.2 / 178.3 mA (row startup_coil_peak, 200 mA: met), against 291 mA before; settling 6.42 / 7.37 / 6.11 us (ss_cold over 7 us: listed, startup_settle), peak 1.032 / 1.042 / 1.034 V; MP2 up to 2.18 V drain to source during the start (listed, bridge_stress)
+     - start-up (long, present circuit, extracted): coil peak 149.2 / 141.4 / 155.7 mA (row startup_coil_peak, 200 mA: met), against 291 mA before; settling 6.53 / 7.33 / 6.12 us (ss_cold over 7 us: listed, startup_settle), peak 1.026 / 1.031 / 1.027 V; MP2 up to 2.23 V drain to source during the start (listed, bridge_stress)
    * - P5 start-up and load-step runs too short to judge their limits
      - major
      - the start-up deck lasts 10.5 us and its post script fails when the final window's slope times 0.7 us exceeds 1 mV; the load-step post applies the same test (its deck still ends 3 us after the step, not rerun since); the function post prints its final slope
-     - startup (long): final slopes -0.52 / -1.50 / -0.28 mV/us (ss_cold fails the test); function (CI): -0.84 / -2.16 / -1.19 mV/us over 2.5-3 us, printed without failing (the steady-state rows use their window's mean)
+     - startup (long, present circuit): final slopes -0.51 / -1.25 / -0.33 mV/us (each within the test); function (CI on 65b6984): -2.27 / -2.18 / +3.46 mV/us over 2.5-3 us, printed without failing (the steady-state rows use their window's mean)
 
 Findings on the landed circuit
 ------------------------------

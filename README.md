@@ -63,7 +63,7 @@ are of benches without the ramp (bias, path, mid rail, level shifter):
 | time above 1.32 V per cycle in the last us, MP2 / MN2 / MP1 | 0.16 / 0.67 / 0 ns | 0.73 / 0 / 0 ns | 0.15 / 1.01 / 0.06 ns | sim, function, present circuit, extracted |
 | efficiency at 30 mA, VIN 2.2 V, -20 / 27 / 85 C, 2-3 us, stored energy counted (row efficiency, at least 80 %) | 90.92 / 90.67 / 90.44 % (circuit of 7d9dff6, before the mid rail's shunt change) | 90.44 / 90.28 / 90.25 % | no value / no value / 90.67 % (-20 and 27 C stopped: timestep too small at 2.35 and 0.87 us, node vin_l; listed) | long, efficiency, extracted |
 | 3 to 30 mA step at 3 us: undershoot / recovery into +/-20 mV (rows loadstep_undershoot, at most 30 mV; loadstep_recovery, at most 4 us) | 11.43 mV / 0 us | 12.39 mV / 0 us | 11.54 mV / 0 us | long, loadstep, extracted |
-| start-up from EN, VREF ramped 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT / coil's peak (rows startup_settle, at most 7 us; startup_peak, at most 1.05 V; startup_coil_peak, at most 200 mA) | 6.42 us / 1.032 V / 149.6 mA | 7.37 us / 1.042 V / 137.2 mA (read from the raw: the post failed on its final slope; settling missed, listed) | 6.11 us / 1.034 V / 178.3 mA | long, startup, extracted, ab1e2dc's circuit (see "The start") |
+| start-up from EN, VREF ramped 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT / coil's peak (rows startup_settle, at most 7 us; startup_peak, at most 1.05 V; startup_coil_peak, at most 200 mA) | 6.53 us / 1.026 V / 149.2 mA | 7.33 us / 1.031 V / 141.4 mA (settling missed, listed) | 6.12 us / 1.027 V / 155.7 mA | long, startup, extracted, present circuit (see "The start") |
 | DC output, worst of the converter at 30 and 3 mA plus the DC bench's FB error, 8 mismatch samples (row regulation, 0.97-1.03 V) | not rerun on the present circuit: its 24 runs were started beside CI and stopped for time; earlier circuit (schematic bridge, before the VINOK and C1 changes): 1.0252-1.0378 V | 0.942-1.031 V (earlier circuit) | 1.0261-1.0389 V (earlier circuit) | long, regulation; the DC part alone on the present circuit: FB 0.9924-1.0035 V over 24 samples (row ea_fb_dc, sim, ea) |
 | error amplifier's own loop, phase margin at its unity gain (row ea_stability, at least 45 deg; ea_stability_samples, 8 mismatch samples) | 56.6 deg, 4.61 MHz; 55.8-57.5 deg | 52.7 deg, 4.06 MHz; 51.4-54.1 deg | 57.0 deg, 5.21 MHz; 56.3-57.7 deg | sim, ea, present circuit |
 | loop phase margin, crossover, modulator gain from the measured ramp (row loop_pm, at least 45 deg) | 53.0 deg, 1.09 MHz, 6.46 | 52.8 deg, 1.10 MHz, 6.09 | 52.4 deg, 1.06 MHz, 6.83 | sim, loop, present circuit |
@@ -125,17 +125,20 @@ architecture's table: HOLD on pwm_comp, ISS and VMID on ramp, and the soft
 start cell (VREF FB REF HOLD EN IB ISS VCTL VSS).
 
 Start-up from all off at 30 mA (`signoff sim benches/long.toml startup`,
-2026-12-24, on ab1e2dc's circuit, before the switched-capacitor ramp;
-extracted bridge, gear with a 50 ps cap; the runs on the present circuit are
-under way):
+2026-12-25, present circuit, extracted bridge, gear with a 50 ps cap; about
+140 minutes for the three side by side beside CI):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| settling into 20 mV (row startup_settle, at most 7 us) | 6.42 us | 7.37 us (read from the raw; the post failed on its final slope, -1.50 mV/us) | 6.11 us |
-| highest OUT (row startup_peak, at most 1.05 V) | 1.032 V | 1.042 V (raw) | 1.034 V |
-| coil's peak (row startup_coil_peak, at most 200 mA) | 149.6 mA | 137.2 mA (raw) | 178.3 mA |
-| VIN's highest / lowest at the die | 2.277 / 2.111 V | 2.069 / 1.923 V | 2.494 / 2.290 V |
-| largest MP2 drain-source / MN2 gate-source | 2.18 / 1.79 V | - | 2.14 / 1.83 V |
+| settling into 20 mV (row startup_settle, at most 7 us) | 6.53 us | 7.33 us (missed, listed; final slope -1.25 mV/us) | 6.12 us |
+| highest OUT (row startup_peak, at most 1.05 V) | 1.026 V | 1.031 V | 1.027 V |
+| coil's peak (row startup_coil_peak, at most 200 mA) | 149.2 mA | 141.4 mA | 155.7 mA |
+| VIN's highest / lowest at the die | 2.277 / 2.113 V | 2.072 / 1.920 V | 2.482 / 2.304 V |
+| largest MP2 drain-source / MN2 gate-source | 2.17 / 1.78 V | 2.23 / 1.76 V | 2.11 / 1.80 V |
+
+Before the switched-capacitor ramp (ab1e2dc, same bench): settling 6.42 /
+7.37 / 6.11 us, highest OUT 1.032 / 1.042 / 1.034 V, coil 149.6 / 137.2 /
+178.3 mA.
 
 These figures are for VIN and VCTL settled before EN rises, as the start-up
 bench begins at the operating point with EN low. A start with EN raised
@@ -310,7 +313,7 @@ corner unless named:
 | start_variant | 1.2 us, 8 samples | - | 16 min on four workers beside three other runs | - | CI |
 | efficiency | 3 us at each of 3 temperatures | 45 min for the three side by side (trap, 1e-4) | 36 min (trap, 1e-4) | 43 min (trap, 1e-4) | make long-efficiency |
 | loadstep | 6 us | 77 min (trap, 1e-4) | 44.5 min (46 min with the L9 detector) | 44.5 min | make long-loadstep |
-| startup | 9 us | 106 min (trap, 1e-4) | 62 min with the L9 detector (38 min before it, not starting) | 100 min (trap, 1e-4) | make long-startup |
+| startup | 10.5 us, gear at 1e-3, 50 ps cap | about 140 min, the three side by side beside CI (2026-12-25) | the same | the same | make long-startup |
 | regulation | 2 us + DC, a sample | 51 min for 8 samples, 2 at a time | 43 min for 8 samples, 2 at a time | 27 min for 8 samples, 3 at a time | make long-regulation |
 | loss | 3 us, every block probed | 42 min (trap, 1e-4) | - | - | make loss |
 | sweep-bridge | 42 short transients | 3 min on 3 cores | - | - | make sweep-bridge |

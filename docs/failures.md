@@ -562,7 +562,9 @@
   loop_pm_crossings 46.7-53.5 deg (worst ff, -20 C, VCTL 1.1 V, VIN 2.0 V),
   ea_stability 52.7-57.0 deg, the function deck's OUT 0.9991 / 1.0031 /
   0.9950 V with RUN 0.671 / 0.721 / 0.670 us after EN, start_states 12.5 /
-  24.3 / 8.8 mV.
+  24.3 / 8.8 mV; start-up (`signoff sim benches/long.toml startup`):
+  settling 6.53 / 7.33 / 6.12 us (ss_cold still over 7 us), highest OUT
+  1.026 / 1.031 / 1.027 V, coil 149.2 / 141.4 / 155.7 mA.
 - Idle deck without an operating point after the ota's tail moved to IB
   (`signoff sim signoff/yuccabuck.toml idle --corner tt`): gmin and source
   stepping failed and the transient's own operating point stopped with
