@@ -62,7 +62,7 @@ are of benches without the ramp (bias, path, mid rail, level shifter):
 | steady voltages MP1 / MP2 / MN2 / MN1, 3 ns before each half turns on (F4: 1.32 V steady) | 1.17 / 1.04 / 1.09 / 1.06 V | 1.03 / 0.98 / 0.94 / 0.98 V | 1.28 / 1.13 / 1.20 / 1.16 V | sim, function, present circuit, extracted |
 | time above 1.32 V per cycle in the last us, MP2 / MN2 / MP1 | 0.16 / 0.67 / 0 ns | 0.73 / 0 / 0 ns | 0.15 / 1.01 / 0.06 ns | sim, function, present circuit, extracted |
 | efficiency at 30 mA, VIN 2.2 V, -20 / 27 / 85 C, 2-3 us, stored energy counted (row efficiency, at least 80 %) | 90.92 / 90.67 / 90.44 % (circuit of 7d9dff6, before the mid rail's shunt change) | 90.44 / 90.28 / 90.25 % | no value / no value / 90.67 % (-20 and 27 C stopped: timestep too small at 2.35 and 0.87 us, node vin_l; listed) | long, efficiency, extracted |
-| 3 to 30 mA step at 3 us: undershoot / recovery into +/-20 mV (rows loadstep_undershoot, at most 30 mV; loadstep_recovery, at most 4 us) | 11.43 mV / 0 us | 12.39 mV / 0 us | 11.54 mV / 0 us | long, loadstep, extracted |
+| 3 to 30 mA step at 3 us: undershoot / recovery into +/-20 mV (rows loadstep_undershoot, at most 30 mV; loadstep_recovery, at most 4 us) | 11.43 mV / 0 us | 12.39 mV / 0 us | 11.54 mV / 0 us | long, loadstep, extracted, 0d0c5d1's circuit (before the switched-capacitor ramp); the rerun on the present circuit stopped at tt (timestep too small at 2.67 us, the deck's 0.1 ns cap) and was stopped for time at the other corners |
 | start-up from EN, VREF ramped 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT / coil's peak (rows startup_settle, at most 7 us; startup_peak, at most 1.05 V; startup_coil_peak, at most 200 mA) | 6.53 us / 1.026 V / 149.2 mA | 7.33 us / 1.031 V / 141.4 mA (settling missed, listed) | 6.12 us / 1.027 V / 155.7 mA | long, startup, extracted, present circuit (see "The start") |
 | DC output, worst of the converter at 30 and 3 mA plus the DC bench's FB error, 8 mismatch samples (row regulation, 0.97-1.03 V) | not rerun on the present circuit: its 24 runs were started beside CI and stopped for time; earlier circuit (schematic bridge, before the VINOK and C1 changes): 1.0252-1.0378 V | 0.942-1.031 V (earlier circuit) | 1.0261-1.0389 V (earlier circuit) | long, regulation; the DC part alone on the present circuit: FB 0.9924-1.0035 V over 24 samples (row ea_fb_dc, sim, ea) |
 | error amplifier's own loop, phase margin at its unity gain (row ea_stability, at least 45 deg; ea_stability_samples, 8 mismatch samples) | 56.6 deg, 4.61 MHz; 55.8-57.5 deg | 52.7 deg, 4.06 MHz; 51.4-54.1 deg | 57.0 deg, 5.21 MHz; 56.3-57.7 deg | sim, ea, present circuit |

@@ -574,3 +574,10 @@
   OUT, VC, VCS, FBN, the network's and the soft start's nodes and VMID found
   one by gmin stepping, and gave 0.2066 mA. Fix: the idle deck sets those
   slow states as the other converter decks do.
+- Load step on the present circuit (`signoff sim benches/long.toml
+  loadstep`, 2026-12-25, beside CI): the tt run stopped with "timestep too
+  small" at 2.67 us on node vin_l, the failure the function deck showed at
+  its 0.1 ns cap before it moved to 50 ps (design review R7); the load-step
+  deck still steps at most 0.1 ns. The ss_cold and ff_hot runs were stopped
+  for time after 84 minutes. Not mended yet: the deck's cap is the first
+  thing to try.
