@@ -10,6 +10,9 @@
 *              clk_src, en_src, vref_src) itself; its impedance stays here
 * ngspice substitutes the parameters of lines that an .if leaves out too, so
 * en_rise and rload need values even where they are not used.
+* vcop: VC's operating point at 30 mA (function runs at tt, ss_cold and
+* ff_hot), for the decks' .ic on VC and the soft start's held copy
+.param vcop={vdd < 1.15 ? 0.586 : (vdd > 1.25 ? 0.650 : 0.621)}
 
 * VIN
 .if (own_vin == 0)

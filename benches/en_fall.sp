@@ -41,7 +41,6 @@ venr   en_raw 0 pwl(0 0 5n 0 6n {vdd})
 ben    en_src 0 v = time < {tarm} ? v(en_raw) : ({pk} > 0.5 ? (v(xdut.pwm) > {vdd/2} ? {vdd} : 0) : (v(xdut.pwm) < {vdd/2} ? {vdd} : 0))
 
 * slow states only (no latch or logic node), as the function deck
-.param vcop={vdd < 1.15 ? 0.586 : (vdd > 1.25 ? 0.650 : 0.621)}
 .ic v(out)=1.035 v(outc)=0 v(xdut.vc)={vcop} v(xdut.xss.vcs)={vcop} v(xdut.fbn)=0.5
 + v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.xss.ss)=0.5 v(xdut.xss.sf)=0.5
 + v(xdut.vmid)={vin/2}

@@ -39,8 +39,7 @@ xrp    vthp vthp rep rep sg13_lv_pmos w=10u l=0.13u ng=1 m=1 mm_ok=0
 irp    vthp 0 7.7u
 
 * slow states only (no latch or logic node)
-* VC at 30 mA from the function runs at tt, ss_cold and ff_hot
-.param vcop={vdd < 1.15 ? 0.586 : (vdd > 1.25 ? 0.650 : 0.621)}
+* VC at vcop (benches/converter.inc)
 .ic v(out)=1.0 v(outc)=0 v(xdut.vc)={vcop} v(xdut.xss.vcs)={vcop} v(xdut.fbn)=0.5
 + v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.0 v(xdut.xss.ss)=0.5 v(xdut.xss.sf)=0.5
 + v(xdut.vmid)={vin/2}

@@ -9,7 +9,6 @@
 vclk   clk_src 0 0
 * slow states at their operating point, as the function deck (without them
 * no operating point is found at tt)
-.param vcop={vdd < 1.15 ? 0.586 : (vdd > 1.25 ? 0.650 : 0.621)}
 .ic v(out)=1.0 v(outc)=0 v(xdut.vc)={vcop} v(xdut.xss.vcs)={vcop} v(xdut.fbn)=0.5
 + v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.0 v(xdut.xss.ss)=0.5 v(xdut.xss.sf)=0.5
 + v(xdut.vmid)={vin/2}

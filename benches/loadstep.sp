@@ -14,7 +14,6 @@
 .param flat=0 en_rise=0 rload=333 own_vin=0 own_vctl=0 own_clk=0 own_en=0 own_vref=0
 .include $ROOT/benches/converter.inc
 iload  out 0 pwl(0 0 3u 0 3.01u 27m)
-.param vcop={vdd < 1.15 ? 0.586 : (vdd > 1.25 ? 0.650 : 0.621)}
 .ic v(out)=1.004 v(outc)=0 v(xdut.vc)={vcop} v(xdut.xss.vcs)={vcop} v(xdut.fbn)=0.5
 + v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.004 v(xdut.xss.ss)=0.5 v(xdut.xss.sf)=0.5
 + v(xdut.vmid)={vin/2}

@@ -36,7 +36,6 @@ vvss   vss 0 0
 + i(xdrvp,4) i(xlshn,4) i(xlshn,6) i(xnoln,5) i(xdrvn,3) i(xbridge,1)
 + i(xbridge,2)
 
-.param vcop={vdd < 1.15 ? 0.586 : (vdd > 1.25 ? 0.650 : 0.621)}
 .ic v(out)=1.043 v(outc)=0 v(vc)={vcop} v(xss.vcs)={vcop} v(fbn)=0.5
 + v(xnet.n2)=0.5 v(xnet.n3)=1.043 v(xss.ss)=0.5 v(xss.sf)=0.5
 + v(vmid)={vin/2}

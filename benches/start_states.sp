@@ -18,7 +18,6 @@
 .param flat=0 en_rise=5n rload=33.3 own_vin=0 own_vctl=0 own_clk=0 own_en=0 own_vref=0
 .include $ROOT/benches/converter.inc
 * slow states at their operating point, as the function deck
-.param vcop={vdd < 1.15 ? 0.586 : (vdd > 1.25 ? 0.650 : 0.621)}
 .ic v(out)=1.035 v(outc)=0 v(xdut.vc)={vcop} v(xdut.xss.vcs)={vcop} v(xdut.fbn)=0.5
 + v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.xss.ss)=0.5 v(xdut.xss.sf)=0.5
 + v(xdut.vmid)={vin/2}

@@ -37,7 +37,6 @@ ben    en_src 0 v = v(en_raw)*v(vctl_src)
 bvref  vref_src 0 v = 0.5*v(vctl_src)/{vdd}
 
 * slow states only (no latch or logic node), as the function deck
-.param vcop={vdd < 1.15 ? 0.586 : (vdd > 1.25 ? 0.650 : 0.621)}
 .ic v(out)=1.035 v(outc)=0 v(xdut.vc)={vcop} v(xdut.xss.vcs)={vcop} v(xdut.fbn)=0.5
 + v(xdut.xnet.n2)=0.5 v(xdut.xnet.n3)=1.035 v(xdut.xss.ss)=0.5 v(xdut.xss.sf)=0.5
 + v(xdut.vmid)={vin/2}
