@@ -4,7 +4,7 @@ Design review
 The table keeps every finding of the design reviews: the plan's review (F1-F10),
 the second review of the plan (C1-C4), the review of the first landing (L1-L11),
 the review of the corners landing (R1-R7), the review of the revised plan
-(P1-P5) and the findings on the landed circuit (S1-S2). Each row gives the failing case, its severity, the fix or the reason
+(P1-P5) and the findings on the landed circuit (S1-S3). Each row gives the failing case, its severity, the fix or the reason
 for none, and the bench or run that covers it with its result.
 
 Runs are named as follows. "CI" is ``.ci/run`` on a clean clone of the commit
@@ -241,3 +241,7 @@ Findings on the landed circuit
      - minor
      - README names the supported start: output discharged, VIN and VCTL settled before EN
      - none: documents only
+   * - S3 start refused with EN soon after the supplies
+     - minor
+     - README: EN at least 2 us after VIN and VCTL; the 32-cycle start window stated
+     - control blocks, supplies ramped, EN 0.2-4 us after: 2 us starts as from the operating point

@@ -107,6 +107,11 @@ ota takes its tail from IB through MBI, so the ramp has its swing about
 
 ### The start
 
+RUN rises after eight clock cycles in a row in which TRIP rose and fell
+(the start proof, design review F7). A start not completed within 32 clock
+cycles of the synchronised EN is refused: RUN stays low until EN goes low
+and high again.
+
 During the start proof (HOLD high) pwm_comp compares the ramp with VCTL/2
 in place of VC, so TRIP toggles whatever VC is, while the ota follows a held
 copy of VC (VCS, preset to 0.4 VCTL while EN is low, just under the ramp's
@@ -140,10 +145,19 @@ Before the switched-capacitor ramp (ab1e2dc, same bench): settling 6.42 /
 7.37 / 6.11 us, highest OUT 1.032 / 1.042 / 1.034 V, coil 149.6 / 137.2 /
 178.3 mA.
 
-These figures are for VIN and VCTL settled before EN rises, as the start-up
-bench begins at the operating point with EN low. A start with EN raised
-shortly after the supplies come up is not supported: RUN comes later, and at
-ss_cold the output then overshoots 1.05 V.
+These figures are for EN raised at least 2 us after VIN and VCTL reach their
+levels, as the start-up bench begins at the operating point with EN low.
+HOLD's level (VCTL/2 from a rhigh divider with 2 pF, time constant about 1
+us at ss_cold) and VCS (preset only while EN is low) need that time. With EN
+sooner, the start proof can miss its 32-cycle window, as it does at ss_cold
+with EN raised 0.2 us after the supplies: the start is then refused and the
+converter stays off until EN is toggled. Control blocks alone (schematic; a
+copy of benches/start_variant.sp with VIN and VCTL ramped from 0 V in 0.1
+us, nominal devices, 2026-12-25), EN 2 us after the supplies: RUN 0.670 /
+0.720 / 0.670 us after EN with VC at RUN 0.404 / 0.395 / 0.403 VCTL, against
+0.665 / 0.715 / 0.665 us and 0.402 / 0.402 / 0.401 VCTL from the operating
+point; with 1 us, VC at RUN was 0.384 VCTL at tt, and RUN came 1.370 us
+after EN at ss_cold.
 
 The averaged start-up deck (`make unit-softstart`, tt, present circuit)
 gives a coil peak of 146.1 mA, settling in 5.15 us and a peak of 1.019 V.

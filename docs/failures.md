@@ -581,3 +581,19 @@
   deck still steps at most 0.1 ns. The ss_cold and ff_hot runs were stopped
   for time after 84 minutes. Not mended yet: the deck's cap is the first
   thing to try.
+- Start refused with EN soon after the supplies (control blocks alone, a
+  copy of benches/start_variant.sp with VIN and VCTL ramped from 0 V in
+  0.1 us, nominal devices, 2026-12-25): at ss_cold with EN 0.2 us after
+  the supplies, TRIP first rose 1.58 us after EN, the 32-cycle start
+  window ran out, and RUN never rose. Cause: during HOLD pwm_comp compares
+  the ramp with VCTL/2 from a rhigh divider with 2 pF, whose time constant
+  is about 1 us at ss_cold (0.35 / 0.48 / 0.52 V at EN 1 / 2 / 3 us after
+  the supplies, 0.55 V settled), so after a quick supply ramp it crosses
+  the ramp's valley late; VCS is preset only while EN is low. The README
+  said such a start came late and overshot at ss_cold; on the present
+  circuit it is refused. Fix, documents only: the README gives the least
+  time from the supplies to EN, 2 us, and the start window. EN 2 us after
+  the supplies gives RUN 0.670 / 0.720 / 0.670 us after EN and VC at RUN
+  0.404 / 0.395 / 0.403 VCTL, as from the operating point (0.665 / 0.715 /
+  0.665 us, 0.402 / 0.402 / 0.401 VCTL); 1 us leaves VC at 0.384 VCTL at
+  tt and RUN 1.370 us after EN at ss_cold.
