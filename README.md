@@ -154,10 +154,9 @@ with EN raised 0.2 us after the supplies: the start is then refused and the
 converter stays off until EN is toggled. Control blocks alone (schematic; a
 copy of benches/start_variant.sp with VIN and VCTL ramped from 0 V in 0.1
 us, nominal devices, 2026-12-25), EN 2 us after the supplies: RUN 0.670 /
-0.720 / 0.670 us after EN with VC at RUN 0.404 / 0.395 / 0.403 VCTL, against
-0.665 / 0.715 / 0.665 us and 0.402 / 0.402 / 0.401 VCTL from the operating
-point; with 1 us, VC at RUN was 0.384 VCTL at tt, and RUN came 1.370 us
-after EN at ss_cold.
+0.720 / 0.670 us after EN with VC at RUN 0.404 / 0.395 / 0.403 VCTL, as from
+the operating point (other delays: docs/failures.md, and the whole grid in
+359a503's message).
 
 The averaged start-up deck (`make unit-softstart`, tt, present circuit)
 gives a coil peak of 146.1 mA, settling in 5.15 us and a peak of 1.019 V.
