@@ -1,7 +1,9 @@
 * loop: converter loop gain and phase margin (row loop_pm).
 * 1. Transient of the ramp cell, clocked at 20 MHz: valley and peak over ten
-*    whole cycles once the valley has settled (its reference settles in about
-*    3 us), and the rising slope between 20 % and 80 % of the swing.
+*    whole cycles from 1.52 us, and the rising slope between 20 % and 80 % of
+*    the swing. The valley still creeps after 1.5 us: from 1.52 us it reads
+*    0.75 mV under its value from 2.52 us at ff_hot, with the phase margin
+*    0.001 deg apart, at about half the run's cost.
 * 2. The duty moves by 1/(slope*period) per volt of VC (PWM is set as RST ends
 *    and cleared at the ramp crossing), so the averaged modulator and bridge
 *    are LX = VIN*(VC - valley)/vm with vm = slope*50 ns, set by alterparam.
@@ -59,18 +61,18 @@ rload  out 0 33.3
 
 .control
 set num_threads=1
-* ---- 1. the ramp: ten whole cycles from 2.52 us (clock edges at 20n + k*50n);
+* ---- 1. the ramp: ten whole cycles from 1.52 us (clock edges at 20n + k*50n);
 * step at most 0.1 ns as in the converter decks (0.2 ns stopped at ff_hot with
 * gear at 1e-3: timestep too small at 0.62 us)
 save v(ramp)
-tran 0.05n 3.05u 0 0.1n
-meas tran ramp_valley_v min v(ramp) from=2.52u to=3.02u
-meas tran ramp_peak_v max v(ramp) from=2.52u to=3.02u
+tran 0.05n 2.05u 0 0.1n
+meas tran ramp_valley_v min v(ramp) from=1.52u to=2.02u
+meas tran ramp_peak_v max v(ramp) from=1.52u to=2.02u
 let vpp = ramp_peak_v - ramp_valley_v
 let va = ramp_valley_v + 0.2*vpp
 let vb = ramp_valley_v + 0.8*vpp
-meas tran ta when v(ramp)=va rise=1 td=2.97u
-meas tran tb when v(ramp)=vb rise=1 td=2.97u
+meas tran ta when v(ramp)=va rise=1 td=1.97u
+meas tran tb when v(ramp)=vb rise=1 td=1.97u
 let vm_eff = (vb - va)/(tb - ta)*50n
 let modg = vin_c/vm_eff
 echo "ramp_vm_v = $&vm_eff"
