@@ -2,10 +2,10 @@
 //
 // Reset: BOK low (the bias cell's power-on reset) clears every register.
 // EN passes a two-flop synchroniser on CLK.
-// Start (design-review F7): while enabled and not yet running, HOLD pins the
-//   error amplifier output 0.1 V above the ramp valley; RUN rises only after 8
-//   consecutive clock cycles in which TRIP rose and fell, with VINOK and CLKOK
-//   high. Then HOLD falls.
+// Start (design-review F7): while enabled and not yet running, HOLD makes
+//   pwm_comp compare the ramp with VCTL/2 (VCTL/12 above its valley) in
+//   place of VC; RUN rises only after 8 consecutive clock cycles in which
+//   TRIP rose and fell, with VINOK and CLKOK high. Then HOLD falls.
 // Stop: RUN falls at once (asynchronous clear) when EN, VINOK or CLKOK falls.
 // Latch-off: a loss of VINOK or CLKOK after EN, or a start that has not
 //   completed within START_WINDOW cycles of EN, latches the converter off

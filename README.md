@@ -73,21 +73,23 @@ are of benches without the ramp (bias, path, mid rail, level shifter):
 | latches started on: worst GP/GN error from 50 ns to RUN over the start states (row start_states, at most 0.1 V) | 12.5 mV | 24.3 mV | 8.8 mV | sim, start_states, present circuit |
 | control-supply current, switching stopped (row idle_current, at most 0.7 mA) | 0.207 mA | | | sim, idle, present circuit |
 | start proof from all off, 8 mismatch samples: EN to RUN / RUN at the end / HOLD above the ramp's valley (rows start_variant, at most 1 us; start_variant_latch, at least 0.55 V; F7, C2) | | 0.715 us in every sample / 1.0998-1.0999 V / 64-80 mV | | sim, start_variant, present circuit (CI on e80d562, before the ramp's ota took its tail from IB: 1.015-1.115 us, every sample over) |
-| switching path with the bridge, 8 samples: overlap / overlap at VIN 2.0 V, VCTL 1.1 and 1.3 V (rows path_overlap, path_overlap_vctl, at most 0; C4) | 0 / 0 | 0 / up to 0.037 ns (3 of 16) | up to 0.103 ns (8 of 8) / 0 | CI (tt), signoff sim (ss_cold, ff_hot), extracted bridge |
-| the same: shortest / longest dead time, VMID at VIN/2 (rows path_dead_time_min, _max: 0.2-0.5 ns) | 0.313 / 0.455 ns | met / up to 0.778 ns | 0.197 ns / met | as above |
-| the same with VMID 5 % either side (rows path_dead_time_vmid_min, _max) | 0.168 / 0.622 ns | met / up to 1.133 ns | 0.126 ns / met | as above |
+| switching path with the bridge, 8 samples: overlap / overlap at VIN 2.0 V, VCTL 1.1 and 1.3 V (rows path_overlap, path_overlap_vctl, at most 0; C4) | 0 / up to 0.009 ns (2 of 16) | up to 0.312 ns (7 of 8) / up to 0.461 ns (15 of 16) | up to 0.106 ns (8 of 8) / 0 | CI's run of 359a503 (clean clone, 2026-12-25; the bench now runs as make long-path), extracted bridge |
+| the same: shortest / longest dead time, VMID at VIN/2 (rows path_dead_time_min, _max: 0.2-0.5 ns) | 0.316 / 0.502 ns | 0.585 / 0.741 ns | 0.198 / 0.303 ns | as above |
+| the same with VMID 5 % either side (rows path_dead_time_vmid_min, _max) | 0.136 / 0.670 ns | -0.048 / 1.171 ns | 0.116 / 0.383 ns | as above |
+| the same: largest terminal-pair voltage of deadtime's, the shifters', nol's and drv's lv devices and the bridge's last stages and keepers, steady / whole run (rows path_lv_steady, 1.32 V; path_lv_stress, 1.65 V; F4) | 1.323-1.338 / 1.597-1.602 V | 1.241-1.245 / 1.567-1.573 V | 1.368-1.382 / 1.620-1.625 V | as above |
 | mid rail, 8 samples at VCTL 1.1 and 1.3 V: VINOK rises at VIN / hysteresis / fall filter (L9: at most 1.8 V, at least 50 mV, over one cycle) | 1.00-1.44 V / 0.18-0.23 V / 96-122 ns | 1.59-1.77 V / 0.25-0.34 V / 92-124 ns | met (rows at every corner) | CI (tt), signoff sim |
 | mid rail, 8 samples: VMID offset at no load / 80 uA sink / 30 uA source (rows midrail_vmid_*: +/-5 %) | 0.09-0.97 / 1.72-2.69 / -4.00 to -3.22 % | 1.43-2.01 / 3.75-4.38 / -4.24 to -3.65 % | -1.20 to 0.97 % (dc), met | CI (tt), signoff sim |
 | mid rail current from VIN, 8 samples (budget 20 uA, typical) | 16.96-17.79 uA | 7.9-8.1 uA | 35.4-36.4 uA | signoff sim, midrail |
 | level shifter, 8 samples: off after VCTL is lost / delay / latch stress (rows lsh_up_*: 10 ns, 0.8 ns, 1.65 V) | 2.41-2.68 ns / 0.366 ns / 1.43-1.45 V | up to 6.32 ns / 0.795 ns / met | met / met / up to 1.53 V | CI (tt), signoff sim |
 | EN falling at the coil's peak (F9), 30 mA, tt: coil current / LX low and high / largest device voltage (MP2) / after 50 ns / both stacks off | 63.1 mA (before the loop settled) / -0.55 and 2.11 V / 1.640 V / 1.09 V / 1.97 ns | | | an earlier two-run version of benches/en_fall.sp on 40f1862's circuit, EN at the first PWM fall after 1.0 us, extracted; the committed deck (EN armed by PWM at 1.98 / 2.02 us, four cases) timed out at 120 minutes beside CI at the lowest priority: not run to its end |
 
-The six path rows miss at some corner and stay listed with three recorded
-attempts (docs/failures.md); the overlap at ff_hot is the LS gate lifted a
-few millivolts past its threshold for about 20 ps as LX rises, not a dead
-time, and is not yet attempted. Efficiency, regulation, loadstep and
-start-up run outside CI for their time (README, "Wall times"); they stay in
-signoff/pending with these figures.
+Seven path rows miss at some corner and stay listed, the dead-time rows
+with three recorded attempts (docs/failures.md); the overlap at ff_hot is
+the LS gate lifted a few millivolts past its threshold for about 20 ps as
+LX rises, not a dead time, and is not yet attempted. Efficiency,
+regulation, loadstep, start-up and the path bench run outside CI for their
+time ("Wall times"); their rows stay in signoff/pending with these
+figures, path_lv_stress (met) among them.
 
 ### The ramp and the loop
 
@@ -319,11 +321,12 @@ corner unless named:
 
 | bench | simulated | tt | ss_cold | ff_hot | where |
 |---|---|---|---|---|---|
-| function | 3 us | 15.7 min | 15.5 min | 17.3 min (18.6 min for the three side by side beside five other runs; at the 50 ps cap 28.7 / 38 / 38 min beside seven other runs, R7) | CI |
-| start_states and idle | 1.1 us + 3 x 0.25 us; 3 us | 11.1 min for both side by side | - | - | CI (tt) |
-| ea, loop, bias | AC, 3 us ramp, 4 us | under 1 min each | under 1 min | under 1 min | CI |
-| loop at the 24 crossings and the 3 corners | 27 AC runs, each after a 3 us ramp | 21 min for the 27 on two workers beside six other runs | | | CI |
-| start_variant | 1.2 us, 8 samples | - | 16 min on four workers beside three other runs | - | CI |
+| function | 3 us at the 50 ps cap (R7) | 54.7 min; function_vin_low 54.1 min | 58.1 min | 56.3 min (CI's run on c288cf4, each beside seven other runs; 28.7 / 38 / 38 min on 2026-12-24, 15.5-17.3 min at the 0.1 ns cap before R7) | CI |
+| start_states and idle | 1.1 us + 3 x 0.25 us; 3 us | 19.2-20.9 min for start_states at the three corners, 20.2 min for idle (CI's run on c288cf4) | | | CI |
+| ea, bias | AC; 4 us | under 0.2 min each (CI's run on c288cf4) | | | CI |
+| loop at the 24 crossings and the 3 corners | 27 AC runs, each after a 2.05 us ramp | 57 CPU-minutes for the 27 (1.6-2.7 min each) in CI's run on c288cf4 | | | CI |
+| start_variant | 1.2 us, 8 samples | - | 9.3-17.5 min each, 92 CPU-minutes (CI's run on c288cf4) | - | CI |
+| path | 195 ns, three path copies with the bridge; 72 runs (8 samples, 3 corners, 3 supply conditions) | 291 CPU-minutes for the 72 (1.6-5.1 min each) in CI's run on 359a503 | | | make long-path CORNER=C |
 | efficiency | 3 us at each of 3 temperatures | 45 min for the three side by side (trap, 1e-4) | 36 min (trap, 1e-4) | 43 min (trap, 1e-4) | make long-efficiency |
 | loadstep | 6 us | 77 min (trap, 1e-4) | 44.5 min (46 min with the L9 detector) | 44.5 min | make long-loadstep |
 | startup | 10.5 us, gear at 1e-3, 50 ps cap | about 140 min, the three side by side beside CI (2026-12-25) | the same | the same | make long-startup |
@@ -333,27 +336,29 @@ corner unless named:
 | bridge (drawn) | DRC, LVS, extraction, on-resistance | about 1.5 min for signoff/bridge.toml; make layout 3 s | | | CI |
 
 Sign-off (`make signoff`: signoff/bridge.toml, then signoff/yuccabuck.toml
-with the function rows at three corners, start_states, ea, loop and bias at
-three corners, idle at tt, start_variant with 8 samples at ss_cold, and the
-path, midrail and lsh_up rows with 8 samples at each corner, all side by
-side; the function runs on the extracted bridge set the time, about 28
-minutes for the three side by side): `.ci/run` on a clean clone took 33.3
-minutes on f96cdfe (its path, midrail and lsh_up rows at tt only) and
-53.8 minutes (beside long runs; 42.9 minutes on a6c5e68) on 5cd781a, each beside long runs at the lowest priority.
-On ab1e2dc (function and function_vin_low at the 50 ps cap) it took 64.7
-minutes beside a start-up run and a helper's two runs: SIGNOFF PASS for
-signoff/bridge.toml, SIGNOFF OPEN for signoff/yuccabuck.toml with 28 of 43
-spec items passed and every failed row in signoff/pending; 49.9 minutes on
-37d9599 (0.1 ns), whose function deck stopped at tt (SIGNOFF FAIL).
-On 65b6984 (the present circuit) it took 57.2 minutes beside the three
-start-up runs and a function run: SIGNOFF PASS for signoff/bridge.toml,
-SIGNOFF OPEN for signoff/yuccabuck.toml with 29 of 44 spec items passed,
-every failed row in signoff/pending and its fault caught; its figures are
-those the table gives from `signoff sim` (the same runs, to the digit). The
-lock check read N/A there (the clone had no ../shared/lock beside it).
-Verdicts on 5cd781a: SIGNOFF PASS for signoff/bridge.toml (its fault caught) and SIGNOFF OPEN for signoff/yuccabuck.toml, 20 of 38 spec items passed, every other one in signoff/pending, its fault caught; exit 0. The locked rows not in CI need 9
+with the function rows at three corners and function_vin_low, start_states,
+ea, loop and bias at three corners, idle at tt, start_variant with 8
+samples at ss_cold, and the midrail and lsh_up rows with 8 samples at each
+corner, all side by side on 8 cores). `.ci/run` on a clean clone of c288cf4
+(2026-12-26, empty HOME, alone on the machine) took 74.4 minutes, 540
+CPU-minutes; the spec check took 4070 s, set by the four function runs
+(55-58 minutes each beside seven other runs). CPU-minutes by bench, from
+the run folders' times: function 169, start_variant 92, lsh_up 72,
+start_states 60, loop 57, function_vin_low 54, idle 20, midrail 6, the
+rest 7. Verdicts: SIGNOFF PASS for signoff/bridge.toml; SIGNOFF OPEN for
+signoff/yuccabuck.toml with 28 of 44 spec items passed, every failed row in
+signoff/pending (the path rows among them, path_lv_stress met outside CI),
+its fault caught; the lock check N/A (the clone had no ../shared/lock
+beside it). This is over the 60 minutes the architecture gives CI: the
+decks with the whole controller on transistors take 395 of the 540
+CPU-minutes (design review R1, open). With the path bench, 359a503 took
+105.6 minutes here on 2026-12-25 (785 CPU-minutes, 291 of them the path
+bench's 72 runs) and CI at its landing went past its 120 minutes; the
+same benches had taken 57.2 minutes on 65b6984 earlier that day. The
+function runs took 48-52 minutes each in 359a503's run and 55-58 in
+c288cf4's: the machine's speed changes from day to day. The locked rows not in CI need 9
 runs of 3 us (efficiency), 24 of 2 us (regulation), 3 of 6 us (loadstep) and
-3 of 9 us (startup): about 120 simulated us, some 10 core-hours, which is
+3 of 10.5 us (startup): about 120 simulated us, some 10 core-hours, which is
 why they run as make targets; on 2026-12-23 the three loadstep runs took
 under an hour side by side beside CI, and the start-up runs 120-135 minutes
 each.
