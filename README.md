@@ -406,8 +406,9 @@ SG13G2 kit under PDK_ROOT, Python 3 with pytest.
 
 Other targets, outside CI: `make unit-CELL` (a cell's own deck at tt, from
 benches/cells/), `make sweep-bridge` (the bridge width sweep),
-`make long-BENCH CORNER=C` (the converter benches that do not fit CI yet,
-benches/long.toml: efficiency, loadstep, startup, regulation), `make loss
+`make long-BENCH CORNER=C` (the benches that do not fit CI yet,
+benches/long.toml: efficiency, loadstep, startup, regulation, path and the
+other long benches there), `make loss
 CORNER=C` (the loss table), `make layout` (the drawn bridge; `make signoff`
 builds it too), `make layout-drc` (the kit's KLayout deck on the bridge
 alone) and `make layout-png` (docs/bridge_layout.png).

@@ -597,3 +597,23 @@
   0.404 / 0.395 / 0.403 VCTL, as from the operating point (0.665 / 0.715 /
   0.665 us, 0.402 / 0.402 / 0.401 VCTL); 1 us leaves VC at 0.384 VCTL at
   tt and RUN 1.370 us after EN at ss_cold.
+- CI past its 120 minutes at landing (359a503): the landing's CI did not
+  finish within 7200 s. A clean-clone `.ci/run` of the same commit here
+  took 105.6 minutes (2026-12-25), 785 CPU-minutes of spec runs on 8
+  cores, 291 of them the path bench's 72 runs; 65b6984, with the same
+  benches, had taken 57.2 minutes that morning. Cause: the configuration's
+  runs filled the 8 cores for about 100 minutes at that day's speed, with
+  no margin kept against CI's limit for a slower machine. Fix:
+  the path bench runs as make long-path (its rows stay listed, path_lv_stress
+  among them), and the loop deck reads the ramp from 1.52 us in place of
+  2.52 us. CI of c288cf4 then took 74.4 minutes (540 CPU-minutes), still
+  over the architecture's 60: the decks with the controller on transistors
+  take 395 of them (design review R1).
+- Loop deck's operating point from the transient fallback (CI's run on
+  c288cf4, ss with 85 C, VIN 2.0 V, VCTL 1.1 V): before the AC run, gmin
+  and source stepping failed and ngspice's transient operating point gave
+  VC at 1.099 V, against 0.671 V before; the margin was the same (48.178
+  deg). It had converged in 359a503's run, whose ramp valley differed by
+  0.06 mV. Fix: the deck raises the DC iteration limits (itl1, itl2 500),
+  as start_variant and path do; dynamic gmin stepping then completes, and
+  `signoff sim ... loop --corner ss_cold` shows no fallback in its 9 runs.
