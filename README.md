@@ -326,7 +326,7 @@ corner unless named:
 | ea, bias | AC; 4 us | under 0.2 min each (CI's run on c288cf4) | | | CI |
 | loop at the 24 crossings and the 3 corners | 27 AC runs, each after a 2.05 us ramp | 57 CPU-minutes for the 27 (1.6-2.7 min each) in CI's run on c288cf4 | | | CI |
 | start_variant | 1.2 us, 8 samples | - | 9.3-17.5 min each, 92 CPU-minutes (CI's run on c288cf4) | - | CI |
-| path | 195 ns, three path copies with the bridge; 72 runs (8 samples, 3 corners, 3 supply conditions) | 291 CPU-minutes for the 72 (1.6-5.1 min each) in CI's run on 359a503 | | | make long-path CORNER=C |
+| path | 195 ns, three path copies with the bridge; 72 runs (8 samples, 3 corners, 3 supply conditions) | 291 CPU-minutes for the 72 (1.6-5.1 min each) in CI's run on 359a503; `make long-path CORNER=tt` on 1c7e247's circuit: its 24 runs in 15.0 minutes (107 CPU-minutes), every figure as in that CI run | | | make long-path CORNER=C |
 | efficiency | 3 us at each of 3 temperatures | 45 min for the three side by side (trap, 1e-4) | 36 min (trap, 1e-4) | 43 min (trap, 1e-4) | make long-efficiency |
 | loadstep | 6 us | 77 min (trap, 1e-4) | 44.5 min (46 min with the L9 detector) | 44.5 min | make long-loadstep |
 | startup | 10.5 us, gear at 1e-3, 50 ps cap | about 140 min, the three side by side beside CI (2026-12-25) | the same | the same | make long-startup |
