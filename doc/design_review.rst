@@ -163,7 +163,7 @@ Findings of the review of the corners landing
      - run and result
    * - R1 the binding rows cannot run in CI
      - severe
-     - in part: a gate-level view of the controller (flow/v2gl.py, `make ctrl-gl`): the synthesised logic in Icarus inside d_cosim, every pin a kit cell on transistors, the same subckt name and ports as the transistor view, for the regulation, load-step and start-up benches (P1); no bench uses it yet, and efficiency, regulation, load step and start-up still run outside CI. CI's time: the path bench's 72 runs moved to make long-path; CI of c288cf4 took 74.4 minutes (540 CPU-minutes, 395 of them the decks with the controller on transistors), over the 60 allowed
+     - in part: a gate-level view of the controller (flow/v2gl.py, `make ctrl-gl`): the synthesised logic in Icarus inside d_cosim, every pin a kit cell on transistors, the same subckt name and ports as the transistor view, for the regulation, load-step and start-up benches (P1); no bench uses it yet, and efficiency, regulation, load step and start-up still run outside CI. CI's time: the path bench's 72 runs moved to make long-path; CI of d8d682d took 63.9 minutes (466 CPU-minutes by the run folders, 351 of them the decks with the controller on transistors), over the 60 allowed
      - function deck at tt to 1.5 us (signoff's run.sp of ab1e2dc, 50 ps, both views side by side, plain ngspice): transistor / gate-level RUN 670.647 / 670.702 ns, PWM 6 / 6 pulses in 1.2-1.5 us, duty 47.17 / 47.23 %, OUT 1.00618 / 1.00564 V, 11.0 / 5.6 minutes per simulated us (ratio 0.51); start_variant at tt: RUN 0.66512 / 0.66519 us, 292 / 99 s: open until the benches use it
    * - R2 a thin-oxide gate sees VIN in lsh_up (MPX)
      - severe

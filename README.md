@@ -321,11 +321,11 @@ corner unless named:
 
 | bench | simulated | tt | ss_cold | ff_hot | where |
 |---|---|---|---|---|---|
-| function | 3 us at the 50 ps cap (R7) | 54.7 min; function_vin_low 54.1 min | 58.1 min | 56.3 min (CI's run on c288cf4, each beside seven other runs; 28.7 / 38 / 38 min on 2026-12-24, 15.5-17.3 min at the 0.1 ns cap before R7) | CI |
-| start_states and idle | 1.1 us + 3 x 0.25 us; 3 us | 19.2-20.9 min for start_states at the three corners, 20.2 min for idle (CI's run on c288cf4) | | | CI |
-| ea, bias | AC; 4 us | under 0.2 min each (CI's run on c288cf4) | | | CI |
-| loop at the 24 crossings and the 3 corners | 27 AC runs, each after a 2.05 us ramp | 57 CPU-minutes for the 27 (1.6-2.7 min each) in CI's run on c288cf4 | | | CI |
-| start_variant | 1.2 us, 8 samples | - | 9.3-17.5 min each, 92 CPU-minutes (CI's run on c288cf4) | - | CI |
+| function | 3 us at the 50 ps cap (R7) | 49.4 min; function_vin_low 48.2 min | 52.7 min | 50.6 min (CI's run on d8d682d, each beside seven other runs; 28.7 / 38 / 38 min on 2026-12-24, 15.5-17.3 min at the 0.1 ns cap before R7) | CI |
+| start_states and idle | 1.1 us + 3 x 0.25 us; 3 us | 17.4-18.1 min for start_states at the three corners, 17.4 min for idle (CI's run on d8d682d) | | | CI |
+| ea, bias | AC; 4 us | under 0.2 min each (CI's run on d8d682d) | | | CI |
+| loop at the 24 crossings and the 3 corners | 27 AC runs, each after a 2.05 us ramp | 57 CPU-minutes for the 27 (1.7-2.4 min each) in CI's run on d8d682d | | | CI |
+| start_variant | 1.2 us, 8 samples | - | 8.4-14.6 min each, 80 CPU-minutes (CI's run on d8d682d) | - | CI |
 | path | 195 ns, three path copies with the bridge; 72 runs (8 samples, 3 corners, 3 supply conditions) | 291 CPU-minutes for the 72 (1.6-5.1 min each) in CI's run on 359a503; `make long-path CORNER=tt` on 1c7e247's circuit: its 24 runs in 15.0 minutes (107 CPU-minutes), every figure as in that CI run | | | make long-path CORNER=C |
 | efficiency | 3 us at each of 3 temperatures | 45 min for the three side by side (trap, 1e-4) | 36 min (trap, 1e-4) | 43 min (trap, 1e-4) | make long-efficiency |
 | loadstep | 6 us | 77 min (trap, 1e-4) | 44.5 min (46 min with the L9 detector) | 44.5 min | make long-loadstep |
@@ -339,24 +339,26 @@ Sign-off (`make signoff`: signoff/bridge.toml, then signoff/yuccabuck.toml
 with the function rows at three corners and function_vin_low, start_states,
 ea, loop and bias at three corners, idle at tt, start_variant with 8
 samples at ss_cold, and the midrail and lsh_up rows with 8 samples at each
-corner, all side by side on 8 cores). `.ci/run` on a clean clone of c288cf4
-(2026-12-26, empty HOME, alone on the machine) took 74.4 minutes, 540
-CPU-minutes; the spec check took 4070 s, set by the four function runs
-(55-58 minutes each beside seven other runs). CPU-minutes by bench, from
-the run folders' times: function 169, start_variant 92, lsh_up 72,
-start_states 60, loop 57, function_vin_low 54, idle 20, midrail 6, the
-rest 7. Verdicts: SIGNOFF PASS for signoff/bridge.toml; SIGNOFF OPEN for
+corner, all side by side on 8 cores). `.ci/run` on a clean clone of d8d682d
+(2026-12-26, empty HOME, alone on the machine) took 63.9 minutes, 474
+CPU-minutes; the spec check took 3516 s, set by the four function runs
+(48-53 minutes each beside seven other runs). CPU-minutes by bench, from
+the run folders' times: function 153, start_variant 80, loop 57,
+start_states 53, function_vin_low 48, lsh_up 45, idle 17, midrail 7, the
+rest 6. Verdicts: SIGNOFF PASS for signoff/bridge.toml; SIGNOFF OPEN for
 signoff/yuccabuck.toml with 28 of 44 spec items passed, every failed row in
 signoff/pending (the path rows among them, path_lv_stress met outside CI),
 its fault caught; the lock check N/A (the clone had no ../shared/lock
-beside it). This is over the 60 minutes the architecture gives CI: the
-decks with the whole controller on transistors take 395 of the 540
-CPU-minutes (design review R1, open). With the path bench, 359a503 took
+beside it). The same benches on c288cf4 took 74.4 minutes the same day.
+This is over the 60 minutes the architecture gives CI: the decks with the
+whole controller on transistors take 351 of the 466 CPU-minutes (design
+review R1, open). With the path bench, 359a503 took
 105.6 minutes here on 2026-12-25 (785 CPU-minutes, 291 of them the path
 bench's 72 runs) and CI at its landing went past its 120 minutes; the
 same benches had taken 57.2 minutes on 65b6984 earlier that day. The
-function runs took 48-52 minutes each in 359a503's run and 55-58 in
-c288cf4's: the machine's speed changes from day to day. The locked rows not in CI need 9
+function runs took 48-52 minutes each in 359a503's run, 55-58 in
+c288cf4's and 48-53 in d8d682d's: the machine's speed changes from run to
+run. The locked rows not in CI need 9
 runs of 3 us (efficiency), 24 of 2 us (regulation), 3 of 6 us (loadstep) and
 3 of 10.5 us (startup): about 120 simulated us, some 10 core-hours, which is
 why they run as make targets; on 2026-12-23 the three loadstep runs took

@@ -606,9 +606,9 @@
   no margin kept against CI's limit for a slower machine. Fix:
   the path bench runs as make long-path (its rows stay listed, path_lv_stress
   among them), and the loop deck reads the ramp from 1.52 us in place of
-  2.52 us. CI of c288cf4 then took 74.4 minutes (540 CPU-minutes), still
-  over the architecture's 60: the decks with the controller on transistors
-  take 395 of them (design review R1).
+  2.52 us. CI then took 74.4 minutes on c288cf4 and 63.9 on d8d682d (466
+  CPU-minutes), still over the architecture's 60: the decks with the
+  controller on transistors take 351 of them (design review R1).
 - Loop deck's operating point from the transient fallback (CI's run on
   c288cf4, ss with 85 C, VIN 2.0 V, VCTL 1.1 V): before the AC run, gmin
   and source stepping failed and ngspice's transient operating point gave
