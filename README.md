@@ -66,9 +66,9 @@ are of benches without the ramp (bias, path, mid rail, level shifter):
 | start-up from EN, VREF ramped 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT / coil's peak (rows startup_settle, at most 7 us; startup_peak, at most 1.05 V; startup_coil_peak, at most 200 mA) | 6.53 us / 1.026 V / 149.2 mA | 7.33 us / 1.031 V / 141.4 mA (settling missed, listed) | 6.12 us / 1.027 V / 155.7 mA | long, startup, extracted, present circuit (see "The start") |
 | DC output, worst of the converter at 30 and 3 mA plus the DC bench's FB error, 8 mismatch samples (row regulation, 0.97-1.03 V) | not rerun on the present circuit: its 24 runs were started beside CI and stopped for time; earlier circuit (schematic bridge, before the VINOK and C1 changes): 1.0252-1.0378 V | 0.942-1.031 V (earlier circuit) | 1.0261-1.0389 V (earlier circuit) | long, regulation; the DC part alone on the present circuit: FB 0.9924-1.0035 V over 24 samples (row ea_fb_dc, sim, ea) |
 | error amplifier's own loop, phase margin at its unity gain (row ea_stability, at least 45 deg; ea_stability_samples, 8 mismatch samples) | 56.6 deg, 4.61 MHz; 55.8-57.5 deg | 52.7 deg, 4.06 MHz; 51.4-54.1 deg | 57.0 deg, 5.21 MHz; 56.3-57.7 deg | sim, ea, present circuit |
-| loop phase margin, crossover, modulator gain from the measured ramp (row loop_pm, at least 45 deg) | 53.0 deg, 1.09 MHz, 6.46 | 52.8 deg, 1.10 MHz, 6.09 | 52.4 deg, 1.06 MHz, 6.83 | sim, loop, present circuit |
-| the same at -20 and 85 C, VIN 2.0 and 2.4 V, VCTL 1.1 and 1.3 V, each process with its own passives (row loop_pm_crossings, the project's own, at least 45 deg): phase margin / crossover | 51.3-53.4 deg / 1.07-1.14 MHz | 47.9-53.5 deg / 1.10-1.23 MHz | 46.7-52.4 deg / 1.02-1.07 MHz | sim, loop, present circuit (24 runs) |
-| ramp valley / peak | 0.496 / 0.800 V | 0.457 / 0.738 V | 0.539 / 0.862 V | sim, loop, present circuit |
+| loop phase margin, crossover, modulator gain from the measured ramp (row loop_pm, at least 45 deg) | 53.0 deg, 1.09 MHz, 6.46 | 52.8 deg, 1.10 MHz, 6.09 | 52.4 deg, 1.06 MHz, 6.83 | sim, loop, present circuit; the same to the digits shown in CI on d8d682d |
+| the same at -20 and 85 C, VIN 2.0 and 2.4 V, VCTL 1.1 and 1.3 V, each process with its own passives (row loop_pm_crossings, the project's own, at least 45 deg): phase margin / crossover | 51.3-53.4 deg / 1.07-1.14 MHz | 47.9-53.5 deg / 1.10-1.23 MHz | 46.7-52.4 deg / 1.02-1.07 MHz | sim, loop, present circuit (24 runs); the same to the digits shown in CI on d8d682d |
+| ramp valley / peak, ten cycles from 1.52 us | 0.496 / 0.799 V | 0.457 / 0.738 V | 0.538 / 0.861 V | CI, loop, d8d682d (0.496 / 0.800, 0.457 / 0.738 and 0.539 / 0.862 V from 2.52 us, sim, loop, present circuit) |
 | bias start from the start of VCTL's 1 us ramp (row bias_startup, at most 2 us) | 0.84 us | 0.90 us | 0.81 us | CI, bias |
 | latches started on: worst GP/GN error from 50 ns to RUN over the start states (row start_states, at most 0.1 V) | 12.5 mV | 24.3 mV | 8.8 mV | sim, start_states, present circuit |
 | control-supply current, switching stopped (row idle_current, at most 0.7 mA) | 0.207 mA | | | sim, idle, present circuit |
