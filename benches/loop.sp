@@ -60,10 +60,9 @@ resr   outc 0 10m
 rload  out 0 33.3
 
 * DC iteration limits raised: at ss with 85 C, VIN 2.0 V and VCTL 1.1 V the
-* operating point before the AC run failed gmin and source stepping in CI's
-* run on c288cf4 and came from ngspice's transient fallback (VC printed at
-* 1.099 V); with them dynamic gmin stepping completes (VC 0.671 V, margin
-* as before). A limit changes no solution, only how long Newton may look
+* operating point before the AC run otherwise fails gmin and source stepping
+* (docs/failures.md). A limit changes no solution, only how long Newton may
+* look
 .option itl1=500 itl2=500
 
 .control
