@@ -4,7 +4,7 @@ Design review
 The table keeps every finding of the design reviews: the plan's review (F1-F10),
 the second review of the plan (C1-C4), the review of the first landing (L1-L11),
 the review of the corners landing (R1-R7), the review of the revised plan
-(P1-P5) and the findings on the landed circuit (S1-S3). Each row gives the failing case, its severity, the fix or the reason
+(P1-P5) and the findings on the landed circuit (S1-S4). Each row gives the failing case, its severity, the fix or the reason
 for none, and the bench or run that covers it with its result.
 
 Runs are named as follows. "CI" is ``.ci/run`` on a clean clone of the commit
@@ -172,7 +172,7 @@ Findings of the review of the corners landing
    * - R4 a current kick when RUN rises
      - severe
      - soft start (spice/softstart.spice): the ota follows a held VC during the proof, its reference then starts from half of FB and follows VREF less the gap it had at RUN while a current from the ramp's mirror (ISS) closes the gap; HOLD acts at the comparator's input (P3, P4)
-     - start-up (long, present circuit, extracted): coil peak 149.2 / 141.4 / 155.7 mA (row startup_coil_peak, 200 mA: met), against 291 mA before; settling 6.53 / 7.33 / 6.12 us (ss_cold over 7 us: listed, startup_settle), peak 1.026 / 1.031 / 1.027 V; MP2 up to 2.23 V drain to source during the start (listed, bridge_stress)
+     - start-up after power-up (long, present circuit, extracted, 2026-12-26): coil peak 193.5 mA at tt, 201.4 mA at ff_hot (row startup_coil_peak, 200 mA: missed, listed; S4), against 291 mA before; settling 5.24 / 5.92 us, peak 1.020 / 1.022 V; ss_cold judged too short by its post script (waveform: 7.72 us, 1.042 V, 157.7 mA; listed); MP2 up to 2.26 V drain to source during the start (listed, bridge_stress)
    * - R5 seven cells simulated without wire loads
      - major
      - fan-out wire loads (1 fF a net plus 0.5 fF a device pin) on every internal net and output of deadtime, lsh_up, nol, drv, ota, pwm_comp, type3 and the soft start
@@ -216,11 +216,11 @@ Findings of the review of the revised plan
    * - P4 a step-free release alone cannot keep the coil within 200 mA
      - severe
      - soft start with a bounded rate: REF follows VREF's ramp through a capacitor and closes its gap with ISS (about 0.02 V/us)
-     - start-up (long, present circuit, extracted): coil peak 149.2 / 141.4 / 155.7 mA (row startup_coil_peak, 200 mA: met), against 291 mA before; settling 6.53 / 7.33 / 6.12 us (ss_cold over 7 us: listed, startup_settle), peak 1.026 / 1.031 / 1.027 V; MP2 up to 2.23 V drain to source during the start (listed, bridge_stress)
+     - start-up after power-up (long, present circuit, extracted, 2026-12-26): coil peak 193.5 mA at tt, 201.4 mA at ff_hot (row startup_coil_peak, 200 mA: missed, listed; S4), against 291 mA before; settling 5.24 / 5.92 us, peak 1.020 / 1.022 V; ss_cold judged too short by its post script (waveform: 7.72 us, 1.042 V, 157.7 mA; listed); MP2 up to 2.26 V drain to source during the start (listed, bridge_stress)
    * - P5 start-up and load-step runs too short to judge their limits
      - major
      - the start-up deck lasts 10.5 us and its post script fails when the final window's slope times 0.7 us exceeds 1 mV; the load-step post applies the same test (its deck still ends 3 us after the step, not rerun since); the function post prints its final slope
-     - startup (long, present circuit): final slopes -0.51 / -1.25 / -0.33 mV/us (each within the test); function (CI on 65b6984): -2.27 / -2.18 / +3.46 mV/us over 2.5-3 us, printed without failing (the steady-state rows use their window's mean)
+     - startup after power-up (long, present circuit): final slopes -0.36 / -1.87 / -0.26 mV/us; ss_cold fails the test (run too short, listed); function (CI on 65b6984): -2.27 / -2.18 / +3.46 mV/us over 2.5-3 us, printed without failing (the steady-state rows use their window's mean)
 
 Findings on the landed circuit
 ------------------------------
@@ -244,4 +244,8 @@ Findings on the landed circuit
    * - S3 start refused with EN soon after the supplies
      - minor
      - README: EN at least 2 us after VIN and VCTL; the 32-cycle start window stated
-     - control blocks, supplies ramped, EN 0.2-4 us after: 2 us starts as from the operating point
+     - control blocks, supplies ramped, EN 0.2-4 us after: with 2 us, RUN and VC at RUN as from the operating point; what follows differs (S4)
+   * - S4 start-up judged from a state power-up does not give
+     - major
+     - bench ramps the supplies from 0 V, EN 2 us later; README tells why
+     - long startup, 2026-12-26: coil peak 193.5 / 201.4 mA at tt / ff_hot (listed)

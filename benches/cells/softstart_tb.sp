@@ -1,4 +1,4 @@
-* softstart_tb: the start from all off with the soft start, bias, ramp, ota and type3 on transistors and the modulator, bridge and filter averaged (tt)
+* softstart_tb: the start from the operating point with EN low (VC and the network at rest), OUT discharged, with the soft start, bias, ramp, ota and type3 on transistors and the modulator, bridge and filter averaged (tt)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ

@@ -63,7 +63,7 @@ are of benches without the ramp (bias, path, mid rail, level shifter):
 | time above 1.32 V per cycle in the last us, MP2 / MN2 / MP1 | 0.16 / 0.67 / 0 ns | 0.73 / 0 / 0 ns | 0.15 / 1.01 / 0.06 ns | sim, function, present circuit, extracted |
 | efficiency at 30 mA, VIN 2.2 V, -20 / 27 / 85 C, 2-3 us, stored energy counted (row efficiency, at least 80 %) | 90.92 / 90.67 / 90.44 % (circuit of 7d9dff6, before the mid rail's shunt change) | 90.44 / 90.28 / 90.25 % | no value / no value / 90.67 % (-20 and 27 C stopped: timestep too small at 2.35 and 0.87 us, node vin_l; listed) | long, efficiency, extracted |
 | 3 to 30 mA step at 3 us: undershoot / recovery into +/-20 mV (rows loadstep_undershoot, at most 30 mV; loadstep_recovery, at most 4 us) | 11.43 mV / 0 us | 12.39 mV / 0 us | 11.54 mV / 0 us | long, loadstep, extracted, 0d0c5d1's circuit (before the switched-capacitor ramp); the rerun on the present circuit stopped at tt (timestep too small at 2.67 us, the deck's 0.1 ns cap) and was stopped for time at the other corners |
-| start-up from EN, VREF ramped 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT / coil's peak (rows startup_settle, at most 7 us; startup_peak, at most 1.05 V; startup_coil_peak, at most 200 mA) | 6.53 us / 1.026 V / 149.2 mA | 7.33 us / 1.031 V / 141.4 mA (settling missed, listed) | 6.12 us / 1.027 V / 155.7 mA | long, startup, extracted, present circuit (see "The start") |
+| start-up after power-up (VIN and VCTL ramped in 0.1 us, EN 2 us later), VREF ramped 0 to 0.5 V over 5 us, 30 mA: settling into 20 mV / highest OUT / coil's peak (rows startup_settle, at most 7 us; startup_peak, at most 1.05 V; startup_coil_peak, at most 200 mA) | 5.24 us / 1.020 V / 193.5 mA | not measured, run too short by the post script's slope test; from the waveform 7.72 us / 1.042 V / 157.7 mA (settling listed) | 5.92 us / 1.022 V / 201.4 mA (coil's peak missed, listed) | long, startup, extracted, present circuit (see "The start") |
 | DC output, worst of the converter at 30 and 3 mA plus the DC bench's FB error, 8 mismatch samples (row regulation, 0.97-1.03 V) | not rerun on the present circuit: its 24 runs were started beside CI and stopped for time; earlier circuit (schematic bridge, before the VINOK and C1 changes): 1.0252-1.0378 V | 0.942-1.031 V (earlier circuit) | 1.0261-1.0389 V (earlier circuit) | long, regulation; the DC part alone on the present circuit: FB 0.9924-1.0035 V over 24 samples (row ea_fb_dc, sim, ea) |
 | error amplifier's own loop, phase margin at its unity gain (row ea_stability, at least 45 deg; ea_stability_samples, 8 mismatch samples) | 56.6 deg, 4.61 MHz; 55.8-57.5 deg | 52.7 deg, 4.06 MHz; 51.4-54.1 deg | 57.0 deg, 5.21 MHz; 56.3-57.7 deg | sim, ea, present circuit |
 | loop phase margin, crossover, modulator gain from the measured ramp (row loop_pm, at least 45 deg) | 53.0 deg, 1.09 MHz, 6.46 | 52.8 deg, 1.10 MHz, 6.09 | 52.4 deg, 1.06 MHz, 6.83 | sim, loop, present circuit; the same to the digits shown in CI on d8d682d |
@@ -117,13 +117,20 @@ and high again.
 During the start proof (HOLD high) pwm_comp compares the ramp with VCTL/2
 in place of VC, so TRIP toggles whatever VC is, while the ota follows a held
 copy of VC (VCS, preset to 0.4 VCTL while EN is low, just under the ramp's
-valley). VC and the Type-III network therefore keep their state through the
-proof. When RUN rises, the soft start (spice/softstart.spice) hands the ota
-a reference REF that starts from half of FB and follows VREF less the gap
-it had at RUN. A current from the ramp generator's mirror (ISS, so with the ramp's
-spread) closes the gap at about 0.02 V/us, and a comparator with a latch
+valley). With EN low the bias cell is off, so the ota is unbiased and VC
+sits near 0 V, where leakage leaves it (6 / 23 / 197 mV at EN at ss_cold /
+tt / ff_hot in the start-up runs below). At EN the ota lifts VC to VCS
+within about 0.2 us; the step couples through the Type-III network and
+leaves FBN above FB at RUN, so when HOLD falls the ota first pulls VC down. The output rises above 20 mV
+0.8-1.0 us after RUN, about 0.7 us later than from an operating point with
+VC and the network at rest, and then catches up with REF. When RUN rises,
+the soft start (spice/softstart.spice) hands the ota a reference REF that
+starts from half of FB and follows VREF less the gap it had at RUN. A
+current from the ramp generator's mirror (ISS, so with the ramp's spread)
+closes the gap at about 0.02 V/us, and a comparator with a latch
 then puts REF onto VREF. REF rises at about 0.12 V/us at most, so the coil
-carries the output's charging current and the load without a kick at RUN.
+carries the output's charging current and the load without a kick at RUN;
+the coil's peak comes later, while the output catches up with REF.
 This holds from a discharged output. A start with the output still charged
 is not supported: the first cycles run at zero duty, so the low side pulls
 the output down and the coil current goes negative before the loop takes
@@ -131,37 +138,45 @@ over. Ports beyond the
 architecture's table: HOLD on pwm_comp, ISS and VMID on ramp, and the soft
 start cell (VREF FB REF HOLD EN IB ISS VCTL VSS).
 
-Start-up from all off at 30 mA (`signoff sim benches/long.toml startup`,
-2026-12-25, present circuit, extracted bridge, gear with a 50 ps cap; about
-140 minutes for the three side by side beside CI):
+Start-up after power-up at 30 mA (`signoff sim benches/long.toml startup
+--corner C`, 2026-12-26, b8e3a00, present circuit, extracted bridge, gear
+with a 50 ps cap): from all off, VIN and VCTL ramp from 0 V in 0.1 us, CLK
+runs at 20 MHz, EN rises 2 us after the supplies and VREF ramps from 0 to
+0.5 V over 5 us from EN, OUT discharged. The runs took 197-205 minutes,
+the three side by side, beside CI for their first 102 minutes. Times are
+from EN; the rows marked (waveform) come from the run's own waveform
+(startup.raw) through the post script's functions, with no new simulation.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| settling into 20 mV (row startup_settle, at most 7 us) | 6.53 us | 7.33 us (missed, listed; final slope -1.25 mV/us) | 6.12 us |
-| highest OUT (row startup_peak, at most 1.05 V) | 1.026 V | 1.031 V | 1.027 V |
-| coil's peak (row startup_coil_peak, at most 200 mA) | 149.2 mA | 141.4 mA | 155.7 mA |
-| VIN's highest / lowest at the die | 2.277 / 2.113 V | 2.072 / 1.920 V | 2.482 / 2.304 V |
-| largest MP2 drain-source / MN2 gate-source | 2.17 / 1.78 V | 2.23 / 1.76 V | 2.11 / 1.80 V |
+| RUN after EN / VC at EN / VC at RUN (waveform) | 0.671 us / 23 mV / 0.404 VCTL | 0.721 us / 6 mV / 0.395 VCTL | 0.670 us / 197 mV / 0.403 VCTL |
+| VC 0.1 us after RUN / OUT above 20 mV (waveform) | 0.05 V / 1.65 us | 0.03 V / 1.72 us | 0.12 V / 1.49 us |
+| settling into 20 mV (row startup_settle, at most 7 us) | 5.24 us (final slope -0.36 mV/us) | not measured: the post script judged the run too short (final slope -1.87 mV/us, 1.31 mV over 0.7 us against 1 mV); 7.72 us from the waveform against the last 0.5 us's mean, 1.0021 V (listed) | 5.92 us (final slope -0.26 mV/us) |
+| highest OUT (row startup_peak, at most 1.05 V) | 1.020 V | not measured (as above); 1.042 V from the waveform | 1.022 V |
+| coil's peak (row startup_coil_peak, at most 200 mA) | 193.5 mA, 2.29 us after EN | not measured (as above); 157.7 mA from the waveform, 2.71 us after EN | 201.4 mA, 2.03 us after EN (missed, listed) |
+| VIN's highest at the die / lowest from 0.2 us (waveform) | 2.300 / 2.085 V | 2.081 / 1.911 V | 2.507 / 2.276 V |
+| largest MP2 drain-source / MN2 gate-source from t = 0 | 2.22 / 1.84 V | 2.26 / 1.77 V (waveform) | 2.16 / 1.87 V |
 
-Before the switched-capacitor ramp (ab1e2dc, same bench): settling 6.42 /
-7.37 / 6.11 us, highest OUT 1.032 / 1.042 / 1.034 V, coil 149.6 / 137.2 /
-178.3 mA.
+For comparison, the bench's earlier sequence, which began at the DC
+operating point with the supplies up and EN low, VC already at 0.47-0.48 V
+and the network at rest (a state no enable delay after power-up gives;
+2026-12-25, same circuit): settling 6.53 / 7.33 / 6.12 us, highest OUT
+1.026 / 1.031 / 1.027 V, coil's peak 149.2 / 141.4 / 155.7 mA.
 
-These figures are for EN raised at least 2 us after VIN and VCTL reach their
-levels, as the start-up bench begins at the operating point with EN low.
-HOLD's level (VCTL/2 from a rhigh divider with 2 pF, time constant about 1
-us at ss_cold) and VCS (preset only while EN is low) need that time. With EN
+The bench raises EN 2 us after VIN and VCTL reach their levels, the least
+time the start needs: HOLD's level (VCTL/2 from a rhigh divider with 2 pF,
+time constant about 1 us at ss_cold) and VCS (preset only while EN is low) need that time. With EN
 sooner, the start proof can miss its 32-cycle window, as it does at ss_cold
 with EN raised 0.2 us after the supplies: the start is then refused and the
 converter stays off until EN is toggled. Control blocks alone (schematic; a
 copy of benches/start_variant.sp with VIN and VCTL ramped from 0 V in 0.1
 us, nominal devices, 2026-12-25), EN 2 us after the supplies: RUN 0.670 /
-0.720 / 0.670 us after EN with VC at RUN 0.404 / 0.395 / 0.403 VCTL, as from
-the operating point (other delays: docs/failures.md, and the whole grid in
-359a503's message).
+0.720 / 0.670 us after EN with VC at RUN 0.404 / 0.395 / 0.403 VCTL (other
+delays: docs/failures.md, and the whole grid in 359a503's message).
 
-The averaged start-up deck (`make unit-softstart`, tt, present circuit)
-gives a coil peak of 146.1 mA, settling in 5.15 us and a peak of 1.019 V.
+The averaged start-up deck (`make unit-softstart`, tt, present circuit),
+which begins at the operating point with EN low and VC at rest, gives a
+coil peak of 146.1 mA, settling in 5.15 us and a peak of 1.019 V.
 
 ### Loss table (schematic bridge, circuit before C1 was halved)
 
@@ -329,7 +344,7 @@ corner unless named:
 | path | 195 ns, three path copies with the bridge; 72 runs (8 samples, 3 corners, 3 supply conditions) | 291 CPU-minutes for the 72 (1.6-5.1 min each) in CI's run on 359a503; `make long-path CORNER=tt` on 1c7e247's circuit: its 24 runs in 15.0 minutes (107 CPU-minutes), every figure as in that CI run | | | make long-path CORNER=C |
 | efficiency | 3 us at each of 3 temperatures | 45 min for the three side by side (trap, 1e-4) | 36 min (trap, 1e-4) | 43 min (trap, 1e-4) | make long-efficiency |
 | loadstep | 6 us | 77 min (trap, 1e-4) | 44.5 min (46 min with the L9 detector) | 44.5 min | make long-loadstep |
-| startup | 10.5 us, gear at 1e-3, 50 ps cap | about 140 min, the three side by side beside CI (2026-12-25) | the same | the same | make long-startup |
+| startup | 12.6 us (10.5 us from EN), gear at 1e-3, 50 ps cap | 198 min, the three side by side, beside CI for 102 min (2026-12-26) | 197 min | 205 min | make long-startup |
 | regulation | 2 us + DC, a sample | 51 min for 8 samples, 2 at a time | 43 min for 8 samples, 2 at a time | 27 min for 8 samples, 3 at a time | make long-regulation |
 | loss | 3 us, every block probed | 42 min (trap, 1e-4) | - | - | make loss |
 | sweep-bridge | 42 short transients | 3 min on 3 cores | - | - | make sweep-bridge |
@@ -360,10 +375,10 @@ function runs took 48-52 minutes each in 359a503's run, 55-58 in
 c288cf4's and 48-53 in d8d682d's: the machine's speed changes from run to
 run. The locked rows not in CI need 9
 runs of 3 us (efficiency), 24 of 2 us (regulation), 3 of 6 us (loadstep) and
-3 of 10.5 us (startup): about 120 simulated us, some 10 core-hours, which is
+3 of 12.6 us (startup): about 130 simulated us, some 11 core-hours, which is
 why they run as make targets; on 2026-12-23 the three loadstep runs took
-under an hour side by side beside CI, and the start-up runs 120-135 minutes
-each.
+under an hour side by side beside CI, and on 2026-12-26 the start-up runs
+197-205 minutes each.
 
 The controller's gate-level view (design review R1, P1; `make ctrl-gl`,
 flow/v2gl.py): the synthesised logic runs in Icarus inside d_cosim with

@@ -617,3 +617,18 @@
   0.06 mV. Fix: the deck raises the DC iteration limits (itl1, itl2 500),
   as start_variant and path do; dynamic gmin stepping then completes, and
   `signoff sim ... loop --corner ss_cold` shows no fallback in its 9 runs.
+- Start-up figures from a state a chip does not reach (start-up bench up to
+  b8e3a00): the bench began at the DC operating point with the supplies up
+  and EN low, where VC already sat at 0.47-0.48 V and the Type-III network
+  was at rest, and gave a coil peak of 149.2 / 141.4 / 155.7 mA at tt /
+  ss_cold / ff_hot. After power-up (VIN and VCTL ramped from 0 V in 0.1 us,
+  EN 2 us later) the ota is unbiased while EN is low and VC sits near 0 V;
+  at EN the ota lifts VC to VCS, the step leaves FBN above FB at RUN, the
+  ota first pulls VC down, and the output starts about 0.7 us late and then
+  catches up with REF. The control-block runs behind the 2 us figure had
+  looked at RUN and VC at RUN only. Fix: the bench's sequence is the
+  power-up one (b8e3a00); `signoff sim benches/long.toml startup` at each
+  corner, 2026-12-26: coil peak 193.5 mA at tt and 201.4 mA at ff_hot
+  (startup_coil_peak missed, listed), settling 5.24 / 5.92 us; at ss_cold
+  the post script judged the 10.5 us from EN too short (final slope -1.87
+  mV/us), and the waveform gives 7.72 us, 1.042 V and 157.7 mA.
