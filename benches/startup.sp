@@ -3,8 +3,8 @@
 * 20 MHz, EN rises 2 us after the supplies reach their levels (2.1 us), and
 * the SoC ramps VREF from 0 to 0.5 V over 5 us from EN (specification). With
 * every source at 0 V the operating point is all off, OUT discharged; EN low
-* keeps the bias cell off, so the ota is unbiased and VC stays near 0 V until
-* EN. The post script prints the time from EN until OUT stays within 20 mV of
+* keeps the bias cell off, so the ota is unbiased and only leakage moves VC
+* from 0 V until EN. The post script prints the time from EN until OUT stays within 20 mV of
 * its final value (mean of the last 0.5 us), the highest OUT after EN and the
 * final window's slope, and over the whole run from 0 the coil's peak
 * current, VIN's extremes at the die (its least is 0 V, the ramp's start) and

@@ -216,7 +216,7 @@ Findings of the review of the revised plan
    * - P4 a step-free release alone cannot keep the coil within 200 mA
      - severe
      - soft start with a bounded rate: REF follows VREF's ramp through a capacitor and closes its gap with ISS (about 0.02 V/us)
-     - start-up after power-up (long, present circuit, extracted, 2026-12-26): coil peak 193.5 mA at tt, 201.4 mA at ff_hot (row startup_coil_peak, 200 mA: missed, listed; S4), against 291 mA before; settling 5.24 / 5.92 us, peak 1.020 / 1.022 V; ss_cold judged too short by its post script (waveform: 7.72 us, 1.042 V, 157.7 mA; listed); MP2 up to 2.26 V drain to source during the start (listed, bridge_stress)
+     - as R4: coil peak 193.5 / 201.4 mA at tt / ff_hot after power-up (startup_coil_peak missed at ff_hot, listed; S4)
    * - P5 start-up and load-step runs too short to judge their limits
      - major
      - the start-up deck lasts 10.5 us and its post script fails when the final window's slope times 0.7 us exceeds 1 mV; the load-step post applies the same test (its deck still ends 3 us after the step, not rerun since); the function post prints its final slope
